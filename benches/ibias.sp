@@ -1,0 +1,120 @@
+* ibias: refbuf_ibias start-up, power-down and wake-up (the block's shortest bench)
+*
+* AVDD ramps from 0 to {vdd} in {tramp} with every node at 0 (uic). PD rises {tsettle} after the
+* ramp ends, stays high for {tpdhigh}, then falls with AVDD steady. IREF drives an NMOS diode
+* (sg13_hv_nmos 4/2 um), roughly the next block's input.
+* Prints:  iref_ua     IREF at the end of the run (uA)
+*          istart_pct  largest |I(XMSU)| over the last 2 us, in % of IREF
+*          ready_us    time after the ramp ends until IREF stays within 1% of its value before PD
+*          wake_us     time after PD falls until IREF stays within 1% of its final value
+*          ipd_ua      AVDD current over the last 2 us of PD high (uA)
+* A figure that cannot be measured prints nothing.
+
+*---------------------------------------------------------------- Include
+* The kit's models, the corner's temperature and vdd come from signoff's header.
+.include ../spice/refbuf_ibias.sp
+
+*---------------------------------------------------------------- Options
+.option method=gear reltol=1e-4
+
+*---------------------------------------------------------------- Parameters
+.param tramp=1u
+.param tsettle=20u
+.param tpdhigh=10u
+.param twake=30u
+.param tpd={tramp+tsettle}
+.param trel={tramp+tsettle+tpdhigh}
+.param tstop={tramp+tsettle+tpdhigh+twake}
+.csparam tramp={tramp}
+.csparam tpd={tpd}
+.csparam trel={trel}
+.csparam tstop={tstop}
+
+*---------------------------------------------------------------- Force
+* the block sits at xdut.xi, so the start-up probe is @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+.subckt ibias_dut IREF PD AVDD AVSS
+xi IREF PD AVDD AVSS refbuf_ibias
+.ends ibias_dut
+
+vavss avss 0 0
+vavdd avdd avss pwl(0 0 {tramp} {vdd})
+* PD: 2 ns edges through 1 kOhm
+vpd pdsrc avss pwl(0 0 {tpd} 0 {tpd+2n} {vdd} {trel} {vdd} {trel+2n} 0)
+rpd pdsrc pd 1k
+xdut iref pd avdd avss ibias_dut
+* load: the next block's NMOS diode; vload reads IREF
+vload iref ld 0
+xload ld ld avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+*---------------------------------------------------------------- Probe
+.save v(avdd) v(pd) v(iref) i(vload) i(vavdd) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+
+*---------------------------------------------------------------- Control
+.control
+set num_threads=1
+tran 2n $&tstop 0 20n uic
+
+* a run that stopped early measures nothing
+let tlast = time[length(time) - 1]
+if tlast < 0.999 * tstop
+  echo "ibias: transient stopped at $&tlast s, no figures"
+  quit 1
+end
+let iref = i(vload)
+let idd = -i(vavdd)
+let isu = abs(@n.xdut.xi.xmsu.nsg13_hv_nmos[ids])
+let t_a = tstop - 2u
+let t_b = tpd - 2u
+let t_c = trel - 2u
+let t_end = tstop
+
+* sentinels: a failed meas leaves its vector unchanged
+let ifin = -1
+let ipre = -1
+let isumax = -1
+let ipd = -1
+let tready = -1
+let twoke = -1
+meas tran ifin avg iref from=$&t_a to=$&t_end
+meas tran ipre avg iref from=$&t_b to=$&tpd
+meas tran isumax max isu from=$&t_a to=$&t_end
+meas tran ipd avg idd from=$&t_c to=$&trel
+
+* last exit from the 1% band: the last falling zero crossing of |I - Ifinal| - 1% Ifinal
+* the 1% band is only meaningful once the reference runs (more than a tenth of 10 uA)
+if ipre > 1e-6
+  let eready = abs(iref - ipre) - 0.01 * ipre
+  meas tran tready when eready=0 fall=last from=0 to=$&tpd
+end
+if ifin > 1e-6
+  let ewake = abs(iref - ifin) - 0.01 * ifin
+  meas tran twoke when ewake=0 fall=last from=$&trel to=$&t_end
+end
+
+if ifin > 0
+  let v = ifin * 1e6
+  echo "iref_ua = $&v"
+end
+if (isumax >= 0) & (ifin > 1e-6)
+  let v = 100 * isumax / ifin
+  echo "istart_pct = $&v"
+end
+if tready > 0
+  let v = tready - tramp
+  if v < 0
+    let v = 0
+  end
+  let v = v * 1e6
+  echo "ready_us = $&v"
+end
+if twoke > 0
+  let v = (twoke - trel) * 1e6
+  echo "wake_us = $&v"
+end
+if ipd > -1
+  let v = ipd * 1e6
+  echo "ipd_ua = $&v"
+end
+quit 0
+.endc
+.end

@@ -1,0 +1,49 @@
+* loop: open-loop gain, unity-gain frequency and phase margin of the unity-gain loop
+* The bias reference and the core are placed as in spice/refbuf.sp, but the core's FB pin
+* is fed from VOUT through a zero-DC voltage source VX: FB drives only a gate, so voltage
+* injection (Middlebrook) gives the loop gain T = -V(vout)/V(fb) with the true DC point
+* and the true 5 pF load. gain_db is |T| at 1 Hz, ugf_mhz where |T| = 1, pm_deg = 180 + arg T there.
+
+*---- Include ----
+.include ../spice/refbuf.sp
+
+*---- Parameters ----
+.param rs_l=77u          $ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)
+
+*---- Force ----
+VDD  avdd 0 {vdd}
+VREF vref 0 1.2
+XRS  vref vin 0 rppd w=2u l={rs_l} b=0                      $ reference source impedance
+VPD  pd 0 0
+XI   iref pd avdd 0 refbuf_ibias
+XC   vin fb vout iref pd avdd 0 refbuf_core
+VX   fb vout dc 0 ac 1                                       $ injection between VOUT and FB
+XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
+
+*---- Probe ----
+.save v(vout) v(fb) v(vin)
+
+*---- Options ----
+.option method=gear reltol=1e-4
+
+*---- Control ----
+.control
+set num_threads=1
+op
+let vos = (v(vout) - v(vin)) * 1e3
+echo "vout_minus_vin_mv = $&vos"
+ac dec 40 1 1g
+let t = -v(vout)/v(fb)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac tdc find tdb at=1
+meas ac fu when tdb=0
+meas ac phu find tph when tdb=0
+let gdb = tdc
+let ugf = fu/1e6
+let pm = 180 + phu
+echo "gain_db = $&gdb"
+echo "ugf_mhz = $&ugf"
+echo "pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,43 @@
+* sat: operating region of every signal-path MOS of the core (schematic names)
+* Prints, for each device, |VDS| - |VDS,sat| in mV (positive: saturated) and the least of
+* them as sat_margin_mv. MZ is meant to be in triode (VDS near 0): its VGS - VT is printed
+* as mz_vov_mv. The PD switches, clamps and MSW are switches and not listed.
+
+*---- Include ----
+.include ../spice/refbuf.sp
+
+*---- Parameters ----
+.param rs_l=77u          $ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)
+
+*---- Force ----
+VDD  avdd 0 {vdd}
+VREF vref 0 1.2
+XRS  vref vin 0 rppd w=2u l={rs_l} b=0
+VPD  pd 0 0
+XDUT vin vout pd avdd 0 refbuf
+XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
+
+*---- Options ----
+.option method=gear reltol=1e-4
+
+*---- Control ----
+.control
+set num_threads=1
+op
+let worst = 1e3
+set pvds = "[vds]"
+set pvdss = "[vdss]"
+foreach dev xamp.xm1.nsg13_hv_pmos xamp.xm2.nsg13_hv_pmos xamp.xm3.nsg13_hv_nmos xamp.xm4.nsg13_hv_nmos xamp.xm6.nsg13_hv_nmos xbias.xmpt.nsg13_hv_pmos xbias.xmptc.nsg13_hv_pmos xbias.xm7.nsg13_hv_pmos xbias.xm7c.nsg13_hv_pmos xbias.xmp1.nsg13_hv_pmos xbias.xmp1c.nsg13_hv_pmos xbias.xmp2.nsg13_hv_pmos xbias.xmpr.nsg13_hv_pmos xbias.xmn1.nsg13_hv_nmos xbias.xmn1c.nsg13_hv_nmos xbias.xmn2.nsg13_hv_nmos xbias.xmn2c.nsg13_hv_nmos xbias.xmn3.nsg13_hv_nmos xbias.xmn3c.nsg13_hv_nmos xrep.xmr1.nsg13_hv_nmos xrep.xmr2.nsg13_hv_nmos
+  let m = (abs(@n.xdut.xc.$dev$pvds) - abs(@n.xdut.xc.$dev$pvdss)) * 1e3
+  echo "margin $dev: $&m mV"
+  if m lt worst
+    let worst = m
+  end
+end
+echo "sat_margin_mv = $&worst"
+let vovz = (@n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vgs] - @n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vth]) * 1e3
+let vdsz = abs(@n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vds]) * 1e3
+echo "mz_vov_mv = $&vovz"
+echo "mz_vds_mv = $&vdsz"
+.endc
+.end

@@ -1,0 +1,1 @@
+cd /work/main/build/dev/spec/loop/tt && stdbuf -oL ngspice -b /work/main/build/dev/spec/loop/tt/run.sp
