@@ -36,14 +36,29 @@ ac dec 40 1 1g
 let t = -v(vout)/v(fb)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+* sentinels: a failed meas keeps its old value
+let tdc = -1e9
+let ph1 = -1e9
+let fu = -1
+let phu = -1e9
 meas ac tdc find tdb at=1
+meas ac ph1 find tph at=1
 meas ac fu when tdb=0
 meas ac phu find tph when tdb=0
-let gdb = tdc
-let ugf = fu/1e6
-let pm = 180 + phu
-echo "gain_db = $&gdb"
-echo "ugf_mhz = $&ugf"
-echo "pm_deg = $&pm"
+* negative feedback: T is positive and real at 1 Hz (its phase near 0, not 180 degrees)
+if (ph1 gt -30) and (ph1 lt 30)
+  let gdb = tdc
+  echo "gain_db = $&gdb"
+  if (fu gt 0) and (phu gt -1e8)
+    let ugf = fu/1e6
+    let pm = 180 + phu
+    echo "ugf_mhz = $&ugf"
+    echo "pm_deg = $&pm"
+  else
+    echo "loop: |T| never crosses 1, no ugf_mhz or pm_deg"
+  end
+else
+  echo "loop: the phase of T at 1 Hz is $&ph1 degrees, not a negative-feedback loop; no figures"
+end
 .endc
 .end

@@ -24,17 +24,29 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
 .control
 set num_threads=1
 op
-let worst = 1e3
+let worst = 1e6
+let bad = 0
 set pvds = "[vds]"
 set pvdss = "[vdss]"
 foreach dev xamp.xm1.nsg13_hv_pmos xamp.xm2.nsg13_hv_pmos xamp.xm3.nsg13_hv_nmos xamp.xm4.nsg13_hv_nmos xamp.xm6.nsg13_hv_nmos xbias.xmpt.nsg13_hv_pmos xbias.xmptc.nsg13_hv_pmos xbias.xm7.nsg13_hv_pmos xbias.xm7c.nsg13_hv_pmos xbias.xmp1.nsg13_hv_pmos xbias.xmp1c.nsg13_hv_pmos xbias.xmp2.nsg13_hv_pmos xbias.xmpr.nsg13_hv_pmos xbias.xmn1.nsg13_hv_nmos xbias.xmn1c.nsg13_hv_nmos xbias.xmn2.nsg13_hv_nmos xbias.xmn2c.nsg13_hv_nmos xbias.xmn3.nsg13_hv_nmos xbias.xmn3c.nsg13_hv_nmos xrep.xmr1.nsg13_hv_nmos xrep.xmr2.nsg13_hv_nmos
+* sentinel: a device that cannot be read leaves m at it, and the figure is withheld
+  let m = -1e9
   let m = (abs(@n.xdut.xc.$dev$pvds) - abs(@n.xdut.xc.$dev$pvdss)) * 1e3
-  echo "margin $dev: $&m mV"
-  if m lt worst
-    let worst = m
+  if m lt -1e8
+    echo "sat: device $dev could not be read"
+    let bad = 1
+  else
+    echo "margin $dev: $&m mV"
+    if m lt worst
+      let worst = m
+    end
   end
 end
-echo "sat_margin_mv = $&worst"
+if bad eq 0
+  echo "sat_margin_mv = $&worst"
+else
+  echo "sat: no sat_margin_mv, a listed device is missing"
+end
 let vovz = (@n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vgs] - @n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vth]) * 1e3
 let vdsz = abs(@n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vds]) * 1e3
 echo "mz_vov_mv = $&vovz"

@@ -1,0 +1,39 @@
+# donau-refbuf: the buffer's benches and the sign-off run.
+#   make                        kick and loop at tt: the buffer's main figures
+#   make sim BENCH=kick CORNER=ss_hot    one bench at one corner (any bench of signoff/refbuf.toml)
+#   make corners                every bench at the four locked corners (schematic), no verdict
+#   make test                   what CI runs: the measurement tests, then signoff run on each configuration
+# signoff (the project's sign-off command) and ngspice 45 must be on the PATH.
+
+CONFIG  ?= signoff/refbuf.toml
+BENCH   ?= kick
+CORNER  ?= tt
+JOBS    ?= 4
+CORNERS  = tt,ss_cold,ss_hot,ff_hot
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim corners test measures signoff pending clean
+all:
+	signoff sim $(CONFIG) kick loop --corner tt --out build/make_tt
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
+
+corners:
+	signoff sim $(CONFIG) kick loop sat psrr offset power conversion startup wake pdown ibias \
+	  --corner $(CORNERS) -j $(JOBS) --out build/corners
+
+test: measures pending signoff
+
+measures:
+	python3 tests/test_measures.py
+
+pending:
+	@echo "---- signoff/pending: not met or not built yet ----"
+	@cat signoff/pending
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c; done
+
+clean:
+	rm -rf build
