@@ -1,0 +1,38 @@
+* offset: input offset of the closed-loop buffer, vos_mv = V(VOUT) - V(VIN) in mV
+* One value a run; signoff draws the seeded mismatch samples. The operating point is the
+* running one only if IREF (the current of the reference's output device XMOUT) lies
+* within 5 to 20 uA; otherwise no value.
+
+*---- Include ----
+.include ../spice/refbuf.sp
+
+*---- Parameters ----
+.param rs_l=77u          $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
+
+*---- Force ----
+VDD  avdd 0 {vdd}
+VREF vref 0 1.2
+XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
+VPD  pd 0 0
+XDUT vin vout pd avdd 0 refbuf
+XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
+
+*---- Probe ----
+.save v(vout) v(vin) @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+
+*---- Options ----
+.option method=gear reltol=1e-4
+
+*---- Control ----
+.control
+set num_threads=1
+op
+let vos = (v(vout) - v(vin)) * 1e3
+let iref_ua = @n.xdut.xi.xmout.nsg13_hv_pmos[ids] * 1e6
+if (iref_ua ge 5) and (iref_ua le 20)
+  echo "vos_mv = $&vos"
+else
+  echo "offset: IREF $&iref_ua uA is outside 5 to 20 uA, the reference is not running: no vos_mv"
+end
+.endc
+.end

@@ -1,0 +1,79 @@
+* startup: start-up of the whole IP (bias reference and core) after an AVDD ramp
+* AVDD ramps from 0 to {vdd} in {tramp}, every node starting at 0 (uic), PD low.
+* ready_us is the time from the ramp's end to the last exit of VOUT from +-0.6 mV of its
+* final value or of the AVDD current from +-1% of its final value, whichever is later;
+* final values are averages over the last 2 us of a run that goes on 40 us after the ramp.
+* Valid only if, at the end, |VOUT - VIN| < 10 mV and IREF (the current of the reference's
+* output device XMOUT) lies within 5 to 20 uA: a follower gives VOUT = VIN at almost any
+* bias, so a reference stuck at a wrong current must not pass.
+* istart_pct: the running start-up device's (XMSU) current at the end, in % of IREF.
+
+*---- Include ----
+.include ../spice/refbuf.sp
+
+*---- Parameters ----
+.param tramp=1e-6        $ AVDD ramp time (the row sets 1 us and 100 us)
+.param rs_l=77u          $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
+.csparam tramp={tramp}
+
+*---- Force ----
+VDD  avdd 0 pwl(0 0 {tramp} {vdd})
+VREF vref 0 1.2
+XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
+VPD  pd 0 0
+XDUT vin vout pd avdd 0 refbuf
+XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
+
+*---- Probe ----
+* IREF: PSP's ids of the PMOS XMOUT is positive when it sources current into IREF.
+* XMSU, the reference's start-up device, is an NMOS; a missing device is an ngspice error,
+* which voids the run.
+.save v(vout) v(vin) i(vdd) @n.xdut.xi.xmout.nsg13_hv_pmos[ids] @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+
+*---- Options ----
+.option method=gear reltol=1e-4
+
+*---- Control ----
+.control
+set num_threads=1
+let tend = tramp + 40u
+tran 10n $&tend 0 50n uic
+let tf = tend - 2u
+let idd = -i(vdd)
+let iref = @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+meas tran vf avg v(vout) from=$&tf to=$&tend > /dev/null
+meas tran vinf avg v(vin) from=$&tf to=$&tend > /dev/null
+meas tran idf avg idd from=$&tf to=$&tend > /dev/null
+meas tran irf avg iref from=$&tf to=$&tend > /dev/null
+let dv = (vf - vinf) * 1e3
+let iref_ua = irf * 1e6
+echo "iref_ua = $&iref_ua"
+echo "startup: final VOUT - VIN $&dv mV, AVDD current $&idf A"
+* last exit from either band, after the ramp
+let out = (abs(v(vout) - vf) gt 0.6m) or (abs(idd - idf) gt 0.01 * abs(idf))
+let last = vecmax(time * out)
+let valid = (abs(dv) lt 10) and (iref_ua ge 5) and (iref_ua le 20)
+if valid = 0
+  echo "startup: not started to a valid state (final VOUT - VIN $&dv mV, IREF $&iref_ua uA): no ready_us"
+else
+  if last gt tend - 10u
+    echo "startup: VOUT or the AVDD current still moves within 10 us of the run's end: no ready_us"
+  else
+    let ready = 0
+    if last gt tramp
+      let ready = (last - tramp) * 1e6
+    end
+    echo "ready_us = $&ready"
+  end
+end
+* start-up device, running: its current at the end in % of IREF
+let isuv = abs(@n.xdut.xi.xmsu.nsg13_hv_nmos[ids])
+meas tran isu avg isuv from=$&tf to=$&tend > /dev/null
+if irf gt 0
+  let pct = 100 * isu / irf
+  echo "istart_pct = $&pct"
+else
+  echo "startup: IREF is not positive: no istart_pct"
+end
+.endc
+.end
