@@ -1,10 +1,48 @@
 # Design failures
 
-## refbuf_ibias: the PD edge turned the start-up device on (115 uA)
+Each failure met while building donau-refbuf, with its cause and fix.
 
-- Seen: `benches/ibias.sp` at tt, tramp 1 us (start-up plot): |I(XMSU)| peaked at 115 uA for about
-  10 ns when PD rose, while the core was being clamped.
-- Cause: the start-up pull-up MPU (0.5/100 um) had its gate on PD. Its large channel charge, dumped
-  by the PD edge, kicked the start-up gate SU from 0 to 3.2 V before MND3 could hold it.
-- Fix: MPU's gate is tied to AVSS (its channel never moves) and a small PMOS switch MPUS (1/0.5 um,
-  gate PD) in series turns the pull-up off. The spike is gone; wake_us moved by 0.01 us.
+## Circuits
+
+- refbuf_mirrors, first operating point: VBN = 0, every current zero. Cause: the IREF port was
+  declared but wired to nothing; the cascode diode sat on an internal node. Fix: the cascode diode
+  XMN1C takes IREF on its drain and gate, and IREF is the cascode gate line of the NMOS copies.
+- refbuf_comp with Cc = 2 pF: UGF 5.5 MHz at ss_hot (design-time run with an ideal 10 uA reference),
+  too close to the 5 MHz limit before extraction. Cause: the pair's simulated gm/Id at 10 uA is 9.3,
+  not the 11 of the plan. Fix: Cc = 1.5 pF; MZ re-sized to (W/L)Z = 3.3 so that Rz gm6 = 1 + CL/Cc
+  stays on the second pole (phase margin 73.5 deg worst, UGF 7.53 MHz worst).
+- refbuf_ibias: the PD edge turned the start-up device on (115 uA for about 10 ns). Seen in
+  benches/ibias.sp at tt, 1 us ramp. Cause: the start-up pull-up MPU (0.5/100 um) had its gate on PD;
+  its channel charge, dumped by the PD edge, kicked the start-up gate SU from 0 to 3.2 V before MND3
+  could hold it. Fix: MPU's gate is tied to AVSS and a small PMOS switch MPUS (1/0.5 um, gate PD) in
+  series turns the pull-up off. The spike is gone; wake_us moved by 0.01 us.
+- refbuf_replica without a series switch (the plan's PD scheme): with VZ pulled to AVDD in PD, the
+  replica's two diodes draw 120 uA at tt and 166 uA at ff_hot (benches/pdown.sp, design-time run on
+  a copy without MSW). Fix: MSW, a PMOS opened by PD, between VZ and MR2's drain; MR2's gate stays
+  on VZ. Power-down current now 0.6 nA (tt) to 6.1 nA (ff_hot). The planted fault
+  tests/faults/replica_switch_always_on.patch keeps this case.
+
+## Benches
+
+- kick: `meas ... at={t1-1n}` in the control section failed at every corner. Cause: the control
+  language does not evaluate netlist parameters. Fix: the times are vectors in the control section
+  (`let t1 = 2u`, `at=$&t1b`), with a comment that they repeat the Parameters section; a test checks
+  that they agree.
+- kick at ss_cold: the operating point fell back to ngspice's transient op. Cause: the kick
+  capacitor's node was floating at DC (both switches off). Fix: the precharge switch is on from
+  t = 0, so the node is tied at the operating point.
+- loop: an inverted loop printed pm_deg = 240, which would pass a minimum of 55, and a missing FB
+  node printed ugf_mhz = 0. Cause: no check of the loop's sign, and `meas ... when` returned 0. Fix
+  (found by tests/test_measures.py): figures only when the phase of T at 1 Hz is within 30 deg of 0,
+  sentinels before every `meas`, ugf only when the crossing was found.
+- sat: a device that could not be read reused the previous device's margin, and the least margin
+  could not exceed 1000 mV. Fix (found by the tests): a sentinel per device withholds the figure,
+  and the running minimum starts at 1e6 mV.
+- conversion: every trial's error read 0 and the constant e was overwritten. Cause: the error was
+  stored in a vector named `e`, ngspice's constant. Fix: the vector is `err`. Checked by reading 30 ns
+  into each trial: the errors follow the code (about 24 mV after a 2.4 V kick, 51 mV after a
+  discharged one at tt).
+- startup: `meas ... avg abs(@dev[ids])` is refused (a measure takes a vector, not an expression).
+  Fix: `let` the absolute value first.
+- all decks: every `meas` prints `name = value`, which would be recorded as a figure. Fix: `meas` is
+  sent to /dev/null in the newer decks and only the figures are echoed.
