@@ -3,6 +3,7 @@
 #   make sim BENCH=kick CORNER=ss_hot    one bench at one corner (any bench of signoff/refbuf.toml)
 #   make corners                every bench at the four locked corners (schematic), no verdict
 #   make crossings              the shortest benches at the four crossings (benches/crossings.toml), outside CI
+#   make plots                  the datasheet's plots (docs/plots/make_plots.py; needs matplotlib)
 #   make test                   what CI runs: the measurement tests, then signoff run on each configuration
 # signoff (the project's sign-off command) and ngspice 45 must be on the PATH.
 
@@ -13,7 +14,7 @@ JOBS    ?= 4
 CORNERS  = tt,ss_cold,ss_hot,ff_hot
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim corners crossings test measures signoff pending clean
+.PHONY: all sim corners crossings plots test measures signoff pending clean
 all:
 	signoff sim $(CONFIG) kick loop --corner tt --out build/make_tt
 
@@ -27,6 +28,9 @@ corners:
 crossings:
 	signoff sim benches/crossings.toml ibias sat loop kick pdown wake startup \
 	  --corner ss_cold_bcs,ff_hot_lowv,ff_hot_wcs,ss_hot_bcs --samples 0 -j $(JOBS) --out build/crossings
+
+plots:
+	python3 docs/plots/make_plots.py
 
 test: measures pending signoff
 

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""Datasheet plots of donau-refbuf, made from the project's own benches (schematic netlists).
+
+`make plots` runs the benches kick and loop through `signoff sim` at the four locked corners, then
+re-runs each assembled deck (build/plots/spec/BENCH/CORNER/run.sp) with one `wrdata` line added
+before its measures, and plots:
+  kick.png  VOUT minus its pre-kick value after both kicks, four corners, with the +-0.6 mV band
+  loop.png  magnitude and phase of the loop gain T = -V(vout)/V(fb), four corners
+Waveform text stays in build/ (not committed); the PNGs go to docs/plots/.
+"""
+import os
+import shutil
+import subprocess
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+OUT = os.path.join(ROOT, "docs", "plots")
+BUILD = os.path.join(ROOT, "build", "plots")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def simulate():
+    subprocess.run(["signoff", "sim", "signoff/refbuf.toml", "kick", "loop", "--corner",
+                    ",".join(CORNERS), "-j", "4", "--out", BUILD], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
+
+
+def rerun(bench, corner, after, line):
+    """Re-run the assembled deck with `line` inserted after the first line starting with `after`."""
+    folder = os.path.join(BUILD, "spec", bench, corner)
+    with open(os.path.join(folder, "run.sp")) as f:
+        lines = f.read().splitlines()
+    i = next(k for k, s in enumerate(lines) if s.startswith(after))
+    lines.insert(i + 1, line)
+    with open(os.path.join(folder, "plot.sp"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    # the kit's models and OSDI devices, as signoff set them up for this run
+    shutil.copy(os.path.join(BUILD, "spice", ".spiceinit"), folder)
+    subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    return np.loadtxt(os.path.join(folder, "wave.txt"))
+
+
+def kick():
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for corner in CORNERS:
+        d = rerun("kick", corner, "tran ", "wrdata wave.txt v(vout)")
+        t, v = d[:, 0], d[:, 1]
+        for ax, t0 in zip(axes, (2e-6, 5e-6)):
+            pre = np.interp(t0 - 1e-9, t, v)
+            m = (t > t0 - 20e-9) & (t < t0 + 400e-9)
+            ax.plot((t[m] - t0) * 1e9, (v[m] - pre) * 1e3, label=corner, lw=1)
+    for ax, title in zip(axes, ("kick 1: 1 pF discharged", "kick 2: 1 pF at 2.4 V")):
+        ax.axhspan(-0.6, 0.6, color="0.85")
+        ax.set_ylim(-3, 3)
+        ax.set_xlabel("time after the connecting edge (ns)")
+        ax.set_title(title, fontsize=9)
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT - pre-kick value (mV)")
+    axes[1].legend(fontsize=8)
+    fig.suptitle("benches/kick.sp, schematic, four corners (band: +-0.6 mV)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "kick.png"), dpi=90)
+
+
+def loop():
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in CORNERS:
+        d = rerun("loop", corner, "let tph = ", "wrdata wave.txt tdb tph")
+        f, mag, ph = d[:, 0], d[:, 1], d[:, 3]
+        a1.semilogx(f, mag, label=corner, lw=1)
+        a2.semilogx(f, ph, lw=1)
+    a1.axhline(0, color="k", lw=0.5)
+    a2.axhline(-180 + 55, color="r", lw=0.5, ls="--")
+    a1.set_ylabel("|T| (dB)")
+    a2.set_ylabel("phase of T (deg)")
+    a2.set_xlabel("frequency (Hz)")
+    a1.legend(fontsize=8)
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+    a1.set_title("benches/loop.sp, schematic: loop gain T = -V(vout)/V(fb), 5 pF", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "loop.png"), dpi=90)
+
+
+if __name__ == "__main__":
+    simulate()
+    kick()
+    loop()

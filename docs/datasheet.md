@@ -51,6 +51,15 @@ The conversion error reads below 1 uV at the end of every 400 ns trial: the kick
 about 100 ns. ngspice's `meas` keeps about 7 significant digits, so the bench resolves 1 uV at 1.2 V,
 well under the 0.6 mV limit.
 
+## Plots
+
+Made by `make plots` (docs/plots/make_plots.py), 2026-12-25: benches kick and loop at the four
+locked corners, schematic netlists.
+
+![kick recovery](plots/kick.png)
+
+![loop gain](plots/loop.png)
+
 ## Sizes and sensitivities (hand analysis, checked against the tt runs above)
 
 - UGF = gm1 / (2 pi Cc): gm1 93 uS at 10 uA a side (simulated), Cc 1.5 pF: 9.9 MHz by hand, 9.47 MHz
