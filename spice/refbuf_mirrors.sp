@@ -8,19 +8,19 @@
 * PD high: VBP and VBPC clamped to AVDD, VBN and IREF to AVSS; all outputs stop.
 * Junction areas: the kit's defaults (as, ad, ps, pd computed by the model from w and ng).
 .subckt refbuf_mirrors IREF TAIL LOAD REP PD PDB AVDD AVSS
-* ---- NMOS reference stack: IREF = IREF = 2 VGS ----
+* ---- NMOS reference stack: V(IREF) = 2 VGS, the cascode gate line of the copies ----
 XMN1  VBN  VBN  AVSS AVSS sg13_hv_nmos w=20u l=2u ng=2 ; wide: keeps IREF below 1.9 V at ss_cold so the ibias output stays saturated
-XMN1C IREF IREF VBN  AVSS sg13_hv_nmos w=20u l=2u ng=2 ; cascode diode; sets IREF for the copies
+XMN1C IREF IREF VBN  AVSS sg13_hv_nmos w=20u l=2u ng=2 ; cascode diode; its gate, IREF, biases the copies' cascodes
 * copy 1: 10 uA through the PMOS source diode (VBP)
 XMN2  NB2  VBN  AVSS AVSS sg13_hv_nmos w=20u l=2u ng=2 ; 1:1 with XMN1
 XMN2C VBP  IREF NB2  AVSS sg13_hv_nmos w=20u l=2u ng=2 ; cascode: equal VDS with XMN1, ratio within 1%
 * copy 2: 10 uA through the PMOS cascode-bias diode (VBPC)
 XMN3  NB3  VBN  AVSS AVSS sg13_hv_nmos w=20u l=2u ng=2 ; 1:1 with XMN1
 XMN3C VBPC IREF NB3  AVSS sg13_hv_nmos w=20u l=2u ng=2 ; cascode
-* ---- PMOS bias: unit 10 uA = W 30u / L 2u source (gm/Id about 8.5, VSD,sat about 0.2 V) ----
+* ---- PMOS bias: unit 10 uA = W 30u / L 2u source (Vov about 0.2 V by hand) ----
 XMP1  NP1  VBP  AVDD AVDD sg13_hv_pmos w=30u l=2u ng=2 ; unit source, wide-swing: its gate sits at the cascode's drain
 XMP1C VBP  VBPC NP1  AVDD sg13_hv_pmos w=30u l=1u ng=2 ; unit cascode
-XMP2  VBPC VBPC AVDD AVDD sg13_hv_pmos w=4u  l=2u      ; W/L 2, 1/15 of the unit: VSG = VSG(cascode) + about 0.35 V, keeps the sources saturated
+XMP2  VBPC VBPC AVDD AVDD sg13_hv_pmos w=4u  l=2u      ; W/L 2, 1/7.5 of the unit's: VSG = VSG(cascode) + about 0.35 V, keeps the sources saturated (margin >= 116 mV, sat bench)
 * tail: 2 units, 20 uA
 XMPT  NT   VBP  AVDD AVDD sg13_hv_pmos w=60u l=2u ng=4 ; 2 x unit: Itail 20 uA, 10 uA a side of the pair
 XMPTC TAIL VBPC NT   AVDD sg13_hv_pmos w=60u l=1u ng=4 ; cascode: high tail impedance for CMRR and supply rejection
