@@ -70,10 +70,16 @@ echo "vout_minus_vin_mv = $&dv"
 echo "iref_ua = $&iref"
 * error 1 ns before each trial's end
 let worst = 0
+let unread = 0
 let k = 0
 while k lt 10
   let te = t0 + (k + 1) * 400n - 1n
+  * sentinel: a trial whose value cannot be read withholds the figure
+  let ve = -1e9
   meas tran ve find v(vout) at=$&te > /dev/null
+  if ve lt -1e8
+    let unread = 1
+  end
   let err = abs(ve - vs) * 1e3
   echo "conversion: trial $&k error $&err mV"
   if err gt worst
@@ -81,7 +87,7 @@ while k lt 10
   end
   let k = k + 1
 end
-if (abs(dv) lt 10) and (iref ge 5) and (iref le 20)
+if (abs(dv) lt 10) and (iref ge 5) and (iref le 20) and (unread eq 0)
   echo "worst_err_mv = $&worst"
 else
   echo "conversion: not running before the first trial (VOUT - VIN $&dv mV, IREF $&iref uA): no worst_err_mv"

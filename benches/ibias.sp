@@ -60,7 +60,7 @@ if tlast < 0.999 * tstop
   echo "ibias: transient stopped at $&tlast s, no figures"
   quit 1
 end
-let iref = i(vload)
+let iload = i(vload)
 let idd = -i(vavdd)
 let isu = abs(@n.xdut.xi.xmsu.nsg13_hv_nmos[ids])
 let t_a = tstop - 2u
@@ -75,20 +75,32 @@ let isumax = -1
 let ipd = -1
 let tready = -1
 let twoke = -1
-meas tran ifin avg iref from=$&t_a to=$&t_end
-meas tran ipre avg iref from=$&t_b to=$&tpd
+meas tran ifin avg iload from=$&t_a to=$&t_end
+meas tran ipre avg iload from=$&t_b to=$&tpd
 meas tran isumax max isu from=$&t_a to=$&t_end
 meas tran ipd avg idd from=$&t_c to=$&trel
 
 * last exit from the 1% band: the last falling zero crossing of |I - Ifinal| - 1% Ifinal
 * the 1% band is only meaningful once the reference runs (more than a tenth of 10 uA)
 if ipre > 1e-6
-  let eready = abs(iref - ipre) - 0.01 * ipre
+  let eready = abs(iload - ipre) - 0.01 * ipre
   meas tran tready when eready=0 fall=last from=0 to=$&tpd
+  * the last entry into the band counts only if IREF is still inside it at PD
+  let eready_end = 1
+  meas tran eready_end find eready at=$&tpd
+  if eready_end ge 0
+    let tready = -1
+  end
 end
 if ifin > 1e-6
-  let ewake = abs(iref - ifin) - 0.01 * ifin
+  let ewake = abs(iload - ifin) - 0.01 * ifin
   meas tran twoke when ewake=0 fall=last from=$&trel to=$&t_end
+  * the last entry into the band counts only if IREF is still inside it at the end
+  let ewake_end = 1
+  meas tran ewake_end find ewake at=$&t_end
+  if ewake_end ge 0
+    let twoke = -1
+  end
 end
 
 if ifin > 0

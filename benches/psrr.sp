@@ -30,12 +30,12 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 .control
 set num_threads=1
 op
+* sentinels: a vector that cannot be made keeps these, and no figure prints
+let valid = 0
 let dv = (v(vout) - v(vin)) * 1e3
 let iref_ua = @n.xdut.xi.xmout.nsg13_hv_pmos[ids] * 1e6
 let valid = (abs(dv) lt 10) and (iref_ua ge 5) and (iref_ua le 20)
-if valid = 0
-  echo "psrr: the operating point is not the running one (VOUT - VIN $&dv mV, IREF $&iref_ua uA): no figures"
-else
+if valid = 1
   ac dec 10 10k 10meg
   let rej = -db(v(vout) / v(avdd))
   meas ac p100k find rej at=100k > /dev/null
@@ -50,6 +50,8 @@ else
   meas ac s1m find rejs at=1meg > /dev/null
   echo "avss_rej100k_db = $&s100k"
   echo "avss_rej1m_db = $&s1m"
+else
+  echo "psrr: the operating point is not the running one (VOUT - VIN $&dv mV, IREF $&iref_ua uA): no figures"
 end
 .endc
 .end

@@ -41,6 +41,9 @@ tran 10n $&tend 0 50n uic
 let tf = tend - 2u
 let idd = -i(vdd)
 let iref = @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+* sentinels: a vector that cannot be made keeps these, and ready_us does not print
+let valid = 0
+let last = 1
 meas tran vf avg v(vout) from=$&tf to=$&tend > /dev/null
 meas tran vinf avg v(vin) from=$&tf to=$&tend > /dev/null
 meas tran idf avg idd from=$&tf to=$&tend > /dev/null
@@ -53,18 +56,18 @@ echo "startup: final VOUT - VIN $&dv mV, AVDD current $&idf A"
 let out = (abs(v(vout) - vf) gt 0.6m) or (abs(idd - idf) gt 0.01 * abs(idf))
 let last = vecmax(time * out)
 let valid = (abs(dv) lt 10) and (iref_ua ge 5) and (iref_ua le 20)
-if valid = 0
-  echo "startup: not started to a valid state (final VOUT - VIN $&dv mV, IREF $&iref_ua uA): no ready_us"
-else
-  if last gt tend - 10u
-    echo "startup: VOUT or the AVDD current still moves within 10 us of the run's end: no ready_us"
-  else
+if valid = 1
+  if last le tend - 10u
     let ready = 0
     if last gt tramp
       let ready = (last - tramp) * 1e6
     end
     echo "ready_us = $&ready"
+  else
+    echo "startup: VOUT or the AVDD current still moves within 10 us of the run's end: no ready_us"
   end
+else
+  echo "startup: not started to a valid state (final VOUT - VIN $&dv mV, IREF $&iref_ua uA): no ready_us"
 end
 * start-up device, running: its current at the end in % of IREF
 let isuv = abs(@n.xdut.xi.xmsu.nsg13_hv_nmos[ids])

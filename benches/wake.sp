@@ -35,6 +35,9 @@ let tend = tpd + 40u
 tran 10n $&tend 0 50n
 let tf = tend - 2u
 let idd = -i(vdd)
+* sentinels: a vector that cannot be made keeps these, and ready_us does not print
+let last = 1
+let dv = 1e9
 meas tran vf avg v(vout) from=$&tf to=$&tend > /dev/null
 meas tran vinf avg v(vin) from=$&tf to=$&tend > /dev/null
 meas tran idf avg idd from=$&tf to=$&tend > /dev/null
@@ -47,15 +50,15 @@ echo "wake: VOUT at the PD edge $&vpd_mv mV; final VOUT - VIN $&dv mV, IREF $&ir
 let out = (abs(v(vout) - vf) gt 0.6m) or (abs(idd - idf) gt 0.01 * abs(idf))
 let last = vecmax(time * out)
 if (abs(dv) lt 10) and (iref ge 5) and (iref le 20)
-  if last gt tend - 10u
-    echo "wake: VOUT or the AVDD current still moves within 10 us of the run's end: no ready_us"
-  else
+  if last le tend - 10u
     if last gt tpd
       let ready = (last - tpd) * 1e6
       echo "ready_us = $&ready"
     else
       echo "wake: nothing left its band after the PD edge, so the edge was not seen: no ready_us"
     end
+  else
+    echo "wake: VOUT or the AVDD current still moves within 10 us of the run's end: no ready_us"
   end
 else
   echo "wake: not woken to a valid state (final VOUT - VIN $&dv mV, IREF $&iref uA): no ready_us"

@@ -38,6 +38,16 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - sat: a device that could not be read reused the previous device's margin, and the least margin
   could not exceed 1000 mV. Fix (found by the tests): a sentinel per device withholds the figure,
   and the running minimum starts at 1e6 mV.
+- psrr, startup, wake: a gate written `if valid = 0 ... else <figures>` printed the figures when
+  IREF, VOUT or the supply current could not be read (the gate's vector was never made, and an
+  undefined test is false). Found by tests/test_measures.py. Fix: sentinels set before the
+  measures, and the figures sit under the positive test (`if valid = 1`, `if last le tend - 10u`).
+- ibias: with the load source missing, `let iref = i(vload)` failed and `iref` then named the node
+  v(iref), printed as a current; and the last entry into the 1% band counted even when IREF left
+  the band again before PD or the run's end. Found by the tests. Fix: the vector is `iload`, and
+  each time needs IREF still inside the band at its window's end.
+- conversion: a trial whose `meas` failed reused the previous trial's value. Fix: a sentinel per
+  trial withholds worst_err_mv.
 - conversion: every trial's error read 0 and the constant e was overwritten. Cause: the error was
   stored in a vector named `e`, ngspice's constant. Fix: the vector is `err`. Checked by reading 30 ns
   into each trial: the errors follow the code (about 24 mV after a 2.4 V kick, 51 mV after a
