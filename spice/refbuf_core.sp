@@ -13,8 +13,8 @@ XAMP  VIN FB S N1 VOUT AVSS refbuf_amp
 XCOMP VOUT N1 VZ AVSS refbuf_comp
 XREP  VZ PD PDB AVDD AVSS refbuf_replica
 * PD inverter at AVDD level
-XMIP PDB PD AVDD AVDD sg13_hv_pmos w=2u l=0.5u ; small: drives five clamp gates
-XMIN PDB PD AVSS AVSS sg13_hv_nmos w=1u l=0.5u
+XMIP PDB PD AVDD AVDD sg13_hv_pmos w=2u l=0.5u ; small: drives three clamp gates (XMPD1, XMPD2, XMPU), a few fF
+XMIN PDB PD AVSS AVSS sg13_hv_nmos w=1u l=0.5u ; half the PMOS width: NMOS mobility about twice, balanced edges
 * weak pull-down of VOUT in PD
 XMPO VOUT PD AVSS AVSS sg13_hv_nmos w=0.5u l=10u ; weak: microamps, takes the CDAC node to AVSS within microseconds
 * estimated wire loads (estimates; they go when the core is drawn and extracted)
