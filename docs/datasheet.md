@@ -51,6 +51,22 @@ The conversion error reads below 1 uV at the end of every 400 ns trial: the kick
 about 100 ns. ngspice's `meas` keeps about 7 significant digits, so the bench resolves 1 uV at 1.2 V,
 well under the 0.6 mV limit.
 
+## The bias reference alone (refbuf_ibias)
+
+Beta multiplier, K = 4, R0 rppd 2/74 um (about 9.6 kOhm): I = 1/(2 beta1 R0^2), gm(MN1) = 1/R0, both
+branches cascoded with resistor-biased cascode gates; start-up XMSU fires while NB is low and is
+reverse-biased once the reference runs. Benches ibias (IREF into an NMOS diode, AVDD ramp of 1 us,
+PD high for 10 us, then released) and ibias_out (IREF pin swept 0.6 to 1.9 V, AVDD steps and AC),
+same run as above, schematic.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| IREF (uA) | 10.08 | 7.75 | 10.16 | 13.23 |
+| ready after the ramp (us) | 1.34 | 1.71 | 1.97 | 1.08 |
+| restart after PD (us) | 1.48 | 1.84 | 2.07 | 1.21 |
+| AVDD current in PD (nA) | 0.67 | 0.43 | 0.82 | 1.48 |
+| IREF change per volt of AVDD, DC / 100 kHz (%/V) | 0.10 / 0.91 | 0.12 / 1.20 | 0.07 / 0.92 | 0.16 / 0.70 |
+
 ## Plots
 
 Made by `make plots` (docs/plots/make_plots.py), 2026-12-25: benches kick and loop at the four
