@@ -38,9 +38,9 @@ xi IREF PD AVDD AVSS refbuf_ibias
 
 vavss avss 0 0
 vavdd avdd avss pwl(0 0 {tramp} {vdd})
-* PD: 2 ns edges through 1 kOhm
+* PD: 2 ns edges through 1 kOhm of rppd
 vpd pdsrc avss pwl(0 0 {tpd} 0 {tpd+2n} {vdd} {trel} {vdd} {trel+2n} 0)
-rpd pdsrc pd 1k
+xrpd pdsrc pd avss rppd w=1u l=3.6u b=0   $ PD driver's source resistance, about 1 kOhm of rppd
 xdut iref pd avdd avss ibias_dut
 * load: the next block's NMOS diode; vload reads IREF
 vload iref ld 0

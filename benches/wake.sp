@@ -17,7 +17,8 @@
 VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-VPD  pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)              $ power-down released, 2 ns edge
+VPD  pdsrc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)           $ power-down released, 2 ns edge
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0                        $ PD driver's source resistance, about 1 kOhm
 XDUT vin vout pd avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 

@@ -40,6 +40,6 @@ charge (or load current) drawn from VOUT, with its sign and unit defined, and it
 ---------------------------------------------------------------------------------
 
 Not built yet. The rule is in signoff/pending (``core_model`` and ``controller``): the model carries
-the wake time measured at the worst corner (wake.ready_us, now 2.11 us at ss_hot on the schematic);
+the wake time measured at the worst corner (wake.ready_us, now 2.12 us at ss_hot on the schematic);
 the controller states its maximum clock frequency, its count is at least 1.5 times that wake time at
 that frequency, and its bench fails if ready rises earlier.

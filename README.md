@@ -60,7 +60,7 @@ yet, so none is from an extracted layout, and none from a model. Worst of the fo
 | model, ctrl, setup_slack, hold_slack, route_violations | | not built yet | | pending |
 
 The project's own rows (same run): pm in 20 mismatch samples at ff_hot >= 73.1 deg; saturation
-margin of every signal-path MOS >= 116 mV (ss_cold); wake after PD <= 2.11 us (ss_hot); start-up
+margin of every signal-path MOS >= 116 mV (ss_cold); wake after PD <= 2.12 us (ss_hot); start-up
 device current running <= 2e-22 % of IREF; IREF 7.75 to 13.2 uA; power-down current <= 6.1 nA
 (ff_hot); the reference alone restarts in <= 2.07 us; IREF moves <= 0.005% over its pin range.
 Per-corner figures: docs/datasheet.md. What is not met or not built: signoff/pending.

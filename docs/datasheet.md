@@ -35,7 +35,7 @@ layout is drawn yet, so no figure is from an extracted layout; no model exists y
 | idd_ua (power) | <= 400 at tt | 222 | - | - | - |
 | worst_err_mv (conversion) | <= 0.6 at tt | below 0.001 | - | - | - |
 | ready_us (startup), 1 us / 100 us ramp | <= 20 | 1.38 / 0 | 1.73 / 0 | 2.02 / 0 | 1.08 / 0 |
-| ready_us (wake), own row | <= 10 | 1.52 | 1.89 | 2.11 | 1.25 |
+| ready_us (wake), own row | <= 10 | 1.52 | 1.92 | 2.12 | 1.25 |
 | iref_ua (startup), own row | 5 to 20 | 10.08 | 7.75 | 10.16 | 13.23 |
 | istart_pct (startup), own row | <= 1 | 2e-27 | 1e-36 | 1e-23 | 2e-22 |
 | idd_pd_ua (pdown), own row | <= 1 | 0.0006 | 0.0004 | 0.0008 | 0.0061 |

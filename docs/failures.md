@@ -24,6 +24,11 @@ Each failure met while building donau-refbuf, with its cause and fix.
 
 ## Benches
 
+- wake, pdown, ibias: PD came straight from an ideal source (wake, pdown) or through an ideal
+  1 kOhm resistor (ibias), while the specification asks for a real source impedance on every
+  signal. Fix: PD passes through about 1 kOhm of rppd in all three; wake moved from 2.113 to
+  2.115 us at ss_hot, the other figures by less.
+
 - kick: `meas ... at={t1-1n}` in the control section failed at every corner. Cause: the control
   language does not evaluate netlist parameters. Fix: the times are vectors in the control section
   (`let t1 = 2u`, `at=$&t1b`), with a comment that they repeat the Parameters section; a test checks
