@@ -35,7 +35,7 @@ plots:
 test: measures pending signoff
 
 measures:
-	python3 tests/test_measures.py
+	tclsh tests/test_measures.tcl
 
 pending:
 	@echo "---- signoff/pending: not met or not built yet ----"

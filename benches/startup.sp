@@ -3,6 +3,7 @@
 * ready_us is the time from the ramp's end to the last exit of VOUT from +-0.6 mV of its
 * final value or of the AVDD current from +-1% of its final value, whichever is later;
 * final values are averages over the last 2 us of a run that goes on 40 us after the ramp.
+* ready_from_start_us is the same last exit counted from the ramp's start (time 0).
 * Valid only if, at the end, |VOUT - VIN| < 10 mV and IREF (the current of the reference's
 * output device XMOUT) lies within 5 to 20 uA: a follower gives VOUT = VIN at almost any
 * bias, so a reference stuck at a wrong current must not pass.
@@ -63,11 +64,13 @@ if valid = 1
       let ready = (last - tramp) * 1e6
     end
     echo "ready_us = $&ready"
+    let ready_from_start = last * 1e6
+    echo "ready_from_start_us = $&ready_from_start"
   else
-    echo "startup: VOUT or the AVDD current still moves within 10 us of the run's end: no ready_us"
+    echo "startup: VOUT or the AVDD current still moves within 10 us of the run's end: no ready_us or ready_from_start_us"
   end
 else
-  echo "startup: not started to a valid state (final VOUT - VIN $&dv mV, IREF $&iref_ua uA): no ready_us"
+  echo "startup: not started to a valid state (final VOUT - VIN $&dv mV, IREF $&iref_ua uA): no ready_us or ready_from_start_us"
 end
 * start-up device, running: its current at the end in % of IREF
 let isuv = abs(@n.xdut.xi.xmsu.nsg13_hv_nmos[ids])

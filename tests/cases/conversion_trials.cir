@@ -4,7 +4,7 @@
 * or -kick (odd k) 5 ns after the trial starts, is at vs + ek 300 ns after and holds that to the
 * trial's end. So the error 1 ns before trial k's end is |ek|, and worst_err_mv = 1e3 max |ek|.
 * VIN is 1.2 V. IREF is the ids of a kit PMOS diode at XDUT.XI.XMOUT fed iref.
-* Needs the kit (kit=True). The case supplies vos kick e0 ... e9 iref.
+* Needs the kit (-kit 1). The case supplies vos kick e0 ... e9 iref.
 .lib cornerMOShv.lib mos_tt
 .param t0=30u vs={1.2+vos}
 VDD  avdd 0 pwl(0 0 1u 3.3)

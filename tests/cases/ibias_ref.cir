@@ -10,7 +10,7 @@
 * AVDD current (an ideal sink): ion, imid in PD to trel - 3 us, ipd from trel - 2.5 us to trel.
 * XMSU (the ids of a kit NMOS diode at XDUT.XI.XMSU): 30 uA at 0.5 us (the kick), then isu0,
 *   with a pulse of 3 isupk from tstop - 3.3 us to tstop - 3 us (before the last 2 us) and one
-*   of isupk from tstop - 1.1 us to tstop - 0.8 us (inside them), 0.1 us edges. Needs the kit (kit=True).
+*   of isupk from tstop - 1.1 us to tstop - 0.8 us (inside them), 0.1 us edges. Needs the kit (-kit 1).
 * The case supplies tramp tsettle tpdhigh twake tr0 tready twoke ipre ifin dpre dfin
 * ion imid ipd isu0 isupk.
 .lib cornerMOShv.lib mos_tt

@@ -4,7 +4,7 @@
 * VOUT = VIN + vos until 15 us, falls to vpd0 by 20 us, stays to 30 us and moves linearly
 * by dvpd to 40 us: VOUT moves |dvpd| between 30 and 40 us, and its 35 to 40 us average is
 * vpd0 + 0.75 dvpd. IREF (the ids of a kit PMOS diode at XDUT.XI.XMOUT) is iref until
-* 15 us and 1 nA from 15.1 us: the reference is off in PD. Needs the kit (kit=True).
+* 15 us and 1 nA from 15.1 us: the reference is off in PD. Needs the kit (-kit 1).
 * The case supplies ion imid ipd vos vpd0 dvpd iref.
 .lib cornerMOShv.lib mos_tt
 VDD  avdd 0 pwl(0 0 1u 3.3)

@@ -3,7 +3,7 @@
 * i0 (a start-up surge) until 29 us, i1 from 29.5 us to 35 us, i2 from 35.01 us to the end.
 * So the bench's averages are ia = i1 (30 to 35 us) and ib = i2 (35 to 40 us), to within
 * the 10 ns step (0.1 % of i2 - i1). VOUT = VIN + vos; IREF is the ids of a kit PMOS diode
-* at XDUT.XI.XMOUT fed iref. Needs the kit (kit=True). The case supplies i0 i1 i2 vos iref.
+* at XDUT.XI.XMOUT fed iref. Needs the kit (-kit 1). The case supplies i0 i1 i2 vos iref.
 .lib cornerMOShv.lib mos_tt
 VDD  avdd 0 pwl(0 0 1u 3.3)
 IDD  avdd 0 pwl(0 {i0} 29u {i0} 29.5u {i1} 35u {i1} 35.01u {i2})

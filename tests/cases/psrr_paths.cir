@@ -5,7 +5,7 @@
 * so psrr = -20 log10 |gd HP(j2 pi f)| and avss_rej = -20 log10 |gs LP(j2 pi f)|.
 * The sources are the bench's own: VDD (AC 1) and VSS (AC 0, AC 1 in the second run).
 * IREF: a kit PMOS diode at XDUT.XI.XMOUT fed iref, as in offset_follower.cir.
-* Needs the kit (kit=True). The case supplies vos, iref, gd, fd, gs, fs.
+* Needs the kit (-kit 1). The case supplies vos, iref, gd, fd, gs, fs.
 .lib cornerMOShv.lib mos_tt
 .param rp=1k twopi=6.283185307179586
 VDD  avdd 0 dc 3.3 ac 1

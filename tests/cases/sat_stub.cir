@@ -2,7 +2,7 @@
 * with one kit device per listed name, each biased alone by its own sources: VGS 1 V
 * (VSG for the PMOS), W 10u L 1u, VDS = vsat + k * 10 mV for device k (its place in the
 * bench's list, 1 = XAMP.XM1 ... 21 = XREP.XMR2), except device k = pick, which gets
-* VDS = vtri (triode). MZ sits at VDS = vzds with VGS 1 V. Needs the kit (kit=True).
+* VDS = vtri (triode). MZ sits at VDS = vzds with VGS 1 V. Needs the kit (-kit 1).
 * The case supplies pick, vsat, vtri, vzds.
 .lib cornerMOShv.lib mos_tt
 .param vdd=3.3 vg=1.0

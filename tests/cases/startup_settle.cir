@@ -7,7 +7,7 @@
 *   ti and steps to idf in 10 ns (with |ri| = 1.5 % it leaves the +-1 % band last at ti + 3.3 ns).
 * IREF: the ids of a kit PMOS diode at XDUT.XI.XMOUT, 1 nA at time 0 and iref from 0.5 us.
 * XMSU: the ids of a kit NMOS diode at XDUT.XI.XMSU, 30 uA from 0.2 us to 0.5 us (the kick)
-*   and isu from 1 us. Needs the kit (kit=True).
+*   and isu from 1 us. Needs the kit (-kit 1).
 * The case supplies tramp ov dvh tv vos isurge ri ti idf iref isu.
 .lib cornerMOShv.lib mos_tt
 .param vf={1.2+vos}

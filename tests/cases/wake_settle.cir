@@ -7,7 +7,7 @@
 *   from 1 us after the edge to ti and steps to idf in 10 ns (with |ri| = 1.5 % it leaves the
 *   +-1 % band last at ti + 3.3 ns).
 * IREF (the ids of a kit PMOS diode at XDUT.XI.XMOUT) is 1 nA in PD and iref from 0.5 us after
-* the edge. Needs the kit (kit=True).
+* the edge. Needs the kit (-kit 1).
 * The case supplies vpdo ov dvh tv vos ipdo isurge ri ti idf iref.
 .lib cornerMOShv.lib mos_tt
 .param te=2u vf={1.2+vos}

@@ -1,0 +1,1356 @@
+# ------------------------------------------------------------------------------
+# test_measures.tcl: measurement tests of the bench decks
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require tcltest 2.5
+source [file join [file dirname [file normalize [info script]]] measures.tcl]
+fconfigure stdout -buffering line
+
+# ---- command line ----
+
+set verbose 0
+set words {}
+foreach word $argv {
+    if {$word eq "-v"} {
+        set verbose 1
+    } elseif {[string match -* $word]} {
+        puts stderr "usage: tclsh tests/test_measures.tcl ?-v? ?word ...?"
+        exit 2
+    } else {
+        lappend words [string tolower $word]
+    }
+}
+
+# tcltest would read the words as its own options
+set argv {}
+set argc 0
+
+# ---- report ----
+
+namespace eval report {
+    variable folder  [measures::temporary_folder]
+    variable log     [file join $folder tcltest.log]
+    variable offset  0
+    variable message ""
+    variable passed  0
+    variable failed  0
+    variable broken  0
+    variable ran     {}
+    variable listed  {}
+}
+
+# tcltest's own report goes to a log, and the runner prints its own lines
+tcltest::configure -verbose {} -tmpdir $report::folder -outfile $report::log
+
+# What tcltest wrote since the last call
+proc report::read_log {} {
+    variable log
+    variable offset
+    flush [tcltest::outputChannel]
+    set text [string range [measures::read_text $log] $offset end]
+    incr offset [string length $text]
+    return $text
+}
+
+proc report::read_listed {} {
+    variable listed
+    set path [file join $measures::here known_misses.txt]
+    if {![file exists $path]} {
+        return
+    }
+    foreach line [split [measures::read_text $path] \n] {
+        set name [string trim [lindex [split $line #] 0]]
+        if {$name ne "" && $name ni $listed} {
+            lappend listed $name
+        }
+    }
+}
+
+proc report::selected {id} {
+    if {$::words eq {}} {
+        return 1
+    }
+    foreach word $::words {
+        if {[string first $word [string tolower $id]] >= 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc report::indent {text} {
+    return "  [string map [list \n "\n  "] $text]"
+}
+
+proc report::record {id failure} {
+    variable passed
+    variable failed
+    variable broken
+    variable ran
+    variable listed
+    variable message
+    lappend ran $id
+    set log [read_log]
+    set detail [expr {$message ne "" ? $message : [string trim $log]}]
+    if {!$failure && $id in $listed} {
+        puts "PASS (listed as a known miss: take it off tests/known_misses.txt) $id"
+        incr passed
+        set broken 1
+    } elseif {!$failure} {
+        puts "pass $id"
+        incr passed
+    } elseif {$id in $listed} {
+        puts "KNOWN MISS $id"
+        if {$::verbose} {
+            puts [indent $detail]
+        }
+        incr failed
+    } else {
+        puts "FAIL $id\n[indent $detail]"
+        incr failed
+        set broken 1
+    }
+}
+
+# Test body in its own scope, with its namespace's constants
+proc report::guard {namespace body} {
+    variable message
+    set links {}
+    foreach variable [info vars ${namespace}::*] {
+        lappend links [namespace tail $variable] [namespace tail $variable]
+    }
+    set prologue [expr {$links eq {} ? "" : [list namespace upvar $namespace {*}$links]}]
+    if {[catch {apply [list {} "$prologue\n$body" $namespace]} result]} {
+        set message $result
+        error $result
+    }
+    return ""
+}
+
+# One test, named Namespace.test_name
+proc measure_test {name description body} {
+    set namespace [uplevel 1 {namespace current}]
+    set id [namespace tail $namespace].$name
+    if {![report::selected $id]} {
+        return
+    }
+    set report::message ""
+    set before $tcltest::numTests(Failed)
+    tcltest::test $id $description -body [list report::guard $namespace $body] -result {}
+    report::record $id [expr {$tcltest::numTests(Failed) > $before}]
+}
+
+# ---- checks ----
+
+proc bench {name} {
+    uplevel 1 [list variable bench $name]
+    lappend ::covered_benches $name
+}
+
+# Expected figures, rows of `name value tolerance` or `name absent`
+proc expect {run table} {
+    set table [uplevel 1 [list subst $table]]
+    set figures [dict get $run figures]
+    set misses {}
+    foreach row [split $table \n] {
+        if {[string trim $row] eq ""} {
+            continue
+        }
+        set name [lindex $row 0]
+        set present [dict exists $figures $name]
+        if {[llength $row] == 2 && [lindex $row 1] eq "absent"} {
+            set want absent
+        } elseif {[llength $row] == 3} {
+            lassign [lrange $row 1 2] want tolerance
+        } else {
+            error "garbled expectation row: $row"
+        }
+        if {$name in [dict get $run repeats]} {
+            lappend misses "$name printed more than once"
+        } elseif {$want eq "absent"} {
+            if {$present} {
+                lappend misses [format "%s = %g printed; it must not be" $name \
+                                    [dict get $figures $name]]
+            }
+        } elseif {!$present} {
+            lappend misses [format "%s missing; expected %g" $name $want]
+        } elseif {abs([dict get $figures $name] - $want) > $tolerance} {
+            lappend misses [format "%s = %g; expected %g +- %g" $name \
+                                [dict get $figures $name] $want $tolerance]
+        }
+    }
+    if {$misses ne {}} {
+        error "[join $misses {; }]\n--- ngspice rc [dict get $run code], output tail:\n[measures::tail $run]"
+    }
+    return ""
+}
+
+proc absent {names} {
+    set rows {}
+    foreach name $names {
+        lappend rows "$name absent"
+    }
+    return [join $rows \n]
+}
+
+proc assert {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $message
+    }
+    return ""
+}
+
+proc assert_near {actual expected delta message} {
+    if {abs($actual - $expected) > $delta} {
+        error "$actual != $expected within $delta: $message"
+    }
+    return ""
+}
+
+# The .control section repeats a time of the Parameters section
+proc control_time_matches {bench name} {
+    set parameters [measures::deck_parameters $bench]
+    set lets [measures::control_lets $bench]
+    assert {[dict exists $parameters $name]} ".param $name missing from benches/$bench.sp"
+    assert {[dict exists $lets $name]} "let $name missing from the .control section"
+    assert_near [dict get $lets $name] [dict get $parameters $name] 1e-12 \
+        "$name: .control [dict get $lets $name] vs .param [dict get $parameters $name]"
+    return [dict get $parameters $name]
+}
+
+# Defaults with name value overrides, -edits kept apart
+proc options {defaults overrides} {
+    set edits {}
+    if {[dict exists $overrides -edits]} {
+        set edits [dict get $overrides -edits]
+        set overrides [dict remove $overrides -edits]
+    }
+    dict for {name -} $overrides {
+        if {![dict exists $defaults $name]} {
+            error "unknown parameter $name"
+        }
+    }
+    return [list [dict merge $defaults $overrides] $edits]
+}
+
+# the IREF device is not at the bench's path
+set iref_device_renamed {{^XMOUT } {XMOUTX }}
+
+proc first_order_db {gain corner frequency highpass} {
+    set x [expr {double($frequency) / $corner}]
+    set magnitude [expr {($highpass ? $x : 1.0) / sqrt(1.0 + $x * $x)}]
+    return [expr {-20.0 * log10($gain * $magnitude)}]
+}
+
+report::read_listed
+
+# ---- kick: settle_ns ----
+
+namespace eval Kick {
+    bench kick
+    variable tolerance_ns 0.5     ;# samples 0.2 ns apart; a swapped kick is off by 50 ns
+    variable tolerance_mv 0.01
+
+    proc clean {x1 x2 args} {
+        variable bench
+        lassign [options {v0 1.2 v1 1.2 v2 1.2 a1 -0.2 a2 0.2} $args] parameters edits
+        dict set parameters x1 $x1
+        dict set parameters x2 $x2
+        return [measures::run_measure $bench kick_clean.cir -parameters $parameters -edits $edits]
+    }
+
+    proc stuck {o1 o2} {
+        variable bench
+        return [measures::run_measure $bench kick_stuck.cir -parameters [list o1 $o1 o2 $o2]]
+    }
+
+    measure_test test_up_kick_is_worse \
+        "kick 1 out until 100 ns, kick 2 until 150 ns: settle_ns is kick 2's" {
+        expect [clean 100e-9 150e-9] {
+            settle_dn_ns   100   $tolerance_ns
+            settle_up_ns   150   $tolerance_ns
+            settle_ns      150   $tolerance_ns
+            droop_mv      -200   $tolerance_mv
+            rise_mv        200   $tolerance_mv
+        }
+    }
+
+    measure_test test_down_kick_is_worse \
+        "the same with the kicks' times the other way round" {
+        expect [clean 150e-9 100e-9] {
+            settle_dn_ns   150   $tolerance_ns
+            settle_up_ns   100   $tolerance_ns
+            settle_ns      150   $tolerance_ns
+        }
+    }
+
+    measure_test test_band_is_about_each_pre_kick_value \
+        "VOUT starts at 1.0 V and moves 3 mV up between the kicks: each kick's band is about\
+         the value just before its own edge, not the first kick's or time 0's" {
+        expect [clean 100e-9 150e-9 v0 1.0 v1 1.2 v2 1.203 a1 -0.05 a2 0.08] {
+            settle_dn_ns   100   $tolerance_ns
+            settle_up_ns   150   $tolerance_ns
+            settle_ns      150   $tolerance_ns
+            droop_mv       -50   $tolerance_mv
+            rise_mv         80   $tolerance_mv
+        }
+    }
+
+    measure_test test_last_exit_not_first_entry \
+        "kick 1 re-enters at 50 ns, rings out above the band and is back at 130 ns" {
+        expect [measures::run_measure $bench kick_ring.cir] {
+            settle_dn_ns   130   $tolerance_ns
+            settle_up_ns   100   $tolerance_ns
+            settle_ns      130   $tolerance_ns
+        }
+    }
+
+    measure_test test_ramp_back \
+        "both kicks ramp back in 200 ns: last exits at 195 ns x (1 - 0.6 mV / 200 mV) + 5 ns\
+         = 199.4 ns, the reference for the two cases below" {
+        expect [stuck 0 0] {
+            settle_dn_ns   199.415   $tolerance_ns
+            settle_up_ns   199.415   $tolerance_ns
+        }
+    }
+
+    measure_test test_down_kick_no_return_gives_no_figure \
+        "kick 1 stays 1 mV below to the end of its window: no settle figure" {
+        expect [stuck 1e-3 0] [absent {settle_ns settle_up_ns settle_dn_ns}]
+    }
+
+    measure_test test_up_kick_no_return_gives_no_figure \
+        "kick 2 stays 1 mV above to the end of its window: no settle figure" {
+        expect [stuck 0 1e-3] [absent {settle_ns settle_up_ns settle_dn_ns}]
+    }
+
+    measure_test test_no_kick_gives_no_figure \
+        "kick 1 never leaves the band (a 0.3 mV dip): no settle figure" {
+        expect [measures::run_measure $bench kick_flat.cir] \
+            [absent {settle_ns settle_dn_ns settle_up_ns}]
+    }
+
+    measure_test test_missing_vout_gives_no_figure \
+        "the stimulus drives node vo, not vout: no figure at all" {
+        expect [clean 100e-9 150e-9 -edits {{\yvout\y} vo}] \
+            [absent {settle_ns settle_dn_ns settle_up_ns droop_mv rise_mv}]
+    }
+
+    measure_test test_control_times_match_deck \
+        "the .control section repeats t1, t2 and tw of the Parameters section" {
+        foreach name {t1 t2 tw} {
+            control_time_matches $bench $name
+        }
+    }
+}
+
+# ---- loop: T = -v(vout)/v(fb) ----
+
+namespace eval Loop {
+    bench loop
+
+    # Hand figures of T = polarity a0 / ((1 + jf/f1)(1 + jf/f2)(1 + jf/f3))
+    proc truth {a0 f1 f2 f3 polarity {vin 1.2}} {
+        set magnitude {{a0 f1 f2 f3 f} {
+            expr {abs($a0) / sqrt((1 + ($f / $f1) ** 2) * (1 + ($f / $f2) ** 2)
+                                  * (1 + ($f / $f3) ** 2))}
+        }}
+
+        # |T| falls monotonically: bisect |T| = 1 on log f
+        set low 1.0
+        set high 1e12
+        for {set i 0} {$i < 200} {incr i} {
+            set middle [expr {sqrt($low * $high)}]
+            if {[apply $magnitude $a0 $f1 $f2 $f3 $middle] > 1} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set unity [expr {sqrt($low * $high)}]
+
+        # unwrapped phase: the poles' lags from the DC phase (0 or 180 degrees)
+        set lag 0.0
+        foreach pole [list $f1 $f2 $f3] {
+            set lag [expr {$lag + atan($unity / $pole) * 180.0 / acos(-1)}]
+        }
+        set vout [expr {$polarity * $a0 / (1.0 + $polarity * $a0) * $vin}]
+        return [dict create \
+            gain_db           [expr {20 * log10([apply $magnitude $a0 $f1 $f2 $f3 1.0])}] \
+            ugf_mhz           [expr {$unity / 1e6}] \
+            pm_deg            [expr {180 - $lag}] \
+            vout_minus_vin_mv [expr {($vout - $vin) * 1e3}]]
+    }
+
+    # Returns the run and the hand figures
+    proc poles {a0 f1 f2 {f3 1e12} {polarity 1} {edits {}}} {
+        variable bench
+        set run [measures::run_measure $bench loop_poles.cir -edits $edits \
+                     -parameters [list a0 $a0 f1 $f1 f2 $f2 f3 $f3 polarity $polarity]]
+        return [list $run [truth $a0 $f1 $f2 $f3 $polarity]]
+    }
+
+    # ugf within 0.5 %: a 2 pi or a factor 2 error is far out
+    proc known {truth names} {
+        set tolerance {gain_db 0.05 pm_deg 0.3 vout_minus_vin_mv 0.001}
+        set rows {}
+        foreach name $names {
+            set value [dict get $truth $name]
+            if {$name eq "ugf_mhz"} {
+                lappend rows "$name $value [expr {0.005 * $value}]"
+            } else {
+                lappend rows "$name $value [dict get $tolerance $name]"
+            }
+        }
+        return [join $rows \n]
+    }
+
+    measure_test test_two_pole_60_deg \
+        "A0 1000, poles 1 kHz and 1.5 MHz: 60 dB, UGF 0.866 MHz, PM 60.06 deg, and\
+         VOUT - VIN = -VIN/(1 + A0) = -1.1988 mV" {
+        lassign [poles 1000 1e3 1.5e6] run truth
+        expect $run [known $truth {gain_db ugf_mhz pm_deg vout_minus_vin_mv}]
+    }
+
+    measure_test test_gain_is_read_at_1_hz \
+        "A0 1e4 with its first pole at 2 Hz: |T(1 Hz)| is 79.03 dB, not the 80 dB at DC" {
+        lassign [poles 1e4 2.0 10e6] run truth
+        expect $run [known $truth {gain_db ugf_mhz pm_deg vout_minus_vin_mv}]
+    }
+
+    measure_test test_three_pole_low_margin \
+        "A0 1000, poles 1 kHz, 0.5 MHz, 1 MHz: PM 11.5 deg, UGF 0.572 MHz" {
+        lassign [poles 1000 1e3 0.5e6 1e6] run truth
+        expect $run [known $truth {gain_db ugf_mhz pm_deg}]
+    }
+
+    measure_test test_negative_margin_is_negative \
+        "A0 1e4, poles 1 kHz, 0.3 MHz, 0.5 MHz: arg T passes -180 deg before |T| = 1; pm_deg\
+         is negative (a wrapped phase would give about +330)" {
+        lassign [poles 1e4 1e3 0.3e6 0.5e6] run truth
+        assert {[dict get $truth pm_deg] < -10} "hand margin [dict get $truth pm_deg] is not below -10"
+        expect $run [known $truth {gain_db ugf_mhz pm_deg}]
+    }
+
+    measure_test test_no_unity_crossing_gives_no_ugf \
+        "A0 0.5: |T| < 1 everywhere; gain_db is -6.02 dB, ugf_mhz and pm_deg absent" {
+        lassign [poles 0.5 1e3 0.5e6 1e6] run truth
+        expect $run {
+            gain_db   [dict get $truth gain_db]   0.05
+            ugf_mhz   absent
+            pm_deg    absent
+        }
+    }
+
+    measure_test test_positive_feedback_gives_no_margin \
+        "the loop's sign inverted (T = -A at DC, a latch): no phase margin may be reported\
+         (the unwrapped phase starts at 180 deg, so 180 + arg T is 240 deg)" {
+        lassign [poles 1000 1e3 1.5e6 1e12 -1] run
+        expect $run {pm_deg absent}
+    }
+
+    measure_test test_missing_fb_gives_no_figure \
+        "the stimulus has no node fb: no figure" {
+        lassign [poles 1000 1e3 1.5e6 1e12 1 {{\yfb\y} fbx}] run
+        expect $run [absent {gain_db ugf_mhz pm_deg}]
+    }
+}
+
+# ---- sat: least margin ----
+
+namespace eval Sat {
+    bench sat
+    variable first  xamp.xm1.nsg13_hv_pmos
+    variable last   xrep.xmr2.nsg13_hv_nmos
+    variable listed 21
+
+    proc stub {pick {vsat 0.8} {edits {}}} {
+        variable bench
+        return [measures::run_measure $bench sat_stub.cir -kit 1 -edits $edits \
+                    -parameters [list pick $pick vsat $vsat vtri 0.05 vzds 0.02]]
+    }
+
+    # margin lines (margin DEVICE: VALUE mV), a garbled one is an error
+    proc margins {run} {
+        set margins [dict create]
+        foreach line [split [dict get $run output] \n] {
+            if {![string match "margin *" $line] || ![string match "* mV" $line]} {
+                continue
+            }
+            set body [string range $line [string length "margin "] end-[string length " mV"]]
+            set colon [string first ": " $body]
+            if {$colon < 0 || [string first ": " $body [expr {$colon + 2}]] >= 0} {
+                error "garbled margin line: $line"
+            }
+            dict set margins [string range $body 0 [expr {$colon - 1}]] \
+                [measures::decimal [string range $body [expr {$colon + 2}] end]]
+        }
+        return $margins
+    }
+
+    proc least_is {run device} {
+        variable listed
+        set margins [margins $run]
+        assert {[dict size $margins] == $listed} \
+            "margins printed: [dict size $margins]\n[measures::tail $run]"
+        assert {[dict get $margins $device] < 0} \
+            "$device is in triode: [dict get $margins $device] mV"
+        set least ""
+        dict for {name value} $margins {
+            if {$least eq "" || $value < [dict get $margins $least]} {
+                set least $name
+            }
+        }
+        assert {$least eq $device} "least margin at $least, not $device"
+        expect $run {
+            sat_margin_mv   [dict get $margins $device]   0.01
+            mz_vds_mv       20.0                          0.01
+        }
+
+        # two PMOS of the same size, VDS 10 mV apart, differ by 10 mV in margin (mV units)
+        set step [expr {[dict get $margins xbias.xmptc.nsg13_hv_pmos]
+                        - [dict get $margins xbias.xmpt.nsg13_hv_pmos]}]
+        assert_near $step 10.0 0.1 "margin step of XMPTC over XMPT"
+        set overdrive [measures::figure $run mz_vov_mv]
+        assert {0 < $overdrive && $overdrive < 1000} "MZ VGS - VT $overdrive mV not within (0, VGS)"
+        return ""
+    }
+
+    measure_test test_least_first_in_list \
+        "XAMP.XM1 (first listed) in triode: it sets sat_margin_mv" {
+        least_is [stub 1] $first
+    }
+
+    measure_test test_least_last_in_list \
+        "XREP.XMR2 (last listed) in triode: it sets sat_margin_mv" {
+        least_is [stub 21] $last
+    }
+
+    measure_test test_all_saturated_above_1_volt \
+        "every device saturated with more than 1 V to spare: sat_margin_mv is still the least\
+         printed margin (about 1.25 V), not a starting value" {
+        set run [stub 0 1.6]
+        set margins [margins $run]
+        assert {[dict size $margins] == $listed} [measures::tail $run]
+        expect $run {
+            sat_margin_mv   [tcl::mathfunc::min {*}[dict values $margins]]   0.01
+        }
+    }
+
+    measure_test test_missing_device_gives_no_figure \
+        "XBIAS.XM7 is not in the circuit: sat_margin_mv must not be printed" {
+        expect [stub 0 0.8 {{^XM7 } {XM7X }}] {sat_margin_mv absent}
+    }
+
+    measure_test test_missing_first_device_gives_no_figure \
+        "XAMP.XM1 (first listed) is not in the circuit: sat_margin_mv must not be printed" {
+        expect [stub 0 0.8 {{^XM1 } {XM1X }}] {sat_margin_mv absent}
+    }
+}
+
+# ---- psrr: AC rejection at VOUT ----
+
+namespace eval Psrr {
+    bench psrr
+    variable tolerance_db 0.05    ;# a factor 2 is 6 dB; 100 kHz and 1 MHz differ by 17 dB here
+    variable names {psrr100k_db psrr1m_db avss_rej100k_db avss_rej1m_db}
+
+    proc paths {args} {
+        variable bench
+        lassign [options {vos 1e-3 iref 10e-6 gd 0.01 fd 1e6 gs 0.1 fs 300e3} $args] \
+            parameters edits
+        return [measures::run_measure $bench psrr_paths.cir -kit 1 -edits $edits \
+                    -parameters $parameters]
+    }
+
+    proc truth {args} {
+        variable tolerance_db
+        lassign [options {gd 0.01 fd 1e6 gs 0.1 fs 300e3} $args] path
+        dict with path {
+            return [join [list \
+                "psrr100k_db     [first_order_db $gd $fd 100e3 1]   $tolerance_db" \
+                "psrr1m_db       [first_order_db $gd $fd 1e6   1]   $tolerance_db" \
+                "avss_rej100k_db [first_order_db $gs $fs 100e3 0]   $tolerance_db" \
+                "avss_rej1m_db   [first_order_db $gs $fs 1e6   0]   $tolerance_db"] \n]
+        }
+    }
+
+    proc none {} {
+        variable names
+        return [absent $names]
+    }
+
+    measure_test test_known_first_order_paths \
+        "AVDD: 0.01 x high-pass at 1 MHz: 60.04 dB at 100 kHz, 43.01 dB at 1 MHz (rejection\
+         falls with frequency). AVSS: 0.1 x low-pass at 300 kHz: 20.46 dB and 30.83 dB (rises)" {
+        expect [paths] [truth]
+    }
+
+    measure_test test_other_corners \
+        "AVDD: 0.003 x high-pass at 200 kHz; AVSS: 0.02 x low-pass at 2 MHz" {
+        expect [paths gd 0.003 fd 200e3 gs 0.02 fs 2e6] [truth gd 0.003 fd 200e3 gs 0.02 fs 2e6]
+    }
+
+    measure_test test_offset_9_mv_is_valid \
+        "VOUT - VIN = -9 mV and IREF 5.5 uA: inside the gate, figures as usual" {
+        expect [paths vos -9e-3 iref 5.5e-6] [truth]
+    }
+
+    measure_test test_offset_above_gate_gives_no_figure \
+        "VOUT - VIN = +12 mV: not the running operating point, no figure" {
+        expect [paths vos 12e-3] [none]
+    }
+
+    measure_test test_offset_below_gate_gives_no_figure \
+        "VOUT - VIN = -12 mV: no figure" {
+        expect [paths vos -12e-3] [none]
+    }
+
+    measure_test test_iref_low_gives_no_figure \
+        "IREF 4.5 uA (below 5 uA): no figure" {
+        expect [paths iref 4.5e-6] [none]
+    }
+
+    measure_test test_iref_high_gives_no_figure \
+        "IREF 21 uA (above 20 uA): no figure; 19 uA is inside and gives figures" {
+        expect [paths iref 21e-6] [none]
+        expect [paths iref 19e-6] [truth]
+    }
+
+    measure_test test_missing_vout_gives_no_figure \
+        "the stimulus drives node vo, not vout: no figure" {
+        expect [paths -edits {{^EOUT vout } {EOUT vo }}] [none]
+    }
+
+    measure_test test_missing_iref_device_gives_no_figure \
+        "no device at XDUT.XI.XMOUT: IREF cannot be read, no figure" {
+        expect [paths -edits $::iref_device_renamed] [none]
+    }
+
+    measure_test test_missing_avss_source_gives_no_avss_figure \
+        "no source VSS (AVSS is a plain 0 V node): the AVSS rejection cannot be measured" {
+        expect [paths -edits {{^VSS  avss 0 dc 0 ac 0} {RSS avss 0 1}}] \
+            [absent {avss_rej100k_db avss_rej1m_db}]
+    }
+}
+
+# ---- offset: VOUT - VIN ----
+
+namespace eval Offset {
+    bench offset
+    variable tolerance_mv 0.001
+
+    proc follower {vos {iref 10e-6} {edits {}}} {
+        variable bench
+        return [measures::run_measure $bench offset_follower.cir -kit 1 -edits $edits \
+                    -parameters [list vos $vos iref $iref]]
+    }
+
+    measure_test test_positive_offset \
+        "VOUT 3.7 mV above VIN: vos_mv = 3.7" {
+        expect [follower 3.7e-3] {vos_mv   3.7   $tolerance_mv}
+    }
+
+    measure_test test_negative_offset \
+        "VOUT 2.1 mV below VIN: vos_mv = -2.1 (sign kept: VOUT - VIN, not VIN - VOUT)" {
+        expect [follower -2.1e-3] {vos_mv   -2.1   $tolerance_mv}
+    }
+
+    measure_test test_large_offset_is_still_reported \
+        "VOUT 25 mV above VIN with IREF 19 uA: the offset bench has no VOUT gate, 25.0" {
+        expect [follower 25e-3 19e-6] {vos_mv   25.0   $tolerance_mv}
+    }
+
+    measure_test test_iref_low_gives_no_figure \
+        "IREF 4.5 uA: the reference is not running, no vos_mv" {
+        expect [follower 1e-3 4.5e-6] {vos_mv absent}
+    }
+
+    measure_test test_iref_high_gives_no_figure \
+        "IREF 21 uA: no vos_mv" {
+        expect [follower 1e-3 21e-6] {vos_mv absent}
+    }
+
+    measure_test test_missing_vin_gives_no_figure \
+        "the stimulus has no node vin (it is vi): no vos_mv" {
+        expect [follower 1e-3 10e-6 {{\yvin\y} vi}] {vos_mv absent}
+    }
+
+    measure_test test_missing_iref_device_gives_no_figure \
+        "no device at XDUT.XI.XMOUT: no vos_mv" {
+        expect [follower 1e-3 10e-6 $::iref_device_renamed] {vos_mv absent}
+    }
+}
+
+# ---- power: average AVDD current ----
+
+namespace eval Power {
+    bench power
+    variable tolerance_ua 0.05    ;# the 10 ns step at 35 us moves an average by 0.1 % of the step
+
+    proc supply {i1 i2 args} {
+        variable bench
+        lassign [options {i0 1e-3 vos 1e-3 iref 10e-6} $args] defaults edits
+        set parameters [list i0 [dict get $defaults i0] i1 $i1 i2 $i2 \
+                            vos [dict get $defaults vos] iref [dict get $defaults iref]]
+        return [measures::run_measure $bench power_supply.cir -kit 1 -edits $edits \
+                    -parameters $parameters]
+    }
+
+    measure_test test_steady_current \
+        "150 uA from 29.5 us on, after a 1 mA surge: idd_ua = 150 (the surge is outside both\
+         averages)" {
+        expect [supply 150e-6 150e-6] {idd_ua   150.0   $tolerance_ua}
+    }
+
+    measure_test test_last_window_is_reported_rising \
+        "150 uA then 150.6 uA from 35 us (0.4 %, settled): idd_ua is the later 150.6" {
+        expect [supply 150e-6 150.6e-6] {idd_ua   150.6   $tolerance_ua}
+    }
+
+    measure_test test_last_window_is_reported_falling \
+        "150 uA then 149.4 uA from 35 us (0.4 %): idd_ua = 149.4" {
+        expect [supply 150e-6 149.4e-6] {idd_ua   149.4   $tolerance_ua}
+    }
+
+    measure_test test_rising_current_not_settled_gives_no_figure \
+        "150 uA then 151.2 uA (0.8 %): not settled, no idd_ua" {
+        expect [supply 150e-6 151.2e-6] {idd_ua absent}
+    }
+
+    measure_test test_falling_current_not_settled_gives_no_figure \
+        "150 uA then 148.8 uA (0.8 %): no idd_ua" {
+        expect [supply 150e-6 148.8e-6] {idd_ua absent}
+    }
+
+    measure_test test_offset_gate_gives_no_figure \
+        "VOUT - VIN = -12 mV: not running, no idd_ua" {
+        expect [supply 150e-6 150e-6 vos -12e-3] {idd_ua absent}
+    }
+
+    measure_test test_iref_gate_gives_no_figure \
+        "IREF 4.5 uA: no idd_ua" {
+        expect [supply 150e-6 150e-6 iref 4.5e-6] {idd_ua absent}
+    }
+
+    measure_test test_missing_supply_source_gives_no_figure \
+        "AVDD is driven by VDDX, not VDD: no i(vdd), no idd_ua" {
+        expect [supply 150e-6 150e-6 -edits {{^VDD  avdd} {VDDX avdd}}] {idd_ua absent}
+    }
+}
+
+# ---- pdown: current in power-down ----
+
+namespace eval Pdown {
+    bench pdown
+
+    proc supply {args} {
+        variable bench
+        lassign [options {dvpd 0.8e-3 vos 1e-3 iref 10e-6} $args] given edits
+        set parameters [list ion 150e-6 imid 2e-6 ipd 0.1e-6 vos [dict get $given vos] \
+                            vpd0 0.3 dvpd [dict get $given dvpd] iref [dict get $given iref]]
+        return [measures::run_measure $bench pdown_supply.cir -kit 1 -edits $edits \
+                    -parameters $parameters]
+    }
+
+    proc none {} {
+        return [absent {idd_pd_ua vout_pd_mv}]
+    }
+
+    measure_test test_known_pd_current_and_vout \
+        "2 uA in PD to 34 us, 0.1 uA from 35 us: idd_pd_ua = 0.1 (not the 2 uA before); VOUT\
+         0.3 V moving +0.8 mV from 30 to 40 us: vout_pd_mv = 300 + 0.75 x 0.8 = 300.6. IREF is\
+         1 nA in PD: the gate reads it at 14 us" {
+        expect [supply] {
+            idd_pd_ua     0.1     0.002
+            vout_pd_mv    300.6   0.01
+        }
+    }
+
+    measure_test test_vout_falling_in_pd \
+        "VOUT moving -0.8 mV from 30 to 40 us: vout_pd_mv = 299.4" {
+        expect [supply dvpd -0.8e-3] {
+            idd_pd_ua     0.1     0.002
+            vout_pd_mv    299.4   0.01
+        }
+    }
+
+    measure_test test_vout_rising_not_settled_gives_no_figure \
+        "VOUT moving +1.5 mV from 30 to 40 us: no figures" {
+        expect [supply dvpd 1.5e-3] [none]
+    }
+
+    measure_test test_vout_falling_not_settled_gives_no_figure \
+        "VOUT moving -1.5 mV from 30 to 40 us: no figures" {
+        expect [supply dvpd -1.5e-3] [none]
+    }
+
+    measure_test test_offset_before_pd_gives_no_figure \
+        "VOUT - VIN = 12 mV before PD: the IP did not run, no figures" {
+        expect [supply vos 12e-3] [none]
+    }
+
+    measure_test test_iref_before_pd_gives_no_figure \
+        "IREF 21 uA before PD: no figures" {
+        expect [supply iref 21e-6] [none]
+    }
+
+    measure_test test_missing_vout_gives_no_figure \
+        "the stimulus drives node vo, not vout: no figures" {
+        expect [supply -edits {{^VOUT vout } {VOUT vo }}] [none]
+    }
+}
+
+# ---- wake and startup: ready_us ----
+
+# ready_us is the later of VOUT's last exit from +-0.6 mV and the AVDD current's last exit
+# from +-1 % of their final values, from a start time (the PD edge, or the end of the AVDD
+# ramp). In the stimuli a value held 0.9 mV or 1.5 % off and stepped to its final value in
+# 10 ns exits at the hold's end + 3.3 ns.
+namespace eval Settle {
+    variable tolerance_us 0.02    ;# samples at most 10 ns apart at the exit; a wrong band moves it us
+    variable exit         3.33e-9
+    variable defaults {ov 0.02 dvh 0.9e-3 vos 1e-3 isurge 300e-6 ri 0.015 idf 150e-6 iref 10e-6}
+}
+
+# Settle helpers, with hold ends tv and ti counted from the start time
+proc settle_helpers {} {
+    uplevel 1 {
+        proc settle {tv ti args} {
+            variable bench
+            variable stimulus
+            variable defaults
+            variable start
+            lassign [options $defaults $args] parameters edits
+            set from [expr {[dict exists $parameters tramp] ? [dict get $parameters tramp] : $start}]
+            dict set parameters tv [expr {$from + $tv}]
+            dict set parameters ti [expr {$from + $ti}]
+            return [measures::run_measure $bench $stimulus -kit 1 -edits $edits \
+                        -parameters $parameters]
+        }
+
+        proc ready {t {name ready_us}} {
+            variable exit
+            variable tolerance_us
+            return "$name [expr {($t + $exit) * 1e6}] $tolerance_us"
+        }
+    }
+}
+
+# Cases shared by wake and startup
+proc settle_cases {} {
+    uplevel 1 {
+        measure_test test_vout_settles_last \
+            "VOUT held 0.9 mV above to 8 us, the current 1.5 % above to 5 us: ready_us = 8" {
+            expect [settle 8e-6 5e-6] [ready 8e-6]
+        }
+
+        measure_test test_current_settles_last \
+            "VOUT held 0.9 mV below to 5 us, the current 1.5 % below to 11 us: ready_us = 11" {
+            expect [settle 5e-6 11e-6 dvh -0.9e-3 ri -0.015] [ready 11e-6]
+        }
+
+        measure_test test_band_is_about_final_vout_not_vin \
+            "VOUT settles 5 mV above VIN: the band is about VOUT's final value, ready_us = 8" {
+            expect [settle 8e-6 5e-6 vos 5e-3] [ready 8e-6]
+        }
+
+        measure_test test_vout_inside_band_is_ignored \
+            "VOUT held 0.4 mV off (inside +-0.6 mV) to 20 us, the current 1.5 % off to 8 us:\
+             ready_us = 8 (a narrower VOUT band would say 20)" {
+            expect [settle 20e-6 8e-6 dvh 0.4e-3] [ready 8e-6]
+        }
+
+        measure_test test_current_inside_band_is_ignored \
+            "the current held 0.5 % off (inside +-1 %) to 20 us, VOUT 0.9 mV off to 8 us:\
+             ready_us = 8 (a narrower current band would say 20)" {
+            expect [settle 8e-6 20e-6 ri -0.005] [ready 8e-6]
+        }
+
+        measure_test test_settled_29_us_after_start \
+            "VOUT settles 29 us after the start, 11 us before the run's end: ready_us = 29" {
+            expect [settle 29e-6 5e-6] [ready 29e-6]
+        }
+
+        measure_test test_vout_still_moving_gives_no_figure \
+            "VOUT settles 31 us after the start, within 10 us of the run's end: no ready_us" {
+            expect [settle 31e-6 5e-6] {ready_us absent}
+        }
+
+        measure_test test_current_still_moving_gives_no_figure \
+            "the current settles 31 us after the start: no ready_us" {
+            expect [settle 5e-6 31e-6] {ready_us absent}
+        }
+
+        measure_test test_offset_gate_high_gives_no_figure \
+            "final VOUT - VIN = +12 mV: not a valid state, no ready_us" {
+            expect [settle 8e-6 5e-6 vos 12e-3] {ready_us absent}
+        }
+
+        measure_test test_offset_gate_low_gives_no_figure \
+            "final VOUT - VIN = -12 mV: no ready_us" {
+            expect [settle 8e-6 5e-6 vos -12e-3] {ready_us absent}
+        }
+
+        measure_test test_iref_low_gives_no_figure \
+            "final IREF 4.5 uA: no ready_us" {
+            expect [settle 8e-6 5e-6 iref 4.5e-6] {ready_us absent}
+        }
+
+        measure_test test_iref_high_gives_no_figure \
+            "final IREF 21 uA: no ready_us" {
+            expect [settle 8e-6 5e-6 iref 21e-6] {ready_us absent}
+        }
+
+        measure_test test_missing_vout_gives_no_figure \
+            "the stimulus drives node vo, not vout: no ready_us" {
+            expect [settle 8e-6 5e-6 -edits {{^VOUT vout } {VOUT vo }}] {ready_us absent}
+        }
+
+        measure_test test_missing_supply_source_gives_no_figure \
+            "AVDD is driven by VDDX, not VDD: no AVDD current, no ready_us" {
+            expect [settle 8e-6 5e-6 -edits {{^VDD  avdd} {VDDX avdd}}] {ready_us absent}
+        }
+
+        measure_test test_missing_iref_device_gives_no_figure \
+            "no device at XDUT.XI.XMOUT: no ready_us" {
+            expect [settle 8e-6 5e-6 -edits $::iref_device_renamed] {ready_us absent}
+        }
+    }
+}
+
+# ---- wake: ready_us from the PD edge ----
+
+namespace eval Wake {
+    bench wake
+    variable stimulus     wake_settle.cir
+    variable start        2e-6
+    variable tolerance_us $::Settle::tolerance_us
+    variable exit         $::Settle::exit
+    variable defaults     [dict merge $::Settle::defaults {vpdo 0.05 ipdo 0.1e-6}]
+    settle_helpers
+    settle_cases
+
+    measure_test test_nothing_moves_gives_no_figure \
+        "VOUT and the current sit at their final values from time 0: no wake-up is seen after\
+         the PD edge, no ready_us (not 0)" {
+        expect [settle 8e-6 5e-6 vpdo 1.201 ov 0 dvh 0 ipdo 150e-6 isurge 150e-6 ri 0] \
+            {ready_us absent}
+    }
+
+    measure_test test_control_times_match_deck \
+        "the .control section repeats tpd of the Parameters section (2 us)" {
+        set tpd [control_time_matches $bench tpd]
+        assert_near $tpd $start 1e-12 "wake_settle.cir puts the PD edge at 2 us"
+    }
+}
+
+# ---- startup: ready_us from the ramp's end ----
+
+namespace eval Startup {
+    bench startup
+    variable stimulus     startup_settle.cir
+    variable start        1e-6
+    variable tolerance_us $::Settle::tolerance_us
+    variable exit         $::Settle::exit
+    variable defaults     [dict merge $::Settle::defaults {tramp 1e-6 isu 0.5e-6}]
+    settle_helpers
+    settle_cases
+
+    measure_test test_iref_and_start_current \
+        "IREF 12.5 uA, XMSU 0.5 uA after a 30 uA kick: iref_ua = 12.5, istart_pct = 4.0" {
+        expect [settle 8e-6 5e-6 iref 12.5e-6] "
+            iref_ua      12.5   0.001
+            istart_pct   4.0    0.01
+            [ready 8e-6]
+        "
+    }
+
+    measure_test test_slow_ramp_counts_from_its_end \
+        "a 100 us ramp, VOUT settling 10 us and the current 5 us after it: ready_us = 10" {
+        expect [settle 10e-6 5e-6 tramp 100e-6] [ready 10e-6]
+    }
+
+    measure_test test_settled_before_ramp_end_is_zero \
+        "a 10 us ramp, all settled by 6 us (4 us before its end): ready_us = 0" {
+        expect [settle -4e-6 -5e-6 tramp 10e-6] {ready_us   0.0   1e-6}
+    }
+
+    measure_test test_iref_gate_still_prints_iref \
+        "IREF 4.5 uA: no ready_us, and iref_ua = 4.5 says why" {
+        expect [settle 8e-6 5e-6 iref 4.5e-6] {
+            ready_us   absent
+            iref_ua    4.5   0.001
+        }
+    }
+
+    measure_test test_missing_start_device_gives_no_istart \
+        "no device at XDUT.XI.XMSU: no istart_pct" {
+        expect [settle 8e-6 5e-6 -edits {{^XMSU } {XMSUX }}] {istart_pct absent}
+    }
+
+    # ready_from_start_us: the same last exit counted from the ramp's start at time 0
+
+    measure_test test_ready_from_start_counts_from_time_zero \
+        "a 100 us ramp, VOUT settling 10 us after it: ready_from_start_us = 110, ready_us = 10\
+         (one counted from the other's start would be off by 100)" {
+        expect [settle 10e-6 5e-6 tramp 100e-6] "
+            [ready 110e-6 ready_from_start_us]
+            [ready 10e-6]
+        "
+    }
+
+    measure_test test_ready_from_start_takes_the_later_exit \
+        "the current settles last, 11 us after a 1 us ramp: ready_from_start_us = 12" {
+        expect [settle 5e-6 11e-6 dvh -0.9e-3 ri -0.015] "
+            [ready 12e-6 ready_from_start_us]
+            [ready 11e-6]
+        "
+    }
+
+    measure_test test_ready_from_start_before_ramp_end_is_not_zero \
+        "a 10 us ramp, all settled by 6 us: ready_from_start_us = 6 while ready_us = 0" {
+        expect [settle -4e-6 -5e-6 tramp 10e-6] "
+            [ready 6e-6 ready_from_start_us]
+            ready_us   0.0   1e-6
+        "
+    }
+
+    measure_test test_ready_from_start_offset_gate_gives_no_figure \
+        "final VOUT - VIN = +12 mV: not a valid state, no ready_from_start_us" {
+        expect [settle 8e-6 5e-6 vos 12e-3] [absent {ready_from_start_us ready_us}]
+    }
+
+    measure_test test_ready_from_start_iref_gate_gives_no_figure \
+        "final IREF 21 uA: no ready_from_start_us, and iref_ua = 21 says why" {
+        expect [settle 8e-6 5e-6 iref 21e-6] {
+            ready_from_start_us   absent
+            iref_ua               21.0   0.001
+        }
+    }
+
+    measure_test test_ready_from_start_still_moving_gives_no_figure \
+        "VOUT settles 31 us after the ramp, within 10 us of the run's end: no\
+         ready_from_start_us" {
+        expect [settle 31e-6 5e-6] [absent {ready_from_start_us ready_us}]
+    }
+}
+
+# ---- conversion: worst_err_mv ----
+
+namespace eval Conversion {
+    bench conversion
+    variable tolerance_mv 0.002   ;# the PWL holds each error exactly; a kick is 50 mV
+
+    # small unequal errors of the ten trials (mV), a case sets the worst one
+    variable base {0.10 -0.25 0.30 -0.15 0.20 -0.35 0.05 0.40 -0.20 0.15}
+
+    proc trials {args} {
+        variable bench
+        variable base
+        lassign [options [list errors $base vos 1e-3 iref 10e-6] $args] given edits
+        set parameters [list vos [dict get $given vos] iref [dict get $given iref] kick 0.05]
+        set k 0
+        foreach error [dict get $given errors] {
+            lappend parameters e$k [expr {$error * 1e-3}]
+            incr k
+        }
+        return [measures::run_measure $bench conversion_trials.cir -kit 1 -edits $edits \
+                    -parameters $parameters]
+    }
+
+    proc with_error {k error} {
+        variable base
+        return [lreplace $base $k $k $error]
+    }
+
+    measure_test test_worst_in_first_trial \
+        "trial 0 ends 0.7 mV below: worst_err_mv = 0.7; VOUT - VIN 1 mV, IREF 10 uA" {
+        expect [trials errors [with_error 0 -0.7]] {
+            worst_err_mv        0.7    $tolerance_mv
+            vout_minus_vin_mv   1.0    0.001
+            iref_ua             10.0   0.001
+        }
+    }
+
+    measure_test test_worst_in_last_trial \
+        "trial 9 ends 0.9 mV above: worst_err_mv = 0.9" {
+        expect [trials errors [with_error 9 0.9]] {worst_err_mv   0.9   $tolerance_mv}
+    }
+
+    measure_test test_worst_in_middle_trial \
+        "trial 4 ends 0.8 mV below, later trials smaller: worst_err_mv = 0.8" {
+        expect [trials errors [with_error 4 -0.8]] {worst_err_mv   0.8   $tolerance_mv}
+    }
+
+    measure_test test_settled_reference_is_before_t0 \
+        "VOUT 5 mV above VIN before t0 (errors are about VOUT there, not VIN): 0.4" {
+        expect [trials vos 5e-3] {
+            worst_err_mv        0.4   $tolerance_mv
+            vout_minus_vin_mv   5.0   0.001
+        }
+    }
+
+    measure_test test_offset_gate_gives_no_figure \
+        "VOUT - VIN = 12 mV before t0: no worst_err_mv (vout_minus_vin_mv says 12)" {
+        expect [trials vos 12e-3] {
+            worst_err_mv        absent
+            vout_minus_vin_mv   12.0   0.001
+        }
+    }
+
+    measure_test test_negative_offset_gate_gives_no_figure \
+        "VOUT - VIN = -12 mV before t0: no worst_err_mv" {
+        expect [trials vos -12e-3] {worst_err_mv absent}
+    }
+
+    measure_test test_iref_low_gives_no_figure \
+        "IREF 4.5 uA before t0: no worst_err_mv" {
+        expect [trials iref 4.5e-6] {worst_err_mv absent}
+    }
+
+    measure_test test_iref_high_gives_no_figure \
+        "IREF 21 uA before t0: no worst_err_mv" {
+        expect [trials iref 21e-6] {worst_err_mv absent}
+    }
+
+    measure_test test_missing_vout_gives_no_figure \
+        "the stimulus drives node vo, not vout: no worst_err_mv" {
+        expect [trials -edits {{^VOUT vout } {VOUT vo }}] {worst_err_mv absent}
+    }
+
+    measure_test test_missing_iref_device_gives_no_figure \
+        "no device at XDUT.XI.XMOUT: no worst_err_mv" {
+        expect [trials -edits $::iref_device_renamed] {worst_err_mv absent}
+    }
+
+    measure_test test_control_times_match_deck \
+        "the .control section repeats t0 of the Parameters section (30 us, as the case)" {
+        set t0 [control_time_matches $bench t0]
+        assert_near $t0 30e-6 1e-12 "conversion_trials.cir starts its trials at 30 us"
+    }
+}
+
+# ---- ibias: IREF, ready, wake ----
+
+namespace eval Ibias {
+    bench ibias
+    variable tolerance_us 0.005   ;# meas interpolates the band crossing
+    variable exit         3.33e-9 ;# after each hold's end
+    variable defaults {
+        tramp 1e-6  tsettle 20e-6  tpdhigh 10e-6  twake 30e-6  tr0 0.5e-6
+        ipre 10e-6  ifin 10.2e-6   dpre 0  dfin 0
+        ion 40e-6   imid 5e-6  ipd 0.05e-6  isu0 0.2e-6  isupk 0.8e-6
+    }
+    variable figures {iref_ua istart_pct ready_us wake_us}
+
+    # tready after time 0, twake after PD falls
+    proc reference {tready twake args} {
+        variable bench
+        variable defaults
+        lassign [options $defaults $args] parameters edits
+        set release [expr {[dict get $parameters tramp] + [dict get $parameters tsettle]
+                           + [dict get $parameters tpdhigh]}]
+        dict set parameters tready $tready
+        dict set parameters twoke [expr {$release + $twake}]
+        return [measures::run_measure $bench ibias_ref.cir -kit 1 -edits $edits \
+                    -parameters $parameters]
+    }
+
+    proc after_hold {t} {
+        variable exit
+        return [expr {$t + $exit * 1e6}]
+    }
+
+    measure_test test_known_figures \
+        "IREF 10 uA before PD, last entry 5 us (first entry 3 us); 10.2 uA at the end, last\
+         entry 6 us after PD falls: ready_us = 4 (from the ramp's end at 1 us), wake_us = 6,\
+         iref_ua = 10.2; PD current 5 uA then 0.05 uA: ipd_ua = 0.05; XMSU 0.8 uA in the last\
+         2 us (2.4 uA before them): istart_pct = 100 x 0.8 / 10.2 = 7.84" {
+        expect [reference 5e-6 6e-6] {
+            iref_ua      10.2                        0.001
+            ready_us     [after_hold 4]              $tolerance_us
+            wake_us      [after_hold 6]              $tolerance_us
+            ipd_ua       0.05                        0.0005
+            istart_pct   [expr {100 * 0.8 / 10.2}]   0.02
+        }
+    }
+
+    measure_test test_ready_later_than_wake \
+        "last entries 12 us (ready_us 11) and 3 us after PD falls (wake_us 3)" {
+        expect [reference 12e-6 3e-6] {
+            ready_us   [after_hold 11]   $tolerance_us
+            wake_us    [after_hold 3]    $tolerance_us
+        }
+    }
+
+    measure_test test_settled_before_ramp_end_is_zero \
+        "a 10 us ramp, IREF settled at 5 us: ready_us = 0; wake_us still 6" {
+        expect [reference 5e-6 6e-6 tramp 10e-6] {
+            ready_us   0.0              1e-6
+            wake_us    [after_hold 6]   $tolerance_us
+        }
+    }
+
+    measure_test test_still_ramping_at_pd_gives_no_ready \
+        "IREF ramps 5 % over the last 2 us before PD: it is 2.5 % off its average when PD\
+         rises, so it never stays within 1 %: no ready_us" {
+        expect [reference 5e-6 6e-6 dpre 0.05] {ready_us absent}
+    }
+
+    measure_test test_still_ramping_at_end_gives_no_wake \
+        "IREF ramps 5 % over the last 2 us of the run: no wake_us" {
+        expect [reference 5e-6 6e-6 dfin 0.05] {wake_us absent}
+    }
+
+    measure_test test_reference_never_starts_gives_no_figure \
+        "IREF stays 0: no iref_ua, istart_pct, ready_us or wake_us" {
+        expect [reference 5e-6 6e-6 ipre 0 ifin 0] [absent $figures]
+    }
+
+    measure_test test_missing_load_source_gives_no_figure \
+        "IREF is not read through VLOAD (it is VLOADX): no IREF figure" {
+        expect [reference 5e-6 6e-6 -edits {{^vload } {vloadx }}] [absent $figures]
+    }
+
+    measure_test test_missing_start_device_gives_no_istart \
+        "no device at XDUT.XI.XMSU: no istart_pct; iref_ua still 10.2" {
+        expect [reference 5e-6 6e-6 -edits {{^XMSU } {XMSUX }}] {
+            istart_pct   absent
+            iref_ua      10.2   0.001
+        }
+    }
+}
+
+# ---- ibias_out: compliance ----
+
+namespace eval IbiasOut {
+    bench ibias_out
+    variable supply     {iref_ua sdc_pct_per_v s100k_pct_per_v}
+    variable compliance {iout06_ua iout19_ua compl_pct}
+
+    proc ideal {args} {
+        variable bench
+        set defaults {ia0 10e-6 sa 0.02 ca 1e-12 ib0 10e-6 b1 0.05 b2 0.0 bump 0.0}
+        lassign [options $defaults $args] given edits
+        return [measures::run_measure $bench ibias_out_ideal.cir -edits $edits \
+                    -parameters [dict merge {vdd 3.3} $given]]
+    }
+
+    proc s100k {ia0 sa ca} {
+        return [expr {100 * hypot($ia0 * $sa, 2 * acos(-1) * 100e3 * $ca) / $ia0}]
+    }
+
+    measure_test test_known_figures_worst_above \
+        "A: 10 uA, +2 %/V at DC, 1 pF to AVDD: s100k = |0.2 uA + j 0.628 uA| / 10 uA = 6.59 %/V.\
+         B: 10 uA + 5 %/V about 1.2 V: 9.7 uA at 0.6 V, 10.35 uA at 1.9 V, compl_pct 3.5 (the\
+         rise to 1.9 V, not the 3.0 fall to 0.6 V)" {
+        expect [ideal] {
+            iref_ua           10.0                        0.001
+            sdc_pct_per_v     2.0                         0.001
+            s100k_pct_per_v   [s100k 10e-6 0.02 1e-12]    0.005
+            iout06_ua         9.7                         0.001
+            iout19_ua         10.35                       0.001
+            compl_pct         3.5                         0.001
+        }
+    }
+
+    measure_test test_worst_below \
+        "B: 10 uA - 5 %/V: 10.3 uA at 0.6 V, 9.65 uA at 1.9 V, compl_pct 3.5 (the fall)" {
+        expect [ideal b1 -0.05] {
+            iout06_ua   10.3    0.001
+            iout19_ua   9.65    0.001
+            compl_pct   3.5     0.001
+        }
+    }
+
+    measure_test test_curved_law_worst_at_low_end \
+        "B: 10 uA (1 + 0.1 x - 0.5 x^2), x = V - 1.2 V: its top (+0.5 %) is at 1.3 V, -24 % at\
+         0.6 V and -17.5 % at 1.9 V: compl_pct = 24, iout06_ua = 7.6, iout19_ua = 8.25" {
+        expect [ideal b1 0.1 b2 -0.5] {
+            compl_pct   24.0    0.001
+            iout06_ua   7.6     0.001
+            iout19_ua   8.25    0.001
+        }
+    }
+
+    measure_test test_worst_inside_the_range \
+        "B: 10 uA (1 + 0.01 x) plus a 5 % bump at 1.5 V (50 mV wide): ends -0.6 % and +0.7 %,\
+         compl_pct = 5.3 at 1.5 V (a figure of the two ends alone would say 0.7)" {
+        expect [ideal b1 0.01 bump 0.05] {
+            compl_pct   5.3     0.001
+            iout06_ua   9.94    0.001
+            iout19_ua   10.07   0.001
+        }
+    }
+
+    measure_test test_negative_supply_sensitivity \
+        "A: -3 %/V at DC, no capacitor: sdc_pct_per_v = -3, s100k_pct_per_v = 3" {
+        expect [ideal sa -0.03 ca 0] {
+            sdc_pct_per_v     -3.0   0.001
+            s100k_pct_per_v    3.0   0.001
+        }
+    }
+
+    measure_test test_reversed_current_gives_no_compliance \
+        "B: 10 uA - 150 %/V: -0.5 uA at 1.9 V (the pin sinks): no compliance figures; A's\
+         figures still there" {
+        expect [ideal b1 -1.5] "
+            [absent $compliance]
+            iref_ua   10.0   0.001
+        "
+    }
+
+    measure_test test_current_reversing_inside_range_gives_no_compliance \
+        "B: a -15 uA dip at 1.5 V (IREF -4.85 uA there, positive at both ends): no compliance\
+         figures" {
+        expect [ideal bump -1.5] [absent $compliance]
+    }
+
+    measure_test test_reference_not_running_gives_no_figure \
+        "A and B 0.5 uA (below a tenth of 10 uA): no figure at all" {
+        expect [ideal ia0 0.5e-6 ib0 0.5e-6] [absent [concat $supply $compliance]]
+    }
+
+    measure_test test_missing_pin_source_gives_no_compliance \
+        "no source VPIN (the pin is held by VPINX): no compliance figures" {
+        expect [ideal -edits {{^vpin } {vpinx }}] [absent $compliance]
+    }
+
+    measure_test test_missing_load_source_gives_no_supply_figure \
+        "no source VLOADA (it is VLOADX): no supply figures" {
+        expect [ideal -edits {{^vloada } {vloadx }}] [absent $supply]
+    }
+}
+
+# ---- every deck is covered ----
+
+namespace eval Coverage {
+    measure_test test_every_bench_has_measurement_tests \
+        "each benches/*.sp has a namespace here that names it as its bench" {
+        set missing {}
+        foreach deck [glob -nocomplain -directory [file join $measures::root benches] *.sp] {
+            set name [file rootname [file tail $deck]]
+            if {$name ni $::covered_benches} {
+                lappend missing $name
+            }
+        }
+        assert {$missing eq {}} "benches without tests: [lsort $missing]"
+    }
+}
+
+# ---- summary ----
+
+if {$words eq {}} {
+    foreach name [lsort $report::listed] {
+        if {$name ni $report::ran} {
+            puts "note: tests/known_misses.txt lists $name, which is no test"
+        }
+    }
+}
+tcltest::cleanupTests
+tcltest::configure -outfile stdout
+file delete -force $report::folder
+puts "$report::passed passed, $report::failed failed"
+exit [expr {$report::broken || $report::ran eq {} ? 1 : 0}]
