@@ -4,6 +4,7 @@
 #   make corners                every bench at the four locked corners (schematic), no verdict
 #   make crossings              the shortest benches at the four crossings (benches/crossings.toml), outside CI
 #   make plots                  the datasheet's plots (docs/plots/make_plots.py; needs matplotlib)
+#   make gds                    the drawn core's GDS from layout/refbuf_core.py (build/gds)
 #   make test                   what CI runs: the measurement tests, then signoff run on each configuration
 # signoff (the project's sign-off command) and ngspice 45 must be on the PATH.
 
@@ -14,9 +15,15 @@ JOBS    ?= 4
 CORNERS  = tt,ss_cold,ss_hot,ff_hot
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim corners crossings plots test measures signoff pending clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all gds sim corners crossings plots test measures signoff pending clean
 all:
 	signoff sim $(CONFIG) kick loop --corner tt --out build/make_tt
+
+gds:
+	klayout -zz -r layout/refbuf_core.py
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
@@ -41,7 +48,7 @@ pending:
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 
-signoff:
+signoff: gds
 	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c; done
 
 clean:

@@ -47,9 +47,16 @@ if bad eq 0
 else
   echo "sat: no sat_margin_mv, a listed device is missing"
 end
+* MZ, guarded like the list: a device that cannot be read leaves the sentinels
+let vovz = -1e9
+let vdsz = -1e9
 let vovz = (@n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vgs] - @n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vth]) * 1e3
 let vdsz = abs(@n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vds]) * 1e3
-echo "mz_vov_mv = $&vovz"
-echo "mz_vds_mv = $&vdsz"
+if (vovz lt -1e8) or (vdsz lt -1e8)
+  echo "sat: MZ could not be read, no mz_vov_mv or mz_vds_mv"
+else
+  echo "mz_vov_mv = $&vovz"
+  echo "mz_vds_mv = $&vdsz"
+end
 .endc
 .end

@@ -275,6 +275,8 @@ class Row:
     def add(self, name, kind, w, l, ng, a, b, g, gap=GAP):
         mos = Mos(self.d, name, kind, w, l, ng, self.x + 0.85, self.y, a, b, g, self.gate)
         self.devices[name] = mos
+        self.d.top.shapes(self.d.ly.layer(63, 0)).insert(
+            pya.Text(name, dbu(mos.x + mos.width / 2), dbu(self.y + mos.h / 2)))
         self.x = mos.right + gap
         return mos
 

@@ -1,5 +1,8 @@
-* refbuf: donau-refbuf top level (hand-written): the bias reference and the core.
-* The core's FB pin is tied to VOUT here, closing the unity-gain loop.
+* ---------------------------------------------------------------------------
+* refbuf.sp: donau-refbuf top level, reference and core
+* ---------------------------------------------------------------------------
+
+* FB tied to VOUT here: the unity-gain loop closes one level above the drawn core
 .subckt refbuf VIN VOUT PD AVDD AVSS
 XI IREF PD AVDD AVSS refbuf_ibias
 XC VIN VOUT VOUT IREF PD AVDD AVSS refbuf_core

@@ -455,6 +455,13 @@ namespace eval Loop {
         lassign [poles 1000 1e3 1.5e6 1e12 1 {{\yfb\y} fbx}] run
         expect $run [absent {gain_db ugf_mhz pm_deg}]
     }
+
+    measure_test test_loop_core_measures_as_loop \
+        "benches/loop_core.sp (the drawn core alone) measures with the same .control section,\
+         so every loop case here covers it" {
+        assert {[measures::control_section loop_core] eq [measures::control_section loop]} \
+            "the .control sections of loop_core.sp and loop.sp differ"
+    }
 }
 
 # ---- sat: least margin ----
@@ -546,6 +553,17 @@ namespace eval Sat {
     measure_test test_missing_first_device_gives_no_figure \
         "XAMP.XM1 (first listed) is not in the circuit: sat_margin_mv must not be printed" {
         expect [stub 0 0.8 {{^XM1 } {XM1X }}] {sat_margin_mv absent}
+    }
+
+    measure_test test_missing_mz_gives_no_mz_figure \
+        "XCOMP.XMZ is not in the circuit: mz_vov_mv and mz_vds_mv must not be printed,\
+         and the listed devices still give sat_margin_mv" {
+        set whole [measures::figure [stub 0 0.8] sat_margin_mv]
+        expect [stub 0 0.8 {{^XMZ } {XMZX }}] {
+            mz_vov_mv       absent
+            mz_vds_mv       absent
+            sat_margin_mv   $whole   0.01
+        }
     }
 }
 
