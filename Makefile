@@ -13,28 +13,32 @@ BENCH   ?= kick
 CORNER  ?= tt
 JOBS    ?= 4
 CORNERS  = tt,ss_cold,ss_hot,ff_hot
+CROSSINGS = ss_cold_bcs,ff_hot_lowv,ff_hot_wcs,ss_hot_bcs
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: all gds sim corners crossings plots test measures signoff pending clean
-all:
+all: gds
 	signoff sim $(CONFIG) kick loop --corner tt --out build/make_tt
 
 gds:
 	klayout -zz -r layout/refbuf_core.py
 
-sim:
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
 
-corners:
-	signoff sim $(CONFIG) kick loop sat psrr offset power conversion startup wake pdown ibias \
+corners: gds
+	signoff sim $(CONFIG) kick loop psrr offset power conversion startup wake pdown ibias \
 	  --corner $(CORNERS) -j $(JOBS) --out build/corners
+	signoff sim signoff/refbuf_schematic.toml sat --corner $(CORNERS) -j $(JOBS) --out build/corners_schematic
 
-crossings:
-	signoff sim benches/crossings.toml ibias sat loop kick pdown wake startup \
-	  --corner ss_cold_bcs,ff_hot_lowv,ff_hot_wcs,ss_hot_bcs --samples 0 -j $(JOBS) --out build/crossings
+crossings: gds
+	signoff sim benches/crossings.toml ibias loop kick pdown wake startup \
+	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings_schematic.toml sat \
+	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_schematic
 
 plots:
 	python3 docs/plots/make_plots.py
@@ -43,6 +47,7 @@ test: measures pending signoff
 
 measures:
 	tclsh tests/test_measures.tcl
+	tclsh tests/test_n1_cap.tcl
 
 pending:
 	@echo "---- signoff/pending: not met or not built yet ----"

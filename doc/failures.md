@@ -61,3 +61,13 @@ Each failure met while building donau-refbuf, with its cause and fix.
   Fix: `let` the absolute value first.
 - all decks: every `meas` prints `name = value`, which would be recorded as a figure. Fix: `meas` is
   sent to /dev/null in the newer decks and only the figures are echoed.
+- n1_cap: PSP 103 names its operating-point capacitances (cdd, css, cjd, cjs, cgdol, cgsol) by the
+  electrical drain and source, which are the netlist's source and drain when the device runs
+  reversed (sdint = -1). Read by terminal name (css for a source on N1), the two input-pair fingers
+  that the extraction writes with their source on N1 would count their channel side (37.2 fF each
+  at tt) in place of their drain side (1.9 fF). Seen in a probe run of one PMOS written both ways.
+  Fix: each device's values are mapped by sdint, and the kit test holds the bench's sum to N1's
+  admittance measured by AC.
+- n1_cap: a run given a relative netlist path failed (ngspice runs in the run folder), and the log
+  check did not name the cause. Cause: `\b` in a Tcl regular expression is a backspace, not a word
+  boundary, so no error line matched. Fix: paths are made absolute, and the check uses `\y`.
