@@ -5,6 +5,7 @@
 #   make crossings              the shortest benches at the four crossings (benches/crossings.toml), outside CI
 #   make plots                  the datasheet's plots (docs/plots/make_plots.py; needs matplotlib)
 #   make gds                    the drawn core's GDS from layout/refbuf_core.py (build/gds)
+#   make rules                  LU.b and wide-line spaces on the drawn core (layout/rule_check.py)
 #   make test                   what CI runs: the measurement tests, then signoff run on each configuration
 # signoff (the project's sign-off command) and ngspice 45 must be on the PATH.
 
@@ -18,13 +19,18 @@ CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
-.PHONY: all gds sim corners crossings plots test measures signoff pending clean
+.PHONY: all gds rules sim corners crossings plots test measures signoff pending clean
 all: gds
 	signoff sim $(CONFIG) kick loop --corner tt --out build/make_tt
 
 gds:
 	klayout -zz -r layout/refbuf_core.py
+
+rules: gds
+	$(PYTHON_EXE) layout/rule_check.py --gate build/gds/refbuf_core.gds refbuf_core
 
 sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
@@ -43,11 +49,12 @@ crossings: gds
 plots:
 	python3 docs/plots/make_plots.py
 
-test: measures pending signoff
+test: measures rules pending signoff
 
 measures:
 	tclsh tests/test_measures.tcl
 	tclsh tests/test_n1_cap.tcl
+	tclsh tests/test_rules.tcl
 
 pending:
 	@echo "---- signoff/pending: not met or not built yet ----"
