@@ -1,36 +1,35 @@
-# donau-refbuf: the buffer's benches and the sign-off run.
-#   make                        kick and loop at tt: the buffer's main figures
-#   make sim BENCH=kick CORNER=ss_hot    one bench at one corner (any bench of signoff/refbuf.toml)
-#   make corners                every bench at the four locked corners (schematic), no verdict
-#   make crossings              the shortest benches at the four crossings (benches/crossings.toml), outside CI
-#   make plots                  the datasheet's plots (docs/plots/make_plots.py; needs matplotlib)
-#   make gds                    the drawn core's GDS from layout/refbuf_core.py (build/gds)
-#   make rules                  LU.b and wide-line spaces on the drawn core (layout/rule_check.py)
-#   make test                   what CI runs: the measurement tests, then signoff run on each configuration
-# signoff (the project's sign-off command) and ngspice 45 must be on the PATH.
+# ---------------------------------------------------------------------------
+# Makefile: layout, benches and sign-off of donau-refbuf
+# ---------------------------------------------------------------------------
+# make test is what CI runs; make sim BENCH=kick CORNER=ss_hot runs one bench.
 
-CONFIG  ?= signoff/refbuf.toml
-BENCH   ?= kick
-CORNER  ?= tt
-JOBS    ?= 4
-CORNERS  = tt,ss_cold,ss_hot,ff_hot
-CROSSINGS = ss_cold_bcs,ff_hot_lowv,ff_hot_wcs,ss_hot_bcs
-CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
+CONFIG       ?= signoff/refbuf.toml
+BENCH        ?= kick
+CORNER       ?= tt
+JOBS         ?= 4
+CORNERS       = tt,ss_cold,ss_hot,ff_hot
+CROSSINGS     = ss_cold_bcs,ff_hot_lowv,ff_hot_wcs,ss_hot_bcs
+CONFIGS       = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
-PYTHON_EXE ?= /opt/eda/bin/python3
-export PYTHON_EXE
+PYTHON_EXE   ?= /opt/eda/bin/python3
+export KLAYOUT_PATH PYTHON_EXE
 
 .PHONY: all gds rules sim corners crossings plots test measures signoff pending clean
-all: gds
-	signoff sim $(CONFIG) kick loop --corner tt --out build/make_tt
 
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
 gds:
 	klayout -zz -r layout/refbuf_core.py
 
 rules: gds
 	$(PYTHON_EXE) layout/rule_check.py --gate build/gds/refbuf_core.gds refbuf_core
+
+# ---------------------------------------------------------------------------
+# Benches, outside the sign-off
+# ---------------------------------------------------------------------------
+all: gds
+	signoff sim $(CONFIG) kick loop --corner tt --out build/make_tt
 
 sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
@@ -46,9 +45,14 @@ crossings: gds
 	signoff sim benches/crossings_schematic.toml sat \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_schematic
 
-plots:
-	python3 docs/plots/make_plots.py
+# matplotlib for the curves; the layout plot needs the GDS
+plots: gds
+	python3 doc/plots/make_plots.py
+	klayout -zz -r layout/plot_core.py
 
+# ---------------------------------------------------------------------------
+# Tests and sign-off (CI)
+# ---------------------------------------------------------------------------
 test: measures rules pending signoff
 
 measures:

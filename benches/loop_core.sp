@@ -1,12 +1,14 @@
-* loop_core: loop gain of the drawn core alone, IREF from a bench source
+* ---------------------------------------------------------------------------
+* loop_core.sp: loop gain of the drawn core, bench IREF
+* ---------------------------------------------------------------------------
 
-*---- Include ----
+* ---- Include ----
 .include ../spice/refbuf_core.sp
 
-*---- Parameters ----
+* ---- Parameters ----
 .param rs_l=77u          $ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)
 
-*---- Force ----
+* ---- Force ----
 VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                      $ reference source impedance
@@ -17,13 +19,14 @@ XC   vin fb vout iref pd avdd 0 refbuf_core
 VX   fb vout dc 0 ac 1                                       $ injection between VOUT and FB
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
 
-*---- Probe ----
+* ---- Probe ----
 .save v(vout) v(fb) v(vin)
 
-*---- Options ----
+* ---- Options ----
 .option method=gear reltol=1e-4
 
-*---- Control ----
+* ---- Control ----
+* The same measures as loop.sp (a test holds the two sections equal).
 .control
 set num_threads=1
 op

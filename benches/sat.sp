@@ -1,15 +1,14 @@
-* sat: operating region of every signal-path MOS of the core (schematic names)
-* Prints, for each device, |VDS| - |VDS,sat| in mV (positive: saturated) and the least of
-* them as sat_margin_mv. MZ is meant to be in triode (VDS near 0): its VGS - VT is printed
-* as mz_vov_mv. The PD switches, clamps and MSW are switches and not listed.
+* ---------------------------------------------------------------------------
+* sat.sp: saturation margin of the core's signal-path MOS
+* ---------------------------------------------------------------------------
 
-*---- Include ----
+* ---- Include ----
 .include ../spice/refbuf.sp
 
-*---- Parameters ----
+* ---- Parameters ----
 .param rs_l=77u          $ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)
 
-*---- Force ----
+* ---- Force ----
 VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0
@@ -17,10 +16,13 @@ VPD  pd 0 0
 XDUT vin vout pd avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
 
-*---- Options ----
+* ---- Options ----
 .option method=gear reltol=1e-4
 
-*---- Control ----
+* ---- Control ----
+* Margin |VDS| - |VDS,sat| in mV for each listed device, the least as sat_margin_mv. MZ works
+* in triode by design, so it is left out of the list and its VGS - VT printed as mz_vov_mv.
+* The PD switches, clamps and MSW are switches and not listed. Schematic names only.
 .control
 set num_threads=1
 op

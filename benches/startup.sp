@@ -1,23 +1,16 @@
-* startup: start-up of the whole IP (bias reference and core) after an AVDD ramp
-* AVDD ramps from 0 to {vdd} in {tramp}, every node starting at 0 (uic), PD low.
-* ready_us is the time from the ramp's end to the last exit of VOUT from +-0.6 mV of its
-* final value or of the AVDD current from +-1% of its final value, whichever is later;
-* final values are averages over the last 2 us of a run that goes on 40 us after the ramp.
-* ready_from_start_us is the same last exit counted from the ramp's start (time 0).
-* Valid only if, at the end, |VOUT - VIN| < 10 mV and IREF (the current of the reference's
-* output device XMOUT) lies within 5 to 20 uA: a follower gives VOUT = VIN at almost any
-* bias, so a reference stuck at a wrong current must not pass.
-* istart_pct: the running start-up device's (XMSU) current at the end, in % of IREF.
+* ---------------------------------------------------------------------------
+* startup.sp: start-up of the whole buffer after an AVDD ramp
+* ---------------------------------------------------------------------------
 
-*---- Include ----
+* ---- Include ----
 .include ../spice/refbuf.sp
 
-*---- Parameters ----
+* ---- Parameters ----
 .param tramp=1e-6        $ AVDD ramp time (the row sets 1 us and 100 us)
 .param rs_l=77u          $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
 .csparam tramp={tramp}
 
-*---- Force ----
+* ---- Force ----
 VDD  avdd 0 pwl(0 0 {tramp} {vdd})
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
@@ -25,16 +18,21 @@ VPD  pd 0 0
 XDUT vin vout pd avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 
-*---- Probe ----
+* ---- Probe ----
 * IREF: PSP's ids of the PMOS XMOUT is positive when it sources current into IREF.
 * XMSU, the reference's start-up device, is an NMOS; a missing device is an ngspice error,
 * which voids the run.
 .save v(vout) v(vin) i(vdd) @n.xdut.xi.xmout.nsg13_hv_pmos[ids] @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
 
-*---- Options ----
+* ---- Options ----
 .option method=gear reltol=1e-4
 
-*---- Control ----
+* ---- Control ----
+* Final values are averages over the last 2 us of a run 40 us past the ramp. ready_us is the
+* last exit of VOUT from +-0.6 mV or of the AVDD current from +-1% of final, counted from the
+* ramp's end (0 if ready before it ends); ready_from_start_us counts the same from time 0.
+* Both need |VOUT - VIN| < 10 mV and IREF within 5 to 20 uA at the end, since a follower gives
+* VOUT = VIN at almost any bias. istart_pct is XMSU's current in % of IREF at the end.
 .control
 set num_threads=1
 let tend = tramp + 40u

@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots of donau-refbuf, made from the project's own benches (schematic netlists).
-
-`make plots` runs the benches kick and loop through `signoff sim` at the four locked corners, then
-re-runs each assembled deck (build/plots/spec/BENCH/CORNER/run.sp) with one `wrdata` line added
-before its measures, and plots:
-  kick.png  VOUT minus its pre-kick value after both kicks, four corners, with the +-0.6 mV band
-  loop.png  magnitude and phase of the loop gain T = -V(vout)/V(fb), four corners
-Waveform text stays in build/ (not committed); the PNGs go to docs/plots/.
-"""
+# ---------------------------------------------------------------------------
+# make_plots.py: datasheet plots of kick recovery and loop gain
+# ---------------------------------------------------------------------------
+# make plots: kick and loop through signoff sim at the four locked corners (the
+# drawn core extracted), each deck re-run with a wrdata line. Waveforms stay in
+# build/plots; the PNGs go to doc/plots.
 import os
 import shutil
 import subprocess
@@ -18,7 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-OUT = os.path.join(ROOT, "docs", "plots")
+OUT = os.path.join(ROOT, "doc", "plots")
 BUILD = os.path.join(ROOT, "build", "plots")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -62,7 +59,7 @@ def kick():
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("VOUT - pre-kick value (mV)")
     axes[1].legend(fontsize=8)
-    fig.suptitle("benches/kick.sp, schematic, four corners (band: +-0.6 mV)", fontsize=9)
+    fig.suptitle("benches/kick.sp, core extracted, four corners (band: +-0.6 mV)", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "kick.png"), dpi=90)
 
@@ -82,7 +79,7 @@ def loop():
     a1.legend(fontsize=8)
     for a in (a1, a2):
         a.grid(alpha=0.3)
-    a1.set_title("benches/loop.sp, schematic: loop gain T = -V(vout)/V(fb), 5 pF", fontsize=9)
+    a1.set_title("benches/loop.sp, core extracted: loop gain T = -V(vout)/V(fb), 5 pF", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "loop.png"), dpi=90)
 

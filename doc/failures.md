@@ -38,14 +38,14 @@ Each failure met while building donau-refbuf, with its cause and fix.
   t = 0, so the node is tied at the operating point.
 - loop: an inverted loop printed pm_deg = 240, which would pass a minimum of 55, and a missing FB
   node printed ugf_mhz = 0. Cause: no check of the loop's sign, and `meas ... when` returned 0. Fix
-  (found by tests/test_measures.py): figures only when the phase of T at 1 Hz is within 30 deg of 0,
+  (found by the measurement tests): figures only when the phase of T at 1 Hz is within 30 deg of 0,
   sentinels before every `meas`, ugf only when the crossing was found.
 - sat: a device that could not be read reused the previous device's margin, and the least margin
   could not exceed 1000 mV. Fix (found by the tests): a sentinel per device withholds the figure,
   and the running minimum starts at 1e6 mV.
 - psrr, startup, wake: a gate written `if valid = 0 ... else <figures>` printed the figures when
   IREF, VOUT or the supply current could not be read (the gate's vector was never made, and an
-  undefined test is false). Found by tests/test_measures.py. Fix: sentinels set before the
+  undefined test is false). Found by the measurement tests. Fix: sentinels set before the
   measures, and the figures sit under the positive test (`if valid = 1`, `if last le tend - 10u`).
 - ibias: with the load source missing, `let iref = i(vload)` failed and `iref` then named the node
   v(iref), printed as a current; and the last entry into the 1% band counted even when IREF left
@@ -71,3 +71,28 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - n1_cap: a run given a relative netlist path failed (ngspice runs in the run folder), and the log
   check did not name the cause. Cause: `\b` in a Tcl regular expression is a backspace, not a word
   boundary, so no error line matched. Fix: paths are made absolute, and the check uses `\y`.
+
+## Layout
+
+- layout/refbuf_core.py, first run: the script took all 23 GB of memory and was stopped. Cause: a
+  device's width was taken from the absolute x of its last strip, so every device placed in a row
+  doubled the row's cursor, and the substrate tie strip was asked for 18 m of contacts. Fix: the
+  width is measured from the device's own origin.
+- layout/refbuf_core.py, its own short check: the risers of the pair's dummies (S) crossed MPR's gate
+  riser (VBP) in channel 2, one going up to the S track, the other down to VBP. Fix: S is the lowest
+  track of channel 2, so risers from the pair and from the PMOS row never overlap in height there.
+- First DRC of the core: 13 LU.a areas (P+ of the short PMOS devices more than 20 um from the only
+  well tie, at the top of the row). Fix: a second well tie strip under the PMOS row's gates,
+  strapped to the AVDD rail on Metal4.
+- First DRC of the core: Via1 and Via2 spacing where the decoupling caps' AVDD straps landed on
+  the rail next to the rail's own vias, and Metal2 minimum area on bare via landings. Fix: a
+  TopMetal1 rail over the AVDD rail takes the straps without vias, and every via stack gets square
+  landings of 0.4 um on its inner metals.
+
+## Layout checks
+
+- layout/rule_check.py, first version: two 1 um Metal2 lines 0.239 um apart gave no space at all
+  (tests/test_rules.tcl, m2_two_wide). Cause: the whole layer was checked against its wide part in
+  one separation check with shielding, and the wide neighbour's own edges, lying on its metal
+  edges, shielded it. A wide line with a narrow arm 0.3 um away was missed in the same way. Fix: the
+  wide part is checked against itself and, apart, against the rest of the layer.
