@@ -24,11 +24,11 @@ LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "TopMetal1":
 VIA_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 # routing widths and pitches, um
-TRACK_W = 0.30
+TRACK_W     = 0.30      # under 0.39: no wide-line space on Metal2
 TRACK_PITCH = 0.80
-RISER_W = 0.30
-BAR_H = 0.70
-GAP = 1.60
+RISER_W     = 0.30
+BAR_H       = 0.70      # two Via1 rows on a strip
+GAP         = 1.60      # device to device, beside the gate bar's end
 
 
 def dbu(value):
@@ -148,10 +148,9 @@ class Mos:
         strips = sorted(set(strips))
         if len(strips) != self.ng + 1:
             raise RuntimeError(f"{self.name}: {len(strips)} strips for ng={self.ng}")
-        for x0, x1 in strips:
-            for layer in ("Metal1",):
-                self.d.record(layer, self.net_of_strip(strips.index((x0, x1))),
-                              pya.Box(dbu(x0), dbu(self.y), dbu(x1), dbu(self.y + self.h)))
+        for i, (x0, x1) in enumerate(strips):
+            self.d.record("Metal1", self.net_of_strip(i),
+                          pya.Box(dbu(x0), dbu(self.y), dbu(x1), dbu(self.y + self.h)))
         return strips
 
     def net_of_strip(self, i):
@@ -261,6 +260,7 @@ X_START = 8.0           # NMOS and PMOS rows start here; left risers before
 
 CH1 = ["VBN", "NB2", "NB3", "IREF", "PD", "PDB", "VBP", "VBPC", "R1",
        "D1", "N1", "FB", "VIN", "VOUT", "D2", "VZ", "X"]
+# S lowest in channel 2: the pair's risers go up to it, the PMOS row's come down
 CH2 = ["S", "VBP", "VBPC", "PD", "PDB", "NP1", "NT", "N7", "VOUT", "D2", "VZ"]
 LEFT_RISERS = {"VBP": 1.0, "VBPC": 2.0, "PD": 3.0, "PDB": 4.0}
 
@@ -275,13 +275,11 @@ class Row:
     def add(self, name, kind, w, l, ng, a, b, g, gap=GAP):
         mos = Mos(self.d, name, kind, w, l, ng, self.x + 0.85, self.y, a, b, g, self.gate)
         self.devices[name] = mos
+        # device name on the text layer, for the plot
         self.d.top.shapes(self.d.ly.layer(63, 0)).insert(
             pya.Text(name, dbu(mos.x + mos.width / 2), dbu(self.y + mos.h / 2)))
         self.x = mos.right + gap
         return mos
-
-    def skip(self, dx):
-        self.x += dx
 
 
 def track_y(channel, first, net):
@@ -295,6 +293,8 @@ def draw(d):
         ch1.track(net, track_y(CH1, Y_CH1, net))
     for net in CH2:
         ch2.track(net, track_y(CH2, Y_CH2, net))
+
+    # Sizes as in spice/; their reasons stand beside the devices there.
 
     # ---- NMOS row: switches, reference stack, load mirror, M6, MZ, replica
     nrow = Row(d, X_START, Y_NMOS, "top")

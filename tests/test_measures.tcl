@@ -455,12 +455,28 @@ namespace eval Loop {
         lassign [poles 1000 1e3 1.5e6 1e12 1 {{\yfb\y} fbx}] run
         expect $run [absent {gain_db ugf_mhz pm_deg}]
     }
+}
 
-    measure_test test_loop_core_measures_as_loop \
-        "benches/loop_core.sp (the drawn core alone) measures with the same .control section,\
-         so every loop case here covers it" {
+# ---- loop_core: the drawn core alone, loop's measures ----
+
+namespace eval LoopCore {
+    bench loop_core
+
+    measure_test test_same_measures_as_loop \
+        "benches/loop_core.sp measures with the same .control section as loop.sp,\
+         so every loop case covers it" {
         assert {[measures::control_section loop_core] eq [measures::control_section loop]} \
             "the .control sections of loop_core.sp and loop.sp differ"
+    }
+
+    measure_test test_two_pole_60_deg \
+        "A0 1000, poles 1 kHz and 1.5 MHz through loop_core's own section: 60 dB,\
+         UGF 0.866 MHz, PM 60.06 deg" {
+        variable bench
+        set run [measures::run_measure $bench loop_poles.cir \
+                     -parameters [list a0 1000 f1 1e3 f2 1.5e6 f3 1e12 polarity 1]]
+        set truth [::Loop::truth 1000 1e3 1.5e6 1e12 1]
+        expect $run [::Loop::known $truth {gain_db ugf_mhz pm_deg vout_minus_vin_mv}]
     }
 }
 
