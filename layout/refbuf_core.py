@@ -353,39 +353,30 @@ def draw(d):
     m["MSW"] = mrow.add("MSW", "pmosHV", 10, 0.5, 1, "VZ", "D2", "PD")
     x_end = max(mrow.x, x_cc + 33.0) + 1.0
 
-    # ---- wiring: NMOS row
+    # ---- wiring: NMOS sources down to the AVSS rail, the rest up to channel 1
     rail_avss = Y_PTAP + 0.5
     rail_avdd = Y_NTAP + 0.5
-    for mos in n.values():
-        for term in ("a", "b", "g"):
-            net = mos.nets[term]
-            layer = "Metal1" if term == "g" else "Metal2"
-            point = mos.access(term)
-            if net == "AVSS":
-                ch1_riser_to(d, net, point, rail_avss, layer)
-            else:
-                ch1.drop(net, point, layer)
 
-    # ---- wiring: pair row (drains and gates down, sources up)
-    for mos in p.values():
-        for term in ("a", "b", "g"):
-            net = mos.nets[term]
-            layer = "Metal1" if term == "g" else "Metal2"
-            if net == "S":
-                ch2.drop(net, mos.access(term), layer)
-            else:
-                ch1.drop(net, mos.access(term), layer)
+    def nmos_route(net, point, layer):
+        if net == "AVSS":
+            rail_riser(d, net, point, rail_avss, layer)
+        else:
+            ch1.drop(net, point, layer)
 
-    # ---- wiring: PMOS row (sources up to the rail, the rest down)
-    for mos in m.values():
-        for term in ("a", "b", "g"):
-            net = mos.nets[term]
-            layer = "Metal1" if term == "g" else "Metal2"
-            point = mos.access(term)
-            if net == "AVDD":
-                ch1_riser_to(d, net, point, rail_avdd, layer)
-            else:
-                ch2.drop(net, point, layer)
+    # ---- wiring: pair sources up to channel 2, drains and gates down to channel 1
+    def pair_route(net, point, layer):
+        (ch2 if net == "S" else ch1).drop(net, point, layer)
+
+    # ---- wiring: PMOS sources up to the AVDD rail, the rest down to channel 2
+    def pmos_route(net, point, layer):
+        if net == "AVDD":
+            rail_riser(d, net, point, rail_avdd, layer)
+        else:
+            ch2.drop(net, point, layer)
+
+    wire(n, nmos_route)
+    wire(p, pair_route)
+    wire(m, pmos_route)
 
     # ---- risers between the channels
     for net, x in LEFT_RISERS.items():
@@ -461,7 +452,14 @@ def draw(d):
         d.label("Metal2", min(xs), y, net)
 
 
-def ch1_riser_to(d, net, point, y_rail, layer):
+def wire(devices, route):
+    for mos in devices.values():
+        for term in ("a", "b", "g"):
+            layer = "Metal1" if term == "g" else "Metal2"
+            route(mos.nets[term], mos.access(term), layer)
+
+
+def rail_riser(d, net, point, y_rail, layer):
     x, y = point
     d.rect("Metal3", x - RISER_W / 2, min(y, y_rail) - 0.15, x + RISER_W / 2, max(y, y_rail) + 0.15, net)
     d.via(layer, "Metal3", x, y, net)

@@ -99,7 +99,8 @@ signoff/pending are not built yet, and signoff/refbuf_schematic.toml ends `SIGNO
 
 - Test (what CI runs, `.ci/run`): `make test`. It builds the GDS from the layout script, runs the
   measurement tests, the own rule check of the drawn core, prints the pending list, then runs
-  `signoff run` on each configuration in signoff/. It took about 5 minutes on 8 cores.
+  `signoff run` on each configuration in signoff/. On a clean clone it took 1 min 52 s on 8 cores
+  (2026-12-25).
 - Main figures at tt: `make` (kick and loop); one bench at one corner:
   `make sim BENCH=psrr CORNER=ss_hot`.
 - Other targets: `make gds`, `make rules`, `make corners`, `make crossings` (outside CI, results in
