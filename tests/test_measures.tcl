@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require tcltest 2.5
 source [file join [file dirname [file normalize [info script]]] measures.tcl]
+source [file join [file dirname [file normalize [info script]]] report.tcl]
 fconfigure stdout -buffering line
 
 # ---- command line ----
@@ -28,46 +29,20 @@ set argc 0
 
 # ---- report ----
 
-namespace eval report {
-    variable folder  [measures::temporary_folder]
-    variable log     [file join $folder tcltest.log]
-    variable offset  0
-    variable message ""
-    variable passed  0
-    variable failed  0
-    variable broken  0
-    variable ran     {}
-    variable listed  {}
-}
-
-# tcltest's own report goes to a log, and the runner prints its own lines
-tcltest::configure -verbose {} -tmpdir $report::folder -outfile $report::log
+report::start [measures::temporary_folder] known_misses.txt
+set report::known_miss_detail $verbose
 
 # What tcltest wrote since the last call
-proc report::read_log {} {
-    variable log
-    variable offset
+set log_offset 0
+proc read_log {} {
+    global log_offset
     flush [tcltest::outputChannel]
-    set text [string range [measures::read_text $log] $offset end]
-    incr offset [string length $text]
+    set text [string range [measures::read_text $report::log] $log_offset end]
+    incr log_offset [string length $text]
     return $text
 }
 
-proc report::read_listed {} {
-    variable listed
-    set path [file join $measures::here known_misses.txt]
-    if {![file exists $path]} {
-        return
-    }
-    foreach line [split [measures::read_text $path] \n] {
-        set name [string trim [lindex [split $line #] 0]]
-        if {$name ne "" && $name ni $listed} {
-            lappend listed $name
-        }
-    }
-}
-
-proc report::selected {id} {
+proc selected {id} {
     if {$::words eq {}} {
         return 1
     }
@@ -79,66 +54,16 @@ proc report::selected {id} {
     return 0
 }
 
-proc report::indent {text} {
-    return "  [string map [list \n "\n  "] $text]"
-}
-
-proc report::record {id failure} {
-    variable passed
-    variable failed
-    variable broken
-    variable ran
-    variable listed
-    variable message
-    lappend ran $id
-    set log [read_log]
-    set detail [expr {$message ne "" ? $message : [string trim $log]}]
-    if {!$failure && $id in $listed} {
-        puts "PASS (listed as a known miss: take it off tests/known_misses.txt) $id"
-        incr passed
-        set broken 1
-    } elseif {!$failure} {
-        puts "pass $id"
-        incr passed
-    } elseif {$id in $listed} {
-        puts "KNOWN MISS $id"
-        if {$::verbose} {
-            puts [indent $detail]
-        }
-        incr failed
-    } else {
-        puts "FAIL $id\n[indent $detail]"
-        incr failed
-        set broken 1
-    }
-}
-
-# Test body in its own scope, with its namespace's constants
-proc report::guard {namespace body} {
-    variable message
-    set links {}
-    foreach variable [info vars ${namespace}::*] {
-        lappend links [namespace tail $variable] [namespace tail $variable]
-    }
-    set prologue [expr {$links eq {} ? "" : [list namespace upvar $namespace {*}$links]}]
-    if {[catch {apply [list {} "$prologue\n$body" $namespace]} result]} {
-        set message $result
-        error $result
-    }
-    return ""
-}
-
-# One test, named Namespace.test_name
+# One test, named Namespace.test_name, run in its namespace
 proc measure_test {name description body} {
     set namespace [uplevel 1 {namespace current}]
     set id [namespace tail $namespace].$name
-    if {![report::selected $id]} {
+    if {![selected $id]} {
         return
     }
-    set report::message ""
-    set before $tcltest::numTests(Failed)
-    tcltest::test $id $description -body [list report::guard $namespace $body] -result {}
-    report::record $id [expr {$tcltest::numTests(Failed) > $before}]
+    set failure [report::run_test $id $description $namespace $body]
+    set log [string trim [read_log]]
+    report::record $id $failure [expr {$report::message ne "" ? $report::message : $log}]
 }
 
 # ---- checks ----
@@ -242,8 +167,6 @@ proc first_order_db {gain corner frequency highpass} {
     set magnitude [expr {($highpass ? $x : 1.0) / sqrt(1.0 + $x * $x)}]
     return [expr {-20.0 * log10($gain * $magnitude)}]
 }
-
-report::read_listed
 
 # ---- kick: settle_ns ----
 
@@ -1377,14 +1300,6 @@ namespace eval Coverage {
 # ---- summary ----
 
 if {$words eq {}} {
-    foreach name [lsort $report::listed] {
-        if {$name ni $report::ran} {
-            puts "note: tests/known_misses.txt lists $name, which is no test"
-        }
-    }
+    report::note_listed_not_run
 }
-tcltest::cleanupTests
-tcltest::configure -outfile stdout
-file delete -force $report::folder
-puts "$report::passed passed, $report::failed failed"
-exit [expr {$report::broken || $report::ran eq {} ? 1 : 0}]
+report::finish

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require tcltest 2.5
+source [file join [file dirname [file normalize [info script]]] report.tcl]
 fconfigure stdout -buffering line
 
 # tcltest would read the command line as its own options
@@ -17,20 +18,12 @@ namespace eval n1 {
     variable root      [file dirname $here]
     variable bench     [file join $root benches n1_cap.tcl]
     variable cases     [file join $here cases]
-    variable listing   [file join $here known_misses_n1.txt]
     variable tclsh     [info nameofexecutable]
     variable ngspice   ngspice
     variable timeout   300
     variable temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     variable folder    [file join $temporary refbuf_n1_cap_[pid]]
     variable names     {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SPICE_USERINIT_DIR}
-    variable message   ""
-
-    variable passed 0
-    variable failed 0
-    variable broken 0
-    variable ran    {}
-    variable listed {}
 
     # fF; the figures are printed to six digits
     variable tolerance 1e-3
@@ -40,8 +33,7 @@ namespace eval n1 {
 }
 
 file mkdir $n1::folder
-tcltest::configure -verbose {} -tmpdir $n1::folder \
-    -outfile [file join $n1::folder tcltest.log]
+report::start $n1::folder known_misses_n1.txt
 
 source $n1::bench
 
@@ -241,70 +233,13 @@ proc n1::kit_reference {folder netlist level} {
 
 # ---- report ----
 
-proc n1::read_listed {} {
-    variable listing
-    variable listed
-    if {![file exists $listing]} {
-        return
-    }
-    foreach line [split [read_text $listing] \n] {
-        set name [string trim [lindex [split $line #] 0]]
-        if {$name ne "" && $name ni $listed} {
-            lappend listed $name
-        }
-    }
-}
-
-proc n1::record {name failure message} {
-    variable passed
-    variable failed
-    variable broken
-    variable ran
-    variable listed
-    lappend ran $name
-    set detail "  [string map [list \n "\n  "] [string trim $message]]"
-    if {!$failure && $name in $listed} {
-        puts "PASS (listed as a known miss: take it off tests/known_misses_n1.txt) $name"
-        incr passed
-        set broken 1
-    } elseif {!$failure} {
-        puts "pass $name"
-        incr passed
-    } elseif {$name in $listed} {
-        puts "KNOWN MISS $name\n$detail"
-        incr failed
-    } else {
-        puts "FAIL $name\n$detail"
-        incr failed
-        set broken 1
-    }
-}
-
-# Test body in the namespace's scope, its variables linked
-proc n1::guard {body} {
-    variable message
-    set links {}
-    foreach name [info vars ::n1::*] {
-        lappend links [namespace tail $name] [namespace tail $name]
-    }
-    set prologue [list namespace upvar ::n1 {*}$links]
-    if {[catch {apply [list {} "$prologue\n$body" ::n1]} result]} {
-        set message $result
-        error $result
-    }
-    return ""
-}
-
+# One test, run in the n1 namespace
 proc n1_test {name description body} {
-    set n1::message ""
-    set before $tcltest::numTests(Failed)
-    tcltest::test $name $description -body [list n1::guard $body] -result {}
-    n1::record $name [expr {$tcltest::numTests(Failed) > $before}] $n1::message
+    set failure [report::run_test $name $description ::n1 $body]
+    report::record $name $failure [string trim $report::message]
 }
 
 # ---- cases ----
-
-n1::read_listed
 
 # Wiring sum
 n1_test sum_both_ways "1, 2, 4, 8, 16 and 2 x 16 fF on N1, either way round; 64 to 512 fF beside it" {
@@ -528,13 +463,5 @@ n1_test kit_broken_header "a header whose model file does not exist" {
 
 # ---- summary ----
 
-foreach name [lsort $n1::listed] {
-    if {$name ni $n1::ran} {
-        puts "note: tests/known_misses_n1.txt lists $name, which is no test"
-    }
-}
-tcltest::cleanupTests
-tcltest::configure -outfile stdout
-file delete -force $n1::folder
-puts "$n1::passed passed, $n1::failed failed"
-exit [expr {$n1::broken || $n1::ran eq {} ? 1 : 0}]
+report::note_listed_not_run
+report::finish

@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require tcltest 2.5
+source [file join [file dirname [file normalize [info script]]] report.tcl]
 fconfigure stdout -buffering line
 
 # tcltest would read the command line as its own options
@@ -17,18 +18,10 @@ namespace eval rules {
     variable root      [file dirname $here]
     variable checker   [file join $root layout rule_check.py]
     variable generator [file join $here cases rule_layouts.py]
-    variable listing   [file join $here known_misses_rules.txt]
     variable python    [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     variable timeout   300
     variable temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     variable folder    [file join $temporary refbuf_rules_[pid]]
-    variable message   ""
-
-    variable passed 0
-    variable failed 0
-    variable broken 0
-    variable ran    {}
-    variable listed {}
 
     # um; LU.b figures are exact to 0.1 nm, spaces lie on the 1 nm grid
     variable distance_tolerance 0.001
@@ -48,8 +41,7 @@ namespace eval rules {
 }
 
 file mkdir $rules::folder
-tcltest::configure -verbose {} -tmpdir $rules::folder \
-    -outfile [file join $rules::folder tcltest.log]
+report::start $rules::folder known_misses_rules.txt
 
 # ---- running ----
 
@@ -209,70 +201,13 @@ proc rules::refuse {run} {
 
 # ---- report ----
 
-proc rules::read_listed {} {
-    variable listing
-    variable listed
-    if {![file exists $listing]} {
-        return
-    }
-    foreach line [split [read_text $listing] \n] {
-        set name [string trim [lindex [split $line #] 0]]
-        if {$name ne "" && $name ni $listed} {
-            lappend listed $name
-        }
-    }
-}
-
-proc rules::record {name failure message} {
-    variable passed
-    variable failed
-    variable broken
-    variable ran
-    variable listed
-    lappend ran $name
-    set detail "  [string map [list \n "\n  "] [string trim $message]]"
-    if {!$failure && $name in $listed} {
-        puts "PASS (listed as a known miss: take it off tests/known_misses_rules.txt) $name"
-        incr passed
-        set broken 1
-    } elseif {!$failure} {
-        puts "pass $name"
-        incr passed
-    } elseif {$name in $listed} {
-        puts "KNOWN MISS $name\n$detail"
-        incr failed
-    } else {
-        puts "FAIL $name\n$detail"
-        incr failed
-        set broken 1
-    }
-}
-
-# Test body in the namespace's scope, its variables linked
-proc rules::guard {body} {
-    variable message
-    set links {}
-    foreach name [info vars ::rules::*] {
-        lappend links [namespace tail $name] [namespace tail $name]
-    }
-    set prologue [list namespace upvar ::rules {*}$links]
-    if {[catch {apply [list {} "$prologue\n$body" ::rules]} result]} {
-        set message $result
-        error $result
-    }
-    return ""
-}
-
+# One test, run in the rules namespace
 proc rule_test {name description body} {
-    set rules::message ""
-    set before $tcltest::numTests(Failed)
-    tcltest::test $name $description -body [list rules::guard $body] -result {}
-    rules::record $name [expr {$tcltest::numTests(Failed) > $before}] $rules::message
+    set failure [report::run_test $name $description ::rules $body]
+    report::record $name $failure [string trim $report::message]
 }
 
 # ---- cases ----
-
-rules::read_listed
 
 rule_test generator "the generator writes every case" {
     set run [run $generator [list $folder]]
@@ -584,13 +519,5 @@ rule_test no_argument "no argument" {
 
 # ---- summary ----
 
-foreach name [lsort $rules::listed] {
-    if {$name ni $rules::ran} {
-        puts "note: tests/known_misses_rules.txt lists $name, which is no test"
-    }
-}
-tcltest::cleanupTests
-tcltest::configure -outfile stdout
-file delete -force $rules::folder
-puts "$rules::passed passed, $rules::failed failed"
-exit [expr {$rules::broken || $rules::ran eq {} ? 1 : 0}]
+report::note_listed_not_run
+report::finish
