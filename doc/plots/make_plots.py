@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# make_plots.py: datasheet plots of kick recovery and loop gain
+# make_plots.py: datasheet plots from the buffer's benches
 # ---------------------------------------------------------------------------
-# make plots: kick and loop through signoff sim at the four locked corners (the
-# drawn core extracted), each deck re-run with a wrdata line. Waveforms stay in
-# build/plots; the PNGs go to doc/plots.
+# make plots: kick, loop and psrr through signoff sim at the four locked corners
+# and offset's 40 samples at tt (the drawn core extracted); decks re-run with a
+# wrdata line. Waveforms stay in build/plots; the PNGs go to doc/plots.
 import os
 import shutil
 import subprocess
@@ -21,8 +21,11 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
 def simulate():
-    subprocess.run(["signoff", "sim", "signoff/refbuf.toml", "kick", "loop", "--corner",
-                    ",".join(CORNERS), "-j", "4", "--out", BUILD], cwd=ROOT, check=True,
+    subprocess.run(["signoff", "sim", "signoff/refbuf.toml", "kick", "loop", "psrr", "--corner",
+                    ",".join(CORNERS), "--samples", "0", "-j", "4", "--out", BUILD], cwd=ROOT,
+                   check=True, stdout=subprocess.DEVNULL)
+    subprocess.run(["signoff", "sim", "signoff/refbuf.toml", "offset", "--corner", "tt",
+                    "-j", "4", "--out", BUILD + "_offset"], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
 
 
@@ -31,7 +34,7 @@ def rerun(bench, corner, after, line):
     folder = os.path.join(BUILD, "spec", bench, corner)
     with open(os.path.join(folder, "run.sp")) as f:
         lines = f.read().splitlines()
-    i = next(k for k, s in enumerate(lines) if s.startswith(after))
+    i = next(k for k, s in enumerate(lines) if s.lstrip().startswith(after))
     lines.insert(i + 1, line)
     with open(os.path.join(folder, "plot.sp"), "w") as f:
         f.write("\n".join(lines) + "\n")
@@ -84,7 +87,54 @@ def loop():
     fig.savefig(os.path.join(OUT, "loop.png"), dpi=90)
 
 
+def psrr():
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    for k, corner in enumerate(CORNERS):
+        avdd = rerun("psrr", corner, "let rej = ", "wrdata wave.txt rej")
+        avss = rerun("psrr", corner, "let rejs = ", "wrdata wave.txt rejs")
+        color = "C%d" % k
+        ax.semilogx(avdd[:, 0], avdd[:, 1], color=color, lw=1, label=corner + ", AVDD")
+        ax.semilogx(avss[:, 0], avss[:, 1], color=color, lw=1, ls="--", label=corner + ", AVSS")
+    ax.axhline(30, color="r", lw=0.5)
+    ax.axvline(100e3, color="0.5", lw=0.5)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("rejection at VOUT (dB)")
+    ax.legend(fontsize=6, ncol=2)
+    ax.grid(alpha=0.3)
+    ax.set_title("benches/psrr.sp, core extracted: AVDD (solid) and AVSS (dashed) ripple", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "psrr.png"), dpi=90)
+
+
+def offset():
+    values = []
+    folder = os.path.join(BUILD + "_offset", "spec", "offset")
+    for name in sorted(os.listdir(folder)):
+        with open(os.path.join(folder, name, "run.log")) as f:
+            found = [float(line.split("=")[1]) for line in f if line.startswith("vos_mv =")]
+        if len(found) != 1:
+            raise SystemExit(f"make_plots.py: {name} printed {len(found)} vos_mv lines")
+        values.append(found[0])
+    if len(values) != 40:
+        raise SystemExit(f"make_plots.py: {len(values)} offset samples, not 40")
+    mean, sigma = np.mean(values), np.std(values, ddof=1)
+    fig, ax = plt.subplots(figsize=(5, 3))
+    ax.hist(values, bins=12, color="C0")
+    for x in (mean - 3 * sigma, mean + 3 * sigma):
+        ax.axvline(x, color="k", lw=0.8, ls="--")
+    for x in (-9, 9):
+        ax.axvline(x, color="r", lw=0.8)
+    ax.set_xlabel("VOUT - VIN (mV)")
+    ax.set_ylabel("samples")
+    ax.set_title("benches/offset.sp, core extracted, tt, 40 seeds: mean %.2f, sigma %.2f mV"
+                 % (mean, sigma), fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "offset.png"), dpi=90)
+
+
 if __name__ == "__main__":
     simulate()
     kick()
     loop()
+    psrr()
+    offset()

@@ -1,8 +1,10 @@
-# Design failures
+Design failures
+===============
 
 Each failure met while building donau-refbuf, with its cause and fix.
 
-## Circuits
+1. Circuits
+-----------
 
 - refbuf_mirrors, first operating point: VBN = 0, every current zero. Cause: the IREF port was
   declared but wired to nothing; the cascode diode sat on an internal node. Fix: the cascode diode
@@ -22,44 +24,45 @@ Each failure met while building donau-refbuf, with its cause and fix.
   on VZ. Power-down current now 0.6 nA (tt) to 6.1 nA (ff_hot). The planted fault
   tests/faults/replica_switch_always_on.patch keeps this case.
 
-## Benches
+2. Benches
+----------
 
 - wake, pdown, ibias: PD came straight from an ideal source (wake, pdown) or through an ideal
   1 kOhm resistor (ibias), while the specification asks for a real source impedance on every
   signal. Fix: PD passes through about 1 kOhm of rppd in all three; wake moved from 2.113 to
   2.115 us at ss_hot, the other figures by less.
 
-- kick: `meas ... at={t1-1n}` in the control section failed at every corner. Cause: the control
+- kick: ``meas ... at={t1-1n}`` in the control section failed at every corner. Cause: the control
   language does not evaluate netlist parameters. Fix: the times are vectors in the control section
-  (`let t1 = 2u`, `at=$&t1b`), with a comment that they repeat the Parameters section; a test checks
+  (``let t1 = 2u``, ``at=$&t1b``), with a comment that they repeat the Parameters section; a test checks
   that they agree.
 - kick at ss_cold: the operating point fell back to ngspice's transient op. Cause: the kick
   capacitor's node was floating at DC (both switches off). Fix: the precharge switch is on from
   t = 0, so the node is tied at the operating point.
 - loop: an inverted loop printed pm_deg = 240, which would pass a minimum of 55, and a missing FB
-  node printed ugf_mhz = 0. Cause: no check of the loop's sign, and `meas ... when` returned 0. Fix
+  node printed ugf_mhz = 0. Cause: no check of the loop's sign, and ``meas ... when`` returned 0. Fix
   (found by the measurement tests): figures only when the phase of T at 1 Hz is within 30 deg of 0,
-  sentinels before every `meas`, ugf only when the crossing was found.
+  sentinels before every ``meas``, ugf only when the crossing was found.
 - sat: a device that could not be read reused the previous device's margin, and the least margin
   could not exceed 1000 mV. Fix (found by the tests): a sentinel per device withholds the figure,
   and the running minimum starts at 1e6 mV.
-- psrr, startup, wake: a gate written `if valid = 0 ... else <figures>` printed the figures when
+- psrr, startup, wake: a gate written ``if valid = 0 ... else <figures>`` printed the figures when
   IREF, VOUT or the supply current could not be read (the gate's vector was never made, and an
   undefined test is false). Found by the measurement tests. Fix: sentinels set before the
-  measures, and the figures sit under the positive test (`if valid = 1`, `if last le tend - 10u`).
-- ibias: with the load source missing, `let iref = i(vload)` failed and `iref` then named the node
+  measures, and the figures sit under the positive test (``if valid = 1``, ``if last le tend - 10u``).
+- ibias: with the load source missing, ``let iref = i(vload)`` failed and ``iref`` then named the node
   v(iref), printed as a current; and the last entry into the 1% band counted even when IREF left
-  the band again before PD or the run's end. Found by the tests. Fix: the vector is `iload`, and
+  the band again before PD or the run's end. Found by the tests. Fix: the vector is ``iload``, and
   each time needs IREF still inside the band at its window's end.
-- conversion: a trial whose `meas` failed reused the previous trial's value. Fix: a sentinel per
+- conversion: a trial whose ``meas`` failed reused the previous trial's value. Fix: a sentinel per
   trial withholds worst_err_mv.
 - conversion: every trial's error read 0 and the constant e was overwritten. Cause: the error was
-  stored in a vector named `e`, ngspice's constant. Fix: the vector is `err`. Checked by reading 30 ns
+  stored in a vector named ``e``, ngspice's constant. Fix: the vector is ``err``. Checked by reading 30 ns
   into each trial: the errors follow the code (about 24 mV after a 2.4 V kick, 51 mV after a
   discharged one at tt).
-- startup: `meas ... avg abs(@dev[ids])` is refused (a measure takes a vector, not an expression).
-  Fix: `let` the absolute value first.
-- all decks: every `meas` prints `name = value`, which would be recorded as a figure. Fix: `meas` is
+- startup: ``meas ... avg abs(@dev[ids])`` is refused (a measure takes a vector, not an expression).
+  Fix: ``let`` the absolute value first.
+- all decks: every ``meas`` prints ``name = value``, which would be recorded as a figure. Fix: ``meas`` is
   sent to /dev/null in the newer decks and only the figures are echoed.
 - n1_cap: PSP 103 names its operating-point capacitances (cdd, css, cjd, cjs, cgdol, cgsol) by the
   electrical drain and source, which are the netlist's source and drain when the device runs
@@ -69,10 +72,11 @@ Each failure met while building donau-refbuf, with its cause and fix.
   Fix: each device's values are mapped by sdint, and the kit test holds the bench's sum to N1's
   admittance measured by AC.
 - n1_cap: a run given a relative netlist path failed (ngspice runs in the run folder), and the log
-  check did not name the cause. Cause: `\b` in a Tcl regular expression is a backspace, not a word
-  boundary, so no error line matched. Fix: paths are made absolute, and the check uses `\y`.
+  check did not name the cause. Cause: ``\b`` in a Tcl regular expression is a backspace, not a word
+  boundary, so no error line matched. Fix: paths are made absolute, and the check uses ``\y``.
 
-## Layout
+3. Layout
+---------
 
 - layout/refbuf_core.py, first run: the script took all 23 GB of memory and was stopped. Cause: a
   device's width was taken from the absolute x of its last strip, so every device placed in a row
@@ -89,7 +93,8 @@ Each failure met while building donau-refbuf, with its cause and fix.
   TopMetal1 rail over the AVDD rail takes the straps without vias, and every via stack gets square
   landings of 0.4 um on its inner metals.
 
-## Layout checks
+4. Layout checks
+----------------
 
 - layout/rule_check.py, first version: two 1 um Metal2 lines 0.239 um apart gave no space at all
   (tests/test_rules.tcl, m2_two_wide). Cause: the whole layer was checked against its wide part in

@@ -86,7 +86,7 @@ mismatch samples at ff_hot >= 73.4 deg; N1 total <= 192 fF (budget 250) and wiri
 moves <= 0.005% over its pin range. On the schematic (signoff/refbuf_schematic.toml): saturation
 margin of every signal-path MOS >= 116 mV (ss_cold). On the drawn core (signoff/refbuf_core.toml):
 DRC clean, LVS match, loop_core pm >= 74.6 deg (ff_hot); LU.b and wide-line spaces 0 by the
-project's own script. Per-corner figures: doc/datasheet.md. What is not met or not built:
+project's own script. Per-corner figures: doc/datasheet.rst. What is not met or not built:
 signoff/pending.
 
 ## Tools and commands
@@ -104,7 +104,7 @@ signoff/pending are not built yet, and signoff/refbuf_schematic.toml ends `SIGNO
 - Main figures at tt: `make` (kick and loop); one bench at one corner:
   `make sim BENCH=psrr CORNER=ss_hot`.
 - Other targets: `make gds`, `make rules`, `make corners`, `make crossings` (outside CI, results in
-  doc/crossings.md), `make plots`.
+  doc/crossings.rst), `make plots`.
 
 Scripts are Tcl except where a tool's own interface is another language:
 layout/refbuf_core.py, layout/plot_core.py, layout/rule_check.py and tests/cases/rule_layouts.py
