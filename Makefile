@@ -12,9 +12,10 @@ CROSSINGS     = ss_cold_bcs,ff_hot_lowv,ff_hot_wcs,ss_hot_bcs
 CONFIGS       = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= /opt/eda/bin/python3
-export KLAYOUT_PATH PYTHON_EXE
+FLOW_HOME    ?= /opt/orfs/flow
+export KLAYOUT_PATH PYTHON_EXE FLOW_HOME
 
-.PHONY: all gds rules sim corners crossings plots test measures signoff pending clean
+.PHONY: all gds rules flow sim corners crossings plots long_record test measures signoff pending clean
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -24,6 +25,12 @@ gds:
 
 rules: gds
 	$(PYTHON_EXE) layout/rule_check.py --gate build/gds/refbuf_core.gds refbuf_core
+
+# ---------------------------------------------------------------------------
+# Controller: stock ORFS flow, kit DRC, gate netlist (build/flow)
+# ---------------------------------------------------------------------------
+flow:
+	tclsh flow/flow.tcl
 
 # ---------------------------------------------------------------------------
 # Benches, outside the sign-off
@@ -45,6 +52,11 @@ crossings: gds
 	signoff sim benches/crossings_schematic.toml sat \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_schematic
 
+# a 10-bit SAR ramp on the model, parameters fitted at ss_hot; results in doc/long_record.rst
+long_record: gds
+	signoff sim $(CONFIG) model --corner ss_hot --out build/long_record/bench
+	tclsh model/long_record.tcl build/long_record/bench/spec/model/ss_hot build/long_record/ramp
+
 # matplotlib for the curves; the layout plot needs the GDS
 plots: gds
 	python3 doc/plots/make_plots.py
@@ -59,12 +71,16 @@ measures:
 	tclsh tests/test_measures.tcl
 	tclsh tests/test_n1_cap.tcl
 	tclsh tests/test_rules.tcl
+	tclsh tests/test_flow.tcl
+	tclsh tests/test_ctrl.tcl
+	tclsh tests/test_model.tcl
 
 pending:
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 
-signoff: gds
+# the flow's reports and gate netlist feed the benches flow and wake_logic
+signoff: gds flow
 	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c; done
 
 clean:

@@ -100,13 +100,19 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
    * - SR-3
      - high
      - A model with no input for the CDAC's charge never shows a reference error.
-     - Not built yet: the model with ``iload`` comes in step 3.
-     - signoff/pending, core_model and refbuf:spec:model.
+     - model/refbuf_rnm.sv has a real input ``iload`` (A, positive out of VOUT), integrated on its
+       load capacitance. benches/model.tcl replays the kick bench's 1 pF kick on the model through
+       that input and compares it with the transistors' kick at the same corner.
+     - refbuf run, row model: settle_err_pct 8.08 to 9.54% (limit 15%) at the four corners.
    * - SR-4
      - high
      - A model that wakes at once lets a controller with too short a count pass.
-     - Not built yet: the model's wake time and the controller's count come in step 3.
-     - signoff/pending, core_model and controller.
+     - The model carries the bias wake time (bias_wake_us, fitted per corner; 1.966 us at ss_hot);
+       the ctrl bench runs the model with the whole worst wake, 2.10 us. rtl/refbuf_ctrl.sv counts
+       N = 200 cycles at the stated maximum of 50 MHz, N >= 1.5 x 2.10 us x 50 MHz = 158, and the
+       bench fails a ready that rises before the model's VOUT is within 0.6 mV.
+     - refbuf run, row ctrl: 0 failures; fault ctrl_count_short (N = 100) fails it with 5
+       failures.
    * - RV-1
      - medium
      - The review result is split over two files, one of them prose without severity.
@@ -175,9 +181,10 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
      - medium
      - A last exit jumps where an overshoot lobe grazes the band; a model replayed into 5 pF moves p2
        by 17%.
-     - Not built yet: the model bench with the 1 pF left connected and the 0.3 and 1.2 mV bands
-       comes in step 3.
-     - signoff/pending, core_model.
+     - The model bench replays the kick with the 1 pF left connected (its charge through iload,
+       its capacitance on VOUT) and prints the error at 0.3 and 1.2 mV beside the 0.6 mV row.
+     - refbuf run, bench model: error at 0.3 / 0.6 / 1.2 mV 9.5 to 13.6 / 8.1 to 9.5 / 7.1 to
+       8.3% over the four corners; the neighbours agree, so no lobe grazes the band.
 
 2. Noted, not faults
 --------------------

@@ -101,3 +101,22 @@ Each failure met while building donau-refbuf, with its cause and fix.
   one separation check with shielding, and the wide neighbour's own edges, lying on its metal
   edges, shielded it. A wide line with a narrow arm 0.3 um away was missed in the same way. Fix: the
   wide part is checked against itself and, apart, against the rest of the layer.
+
+5. Logic and flow
+-----------------
+
+- benches/ctrl_tb.sv, first version: every check of unknown outputs failed on a known run and
+  ready. Cause: Icarus 13 returns 1 from ``$isunknown`` on any concatenation (``$isunknown({a, b})``
+  with a = 0, b = 1 gives 1 in a two-line test). Fix: the bench checks the parity
+  ``^{run, ready}`` against x instead.
+- rtl/refbuf_ctrl.sv, first version: ready came from the counter alone. A clear pulse on en too
+  short to reach every register could drop run while the count stood, so ready could stand without
+  run. Fix: the count restarts while run is low, and ready is done and run together; the bench's
+  glitch cases (en dropped for 3 ns once ready and mid-count) cover it.
+- The flow's kit DRC, first run: the global density rules (Activ, GatPoly and metal coverage of the
+  whole die) failed on the controller's small, sparsely used die. These rules judge a chip after its
+  fill, not a block; flow/flow.tcl runs the kit's deck without them (densityRules=false) and says
+  so. The density rules are not run on the controller.
+- flow/flow_bench.tcl read reports left by an earlier run of other RTL as if they were this RTL's.
+  Fix: the bench refuses reports older than any of the flow's inputs (tests/test_flow.tcl,
+  bench_stale).

@@ -1,0 +1,271 @@
+# ------------------------------------------------------------------------------
+# test_flow.tcl: tests of the flow bench's report reading
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require tcltest 2.5
+source [file join [file dirname [file normalize [info script]]] report.tcl]
+fconfigure stdout -buffering line
+
+# tcltest would read the command line as its own options
+set argv {}
+set argc 0
+
+# ---- setting ----
+
+namespace eval flow {
+    variable here      [file dirname [file normalize [info script]]]
+    variable root      [file dirname $here]
+    variable bench     [file join $root flow flow_bench.tcl]
+    variable cases     [file join $here cases]
+    variable tclsh     [info nameofexecutable]
+    variable timeout   60
+    variable temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    variable folder    [file join $temporary refbuf_flow_[pid]]
+}
+
+file mkdir $flow::folder
+report::start $flow::folder known_misses_flow.txt
+
+source $flow::bench
+
+# ---- running ----
+
+proc flow::case {name} {
+    variable cases
+    set path [file join $cases $name]
+    if {![file isfile $path]} {
+        error "no case $name"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A work folder laid out as the flow's, filled from the named cases and dated now
+proc flow::work {name slack route_log route_drc drc_report drc_log} {
+    variable folder
+    variable cases
+    set work [file join $folder $name]
+    set paths [flow_bench::paths $work]
+    foreach {key source} [list slack $slack route_log $route_log route_drc $route_drc \
+            drc_report $drc_report drc_log $drc_log] {
+        if {$source eq ""} {
+            continue
+        }
+        set path [dict get $paths $key]
+        file mkdir [file dirname $path]
+        file copy -force [file join $cases $source] $path
+        file mtime $path [clock seconds]
+    }
+    return $work
+}
+
+# The bench as a program: exit code, standard output and error
+proc flow::bench_run {arguments} {
+    variable tclsh
+    variable bench
+    variable timeout
+    variable folder
+    set command [list $tclsh $bench {*}$arguments]
+    set limiter [auto_execok timeout]
+    if {$limiter ne ""} {
+        set command [list {*}$limiter $timeout {*}$command]
+    }
+    set errors [file join $folder stderr.txt]
+    set code 0
+    if {[catch {exec {*}$command 2> $errors} output options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    set channel [open $errors r]
+    set stderr [read $channel]
+    close $channel
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [dict create code $code output $output stderr $stderr figures $figures]
+}
+
+proc flow::tail {run} {
+    return "--- exit [dict get $run code]\n[dict get $run output]\n[dict get $run stderr]"
+}
+
+# ---- checks ----
+
+proc flow::near {got want label} {
+    if {![string is double -strict $got] || abs($got - $want) > 1e-9} {
+        error "$label = $got; expected $want"
+    }
+}
+
+proc flow::refused {script} {
+    if {![catch {uplevel 1 $script} got]} {
+        error "read as '$got'; expected an error"
+    }
+}
+
+proc flow::expect_figures {run want} {
+    if {[dict get $run code] != 0} {
+        error "exit code [dict get $run code]\n[tail $run]"
+    }
+    set got [dict get $run figures]
+    if {[lsort [dict keys $got]] ne [lsort [dict keys $want]]} {
+        error "figures [dict keys $got]; expected [dict keys $want]\n[tail $run]"
+    }
+    dict for {name value} $want {
+        near [dict get $got $name] $value $name
+    }
+}
+
+# A run that must fail: non-zero exit, a message, no figure
+proc flow::refuse {run} {
+    set misses {}
+    if {[dict get $run code] == 0} {
+        lappend misses "exit code 0"
+    }
+    if {[string trim [dict get $run stderr]] eq ""} {
+        lappend misses "no message on standard error"
+    }
+    foreach line [split [dict get $run output] \n] {
+        if {[string first = $line] >= 0} {
+            lappend misses "figure printed: $line"
+        }
+    }
+    if {$misses ne {}} {
+        error "[join $misses \n]\n[tail $run]"
+    }
+}
+
+# ---- report ----
+
+proc flow_test {name description body} {
+    set failure [report::run_test $name $description ::flow $body]
+    report::record $name $failure [string trim $report::message]
+}
+
+# ---- cases ----
+
+# Slack
+flow_test slack_worst_setup_slow "worst setup at slow and hold at fast, each first of its kind" {
+    set slack [flow_bench::read_slack [case flow_slack_slow_setup.rpt]]
+    near [dict get $slack setup] 3.5 setup
+    near [dict get $slack hold] 0.125 hold
+}
+
+flow_test slack_worst_setup_fast "the same slacks the other way round, each worst last of its kind" {
+    set slack [flow_bench::read_slack [case flow_slack_fast_setup.rpt]]
+    near [dict get $slack setup] 3.5 setup
+    near [dict get $slack hold] 0.125 hold
+}
+
+flow_test slack_negative "negative slacks keep their sign" {
+    set slack [flow_bench::read_slack [case flow_slack_negative.rpt]]
+    near [dict get $slack setup] -0.42 setup
+    near [dict get $slack hold] -0.03 hold
+}
+
+flow_test slack_refused "a unit suffix, one corner, a line twice, no path, another corner, no line" {
+    foreach name {
+        flow_slack_unit.rpt flow_slack_one_corner.rpt flow_slack_twice.rpt
+        flow_slack_no_path.rpt flow_slack_other_corner.rpt flow_slack_empty.rpt
+    } {
+        if {![catch {flow_bench::read_slack [case $name]} got]} {
+            error "$name read as '$got'"
+        }
+    }
+}
+
+# Routing
+flow_test router_clean "the last count after a first iteration with 18, an empty marker report" {
+    near [flow_bench::read_router [case flow_route_clean.log] [case flow_route_drc_clean.rpt]] 0 router
+}
+
+flow_test router_three "three markers left, as the log's last count says" {
+    near [flow_bench::read_router [case flow_route_three.log] [case flow_route_drc_three.rpt]] 3 router
+}
+
+flow_test router_disagrees "a log that ends at 0 beside three markers, and the other way round" {
+    refused {flow_bench::read_router [case flow_route_clean.log] [case flow_route_drc_three.rpt]}
+    refused {flow_bench::read_router [case flow_route_three.log] [case flow_route_drc_clean.rpt]}
+}
+
+flow_test router_truncated "a log that stops before its first count" {
+    refused {flow_bench::read_router [case flow_route_truncated.log] [case flow_route_drc_clean.rpt]}
+}
+
+flow_test antenna_last_check "the last of two antenna checks, 5 nets then 2" {
+    near [flow_bench::read_antenna [case flow_route_three.log]] 2 antenna
+    near [flow_bench::read_antenna [case flow_route_clean.log]] 0 antenna
+}
+
+flow_test antenna_missing "a routing log without an antenna check" {
+    refused {flow_bench::read_antenna [case flow_route_no_antenna.log]}
+}
+
+# DRC
+flow_test drc_counts "no marker, and two markers on two rules" {
+    near [flow_bench::read_drc [case flow_drc_clean.lyrdb] [case flow_drc_clean.log]] 0 drc
+    near [flow_bench::read_drc [case flow_drc_two.lyrdb] [case flow_drc_two.log]] 2 drc
+}
+
+flow_test drc_refused "a truncated database, a log that disagrees either way, a log without a total" {
+    refused {flow_bench::read_drc [case flow_drc_truncated.lyrdb] [case flow_drc_clean.log]}
+    refused {flow_bench::read_drc [case flow_drc_two.lyrdb] [case flow_drc_clean.log]}
+    refused {flow_bench::read_drc [case flow_drc_clean.lyrdb] [case flow_drc_two.log]}
+    refused {flow_bench::read_drc [case flow_drc_clean.lyrdb] [case flow_drc_no_total.log]}
+    refused {flow_bench::read_drc "" [case flow_drc_clean.log]}
+}
+
+# The bench as a program
+flow_test bench_clean "clean reports: the two worst slacks and no violation" {
+    set work [work clean flow_slack_slow_setup.rpt flow_route_clean.log flow_route_drc_clean.rpt \
+        flow_drc_clean.lyrdb flow_drc_clean.log]
+    expect_figures [bench_run [list -work $work]] \
+        {setup_slack_ns 3.5 hold_slack_ns 0.125 violations 0}
+}
+
+flow_test bench_sum "3 routing markers, 2 antenna nets and 2 DRC markers make 7" {
+    set work [work sum flow_slack_negative.rpt flow_route_three.log flow_route_drc_three.rpt \
+        flow_drc_two.lyrdb flow_drc_two.log]
+    expect_figures [bench_run [list -work $work]] \
+        {setup_slack_ns -0.42 hold_slack_ns -0.03 violations 7}
+}
+
+flow_test bench_missing_report "each of the five reports missing in turn" {
+    set sources {
+        flow_slack_slow_setup.rpt flow_route_clean.log flow_route_drc_clean.rpt
+        flow_drc_clean.lyrdb flow_drc_clean.log
+    }
+    for {set index 0} {$index < [llength $sources]} {incr index} {
+        set work [work missing_$index {*}[lreplace $sources $index $index ""]]
+        refuse [bench_run [list -work $work]]
+    }
+}
+
+flow_test bench_garbled_report "a slack report with a unit suffix" {
+    set work [work garbled flow_slack_unit.rpt flow_route_clean.log flow_route_drc_clean.rpt \
+        flow_drc_clean.lyrdb flow_drc_clean.log]
+    refuse [bench_run [list -work $work]]
+}
+
+flow_test bench_stale "reports older than the RTL" {
+    set work [work stale flow_slack_slow_setup.rpt flow_route_clean.log flow_route_drc_clean.rpt \
+        flow_drc_clean.lyrdb flow_drc_clean.log]
+    file mtime [dict get [flow_bench::paths $work] slack] 0
+    refuse [bench_run [list -work $work]]
+}
+
+flow_test bench_arguments "an unknown argument, and -work without a folder" {
+    refuse [bench_run {-wrok /tmp}]
+    refuse [bench_run {-work}]
+}
+
+# ---- summary ----
+
+report::note_listed_not_run
+report::finish

@@ -1,0 +1,636 @@
+# ------------------------------------------------------------------------------
+# test_model.tcl: tests of the model bench and the real-number model
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+package require tcltest 2.5
+source [file join [file dirname [file normalize [info script]]] report.tcl]
+fconfigure stdout -buffering line
+
+# tcltest would read the command line as its own options
+set argv {}
+set argc 0
+
+# ---- setting ----
+
+namespace eval model_test {
+    variable here      [file dirname [file normalize [info script]]]
+    variable root      [file dirname $here]
+    variable bench     [file join $root benches model.tcl]
+    variable rnm       [file join $root model refbuf_rnm.sv]
+    variable cases     [file join $here cases]
+    variable tclsh     [info nameofexecutable]
+    variable ngspice   ngspice
+    variable iverilog  iverilog
+    variable vvp       vvp
+    variable temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    variable folder    [file join $temporary refbuf_model_[pid]]
+    variable names     {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD SPICE_USERINIT_DIR}
+
+    # the model's parameters at tt, as the bench prints them
+    variable tt {
+        a0_db 89.26 a2_db 40.75 gbw_mhz 9.573 p2_mhz 31.63 zero_mhz 443.3 cc_pf 1.503
+        cl_pf 4.334 slew_up_vus 12.9 slew_down_vus 12.4 i6_ua 120.9 vq_v 1.2 vos_mv 0.0027
+    }
+}
+
+file mkdir $model_test::folder
+report::start $model_test::folder known_misses_model.txt
+
+source $model_test::bench
+
+# ---- running ----
+
+proc model_test::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+proc model_test::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# One program run with the given environment: exit code, standard output and error
+proc model_test::run {command settings} {
+    variable names
+    variable folder
+    set saved [array get ::env]
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    foreach {name value} $settings {
+        set ::env($name) $value
+    }
+    set errors [file join $folder stderr.txt]
+    set code 0
+    if {[catch {exec {*}$command 2> $errors} output options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
+    }
+    foreach name [array names ::env] {
+        if {![dict exists $saved $name]} {
+            unset ::env($name)
+        }
+    }
+    array set ::env $saved
+    set stderr [expr {[file exists $errors] ? [model::read_text $errors] : ""}]
+    return [dict create code $code output $output stderr $stderr]
+}
+
+proc model_test::tail {run} {
+    return "--- exit [dict get $run code]\n[dict get $run output]\n[dict get $run stderr]"
+}
+
+# ---- checks ----
+
+proc model_test::near {got want tolerance label} {
+    if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
+        error "$label = $got; expected $want +- $tolerance"
+    }
+}
+
+# A script that must raise an error whose message matches the pattern
+proc model_test::refused {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "accepted; returned '$message'"
+    }
+    if {![regexp -nocase -- $pattern $message]} {
+        error "refused with '$message', not /$pattern/"
+    }
+}
+
+# A bench run that must fail: non-zero exit, a message, no figure
+proc model_test::refuse {run} {
+    set misses {}
+    if {[dict get $run code] == 0} {
+        lappend misses "exit code 0"
+    }
+    if {[string trim [dict get $run stderr]] eq ""} {
+        lappend misses "no message on standard error"
+    }
+    foreach line [split [dict get $run output] \n] {
+        if {[string first = $line] >= 0} {
+            lappend misses "figure printed: $line"
+        }
+    }
+    if {$misses ne {}} {
+        error "[join $misses \n]\n[tail $run]"
+    }
+}
+
+# ---- waveforms ----
+
+proc model_test::waveform {name} {
+    set rows [model::read_table [case $name] 2]
+    return [list [model::column $rows 0] [model::column $rows 1]]
+}
+
+# VOUT of a kick decaying as pre + height exp(-(t - t1) / tau) after the edge, 0.2 ns a sample
+proc model_test::exponential_kick {height tau} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 33000} {incr k} {
+        set t [expr {$k * 0.2e-9}]
+        lappend times $t
+        if {$t <= 2e-6} {
+            lappend values 1.2
+        } elseif {$t < 5e-6} {
+            lappend values [expr {1.2 + $height * exp(-($t - 2e-6) / $tau)}]
+        } else {
+            lappend values [expr {1.2 - $height * exp(-($t - 5e-6) / $tau)}]
+        }
+    }
+    return [list $times $values]
+}
+
+# Loop gain, output impedance and the loop with a third pole from tests/cases/model_macro.cir
+proc model_test::macro {} {
+    variable folder
+    variable ngspice
+    set place [file join $folder macro]
+    file mkdir $place
+    set here [pwd]
+    cd $place
+    set failed [catch {exec $ngspice -b [case model_macro.cir] > macro.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on model_macro.cir: $message"
+    }
+    set rows [model::read_table [file join $place model_macro.txt] 9 {3 6}]
+    set result [dict create]
+    foreach row $rows {
+        dict lappend result gain [lrange $row 0 2]
+        dict lappend result impedance [concat [lindex $row 0] [lrange $row 4 5]]
+        dict lappend result third [concat [lindex $row 0] [lrange $row 7 8]]
+    }
+    return $result
+}
+
+# The macro's elements as the model's parameters
+namespace eval model_test {
+    variable macro_parameters [dict create a0_db [expr {20 * log10(25000.0)}] a2_db 40.0 \
+        gbw_mhz [expr {100e-6 / (2 * acos(-1) * 1.5e-12) / 1e6}] \
+        p2_mhz [expr {1e-3 / (2 * acos(-1) * 5e-12) / 1e6}] \
+        zero_mhz [expr {1 / (2 * acos(-1) * 1.5e-12 * 2000) / 1e6}] \
+        cc_pf 1.5 cl_pf 5.0]
+}
+
+# ---- model runs ----
+
+# The model under tests/cases/model_rnm_tb.sv: times (s) and VOUT of one scenario
+proc model_test::scenario {name {gbw_mhz 1.0}} {
+    variable folder
+    variable rnm
+    variable iverilog
+    variable vvp
+    set binary [file join $folder rnm_[string map {. _} $gbw_mhz].vvp]
+    if {![file exists $binary]} {
+        exec $iverilog -g2012 -o $binary -Pmodel_rnm_tb.gbw_mhz=$gbw_mhz $rnm \
+            [case model_rnm_tb.sv] 2>@1
+    }
+    set output [file join $folder $name.txt]
+    file delete -force $output
+    set log [exec $vvp -n $binary +scenario=$name +out=$output 2>@1]
+    if {![regexp {\$finish called} $log] || [regexp -nocase {unknown|warning|error} $log]} {
+        error "the $name scenario did not run cleanly:\n$log"
+    }
+    set rows [model::read_table $output 2]
+    set times {}
+    foreach t [model::column $rows 0] {
+        lappend times [expr {$t * 1e-9}]
+    }
+    return [list $times [model::column $rows 1]]
+}
+
+# Time constant of an exponential approach to `final`, from two times after the start
+proc model_test::time_constant {times values final ta tb} {
+    set ea [expr {abs([model::value_at $times $values $ta] - $final)}]
+    set eb [expr {abs([model::value_at $times $values $tb] - $final)}]
+    return [expr {($tb - $ta) / log($ea / $eb)}]
+}
+
+# The model of tests/cases/model_rnm_tb.sv
+namespace eval model_test {
+    variable bench_parameters {
+        a0_db 80.0 a2_db 60.0 gbw_mhz 1.0 p2_mhz 500.0 zero_mhz 1e6 cc_pf 1.0 cl_pf 5.0
+    }
+
+    # A loop far too slow to move VOUT within 10 ns of a kick, so only the charge shows
+    variable kick_parameters {
+        a0_db 80.0 a2_db 60.0 gbw_mhz 0.01 p2_mhz 0.001 zero_mhz 1e6 cc_pf 1.0 cl_pf 5.0
+        slew_up_vus 0.001 slew_down_vus 0.001 i6_ua 10000.0 vq_v 1.2 vos_mv 0.0 bias_wake_us 0.0
+    }
+}
+
+# Slower closed-loop time constant of the model's elements: the roots of the loop gain's
+# denominator plus its numerator, a s^2 + b s + c
+proc model_test::closed_loop_tau {parameters} {
+    set e [model::elements $parameters]
+    dict with e {}
+    set a [expr {$g1 * $cl * $rz * $cc + $cc * $cl}]
+    set b [expr {$g1 * $go * $rz * $cc + $g1 * $cl + $cc * ($g1 + $go + $gm6)
+                 + $gm1 * $gm6 * $cc * ($rz - 1 / $gm6)}]
+    set c [expr {$g1 * $go + $gm1 * $gm6}]
+    set root [expr {(-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a)}]
+    return [expr {-1 / $root}]
+}
+
+# ---- report ----
+
+# One test, run in the model_test namespace
+proc model_test_case {name description body} {
+    set failure [report::run_test $name $description ::model_test $body]
+    report::record $name $failure [string trim $report::message]
+}
+
+# ---- cases: tables ----
+
+model_test_case table_wrdata "wrdata columns, the abscissa repeated, 010 read as ten" {
+    set rows [model::read_table [case model_table.txt] 4 {2}]
+    if {[llength $rows] != 3} {
+        error "[llength $rows] rows; expected 3"
+    }
+    near [lindex $rows 2 1] 10.0 0 "010"
+    near [lindex $rows 2 3] -0.5 0 "-.5"
+    near [lindex $rows 1 1] 1.1 0 "1.1"
+}
+
+model_test_case table_refused "a missing file, nan, a suffix, a wrong abscissa, a falling one, a short row, an empty file" {
+    foreach {name pattern} {
+        model_table_none.txt   "no file"
+        model_table_nan.txt    "no number"
+        model_table_suffix.txt "no number"
+        model_table_repeat.txt "not the abscissa"
+        model_table_falling.txt "does not rise"
+        model_table_short.txt  "columns"
+        model_table_empty.txt  "no table"
+    } {
+        refused {model::read_table [case $name] 4 {2}} $pattern
+    }
+}
+
+# ---- cases: kick ----
+
+model_test_case kick_exponential "an exponential recovery settles at tau ln(height / band), either sign" {
+    lassign [exponential_kick 0.175 16e-9] times values
+    set want [expr {16 * log(0.175 / 0.6e-3)}]
+    near [expr {[model::kick_settle $times $values 2e-6 1.5e-6 0.6e-3] * 1e9}] $want 0.01 "upward kick, ns"
+    near [expr {[model::kick_settle $times $values 5e-6 1.5e-6 0.6e-3] * 1e9}] $want 0.01 "downward kick, ns"
+    set want [expr {16 * log(0.175 / 0.3e-3)}]
+    near [expr {[model::kick_settle $times $values 2e-6 1.5e-6 0.3e-3] * 1e9}] $want 0.01 "0.3 mV band, ns"
+}
+
+model_test_case kick_each "kick 1 rings back out of the band and settles at 129 ns, kick 2 at 96 ns" {
+    lassign [waveform model_kicks_late.txt] times values
+    near [expr {[model::kick_settle $times $values 2e-6 1.5e-6 0.6e-3] * 1e9}] 129.0 1e-6 "kick 1, ns"
+    near [expr {[model::kick_settle $times $values 5e-6 1.5e-6 0.6e-3] * 1e9}] 96.0 1e-6 "kick 2, ns"
+}
+
+model_test_case kick_worse_second "the slower kick first: worse 132, 129 and 92 ns at 0.3, 0.6 and 1.2 mV" {
+    lassign [waveform model_kicks_late.txt] times values
+    foreach {band want} {0.3 132.0 0.6 129.0 1.2 92.0} {
+        near [expr {[model::worse_kick $times $values [expr {$band * 1e-3}]] * 1e9}] $want 1e-6 "$band mV, ns"
+    }
+}
+
+model_test_case kick_worse_first "the slower kick second: the same worse times" {
+    lassign [waveform model_kicks_early.txt] times values
+    foreach {band want} {0.3 132.0 0.6 129.0 1.2 92.0} {
+        near [expr {[model::worse_kick $times $values [expr {$band * 1e-3}]] * 1e9}] $want 1e-6 "$band mV, ns"
+    }
+}
+
+model_test_case kick_stuck "a kick that never returns into the band" {
+    lassign [waveform model_kicks_stuck.txt] times values
+    refused {model::worse_kick $times $values 0.6e-3} "does not settle"
+}
+
+model_test_case kick_flat "a kick that never leaves the band" {
+    lassign [waveform model_kicks_flat.txt] times values
+    refused {model::worse_kick $times $values 0.6e-3} "never leaves"
+}
+
+# ---- cases: slew ----
+
+model_test_case slew_ramps "a 10 V/us fall and a 5 V/us rise" {
+    lassign [waveform model_step.txt] times values
+    near [model::slew_rate $times $values 1e-6 2e-6] 10.0 1e-6 "down, V/us"
+    near [model::slew_rate $times $values 2e-6 3e-6] 5.0 1e-6 "up, V/us"
+}
+
+model_test_case slew_small "a 30 mV step is no slew measurement" {
+    lassign [waveform model_step_small.txt] times values
+    refused {model::slew_rate $times $values 1e-6 2e-6} "moves VOUT by"
+}
+
+model_test_case slew_unfinished "a step whose window ends before it reaches half way" {
+    lassign [waveform model_step.txt] times values
+    refused {model::slew_rate $times $values 2e-6 2.04e-6} "never reaches"
+}
+
+# ---- cases: wake ----
+
+model_test_case wake_signals "VOUT back at 0.66 us, the supply current at 1.05 us; the later wins in either order" {
+    set rows [model::read_table [case model_wake.txt] 3]
+    set times [model::column $rows 0]
+    set vout [model::column $rows 1]
+    set idd [model::column $rows 2]
+    near [expr {[model::wake_time $times [list $vout absolute 0.6e-3]] * 1e6}] 0.66 1e-9 "VOUT, us"
+    near [expr {[model::wake_time $times [list $idd relative 0.01]] * 1e6}] 1.05 1e-9 "current, us"
+    near [expr {[model::wake_time $times [list $vout absolute 0.6e-3 $idd relative 0.01]] * 1e6}] \
+        1.05 1e-9 "VOUT first, us"
+    near [expr {[model::wake_time $times [list $idd relative 0.01 $vout absolute 0.6e-3]] * 1e6}] \
+        1.05 1e-9 "current first, us"
+}
+
+model_test_case wake_refused "a run that ends early, a current that moves near the end, nothing that moves" {
+    set rows [model::read_table [case model_wake_short.txt] 3]
+    refused {model::wake_time [model::column $rows 0] [list [model::column $rows 1] absolute 0.6e-3]} \
+        "ends at"
+    set rows [model::read_table [case model_wake_late.txt] 3]
+    refused {model::wake_time [model::column $rows 0] [list [model::column $rows 2] relative 0.01]} \
+        "still moves"
+    set times {0 1e-6 50e-6}
+    refused {model::wake_time $times [list {1.2 1.2 1.2} absolute 0.6e-3]} "nothing left its band"
+}
+
+# ---- cases: loop ----
+
+model_test_case crossing_single_pole "A0 1000 with a pole at 10 kHz crosses at 10 MHz with 90.06 deg" {
+    set data {}
+    for {set k 0} {$k <= 320} {incr k} {
+        set f [expr {10 ** ($k / 40.0)}]
+        lappend data [concat $f [model::cdiv {1000.0 0.0} [list 1.0 [expr {$f / 1e4}]]]]
+    }
+    lassign [model::crossing $data] fu pm
+    set want [expr {1e4 * sqrt(1000.0 ** 2 - 1)}]
+    near $fu $want [expr {1e-4 * $want}] "crossing, Hz"
+    near $pm [expr {180 - atan($want / 1e4) * 180 / acos(-1)}] 0.01 "phase margin, deg"
+}
+
+model_test_case crossing_none "a loop gain that never reaches 1" {
+    set data {}
+    for {set k 0} {$k <= 40} {incr k} {
+        set f [expr {10 ** ($k / 10.0)}]
+        lappend data [concat $f [model::cdiv {0.5 0.0} [list 1.0 [expr {$f / 1e2}]]]]
+    }
+    refused {model::crossing $data} "never falls through 1"
+}
+
+model_test_case loop_formulas "the model's loop gain and output impedance against ngspice on its elements" {
+    variable macro_parameters
+    set data [macro]
+    foreach {name function} {gain loop_gain impedance output_impedance} {
+        foreach point [dict get $data $name] {
+            lassign $point f re im
+            lassign [model::$function $macro_parameters $f] mr mi
+            if {hypot($mr - $re, $mi - $im) > 1e-6 * hypot($re, $im)} {
+                error "$name at $f Hz: $mr $mi, ngspice $re $im"
+            }
+        }
+    }
+}
+
+model_test_case fit_macro "the fit recovers A0, GBW, p2, the zero and CL of the ideal elements" {
+    variable macro_parameters
+    set data [macro]
+    lassign [model::fit_loop [dict get $data gain] [dict get $data impedance] \
+                 {a2_db 40.0 cc_pf 1.5} 4.0] fitted rms
+    foreach name {a0_db gbw_mhz p2_mhz zero_mhz cl_pf} {
+        set want [dict get $macro_parameters $name]
+        near [dict get $fitted $name] $want [expr {1e-4 * abs($want)}] $name
+    }
+    near $rms 0 1e-6 "rms residual"
+}
+
+model_test_case fit_third_pole "a loop with a strong third pole is no fit" {
+    set data [macro]
+    refused {model::fit_loop [dict get $data third] [dict get $data impedance] \
+                 {a2_db 40.0 cc_pf 1.5} 4.0} "misses the loop gain"
+}
+
+model_test_case fit_few_samples "samples two decades apart: too few below twice the crossing" {
+    set data [macro]
+    set sparse {}
+    foreach point [dict get $data gain] {
+        if {[llength $sparse] * 80 == [lsearch -exact [dict get $data gain] $point]} {
+            lappend sparse $point
+        }
+    }
+    refused {model::fit_loop $sparse [dict get $data impedance] {a2_db 40.0 cc_pf 1.5} 4.0} \
+        "too few samples"
+}
+
+# ---- cases: transistor loop figures ----
+
+model_test_case loop_figures_known "loop.txt and the printed values: A2 40 dB, CL 5 pF, Cc 1.5 pF, 1 pF, I6 121.2 uA, switch 7.16 and 4.342 mS" {
+    set place [file join $folder loop_known]
+    file mkdir $place
+    file copy -force [case model_loop.txt] [file join $place loop.txt]
+    set values [model::read_log [model::read_text [case model_loop_log.txt]]]
+    set loop [model::loop_figures $place $values]
+    near [dict get $loop a2_db] [expr {20 * log10(hypot(100.0, 1e-3))}] 1e-9 "A2, dB"
+    near [dict get $loop cl_pf] 5.0 1e-9 "CL, pF"
+    near [dict get $loop cc_pf] 1.5 1e-9 "Cc, pF"
+    near [dict get $loop ck_pf] 1.0 1e-9 "kick capacitor, pF"
+    near [dict get $loop i6_ua] 121.2 1e-6 "I6, uA"
+    near [dict get $loop vout] 1.20002 1e-12 "VOUT, V"
+    lassign [dict get $loop switch] g0 g1
+    near $g0 7.16e-3 1e-12 "switch at 0 V, S"
+    near $g1 4.342e-3 1e-12 "switch at 1.2 V, S"
+    if {[llength [dict get $loop gain]] != 3} {
+        error "[llength [dict get $loop gain]] loop gain samples; expected 3"
+    }
+    lassign [lindex [dict get $loop gain] 2] f re im
+    near $re 29000.0 0 "loop gain at 100 Hz, real part"
+    lassign [lindex [dict get $loop impedance] 1] f re im
+    near $im 2e-3 0 "output impedance at 10 Hz, imaginary part"
+}
+
+model_test_case loop_figures_refused "a swapped switch, a stopped or runaway reference, a copy off VIN, a value not printed, a garbled or missing table" {
+    set place [file join $folder loop_refused]
+    file mkdir $place
+    set log [model::read_text [case model_loop_log.txt]]
+    file copy -force [case model_loop.txt] [file join $place loop.txt]
+    foreach {from to pattern} {
+        "i(vd0) = -7.16"  "i(vd0) = -2.16"  "kick switch conducts"
+        "i(vd1) = -4.342" "i(vd1) = -9.342" "kick switch conducts"
+        "xz.xi.xmout.nsg13_hv_pmos\[ids\] = 1.01" "xz.xi.xmout.nsg13_hv_pmos\[ids\] = 2.51" "outside 5 to 20 uA"
+        "xi.xmout.nsg13_hv_pmos\[ids\] = 1.0100000000e-05\n@" "xi.xmout.nsg13_hv_pmos\[ids\] = 1.0100000000e-07\n@" "outside 5 to 20 uA"
+        "v(vz) = 1.20" "v(vz) = 1.25" "does not follow VIN"
+        "v(vout) = "      "vout: "          "printed no v\\(vout\\)"
+    } {
+        set values [model::read_log [string map [list $from $to] $log]]
+        refused {model::loop_figures $place $values} $pattern
+    }
+    set values [model::read_log $log]
+    file copy -force [case model_loop_garbled.txt] [file join $place loop.txt]
+    refused {model::loop_figures $place $values} "columns"
+    file delete [file join $place loop.txt]
+    refused {model::loop_figures $place $values} "no file"
+}
+
+# ---- cases: ngspice log ----
+
+model_test_case log_values "values are read by name, lower case" {
+    set values [model::read_log "Note: x\nv(vout) = 1.2000027e+00\n@n.xi.xmout.nsg13_hv_pmos\[ids\] = 1.0e-05\n"]
+    near [model::read_value $values v(vout)] 1.2000027 1e-12 v(vout)
+    near [model::read_value $values {@n.xi.xmout.nsg13_hv_pmos[ids]}] 1e-5 1e-18 ids
+    refused {model::read_value $values v(vin)} "printed no"
+}
+
+model_test_case log_faults "an error, an unread vector, a transient op or a tiny time step voids the log" {
+    foreach line {
+        "Error: no such vector xc.n1"
+        "Warning from checkvalid: vector v(x) is not available or has zero length."
+        "Note: Transient op started"
+        "doAnalyses: TRAN:  Timestep too small"
+        "Unable to find definition of model xrs:res_rppd"
+    } {
+        refused {model::read_log "v(vout) = 1.2\n$line\n"} "ngspice"
+    }
+    model::read_log "Note: Transient op started\n" {{^note: transient op}}
+    refused {model::read_log "Error: x\n" {{^note: transient op}}} "ngspice"
+}
+
+# ---- cases: the bench as signoff runs it ----
+
+model_test_case bench_unset "no SIGNOFF_HEADER, SIGNOFF_NETLIST or SIGNOFF_DIR" {
+    refuse [run [list $tclsh $bench] {}]
+}
+
+model_test_case bench_missing_header "a header that does not exist" {
+    set netlist [file join $folder cells.spice]
+    write_text $netlist "* empty\n"
+    refuse [run [list $tclsh $bench] [list SIGNOFF_HEADER [file join $folder none.spice] \
+        SIGNOFF_NETLIST $netlist SIGNOFF_DIR $folder SIGNOFF_VDD 3.3]]
+}
+
+model_test_case bench_argument "an argument the bench does not know" {
+    refuse [run [list $tclsh $bench -fast] {}]
+}
+
+model_test_case bench_failed_simulation "a netlist without the core: ngspice fails, no figure" {
+    set place [file join $folder failing]
+    file mkdir $place
+    set header [file join $place header.spice]
+    set netlist [file join $place cells.spice]
+    write_text $header ".param vdd=3.3\n"
+    write_text $netlist "* no cells\n"
+    refuse [run [list $tclsh $bench] [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist \
+        SIGNOFF_DIR $place SIGNOFF_VDD 3.3]]
+}
+
+# ---- cases: the model in Icarus ----
+
+model_test_case model_step "1 mV on VIN: DC error 0.9999 mV with A0 10000 and 1 mV offset, tau near 159 ns" {
+    variable bench_parameters
+    lassign [scenario step] times values
+    set before [model::value_at $times $values 1.9e-6]
+    set after [model::value_at $times $values 5.9e-6]
+    near [expr {($before - 1.0) * 1e3}] [expr {((10000 * 1.001 + 1.0) / 10001 - 1) * 1e3}] 1e-6 \
+        "VOUT - VIN, mV"
+    near [expr {($after - $before) * 1e3}] [expr {10000.0 / 10001}] 1e-6 "step, mV"
+    set want [closed_loop_tau $bench_parameters]
+    near $want [expr {1 / (2 * acos(-1) * 1e6)}] [expr {0.01 * $want}] "closed-loop time constant, s"
+    near [time_constant $times $values $after 2.3e-6 2.8e-6] $want [expr {0.005 * $want}] \
+        "time constant, s"
+}
+
+model_test_case model_load "10 uA out of VOUT: -63.7 uV, go (1 + A0) with go = gm6 / A2, recovered near 159 ns" {
+    variable bench_parameters
+    lassign [scenario load] times values
+    set before [model::value_at $times $values 1.9e-6]
+    set after [model::value_at $times $values 5.9e-6]
+    set go [expr {2 * acos(-1) * 500e6 * 5e-12 / 1000}]
+    set want [expr {-10e-6 / ($go * 10001) * 1e6}]
+    near [expr {($after - $before) * 1e6}] $want [expr {0.002 * abs($want)}] "VOUT shift, uV"
+    set want [closed_loop_tau $bench_parameters]
+    near [time_constant $times $values $after 2.6e-6 3.1e-6] $want [expr {0.005 * $want}] \
+        "time constant, s"
+}
+
+model_test_case model_slew "0.8 V steps slew at the limits, 5 V/us down and 10 V/us up" {
+    lassign [scenario slew 20.0] times values
+    near [model::slew_rate $times $values 2e-6 4e-6] 5.0 0.05 "down, V/us"
+    near [model::slew_rate $times $values 4e-6 6e-6] 10.0 0.1 "up, V/us"
+}
+
+model_test_case model_power "power-down decays at rpd CL = 0.5 us; after PD falls VOUT waits 1 us for the bias" {
+    lassign [scenario power] times values
+    set start [model::value_at $times $values 1.0e-6]
+    near [model::value_at $times $values 1.5e-6] [expr {$start * exp(-1)}] [expr {0.01 * $start}] \
+        "VOUT 0.5 us into power-down, V"
+    set held [model::value_at $times $values 4.0e-6]
+    near [model::value_at $times $values 4.99e-6] $held 1e-9 "VOUT before the bias is up, V"
+    if {!([model::value_at $times $values 5.1e-6] > $held + 0.1)} {
+        error "VOUT has not risen 0.1 us after the bias came up"
+    }
+    near [model::value_at $times $values 9.9e-6] [expr {(10000 * 1.001 + 1.0) / 10001}] 1e-6 \
+        "VOUT at the end, V"
+}
+
+model_test_case model_unknown_pd "an unknown PD powers the model down" {
+    lassign [scenario unknown] times values
+    set start [model::value_at $times $values 1.0e-6]
+    near [model::value_at $times $values 1.5e-6] [expr {$start * exp(-1)}] [expr {0.01 * $start}] \
+        "VOUT 0.5 us after PD became unknown, V"
+}
+
+# ---- cases: fits on the model ----
+
+model_test_case fit_wake "the bias wake-up found for a 1.5 us target wakes the model in 1.5 us" {
+    variable tt
+    set place [file join $folder wake]
+    file mkdir $place
+    lassign [model::fit_wake $place $tt 1.5e-6] parameters wake
+    near [expr {$wake * 1e6}] 1.5 0.002 "wake, us"
+    if {!([dict get $parameters bias_wake_us] > 1.0 && [dict get $parameters bias_wake_us] < 1.5)} {
+        error "bias wake-up [dict get $parameters bias_wake_us] us"
+    }
+}
+
+model_test_case fit_wake_fast "a target shorter than the model's own recovery" {
+    variable tt
+    set place [file join $folder wake_fast]
+    file mkdir $place
+    refused {model::fit_wake $place $tt 0.05e-6} "longer than the transistors"
+}
+
+model_test_case fit_slew "slew limits found for 8 V/us up and 6 V/us down give those slopes" {
+    variable tt
+    set place [file join $folder slew]
+    file mkdir $place
+    set parameters [model::fit_slew $place $tt 8.0 6.0]
+    lassign [model::run_model $place step $parameters] times values
+    near [model::slew_rate $times $values 1e-6 2e-6] 6.0 0.012 "down, V/us"
+    near [model::slew_rate $times $values 2e-6 3e-6] 8.0 0.016 "up, V/us"
+}
+
+model_test_case kick_replay_charge "the 1 pF kick on a 5 pF model with a still loop: 1.2 V shares to 1.0 V, then 2.4 V adds 200 mV of 1.2 V" {
+    variable kick_parameters
+    set place [file join $folder kick_charge]
+    file mkdir $place
+    lassign [model::run_model $place kick $kick_parameters {7.16e-3 4.342e-3 3.3 1.0}] times values
+    set before [model::value_at $times $values [expr {2e-6 - 1e-9}]]
+    near $before 1.2 1e-6 "VOUT before kick 1, V"
+    near [model::value_at $times $values [expr {2e-6 + 10e-9}]] [expr {$before * 5.0 / 6.0}] 0.2e-3 \
+        "VOUT 10 ns into kick 1, V"
+    set open [model::value_at $times $values [expr {3.5e-6 + 10e-9}]]
+    near [model::value_at $times $values [expr {3.5e-6 - 10e-9}]] $open 0.1e-3 "VOUT across the switch opening, V"
+    set before [model::value_at $times $values [expr {5e-6 - 1e-9}]]
+    near [model::value_at $times $values [expr {5e-6 + 10e-9}]] [expr {(5.0 * $before + 2.4) / 6.0}] 0.2e-3 \
+        "VOUT 10 ns into kick 2, V"
+}
+
+model_test_case testbench_kind "a testbench of an unknown kind" {
+    variable tt
+    refused {model::testbench ramp $tt {} out.txt} "no testbench"
+}
+
+# ---- summary ----
+
+report::note_listed_not_run
+report::finish
