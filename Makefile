@@ -8,7 +8,7 @@ BENCH        ?= kick
 CORNER       ?= tt
 JOBS         ?= 4
 CORNERS       = tt,ss_cold,ss_hot,ff_hot
-CROSSINGS     = ss_cold_bcs,ff_hot_lowv,ff_hot_wcs,ss_hot_bcs
+CROSSINGS     = ss_cold_bcs,ff_hot_lowv,ff_hot_wcs,ss_hot_bcs,ss_cold_hiav,ss_hot_hiav,ff_cold_lowav
 CONFIGS       = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= /opt/eda/bin/python3
@@ -42,12 +42,12 @@ sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
 
 corners: gds
-	signoff sim $(CONFIG) kick loop psrr offset power conversion startup wake pdown ibias \
+	signoff sim $(CONFIG) kick loop psrr offset power conversion startup wake pdown ibias ls nodvdd \
 	  --corner $(CORNERS) -j $(JOBS) --out build/corners
 	signoff sim signoff/refbuf_schematic.toml sat --corner $(CORNERS) -j $(JOBS) --out build/corners_schematic
 
 crossings: gds
-	signoff sim benches/crossings.toml ibias loop kick pdown wake startup \
+	signoff sim benches/crossings.toml ibias loop kick pdown wake startup ls \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 	signoff sim benches/crossings_schematic.toml sat \
 	  --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_schematic

@@ -105,6 +105,21 @@ Each failure met while building donau-refbuf, with its cause and fix.
 5. Logic and flow
 -----------------
 
+- benches/ls.sp, first version: a PD that failed to fall at the first run edge was read at the
+  next edge, 20 us later, as a delay of 20000 ns. A measurement test (tests/test_measures.tcl, Ls)
+  found it. Fix: each delay counts only before IN's next edge.
+- benches/wake_logic.sp, first run at ss_hot: the check that ready rose exactly once used a measure
+  of ready's second rise, which fails in every good run, so signoff voided the run after 1533 s.
+  Fix: the time of ready's last rise is compared with its first.
+- benches/wake_logic.sp, run time: 1533 s at ss_hot with reltol=1e-4 over 15 us, almost all of it
+  in the controller's 658 transistors. Fix: reltol=1e-3 and a 10 us record (rst_n released at
+  1.5 us, en at 2.0037 us), giving 527 to 687 s a corner. At ss_hot the settling and ready times,
+  counted from en, moved by less than 1 ns.
+- benches/wake_logic.sp at ff_hot: with a 2 ns maximum step, ngspice stopped with "timestep too
+  small" at 2.025 us, on a clock edge. Trapezoidal integration and a 1e12 Ohm shunt on every node
+  also stalled there, inside the gate that drives ready. Fix: a 0.5 ns maximum step, and all four
+  corners finish. The step was found by trial, so a change of the gate netlist can bring the stall
+  back.
 - benches/ctrl_tb.sv, first version: every check of unknown outputs failed on a known run and
   ready. Cause: Icarus 13 returns 1 from ``$isunknown`` on any concatenation (``$isunknown({a, b})``
   with a = 0, b = 1 gives 1 in a two-line test). Fix: the bench checks the parity

@@ -121,6 +121,47 @@ proc measures::control_lets {bench} {
     return $values
 }
 
+# The deck's .param and .csparam lines outside .control, verbatim, in order, less the .param
+# lines that set a name of skip (one that sets such a name and another is an error)
+proc measures::deck_parameter_lines {bench skip} {
+    set lines {}
+    set inside 0
+    set previous ""
+    foreach line [split [read_text [deck_path $bench]] \n] {
+        if {[string match +* $line] && [regexp -nocase {^\s*\.(cs)?param\s} $previous]} {
+            error "$bench: a continued parameter line is not copied: '$previous'"
+        }
+        set previous $line
+        if {[regexp -nocase {^\s*\.control\M} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\s*\.endc\M} $line]} {
+            set inside 0
+            continue
+        }
+        if {$inside || ![regexp -nocase {^\s*\.(cs)?param\s} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.csparam\s} $line]} {
+            lappend lines $line
+            continue
+        }
+        set body [lindex [split $line \$] 0]
+        set names [lmap {- name} [regexp -all -inline {(\w+)\s*=} $body] {string tolower $name}]
+        set skipped {}
+        foreach name $names {
+            if {$name in $skip} {
+                lappend skipped $name
+            }
+        }
+        if {$skipped eq {}} {
+            lappend lines $line
+        } elseif {[llength $names] > 1} {
+            error "$bench: '$line' sets [join $skipped {, }] with other names; it cannot be replaced"
+        }
+    }
+    return $lines
+}
+
 # ---- one run ----
 
 # Echoed figures (name = number), finite values only
@@ -247,11 +288,13 @@ proc measures::collect {channel state} {
 #   -edits       pattern replacement pairs for the fragment, each matching at least once
 #   -kit         the stimulus uses kit devices: the kit's .spiceinit and PDK are set
 #   -title       the deck's title in place of the case's name
+#   -deck        the deck's own .param and .csparam lines go before the fragment, less those
+#                of a name that -parameters sets
 proc measures::run_measure {bench case args} {
     variable cases
-    set options [dict merge {-parameters {} -edits {} -kit 0 -title {}} $args]
+    set options [dict merge {-parameters {} -edits {} -kit 0 -title {} -deck 0} $args]
     dict for {option -} $options {
-        if {$option ni {-parameters -edits -kit -title}} {
+        if {$option ni {-parameters -edits -kit -title -deck}} {
             error "run_measure: unknown option $option"
         }
     }
@@ -272,6 +315,10 @@ proc measures::run_measure {bench case args} {
     set head [list "* measurement test: $title on benches/$bench.sp"]
     foreach {name value} [dict get $options -parameters] {
         lappend head ".param $name=$value"
+    }
+    if {[dict get $options -deck]} {
+        set given [lmap {name -} [dict get $options -parameters] {string tolower $name}]
+        lappend head {*}[deck_parameter_lines $bench $given]
     }
     set deck "[join $head \n]\n[string trimright $fragment]\n$control.end\n"
 

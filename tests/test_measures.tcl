@@ -1281,6 +1281,295 @@ namespace eval IbiasOut {
     }
 }
 
+# ---- ls: level shifter delay, current and default ----
+
+namespace eval Ls {
+    bench ls
+    variable tolerance_ns  0.01    ;# PWL edges, crossings exact; the edges differ by 1 ns or more
+    variable tolerance_ua  1e-5
+    variable tolerance_pct 0.01
+    variable delays   {delay_run_ns delay_pd_ns ls_delay_ns}
+    variable currents {idd_run_ua idd_pd_ua ls_idd_ua}
+    variable defaults {default_up_pct default_lost_pct ls_default_pct}
+
+    proc edges {args} {
+        variable bench
+        set given {up 99 lost 98 drun 1.2e-9 dpd 2.5e-9 lrun 0 lpd 1 irun 60e-9 ipd 5e-12}
+        lassign [options $given $args] parameters edits
+        return [measures::run_measure $bench ls_edges.cir -deck 1 -edits $edits \
+                    -parameters [dict merge {vdd 3.0 dvdd 1.08} $parameters]]
+    }
+
+    measure_test test_power_down_edge_is_slower \
+        "PD falls 1.2 ns after IN's run edge, rises 2.5 ns after its power-down edge:\
+         ls_delay_ns = 2.5; 60 nA running, 5 pA in power-down: ls_idd_ua = 0.06; PD dips to\
+         99 % after the ramp and is 98 % 10 us after DVDD fell: ls_default_pct = 98" {
+        expect [edges] {
+            delay_run_ns       1.2       $tolerance_ns
+            delay_pd_ns        2.5       $tolerance_ns
+            ls_delay_ns        2.5       $tolerance_ns
+            idd_run_ua         0.06      $tolerance_ua
+            idd_pd_ua          5e-6      $tolerance_ua
+            ls_idd_ua          0.06      $tolerance_ua
+            default_up_pct     99.0      $tolerance_pct
+            default_lost_pct   98.0      $tolerance_pct
+            ls_default_pct     98.0      $tolerance_pct
+        }
+    }
+
+    measure_test test_run_edge_is_slower \
+        "PD falls 3 ns after the run edge and rises 1 ns after the power-down edge:\
+         ls_delay_ns = 3" {
+        expect [edges drun 3e-9 dpd 1e-9] {
+            delay_run_ns   3.0   $tolerance_ns
+            delay_pd_ns    1.0   $tolerance_ns
+            ls_delay_ns    3.0   $tolerance_ns
+        }
+    }
+
+    measure_test test_power_down_current_is_larger \
+        "10 pA running, 80 nA in power-down (each after a 5 uA surge outside its window):\
+         ls_idd_ua = 0.08" {
+        expect [edges irun 10e-12 ipd 80e-9] {
+            idd_run_ua   1e-5    $tolerance_ua
+            idd_pd_ua    0.08    $tolerance_ua
+            ls_idd_ua    0.08    $tolerance_ua
+        }
+    }
+
+    measure_test test_ramp_default_is_lower \
+        "PD dips to 93 % after the ramp (it is lower still while AVDD ramps, before tramp),\
+         98 % after DVDD fell: ls_default_pct = 93" {
+        expect [edges up 93] {
+            default_up_pct     93.0   $tolerance_pct
+            default_lost_pct   98.0   $tolerance_pct
+            ls_default_pct     93.0   $tolerance_pct
+        }
+    }
+
+    measure_test test_lost_default_is_lower \
+        "PD 99.5 % after the ramp, 85 % 10 us after DVDD fell: ls_default_pct = 85" {
+        expect [edges up 99.5 lost 85] {
+            default_up_pct     99.5   $tolerance_pct
+            default_lost_pct   85.0   $tolerance_pct
+            ls_default_pct     85.0   $tolerance_pct
+        }
+    }
+
+    measure_test test_pd_not_falling_gives_no_delay \
+        "PD only falls to 60 % on the run edge (it falls fully at the next run edge, 20 us\
+         later): no delays; the other figures stay" {
+        expect [edges lrun 0.6] "
+            [absent $delays]
+            ls_idd_ua        0.06   $tolerance_ua
+            ls_default_pct   98.0   $tolerance_pct
+        "
+    }
+
+    measure_test test_pd_not_rising_gives_no_delay \
+        "PD only rises to 40 % on the power-down edge: no delays" {
+        expect [edges lpd 0.4] [absent $delays]
+    }
+
+    measure_test test_missing_shifter_supply_gives_no_current \
+        "the shifter's supply is VDDX, not VDDL: no currents; the delays stay" {
+        expect [edges -edits {{^VDDL avddl} {VDDX avddl}}] "
+            [absent $currents]
+            ls_delay_ns   2.5   $tolerance_ns
+        "
+    }
+
+    measure_test test_missing_pd_gives_no_figure \
+        "the stimulus drives and loads node pdx, not pd: no delays and no defaults" {
+        expect [edges -edits {{^VPD  pd } {VPD  pdx } {^RL   pd } {RL   pdx }}] \
+            [absent [concat $delays $defaults]]
+    }
+
+    measure_test test_missing_in_gives_no_delay \
+        "the stimulus drives node inx, not in: no delays" {
+        expect [edges -edits {{^VIN  in } {VIN  inx }}] [absent $delays]
+    }
+}
+
+# ---- nodvdd: AVDD current with DVDD absent ----
+
+namespace eval Nodvdd {
+    bench nodvdd
+    variable tolerance_ua 1e-4    ;# the 10 ns step between ia and ib moves the average 0.1 %
+    variable states {vout_nodvdd_mv pd_nodvdd_pct}
+
+    # tramp, when given, replaces the deck's own
+    proc supply {args} {
+        variable bench
+        set ramp {}
+        if {[dict exists $args tramp]} {
+            set ramp [list tramp [dict get $args tramp]]
+            set args [dict remove $args tramp]
+        }
+        lassign [options {isurge 5e-6 ia 0.3e-6 ib 0.3e-6 vo 50e-6 ppd 100} $args] given edits
+        return [measures::run_measure $bench nodvdd_supply.cir -deck 1 -edits $edits \
+                    -parameters [dict merge {vdd 3.6} $ramp $given]]
+    }
+
+    measure_test test_known_current_vout_and_pd \
+        "5 uA to 24 us past the ramp, 0.3 uA after: idd_nodvdd_ua = 0.3; VOUT 0.05 mV, PD at\
+         100 %" {
+        expect [supply] {
+            idd_nodvdd_ua    0.3     $tolerance_ua
+            vout_nodvdd_mv   0.05    1e-6
+            pd_nodvdd_pct    100.0   1e-4
+        }
+    }
+
+    measure_test test_current_is_the_window_average \
+        "0.1 uA for the first half of the last 5 us, 0.5 uA for the second: idd_nodvdd_ua = 0.3\
+         (the final value would say 0.5)" {
+        expect [supply ia 0.1e-6 ib 0.5e-6] {idd_nodvdd_ua   0.3   $tolerance_ua}
+    }
+
+    measure_test test_slow_ramp_window_follows_the_ramp \
+        "a 100 us ramp, 5 uA to 24 us past its end, 0.3 uA after: idd_nodvdd_ua = 0.3\
+         (a window fixed at 25 to 30 us would read the surge)" {
+        expect [supply tramp 100e-6] {idd_nodvdd_ua   0.3   $tolerance_ua}
+    }
+
+    measure_test test_pd_partly_low_is_printed \
+        "PD at 40 % of AVDD: pd_nodvdd_pct = 40" {
+        expect [supply ppd 40] {pd_nodvdd_pct   40.0   1e-4}
+    }
+
+    measure_test test_missing_supply_source_gives_no_current \
+        "AVDD is driven by VDDX, not VDD: no idd_nodvdd_ua; VOUT and PD stay" {
+        expect [supply -edits {{^VDD  avdd} {VDDX avdd}}] {
+            idd_nodvdd_ua    absent
+            vout_nodvdd_mv   0.05    1e-6
+        }
+    }
+
+    measure_test test_missing_pd_gives_no_state \
+        "the stimulus drives node pdx, not pd: no VOUT or PD figure; the current stays" {
+        expect [supply -edits {{^VPD  pd } {VPD  pdx }}] "
+            [absent $states]
+            idd_nodvdd_ua   0.3   $tolerance_ua
+        "
+    }
+}
+
+# ---- wake_logic: ready against VOUT with the controller acting ----
+
+namespace eval WakeLogic {
+    bench wake_logic
+    variable tolerance_us 0.01    ;# samples at most 2 ns apart; a wrong band or edge moves it 0.5 us
+    variable defaults {v0 0 ov 0.02 dvh 0.9e-3 vos 1e-3 tg 1e-6 ag 0 iref 10e-6}
+
+    # tv and tr counted from en
+    proc ready {tv tr args} {
+        variable bench
+        variable defaults
+        lassign [options $defaults $args] given edits
+        set ten [en]
+        dict set given tv [expr {$ten + $tv}]
+        dict set given tr [expr {$ten + $tr}]
+        return [measures::run_measure $bench wake_logic_ready.cir -kit 1 -deck 1 -edits $edits \
+                    -parameters [dict merge {vdd 3.0 dvdd 1.08} $given]]
+    }
+
+    proc en {} {
+        variable bench
+        return [dict get [measures::deck_parameters $bench] ten]
+    }
+
+    # ready crosses DVDD/2 0.5 ns after tr; VOUT's last sample outside the band is at most
+    # 3.3 ns after tv
+    proc margin {tv tr} {
+        variable tolerance_us
+        return "ready_margin_us [expr {($tr - $tv) * 1e6}] $tolerance_us"
+    }
+
+    measure_test test_ready_after_settling \
+        "VOUT settles 2.5 us after en, ready rises 4.1 us after en: ready_margin_us = 1.6" {
+        expect [ready 2.5e-6 4.1e-6] [margin 2.5e-6 4.1e-6]
+    }
+
+    measure_test test_early_ready_is_negative \
+        "VOUT settles 2.5 us after en, ready rises 2 us after en: ready_margin_us = -0.5" {
+        expect [ready 2.5e-6 2.0e-6] [margin 2.5e-6 2.0e-6]
+    }
+
+    measure_test test_band_is_about_final_vout_not_vin \
+        "VOUT settles 5 mV above VIN: the band is about VOUT's final value, ready_margin_us = 1.6" {
+        expect [ready 2.5e-6 4.1e-6 vos 5e-3] [margin 2.5e-6 4.1e-6]
+    }
+
+    measure_test test_vout_inside_band_is_ignored \
+        "VOUT held 0.4 mV off (inside +-0.6 mV) to 6 us after en, after an overshoot that\
+         re-enters the band 0.995 us after en: ready_margin_us = 4.1 - 0.995 = 3.105" {
+        expect [ready 6e-6 4.1e-6 dvh 0.4e-3] {ready_margin_us   3.105   $tolerance_us}
+    }
+
+    measure_test test_ready_twice_gives_no_figure \
+        "a 20 ns ready pulse 1 us after en, then the rise at 4.1 us: no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 tg [expr {[en] + 1e-6}] ag 1.08] {ready_margin_us absent}
+    }
+
+    measure_test test_ready_before_en_gives_no_figure \
+        "a 20 ns ready pulse 0.5 us before en, then the rise at 4.1 us: no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 tg [expr {[en] - 0.5e-6}] ag 1.08] {ready_margin_us absent}
+    }
+
+    measure_test test_ready_never_rises_gives_no_figure \
+        "ready rises only after the run's end: no ready_margin_us" {
+        expect [ready 2.5e-6 15e-6] {ready_margin_us absent}
+    }
+
+    measure_test test_vout_still_moving_gives_no_figure \
+        "VOUT settles 3.5 us before the run's end (less than 4 us): no ready_margin_us" {
+        set tend [dict get [measures::deck_parameters $bench] tend]
+        expect [ready [expr {$tend - [en] - 3.5e-6}] 4.1e-6] {ready_margin_us absent}
+    }
+
+    measure_test test_vout_not_moving_gives_no_figure \
+        "VOUT at its final value throughout: the wake was not seen, no ready_margin_us (not a\
+         margin from time 0)" {
+        expect [ready 2.5e-6 4.1e-6 v0 1.201 ov 0 dvh 0] {ready_margin_us absent}
+    }
+
+    measure_test test_offset_gate_high_gives_no_figure \
+        "final VOUT - VIN = +12 mV: not a valid state, no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 vos 12e-3] {ready_margin_us absent}
+    }
+
+    measure_test test_offset_gate_low_gives_no_figure \
+        "final VOUT - VIN = -12 mV: no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 vos -12e-3] {ready_margin_us absent}
+    }
+
+    measure_test test_iref_low_gives_no_figure \
+        "final IREF 4.5 uA: no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 iref 4.5e-6] {ready_margin_us absent}
+    }
+
+    measure_test test_iref_high_gives_no_figure \
+        "final IREF 21 uA: no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 iref 21e-6] {ready_margin_us absent}
+    }
+
+    measure_test test_missing_vout_gives_no_figure \
+        "the stimulus drives node vo, not vout: no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 -edits {{^VOUT vout } {VOUT vo }}] {ready_margin_us absent}
+    }
+
+    measure_test test_missing_ready_gives_no_figure \
+        "the stimulus drives node rdy, not ready: no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 -edits {{^VRDY ready } {VRDY rdy }}] {ready_margin_us absent}
+    }
+
+    measure_test test_missing_iref_device_gives_no_figure \
+        "no device at XDUT.XI.XMOUT: no ready_margin_us" {
+        expect [ready 2.5e-6 4.1e-6 -edits $::iref_device_renamed] {ready_margin_us absent}
+    }
+}
+
 # ---- every deck is covered ----
 
 namespace eval Coverage {
