@@ -152,6 +152,15 @@ module ctrl_tb;
         started = $realtime;
     endtask
 
+    // a fresh wake, stopped between edges halfway through the count
+    task automatic wake_to_mid_count();
+        en = 1'b0;
+        cycles(10);
+        raise_en();
+        cycles(count / 2);
+        #(PERIOD_NS / 3.0);
+    endtask
+
     task automatic await_ready(input string name);
         fork
             wait (ready === 1'b1);
@@ -198,11 +207,7 @@ module ctrl_tb;
         #(HOLD_NS);
 
         // en dropped mid-count
-        en = 1'b0;
-        cycles(10);
-        raise_en();
-        cycles(count / 2);
-        #(PERIOD_NS / 3.0);
+        wake_to_mid_count();
         en = 1'b0;
         cycles(3);
         raise_en();
@@ -222,11 +227,7 @@ module ctrl_tb;
         #(HOLD_NS);
 
         // reset mid-count, en held high
-        en = 1'b0;
-        cycles(10);
-        raise_en();
-        cycles(count / 2);
-        #(PERIOD_NS / 3.0);
+        wake_to_mid_count();
         rst_n = 1'b0;
         cycles(2);
         #(PERIOD_NS / 5.0);

@@ -720,6 +720,25 @@ proc model::ns {seconds} {
     return [format %.6g [expr {$seconds * 1e9}]]
 }
 
+# The operating point's guesses and a transient of VOUT alone, 0.2 ns steps, to file
+proc model::vout_transient {end file} {
+    return [subst -nocommands -nobackslashes {.nodeset v(xdut.xi.nb)=0.8 v(xdut.xi.nc)=1.2 v(xdut.xi.pb)={vdd-0.9} v(xdut.xi.pc)={vdd-1.2}
+
+*---- Probe ----
+.save v(vout)
+
+*---- Options ----
+.option method=gear reltol=1e-4
+
+*---- Control ----
+.control
+set num_threads=1
+tran 0.2n ${end}n 0 0.2n
+wrdata $file v(vout)
+.endc
+}]
+}
+
 # The two kicks of benches/kick.sp
 proc model::kick_deck {header netlist} {
     variable t1
@@ -750,21 +769,7 @@ XSWP ck gp pre 0 sg13_hv_nmos w=10u l=0.45u
 VPRE pre 0 pwl(0 0 ${charge}n 0 ${charge_e}n 2.4)
 VGP  gp 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0 3.7u 0 3.702u {vdd+2.4} 4.6u {vdd+2.4} 4.602u 0)
 VGC  gc 0 pwl(0 0 ${on1}n 0 ${on1e}n {vdd} ${off1}n {vdd} ${off1e}n 0 ${on2}n 0 ${on2e}n {vdd})
-.nodeset v(xdut.xi.nb)=0.8 v(xdut.xi.nc)=1.2 v(xdut.xi.pb)={vdd-0.9} v(xdut.xi.pc)={vdd-1.2}
-
-*---- Probe ----
-.save v(vout)
-
-*---- Options ----
-.option method=gear reltol=1e-4
-
-*---- Control ----
-.control
-set num_threads=1
-tran 0.2n ${end}n 0 0.2n
-wrdata kick.txt v(vout)
-.endc
-}]]
+}][vout_transient $end kick.txt]]
 }
 
 # VIN steps from vin_high down to vin_low and back, 2 ns edges, through the source resistance
@@ -787,21 +792,7 @@ XRS  vref vin 0 rppd w=2u l={rs_l} b=0
 VPD  pd 0 0
 XDUT vin vout pd avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u
-.nodeset v(xdut.xi.nb)=0.8 v(xdut.xi.nc)=1.2 v(xdut.xi.pb)={vdd-0.9} v(xdut.xi.pc)={vdd-1.2}
-
-*---- Probe ----
-.save v(vout)
-
-*---- Options ----
-.option method=gear reltol=1e-4
-
-*---- Control ----
-.control
-set num_threads=1
-tran 0.2n ${end}n 0 0.2n
-wrdata step.txt v(vout)
-.endc
-}]]
+}][vout_transient $end step.txt]]
 }
 
 # Wake as benches/wake.sp: from the powered-down operating point, PD falls at tpd
@@ -966,12 +957,6 @@ module fit_tb;
         $fdisplay(out, "%.4f %.12e", t, vout);
     end
 
-    initial begin
-        out = $fopen("@output@", "w");
-        #@end@;
-        $fclose(out);
-        $finish;
-    end
 }
         }
         step {
@@ -994,12 +979,6 @@ module fit_tb;
         $fdisplay(out, "%.4f %.12e", t, vout);
     end
 
-    initial begin
-        out = $fopen("@output@", "w");
-        #@end@;
-        $fclose(out);
-        $finish;
-    end
 }
         }
         wake {
@@ -1016,19 +995,22 @@ module fit_tb;
         if (count % 10 == 0) $fdisplay(out, "%.4f %.12e", $realtime, vout);
     end
 
-    initial begin
-        out = $fopen("@output@", "w");
-        #@end@;
-        $fclose(out);
-        $finish;
-    end
 }
         }
         default {
             error "no testbench of kind '$kind'"
         }
     }
-    return [string map $values "$head$body\nendmodule\n"]
+    set tail {
+    initial begin
+        out = $fopen("@output@", "w");
+        #@end@;
+        $fclose(out);
+        $finish;
+    end
+endmodule
+}
+    return [string map $values "$head$body$tail"]
 }
 
 # One model run: times (s) and VOUT

@@ -8,7 +8,7 @@ Before the corners count as closed, each block's shortest benches run once at th
 the specification's ranges allow. benches/crossings.toml adds four corners to signoff/refbuf.toml
 (the core extracted), and benches/crossings_schematic.toml adds them to
 signoff/refbuf_schematic.toml for the saturation bench. Both run by ``make crossings``, outside CI,
-without mismatch samples.
+without mismatch samples. Three more corners for the level shifter are in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,69 @@ met, and no block stopped working, so no case was added as a row.
 
 The slowest settling at a crossing, 97.3 ns at ff_hot_wcs, follows its UGF (7.59 MHz with high
 passives) and stays under the locked corners' worst, 100.6 ns at ss_hot.
+
+3. The level shifter at the crossings
+-------------------------------------
+
+The level shifter came with three corners more, where the ratio of AVDD to DVDD is extreme. They
+are listed below, in benches/crossings.toml with the four above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - AVDD
+     - DVDD
+     - Temperature
+     - Passives
+   * - ss_cold_hiav
+     - ss
+     - 3.6 V
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ss_hot_hiav
+     - ss
+     - 3.6 V
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_cold_lowav
+     - ff
+     - 3.0 V
+     - 1.32 V
+     - -40 C
+     - bcs
+
+Only the benches ls and nodvdd were run at all seven crossings, by ``signoff sim
+benches/crossings.toml ls nodvdd --corner`` with the seven names, 2026-12-25. The benches of
+section 2 were not run at the three new corners. The table gives the worst of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (own row)
+     - Worst over seven crossings
+     - Where
+     - Limit
+   * - ls_delay_ns (ls_delay)
+     - 2.12
+     - ss_cold_hiav
+     - <= 5
+   * - ls_idd_ua (ls_idd)
+     - 0.093
+     - ss_cold_hiav
+     - <= 0.2
+   * - ls_default_pct (ls_default), 1 us and 100 us ramps
+     - 99.98
+     - ss_hot_bcs, 1 us ramp
+     - >= 90
+   * - idd_nodvdd_ua (pd_nodvdd), 1 us and 100 us ramps
+     - 0.0028
+     - ff_hot_wcs, 1 us ramp
+     - <= 1
+
+The slowest edge and the largest static current are both at ss_cold_hiav, the highest AVDD with the
+lowest DVDD in the cold, where the input devices have the least drive against the PMOS latch. Both stay within their
+rows with more than twice the margin.

@@ -44,8 +44,8 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
      - PD falling at ss_cold with VZ clamped to AVSS drops Cc out of the loop; a start-up that fires
        only on the supply ramp never fires again.
      - PD pulls VZ to AVDD (MPU); releasing PD re-arms the reference's start-up; own wake row.
-     - refbuf run, own rows wake (<= 2.10 us, ss_hot) and ibias_restart (<= 2.07 us). The
-       controller's count is not built yet (signoff/pending, controller).
+     - refbuf run, own rows wake (<= 2.10 us, ss_hot, held to 2.667 us) and ibias_restart
+       (<= 2.07 us); the controller's count covers the wake (rows ctrl and ready_margin, LR-4).
    * - DR-5
      - high
      - A reference restarted to a wrong current passes startup, since a follower gives VOUT = VIN at
@@ -169,14 +169,20 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
    * - LR-3
      - medium
      - AVDD up with DVDD at 0: an active-high pd from the logic is 0 V and the buffer runs.
-     - Not built yet: the level shifter with its power-down default comes in step 3.
-     - signoff/pending, level_shifter and whole_wake.
+     - spice/refbuf_ls.sp: a weak pull of three long PMOS devices sets the latch to power-down
+       while DVDD is absent, and the input overrides it. The datasheet states the supply order (en
+       only once AVDD is in range) with the case of AVDD rising after en.
+     - refbuf run, rows ls_default (PD >= 99.98% of AVDD without DVDD, 1 us and 100 us ramps) and
+       pd_nodvdd (whole circuit with DVDD at 0, at most 2.8 nA), four corners; fault
+       ls_pull_on_run_side fails ls_default.
    * - LR-4
      - medium
      - The ctrl row at tt alone passes a count too short for ss_hot.
-     - Not built yet: the wake row held to N / (1.5 x 50 MHz) and the whole-circuit wake come in
-       step 3.
-     - signoff/pending, controller and whole_wake.
+     - The own wake row is held to N / (1.5 x 50 MHz) = 2.667 us with N = 200. benches/wake_logic.sp
+       wakes the whole circuit (the controller's routed gates at DVDD, the level shifter, the
+       reference and the extracted core) at every corner, with a 50 MHz clock through 1 kOhm.
+     - refbuf run, row wake: at most 2.098 us (ss_hot); row ready_margin: ready 1.95 us (ss_hot)
+       to 2.80 us (ff_hot) after VOUT's last exit from the 0.6 mV band.
    * - LR-5
      - medium
      - A last exit jumps where an overshoot lobe grazes the band; a model replayed into 5 pF moves p2

@@ -4,6 +4,9 @@
 
 package require Tcl 8.6
 
+# the model bench's file and number readers
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches model.tcl]
+
 namespace eval record {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable iverilog iverilog
@@ -19,31 +22,14 @@ namespace eval record {
     variable kick_names {kick_cap_pf switch_0v_ohm switch_12v_ohm}
 }
 
-proc record::read_text {path} {
-    if {![file isfile $path]} {
-        error "no file at '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc record::number {text what} {
-    if {![regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $text]} {
-        error "$what: '$text' is no number"
-    }
-    return [scan $text %g]
-}
-
 # Figures `name = number` of a model bench run and its supply from the run's header
 proc record::bench_figures {folder} {
     variable model_names
     variable kick_names
     set figures [dict create]
-    foreach line [split [read_text [file join $folder command.log]] \n] {
+    foreach line [split [model::read_text [file join $folder command.log]] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name [number $value $name]
+            dict set figures $name [model::number $value $name]
         }
     }
     set result [dict create]
@@ -53,10 +39,10 @@ proc record::bench_figures {folder} {
         }
         dict set result $name [dict get $figures $name]
     }
-    if {![regexp -line {^\.param vdd=(\S+)$} [read_text [file join $folder header.spice]] -> vdd]} {
+    if {![regexp -line {^\.param vdd=(\S+)$} [model::read_text [file join $folder header.spice]] -> vdd]} {
         error "the header in $folder sets no vdd"
     }
-    dict set result vdd_v [number $vdd vdd]
+    dict set result vdd_v [model::number $vdd vdd]
     return $result
 }
 
@@ -91,7 +77,7 @@ proc record::run {folder figures} {
     }
 
     set decisions {}
-    foreach line [split [read_text [file join $folder decisions.txt]] \n] {
+    foreach line [split [model::read_text [file join $folder decisions.txt]] \n] {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
@@ -99,8 +85,8 @@ proc record::run {folder figures} {
                  error settle]} {
             error "decisions.txt: '$line' cannot be read"
         }
-        lappend decisions [list $code $trial $decision $ideal [number $error error] \
-                               [number $settle settle]]
+        lappend decisions [list $code $trial $decision $ideal [model::number $error error] \
+                               [model::number $settle settle]]
     }
     return $decisions
 }

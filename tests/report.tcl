@@ -139,3 +139,48 @@ proc report::finish {} {
     puts "$passed passed, $failed failed"
     exit [expr {$broken || $ran eq {} ? 1 : 0}]
 }
+
+# ---- command checks ----
+# A command's run is a dict of code, output and stderr. A suite imports these procedures.
+
+namespace eval report {
+    namespace export tail refuse refused
+}
+
+proc report::tail {run} {
+    return "--- exit [dict get $run code]\n[dict get $run output]\n[dict get $run stderr]"
+}
+
+# A run that must fail: non-zero exit, a message on standard error, no figure
+proc report::refuse {run} {
+    set misses {}
+    if {[dict get $run code] == 0} {
+        lappend misses "exit code 0"
+    }
+    if {[string trim [dict get $run stderr]] eq ""} {
+        lappend misses "no message on standard error"
+    }
+    foreach line [split [dict get $run output] \n] {
+        if {[string first = $line] >= 0} {
+            lappend misses "figure printed: $line"
+        }
+    }
+    if {$misses ne {}} {
+        error "[join $misses \n]\n[tail $run]"
+    }
+}
+
+# A script that must raise an error
+proc report::refused {script} {
+    if {![catch {uplevel 1 $script} got]} {
+        error "read as '$got'; expected an error"
+    }
+}
+
+# ---- suite setting ----
+# tcltest would read the command line as its own options, so a suite reads its words from
+# report::words
+fconfigure stdout -buffering line
+set report::words $::argv
+set ::argv {}
+set ::argc 0

@@ -2,14 +2,7 @@
 # test_ctrl.tcl: tests of the controller bench's wrapper
 # ------------------------------------------------------------------------------
 
-package require Tcl 8.6
-package require tcltest 2.5
 source [file join [file dirname [file normalize [info script]]] report.tcl]
-fconfigure stdout -buffering line
-
-# tcltest would read the command line as its own options
-set argv {}
-set argc 0
 
 # ---- setting ----
 
@@ -31,6 +24,10 @@ report::start $ctrl_test::folder known_misses_ctrl.txt
 source $ctrl_test::bench
 
 # ---- running ----
+
+namespace eval ctrl_test {
+    namespace import ::report::tail ::report::refuse ::report::refused
+}
 
 proc ctrl_test::write_text {path text} {
     file mkdir [file dirname $path]
@@ -87,34 +84,7 @@ proc ctrl_test::bench_run {copy} {
     return [dict create code $code output $output stderr $stderr]
 }
 
-proc ctrl_test::tail {run} {
-    return "--- exit [dict get $run code]\n[dict get $run output]\n[dict get $run stderr]"
-}
-
 # ---- checks ----
-
-proc ctrl_test::refused {script} {
-    if {![catch {uplevel 1 $script} got]} {
-        error "read as '$got'; expected an error"
-    }
-}
-
-# A run that must fail: non-zero exit, a message, no figure
-proc ctrl_test::refuse {run} {
-    set misses {}
-    if {[dict get $run code] == 0} {
-        lappend misses "exit code 0"
-    }
-    if {[string trim [dict get $run stderr]] eq ""} {
-        lappend misses "no message on standard error"
-    }
-    if {[regexp -line {^\w+ = } [dict get $run output]]} {
-        lappend misses "a figure is printed"
-    }
-    if {$misses ne {}} {
-        error "[join $misses \n]\n[tail $run]"
-    }
-}
 
 # A bench that prints the given lines and ends as told
 proc ctrl_test::stand_in {lines ending} {

@@ -2,14 +2,7 @@
 # test_flow.tcl: tests of the flow bench's report reading
 # ------------------------------------------------------------------------------
 
-package require Tcl 8.6
-package require tcltest 2.5
 source [file join [file dirname [file normalize [info script]]] report.tcl]
-fconfigure stdout -buffering line
-
-# tcltest would read the command line as its own options
-set argv {}
-set argc 0
 
 # ---- setting ----
 
@@ -30,6 +23,10 @@ report::start $flow::folder known_misses_flow.txt
 source $flow::bench
 
 # ---- running ----
+
+namespace eval flow {
+    namespace import ::report::tail ::report::refuse ::report::refused
+}
 
 proc flow::case {name} {
     variable cases
@@ -91,21 +88,11 @@ proc flow::bench_run {arguments} {
     return [dict create code $code output $output stderr $stderr figures $figures]
 }
 
-proc flow::tail {run} {
-    return "--- exit [dict get $run code]\n[dict get $run output]\n[dict get $run stderr]"
-}
-
 # ---- checks ----
 
 proc flow::near {got want label} {
     if {![string is double -strict $got] || abs($got - $want) > 1e-9} {
         error "$label = $got; expected $want"
-    }
-}
-
-proc flow::refused {script} {
-    if {![catch {uplevel 1 $script} got]} {
-        error "read as '$got'; expected an error"
     }
 }
 
@@ -119,25 +106,6 @@ proc flow::expect_figures {run want} {
     }
     dict for {name value} $want {
         near [dict get $got $name] $value $name
-    }
-}
-
-# A run that must fail: non-zero exit, a message, no figure
-proc flow::refuse {run} {
-    set misses {}
-    if {[dict get $run code] == 0} {
-        lappend misses "exit code 0"
-    }
-    if {[string trim [dict get $run stderr]] eq ""} {
-        lappend misses "no message on standard error"
-    }
-    foreach line [split [dict get $run output] \n] {
-        if {[string first = $line] >= 0} {
-            lappend misses "figure printed: $line"
-        }
-    }
-    if {$misses ne {}} {
-        error "[join $misses \n]\n[tail $run]"
     }
 }
 

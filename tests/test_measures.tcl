@@ -2,17 +2,14 @@
 # test_measures.tcl: measurement tests of the bench decks
 # ------------------------------------------------------------------------------
 
-package require Tcl 8.6
-package require tcltest 2.5
 source [file join [file dirname [file normalize [info script]]] measures.tcl]
 source [file join [file dirname [file normalize [info script]]] report.tcl]
-fconfigure stdout -buffering line
 
 # ---- command line ----
 
 set verbose 0
 set words {}
-foreach word $argv {
+foreach word $report::words {
     if {$word eq "-v"} {
         set verbose 1
     } elseif {[string match -* $word]} {
@@ -22,10 +19,6 @@ foreach word $argv {
         lappend words [string tolower $word]
     }
 }
-
-# tcltest would read the words as its own options
-set argv {}
-set argc 0
 
 # ---- report ----
 

@@ -2,14 +2,7 @@
 # test_model.tcl: tests of the model bench and the real-number model
 # ------------------------------------------------------------------------------
 
-package require Tcl 8.6
-package require tcltest 2.5
 source [file join [file dirname [file normalize [info script]]] report.tcl]
-fconfigure stdout -buffering line
-
-# tcltest would read the command line as its own options
-set argv {}
-set argc 0
 
 # ---- setting ----
 
@@ -40,6 +33,10 @@ report::start $model_test::folder known_misses_model.txt
 source $model_test::bench
 
 # ---- running ----
+
+namespace eval model_test {
+    namespace import ::report::tail ::report::refuse
+}
 
 proc model_test::case {name} {
     variable cases
@@ -79,10 +76,6 @@ proc model_test::run {command settings} {
     return [dict create code $code output $output stderr $stderr]
 }
 
-proc model_test::tail {run} {
-    return "--- exit [dict get $run code]\n[dict get $run output]\n[dict get $run stderr]"
-}
-
 # ---- checks ----
 
 proc model_test::near {got want tolerance label} {
@@ -98,25 +91,6 @@ proc model_test::refused {script pattern} {
     }
     if {![regexp -nocase -- $pattern $message]} {
         error "refused with '$message', not /$pattern/"
-    }
-}
-
-# A bench run that must fail: non-zero exit, a message, no figure
-proc model_test::refuse {run} {
-    set misses {}
-    if {[dict get $run code] == 0} {
-        lappend misses "exit code 0"
-    }
-    if {[string trim [dict get $run stderr]] eq ""} {
-        lappend misses "no message on standard error"
-    }
-    foreach line [split [dict get $run output] \n] {
-        if {[string first = $line] >= 0} {
-            lappend misses "figure printed: $line"
-        }
-    }
-    if {$misses ne {}} {
-        error "[join $misses \n]\n[tail $run]"
     }
 }
 

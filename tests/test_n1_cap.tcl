@@ -2,14 +2,7 @@
 # test_n1_cap.tcl: tests of the N1 capacitance bench
 # ------------------------------------------------------------------------------
 
-package require Tcl 8.6
-package require tcltest 2.5
 source [file join [file dirname [file normalize [info script]]] report.tcl]
-fconfigure stdout -buffering line
-
-# tcltest would read the command line as its own options
-set argv {}
-set argc 0
 
 # ---- setting ----
 
@@ -38,6 +31,10 @@ report::start $n1::folder known_misses_n1.txt
 source $n1::bench
 
 # ---- running ----
+
+namespace eval n1 {
+    namespace import ::report::tail ::report::refuse
+}
 
 proc n1::read_text {path} {
     set channel [open $path r]
@@ -107,10 +104,6 @@ proc n1::bench_run {netlist {arguments -netlist-only} {settings {}}} {
     return [dict merge $result [dict create figures $figures lines $lines]]
 }
 
-proc n1::tail {run} {
-    return "--- exit [dict get $run code]\n[dict get $run output]\n[dict get $run stderr]"
-}
-
 # ---- checks ----
 
 proc n1::expect_figure {run name want {tolerance {}}} {
@@ -135,25 +128,6 @@ proc n1::expect_lines {run want} {
     set want [lrange $want 0 end]
     if {$got ne $want} {
         error "device lines\n  [join $got "\n  "]\nexpected\n  [join $want "\n  "]\n[tail $run]"
-    }
-}
-
-# A run that must fail: non-zero exit, a message, no figure
-proc n1::refuse {run} {
-    set misses {}
-    if {[dict get $run code] == 0} {
-        lappend misses "exit code 0"
-    }
-    if {[string trim [dict get $run stderr]] eq ""} {
-        lappend misses "no message on standard error"
-    }
-    foreach line [split [dict get $run output] \n] {
-        if {[string first = $line] >= 0} {
-            lappend misses "figure printed: $line"
-        }
-    }
-    if {$misses ne {}} {
-        error "[join $misses \n]\n[tail $run]"
     }
 }
 

@@ -2,14 +2,7 @@
 # test_rules.tcl: tests of layout/rule_check.py on generated layouts
 # ------------------------------------------------------------------------------
 
-package require Tcl 8.6
-package require tcltest 2.5
 source [file join [file dirname [file normalize [info script]]] report.tcl]
-fconfigure stdout -buffering line
-
-# tcltest would read the command line as its own options
-set argv {}
-set argc 0
 
 # ---- setting ----
 
@@ -44,6 +37,10 @@ file mkdir $rules::folder
 report::start $rules::folder known_misses_rules.txt
 
 # ---- running ----
+
+namespace eval rules {
+    namespace import ::report::tail
+}
 
 proc rules::read_text {path} {
     set channel [open $path r]
@@ -97,10 +94,6 @@ proc rules::check {gds args} {
         }
     }
     return [dict merge $result [dict create figures $figures repeats $repeats lines $lines]]
-}
-
-proc rules::tail {run} {
-    return "--- exit [dict get $run code]\n[dict get $run output]\n[dict get $run stderr]"
 }
 
 # ---- checks ----

@@ -126,7 +126,7 @@ def offset():
         ax.axvline(x, color="r", lw=0.8)
     ax.set_xlabel("VOUT - VIN (mV)")
     ax.set_ylabel("samples")
-    ax.set_title("benches/offset.sp, core extracted, tt, 40 seeds: mean %.2f, sigma %.2f mV"
+    ax.set_title("offset.sp, core extracted, tt, 40 seeds:\nmean %.2f mV, sigma %.2f mV"
                  % (mean, sigma), fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "offset.png"), dpi=90)

@@ -7,7 +7,9 @@ IHP SG13G2. It buffers a 1.2 V reference into the ADC's capacitor DAC and, after
 Miller amplifier closed in unity gain. Its compensation uses a triode sg13_hv NMOS as the nulling
 resistor, whose gate a replica bias sets so that Rz tracks 1/gm of the second stage across corners.
 The core is drawn from the kit's PCells by a script and simulated after extraction; the bias
-reference is a schematic.
+reference is a schematic. A power-down controller on the 1.2 V logic supply, placed and routed with
+the kit's standard cells, wakes the buffer through a level shifter and raises ready once VOUT has
+settled, and a real-number SystemVerilog model stands in for the buffer in chip simulations.
 
 ## Block diagram
 
@@ -30,6 +32,16 @@ VIN ─[Rs]─────────▶│ INP refbuf_amp  │ │ refbuf_repl
 AVSS ──┴──────────────────────────────────────────────────────────────────┘
 ```
 
+```
+            DVDD 1.2 V                          AVDD 3.3 V
+clk ───▶┌─────────────────┐ run  ┌──────────────┐ PD  ┌─────────────┐
+rst_n ─▶│ refbuf_ctrl     │─────▶│ refbuf_ls    │────▶│ refbuf      │──▶ VOUT
+en ────▶│ sync, count N   │      │ PD when run  │     │ (above)     │
+ready ◀─│ = 200 at 50 MHz │      │ low or DVDD  │     └─────────────┘
+        └─────────────────┘      │ absent       │
+                                 └──────────────┘
+```
+
 | Block | File | What it does |
 |---|---|---|
 | refbuf_ibias | spice/refbuf_ibias.sp | beta multiplier (K = 4, R0 rppd about 9.6 kOhm), cascoded, start-up, PD; sources IREF |
@@ -39,6 +51,9 @@ AVSS ──┴──────────────────────
 | refbuf_replica | spice/refbuf_replica.sp | MR2 on a replica of M6 sets VZ, so Rz gm6 = sqrt((W/L)6 (W/L)R2 I6/IR)/(W/L)Z |
 | refbuf_core | spice/refbuf_core.sp, layout/refbuf_core.py | the four blocks above, PD inverter, VOUT pull-down; drawn |
 | refbuf | spice/refbuf.sp | top: ibias and core, FB tied to VOUT |
+| refbuf_ls | spice/refbuf_ls.sp | level shifter, run at DVDD to PD at AVDD; power-down while DVDD is absent |
+| refbuf_ctrl | rtl/refbuf_ctrl.sv, flow/ | two-flop synchroniser on en, run, a count of N = 200, ready; routed by the kit's OpenROAD flow |
+| refbuf_rnm | model/refbuf_rnm.sv | real-number model: two poles and a zero, slew limits, offset, bias wake; charge input iload |
 
 Every netlist is hand-written SPICE. The layout script places the kit's PCells and draws each wire
 by name: the input pair on a common centroid (dummy, M1, M2, M2, M1, dummy), the mirror load
@@ -48,27 +63,32 @@ interdigitated with dummies, M6 beside it, then MZ, MR2 and MR1 next to Cc.
 
 ## Results
 
-Run: `signoff run signoff/refbuf.toml`, 2026-12-25, with refbuf_core **extracted** (C only, from
-build/gds/refbuf_core.gds) and refbuf_ibias as its schematic. No figure comes from a model yet.
+Run: `make test`, 2026-12-25, that is `signoff run signoff/refbuf.toml` (SIGNOFF PASS) with
+refbuf_core **extracted** (C only, from build/gds/refbuf_core.gds), refbuf_ibias and refbuf_ls as
+their schematics, and the controller as its routed gate netlist where the whole circuit wakes.
 Worst of the four locked corners (tt 3.3 V 27 C; ss_cold 3.0 V -40 C wcs; ss_hot 3.0 V 85 C wcs;
 ff_hot 3.6 V 85 C bcs).
 
-| Row | Limit | Worst (corner) | Status |
-|---|---|---|---|
-| settle: kick recovery to 0.6 mV | <= 400 ns | 100.6 ns (ss_hot) | met |
-| psrr_100k | >= 30 dB | 92.2 dB (ss_hot) | met |
-| pm, 5 pF | >= 55 deg | 73.96 deg (ff_hot) | met |
-| ugf, 5 pF | >= 5 MHz | 7.52 MHz (ss_hot) | met |
-| gain | >= 66 dB | 87.4 dB (ff_hot) | met |
-| offset, mean +- 3 sigma, 40 samples | within +-9 mV | -5.37 to +4.31 mV (tt) | met |
-| power at 3.3 V, 27 C | <= 400 uA | 222 uA (tt) | met |
-| psrr_1m (stretch) | >= 20 dB | 55.1 dB (ss_hot) | met |
-| conversion, ten 400 ns trials | <= 0.6 mV | 0 mV as printed (tt) | met |
-| startup, ramps 1 us and 100 us | <= 20 us | 2.02 us (ss_hot, 1 us ramp) | met |
-| model, ctrl, setup_slack, hold_slack, route_violations | | not built yet | pending |
+| Row | Limit | Worst (corner) | Source | Status |
+|---|---|---|---|---|
+| settle: kick recovery to 0.6 mV | <= 400 ns | 100.6 ns (ss_hot) | extracted | met |
+| psrr_100k | >= 30 dB | 92.2 dB (ss_hot) | extracted | met |
+| pm, 5 pF | >= 55 deg | 73.96 deg (ff_hot) | extracted | met |
+| ugf, 5 pF | >= 5 MHz | 7.52 MHz (ss_hot) | extracted | met |
+| gain | >= 66 dB | 87.4 dB (ff_hot) | extracted | met |
+| offset, mean +- 3 sigma, 40 samples | within +-9 mV | -5.37 to +4.31 mV (tt) | extracted | met |
+| power at 3.3 V, 27 C | <= 400 uA | 222 uA (tt) | extracted | met |
+| psrr_1m (stretch) | >= 20 dB | 55.1 dB (ss_hot) | extracted | met |
+| conversion, ten 400 ns trials | <= 0.6 mV | 0 mV as printed (tt) | extracted | met |
+| startup, ramps 1 us and 100 us | <= 20 us | 2.02 us (ss_hot, 1 us ramp) | extracted | met |
+| model: settling against the transistors | <= 15% | 9.54% (ss_cold) | model against extracted | met |
+| ctrl: failed checks of the controller's bench | 0 | 0 | RTL and model | met |
+| setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 14.81 ns | routed gates | met |
+| hold_slack | >= 0 ns | 0.141 ns (fast) | routed gates | met |
+| route_violations | 0 | 0 | routed gates | met |
 
 The drawn core costs little against its schematic (the same netlists without wire loads, run
-`signoff sim signoff/refbuf.toml kick loop psrr --schematic --samples 0`, same day):
+`signoff sim signoff/refbuf.toml kick loop psrr --schematic --samples 0`, 2026-12-25):
 
 | Figure | Schematic, worst | Extracted, worst | Run |
 |---|---|---|---|
@@ -81,43 +101,58 @@ The drawn core costs little against its schematic (the same netlists without wir
 
 The project's own rows (same run): AVSS rejection at 100 kHz >= 37.6 dB (ss_hot); pm in 20
 mismatch samples at ff_hot >= 73.4 deg; N1 total <= 192 fF (budget 250) and wiring 23.0 fF (budget
-30); wake after PD <= 2.10 us (ss_hot); start-up device current <= 3e-22 % of IREF; IREF 7.75 to
-13.2 uA; power-down current <= 3.1 nA (ff_hot); the reference alone restarts in <= 2.07 us; IREF
-moves <= 0.005% over its pin range. On the schematic (signoff/refbuf_schematic.toml): saturation
-margin of every signal-path MOS >= 116 mV (ss_cold). On the drawn core (signoff/refbuf_core.toml):
-DRC clean, LVS match, loop_core pm >= 74.6 deg (ff_hot); LU.b and wide-line spaces 0 by the
-project's own script. Per-corner figures: doc/datasheet.rst. What is not met or not built:
-signoff/pending.
+30); wake after PD <= 2.10 us (ss_hot), held to N / (1.5 x 50 MHz) = 2.667 us; start-up device
+current <= 3e-22 % of IREF; IREF 7.75 to 13.2 uA; power-down current <= 3.1 nA (ff_hot); the
+reference alone restarts in <= 2.07 us; IREF moves <= 0.005% over its pin range; the model's
+fitted slew rates >= 8.69 V/us (ss_cold); level shifter delay <= 1.73 ns, static current
+<= 0.064 uA, PD >= 99.98% of AVDD without DVDD; whole circuit with DVDD at 0 <= 2.8 nA; whole
+circuit waking under its gates: ready 1.95 us (ss_hot) or more after VOUT is within 0.6 mV. Four
+planted faults (two in circuits, one in the level shifter, one in the logic) are each caught, and
+the layout fault of signoff/refbuf_core.toml fails its LVS. On the schematic
+(signoff/refbuf_schematic.toml): saturation margin of every signal-path MOS >= 116 mV (ss_cold). On
+the drawn core (signoff/refbuf_core.toml): DRC clean, LVS match, loop_core pm >= 74.6 deg
+(ff_hot); LU.b and wide-line spaces 0 by the project's own script. Per-corner figures, the model's
+parameters and the controller's timing: doc/datasheet.rst. What is not met: signoff/pending.
 
 ## Tools and commands
 
-The project needs **signoff**, its tested sign-off command (`signoff help`), ngspice 45 and
-KLayout with the IHP SG13G2 kit under $PDK_ROOT, tclsh with tcltest, and a Python ($PYTHON_EXE)
-that imports klayout and numpy. Only a run whose last line is `SIGNOFF PASS` is signed off; today
-signoff/refbuf.toml and signoff/refbuf_core.toml end `SIGNOFF OPEN`, because the parts listed in
-signoff/pending are not built yet, and signoff/refbuf_schematic.toml ends `SIGNOFF PASS`.
+The project needs **signoff**, its tested sign-off command (`signoff help`), ngspice 45, KLayout
+with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD-flow-scripts in $FLOW_HOME (platform ihp-sg13g2), tclsh with tcltest, and a Python
+($PYTHON_EXE) that imports klayout and numpy. Only a run whose last line is `SIGNOFF PASS` is
+signed off. signoff/refbuf.toml and signoff/refbuf_schematic.toml end `SIGNOFF PASS`;
+signoff/refbuf_core.toml ends `SIGNOFF OPEN` (not signed off), because signoff refuses the command
+bench of the own rule check, so its rows lu_b and wide_space stand in signoff/pending with a reason
+that starts with 'tool:'. `make rules` runs that check in CI instead and fails unless both counts are
+0.
 
-- Test (what CI runs, `.ci/run`): `make test`. It builds the GDS from the layout script, runs the
-  measurement tests, the own rule check of the drawn core, prints the pending list, then runs
-  `signoff run` on each configuration in signoff/. On a clean clone it took 1 min 52 s on 8 cores
-  (2026-12-25).
+- Test (what CI runs, `.ci/run`): `make test`. It runs the measurement, rule, flow, controller and
+  model tests, builds the GDS from the layout script and runs the own rule check of the drawn
+  core, prints the pending list, runs the controller's flow (`make flow`), then runs `signoff run`
+  on each configuration in signoff/. In the main checkout it took 18 min 57 s on 8 cores
+  (2026-12-25); the whole-circuit wake, about 10 min a corner, sets the time.
 - Main figures at tt: `make` (kick and loop); one bench at one corner:
   `make sim BENCH=psrr CORNER=ss_hot`.
-- Other targets: `make gds`, `make rules`, `make corners`, `make crossings` (outside CI, results in
-  doc/crossings.rst), `make plots`.
+- Other targets: `make gds`, `make rules`, `make flow`, `make corners`, `make crossings` (outside
+  CI, results in doc/crossings.rst), `make long_record` (outside CI, about 12 min, results in
+  doc/long_record.rst), `make plots` (needs matplotlib: `python3 -m pip install matplotlib`).
 
 Scripts are Tcl except where a tool's own interface is another language:
 layout/refbuf_core.py, layout/plot_core.py, layout/rule_check.py and tests/cases/rule_layouts.py
 are KLayout Python, since KLayout's layout interface is Python; doc/plots/make_plots.py is Python
-because it plots with matplotlib.
+because it plots with matplotlib. The flow's settings (flow/config.mk) are a Makefile fragment,
+since that is how the OpenROAD flow takes a design.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | the blocks, hand-written SPICE |
+| spice/ | the analog blocks and the level shifter, hand-written SPICE |
 | layout/ | the core's layout script, its plot and the own rule check |
-| benches/ | ngspice decks, one figure family each; n1_cap.tcl, a command bench |
+| rtl/ | the power-down controller, SystemVerilog |
+| flow/ | the controller's run through the kit's OpenROAD flow, its constraints and its bench |
+| model/ | the real-number model and its long record |
+| benches/ | ngspice decks, one figure family each; command benches n1_cap.tcl, model.tcl and ctrl.tcl |
 | signoff/ | configurations, the copy of the locked limits, the pending list |
 | tests/ | measurement tests (tcltest), their cases, the planted faults |
-| doc/ | datasheet, design review table, failures, crossings, plots |
+| doc/ | datasheet, design review table, failures, crossings, long record, plots |
