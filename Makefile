@@ -20,8 +20,13 @@ export KLAYOUT_PATH PYTHON_EXE FLOW_HOME
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder and deletes them, so two KLayout runs at once (the planted faults' builds) race there.
+# Each run gets a temporary folder of its own.
+KLAYOUT_RUN = d=$$(mktemp -d) && TMPDIR=$$d klayout -zz -r
+
 gds:
-	klayout -zz -r layout/refbuf_core.py
+	$(KLAYOUT_RUN) layout/refbuf_core.py; s=$$?; rm -rf "$$d"; exit $$s
 
 rules: gds
 	$(PYTHON_EXE) layout/rule_check.py --gate build/gds/refbuf_core.gds refbuf_core
@@ -60,7 +65,7 @@ long_record: gds
 # matplotlib for the curves; the layout plot needs the GDS
 plots: gds
 	python3 doc/plots/make_plots.py
-	klayout -zz -r layout/plot_core.py
+	$(KLAYOUT_RUN) layout/plot_core.py; s=$$?; rm -rf "$$d"; exit $$s
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off (CI)

@@ -612,15 +612,17 @@ out of VOUT), logic ``pd`` (high or unknown = power-down) and real ``vout`` (V).
 
 The model is the two-stage amplifier itself, reduced to its elements:
 
-- the first stage steers its tail current, i1 = I_tail tanh(gm1 vd / I_tail), with I_tail = SR Cc
-  in each direction, so its slew rate is I_tail / Cc;
+- The first stage steers its tail current, i1 = I_tail tanh(gm1 vd / I_tail), with I_tail = SR Cc
+  in each direction, so its slew rate is I_tail / Cc.
 - N1 has no capacitance of its own, and Cc with the nulling resistor Rz couples it to VOUT, so the
-  zero lies at 1 / (2 pi Cc (Rz - 1/gm6));
-- the second stage is M6 in square law at I6 with output conductance go into CL, and ``iload``
+  zero lies at 1 / (2 pi Cc (Rz - 1/gm6)).
+- The second stage is M6 in square law at I6 with output conductance go into CL, and ``iload``
   is drawn from the same node.
 
 The elements come from the fitted figures: gm1 = 2 pi GBW Cc, gm6 = 2 pi p2 CL, A2 = gm6 / go and
-A0 = gm1 gm6 / (g1 go). The offset is added to vin. When pd falls, the amplifier stays off for
+A0 = gm1 gm6 / (g1 go), where g1 is N1's conductance to AVSS. The slew parameters are trimmed
+until the model's own VIN step shows the transistors' slopes, so they lie above the slopes that the
+step measures. The offset is added to vin. When pd falls, the amplifier stays off for
 bias_wake_us while VOUT floats on CL, and then runs from the state it finds. In power-down VOUT is
 pulled to AVSS through 100 kOhm.
 

@@ -135,3 +135,15 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - flow/flow_bench.tcl read reports left by an earlier run of other RTL as if they were this RTL's.
   Fix: the bench refuses reports older than any of the flow's inputs (tests/test_flow.tcl,
   bench_stale).
+
+6. Continuous integration
+-------------------------
+
+- First run of CI on a clean clone with four planted faults: the build of tail_halved failed
+  (FileNotFoundError on /tmp/bondpad_code_pre.py), so signoff counted the fault as not caught and
+  the configuration failed. Cause: the kit's PCell library writes each preprocessed module to a
+  fixed name in the temporary folder and deletes it after loading, and the builds of
+  replica_switch_always_on and tail_halved started KLayout at the same time. The same run in the
+  main checkout had passed. Fix: ``make gds`` (and ``make plots``) give each KLayout run its own
+  temporary folder through TMPDIR. Four copies built at once afterwards gave no error; the race
+  was not reproduced on purpose, since it depends on the two starts meeting.
