@@ -140,8 +140,9 @@ Every figure below comes from ``make test`` on 2026-12-25, that is ``signoff run
 signoff/refbuf.toml`` (SIGNOFF PASS), with refbuf_core extracted (C only) from build/gds/refbuf_core.gds.
 The source column says what was simulated. "extracted" is the extracted core with refbuf_ibias as
 its schematic; "schematic" is refbuf_ibias alone; the level shifter is always its schematic, and
-"gates" is the controller's routed gate netlist on the kit's standard-cell SPICE. The model's own
-figures are in section 9, the controller's timing in section 7.
+"gates" is the controller's routed gate netlist on the kit's standard-cell SPICE, without the
+wiring's parasitics. The model's own figures are in section 9, the controller's timing in
+section 7.
 
 .. list-table::
    :header-rows: 1
@@ -764,8 +765,10 @@ fitted parameters and the agreement at each corner, from the run of section 4.
 
 The model settles the kick 7 to 10% earlier than the transistors at every corner, and the errors
 at the 0.3 and 1.2 mV bands lie on either side of the row's, so no overshoot lobe grazes the 0.6 mV
-band. The fitted Cc and CL are the values that reproduce the extracted loop, not the drawn 1.5 pF
-and 5 pF. The loop is fitted up to twice its crossing, so a zero above about 100 MHz is weakly
+band. Cc is not fitted: it is the cap_cmim of Cc's drawn size as the loop deck measures it at the
+corner (1.50 pF at tt, 1.65 pF with wcs passives). CL starts from the measured load and is fitted
+with the loop's other parameters; it ends 3.9 to 4.8 pF, below the 5 pF that VOUT carries, so the
+model's CL is a fitted figure and not the physical load. The loop is fitted up to twice its crossing, so a zero above about 100 MHz is weakly
 determined by it; at ff_hot the fit puts the zero at 879 MHz on the other side of the axis, which
 changes the loop in the fitted range by less than the fit's residual. The model's nominal offset
 is the systematic one; an offset of the mismatch spread in section 5 is set through the parameter

@@ -198,3 +198,26 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
 AVSS rejection is only the loop gain, about 38 dB at 100 kHz and 18 dB at 1 MHz at ss_hot, and is
 now held by its own row at 100 kHz. Supply current rises at ff_hot, where no row applies. The
 offset bench prints one value a run, since signoff draws the samples.
+
+The lesser points of the review of steps 2 and 3 are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Point
+     - What was done
+     - Test or run
+   * - The slew limit is Itail / Cc, which the kick never reaches.
+     - The model bench fits both slew limits to a VIN step from 1.2 to 0.7 V and back on the
+       transistors; own rows model_slew_up and model_slew_down.
+     - refbuf run: fitted limits 8.69 to 19.80 V/us; fault tail_halved caught by
+       model_slew_up (4.30 V/us at ss_cold).
+   * - en low clears the synchroniser and the counter asynchronously, so a glitch restarts
+       the wake.
+     - rtl/refbuf_ctrl.sv clears every register on rst_n and en together; ready needs run.
+     - refbuf run, row ctrl: cases "glitch once ready" and "glitch mid-count" (3 ns low on en),
+       0 failures.
+   * - After layout, gain, offset and power are judged on the extracted core.
+     - Rows gain, offset and power run on refbuf.toml with the core's layout key.
+     - Datasheet, section 4, source column "extracted".

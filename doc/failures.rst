@@ -108,6 +108,11 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - benches/ls.sp, first version: a PD that failed to fall at the first run edge was read at the
   next edge, 20 us later, as a delay of 20000 ns. A measurement test (tests/test_measures.tcl, Ls)
   found it. Fix: each delay counts only before IN's next edge.
+- benches/ls.sp, nodvdd.sp and wake_logic.sp, first versions: each included the kit's
+  standard cells as ``.include sg13g2_stdcell.spice`` with no path, which does not resolve from a
+  run folder. signoff supplies every sg13g2 cell by name, and an explicit include of the kit's file
+  then loads each cell twice (ngspice warns of a redefinition). Fix: the include is gone, and a
+  comment in each deck says where the cells come from.
 - benches/wake_logic.sp, first run at ss_hot: the check that ready rose exactly once used a measure
   of ready's second rise, which fails in every good run, so signoff voided the run after 1533 s.
   Fix: the time of ready's last rise is compared with its first.
