@@ -13,6 +13,8 @@
 .include ../spice/refbuf.sp
 
 *---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param tup=1u            $ AVDD ramp time
 .param t0=30u            $ first trial (the Control section repeats it)
 .param rs_l=77u          $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
@@ -24,7 +26,9 @@ VDD  avdd 0 pwl(0 0 {tup} {vdd})
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
 VPD  pd 0 0
-XDUT vin vout pd avdd 0 refbuf
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 * kick capacitors and their kit switches
 XCKA cka 0 cap_cmim w=25.8u l=25.8u                         $ 1 pF (666 um2)
@@ -49,7 +53,7 @@ BGPA gpa 0 v = v(ppa) * (1 + v(pra) / {vdd})
 BGPB gpb 0 v = v(ppb) * (1 + v(prb) / {vdd})
 
 *---- Probe ----
-.save v(vout) v(vin) @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+.save v(vout) v(vin) i(v.xdut.viref)
 
 *---- Options ----
 .option method=gear reltol=1e-4
@@ -57,13 +61,16 @@ BGPB gpb 0 v = v(ppb) * (1 + v(prb) / {vdd})
 *---- Control ----
 .control
 set num_threads=1
+* IREF window of the mode: 5 to 20 uA, in LP 2.5 to 12 uA
+let irlo = 5 - 2.5 * lp
+let irhi = 20 - 8 * lp
 let t0 = 30u
 let tstop = t0 + 4000n
 tran 1n $&tstop 0 1n uic
 let tb = t0 - 1n
 meas tran vs find v(vout) at=$&tb > /dev/null
 meas tran vi find v(vin) at=$&tb > /dev/null
-meas tran ir find @n.xdut.xi.xmout.nsg13_hv_pmos[ids] at=$&tb > /dev/null
+meas tran ir find i(v.xdut.viref) at=$&tb > /dev/null
 let dv = (vs - vi) * 1e3
 let iref = ir * 1e6
 echo "vout_minus_vin_mv = $&dv"
@@ -87,7 +94,7 @@ while k lt 10
   end
   let k = k + 1
 end
-if (abs(dv) lt 10) and (iref ge 5) and (iref le 20) and (unread eq 0)
+if (abs(dv) lt 10) and (iref ge irlo) and (iref le irhi) and (unread eq 0)
   echo "worst_err_mv = $&worst"
 else
   echo "conversion: not running before the first trial (VOUT - VIN $&dv mV, IREF $&iref uA): no worst_err_mv"

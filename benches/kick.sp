@@ -8,6 +8,8 @@
 .include ../spice/refbuf.sp
 
 *---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param rs_l=77u          $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
 .param t1=2u t2=5u       $ connecting edges of kick 1 and kick 2 (the Control section repeats them)
 .param tw=1.5u           $ window searched for the last exit, each kick
@@ -17,7 +19,9 @@ VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
 VPD  pd 0 0
-XDUT vin vout pd avdd 0 refbuf
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 * kick capacitor and its two kit switches, 2 ns edges
 XCK  ck 0 cap_cmim w=25.8u l=25.8u                          $ 1 pF (666 um2)

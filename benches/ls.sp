@@ -8,6 +8,8 @@
 .include ../spice/refbuf.sp
 
 * ---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param tramp=1e-6           $ AVDD ramp time (the default row also sets 100 us)
 .param tup={tramp+4u}       $ power-down default sampled to here, DVDD still at 0
 .param tdv={tramp+5u}       $ DVDD ramps up in 1 us
@@ -39,7 +41,9 @@ XDRV in rund dvdd 0 sg13g2_buf_1                            $ the controller's o
 XLS  in pd pdb dvdd avddl 0 refbuf_ls
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-XDUT vin vout pd avdd 0 refbuf                              $ load: PD of the reference and the core
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XDUT vin vout pd lp avdd 0 refbuf                              $ load: PD of the reference and the core
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 
 * ---- Probe ----

@@ -671,7 +671,7 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u
 
 *---- Closed loop, AC current into VOUT ----
 XRSZ vref vinz 0 rppd w=2u l={rs_l} b=0
-XZ   vinz vz pd avdd 0 refbuf
+XZ   vinz vz pd 0 avdd 0 refbuf
 XCLZ vz 0 cap_cmim w=57.7u l=57.7u
 IZ   0 vz dc 0 ac 1
 
@@ -761,7 +761,7 @@ VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0
 VPD  pd 0 0
-XDUT vin vout pd avdd 0 refbuf
+XDUT vin vout pd 0 avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u
 XCK  ck 0 cap_cmim w=25.8u l=25.8u
 XSWC vout gc ck 0 sg13_hv_nmos w=10u l=0.45u
@@ -790,7 +790,7 @@ VDD  avdd 0 {vdd}
 VREF vref 0 pwl(0 $vin_high ${down}n $vin_high ${down_e}n $vin_low ${up}n $vin_low ${up_e}n $vin_high)
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0
 VPD  pd 0 0
-XDUT vin vout pd avdd 0 refbuf
+XDUT vin vout pd 0 avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u
 }][vout_transient $end step.txt]]
 }
@@ -809,11 +809,11 @@ VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0
 VPD  pdsrc 0 pwl(0 {vdd} ${fall}n {vdd} ${fall_e}n 0)
 XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0
-XDUT vin vout pd avdd 0 refbuf
+XDUT vin vout pd 0 avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u
 
 *---- Probe ----
-.save v(vout) v(vin) i(vdd) @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+.save v(vout) v(vin) i(vdd) i(v.xdut.viref)
 
 *---- Options ----
 .option method=gear reltol=1e-4
@@ -823,7 +823,7 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u
 set num_threads=1
 tran 10n ${end}n 0 50n
 let idd = -i(vdd)
-let iref = @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+let iref = i(v.xdut.viref)
 wrdata wake.txt v(vout) v(vin) idd iref
 .endc
 }]]

@@ -10,6 +10,8 @@
 .include ../build/flow/refbuf_ctrl_gates.spice
 
 * ---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param tramp=1e-6           $ AVDD ramp time (the row also sets 100 us)
 .param rs_l=77u             $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
 .csparam vdd={vdd}
@@ -30,7 +32,9 @@ XRDY readyb ready dvdd 0 sg13g2_inv_1                       $ the ADC's input on
 XLS  run pd pdb dvdd avdd 0 refbuf_ls
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-XDUT vin vout pd avdd 0 refbuf
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 
 * ---- Probe ----

@@ -6,6 +6,8 @@
 .include ../spice/refbuf.sp
 
 * ---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param rs_l=77u          $ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)
 
 * ---- Force ----
@@ -13,7 +15,9 @@ VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0
 VPD  pd 0 0
-XDUT vin vout pd avdd 0 refbuf
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
 
 * ---- Options ----

@@ -6,6 +6,8 @@
 .include ../spice/refbuf.sp
 
 * ---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param tramp=1e-6        $ AVDD ramp time (the row sets 1 us and 100 us)
 .param rs_l=77u          $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
 .csparam tramp={tramp}
@@ -15,14 +17,16 @@ VDD  avdd 0 pwl(0 0 {tramp} {vdd})
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
 VPD  pd 0 0
-XDUT vin vout pd avdd 0 refbuf
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 
 * ---- Probe ----
 * IREF: PSP's ids of the PMOS XMOUT is positive when it sources current into IREF.
 * XMSU, the reference's start-up device, is an NMOS; a missing device is an ngspice error,
 * which voids the run.
-.save v(vout) v(vin) i(vdd) @n.xdut.xi.xmout.nsg13_hv_pmos[ids] @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+.save v(vout) v(vin) i(vdd) i(v.xdut.viref) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
 
 * ---- Options ----
 .option method=gear reltol=1e-4
@@ -35,11 +39,14 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 * VOUT = VIN at almost any bias. istart_pct is XMSU's current in % of IREF at the end.
 .control
 set num_threads=1
+* IREF window of the mode: 5 to 20 uA, in LP 2.5 to 12 uA
+let irlo = 5 - 2.5 * lp
+let irhi = 20 - 8 * lp
 let tend = tramp + 40u
 tran 10n $&tend 0 50n uic
 let tf = tend - 2u
 let idd = -i(vdd)
-let iref = @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+let iref = i(v.xdut.viref)
 * sentinels: a vector that cannot be made keeps these, and ready_us does not print
 let valid = 0
 let last = 1
@@ -54,7 +61,7 @@ echo "startup: final VOUT - VIN $&dv mV, AVDD current $&idf A"
 * last exit from either band, after the ramp
 let out = (abs(v(vout) - vf) gt 0.6m) or (abs(idd - idf) gt 0.01 * abs(idf))
 let last = vecmax(time * out)
-let valid = (abs(dv) lt 10) and (iref_ua ge 5) and (iref_ua le 20)
+let valid = (abs(dv) lt 10) and (iref_ua ge irlo) and (iref_ua le irhi)
 if valid = 1
   if last le tend - 10u
     let ready = 0

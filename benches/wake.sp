@@ -10,6 +10,8 @@
 .include ../spice/refbuf.sp
 
 *---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param tpd=2u            $ PD falling edge (the Control section repeats it)
 .param rs_l=77u          $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
 
@@ -19,11 +21,13 @@ VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
 VPD  pdsrc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)           $ power-down released, 2 ns edge
 XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0                        $ PD driver's source resistance, about 1 kOhm
-XDUT vin vout pd avdd 0 refbuf
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 
 *---- Probe ----
-.save v(vout) v(vin) i(vdd) @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+.save v(vout) v(vin) i(vdd) i(v.xdut.viref)
 
 *---- Options ----
 .option method=gear reltol=1e-4
@@ -31,6 +35,9 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 *---- Control ----
 .control
 set num_threads=1
+* IREF window of the mode: 5 to 20 uA, in LP 2.5 to 12 uA
+let irlo = 5 - 2.5 * lp
+let irhi = 20 - 8 * lp
 let tpd = 2u
 let tend = tpd + 40u
 tran 10n $&tend 0 50n
@@ -42,7 +49,7 @@ let dv = 1e9
 meas tran vf avg v(vout) from=$&tf to=$&tend > /dev/null
 meas tran vinf avg v(vin) from=$&tf to=$&tend > /dev/null
 meas tran idf avg idd from=$&tf to=$&tend > /dev/null
-meas tran irf avg @n.xdut.xi.xmout.nsg13_hv_pmos[ids] from=$&tf to=$&tend > /dev/null
+meas tran irf avg i(v.xdut.viref) from=$&tf to=$&tend > /dev/null
 meas tran vpd find v(vout) at=$&tpd > /dev/null
 let dv = (vf - vinf) * 1e3
 let iref = irf * 1e6
@@ -50,7 +57,7 @@ let vpd_mv = vpd * 1e3
 echo "wake: VOUT at the PD edge $&vpd_mv mV; final VOUT - VIN $&dv mV, IREF $&iref uA, AVDD current $&idf A"
 let out = (abs(v(vout) - vf) gt 0.6m) or (abs(idd - idf) gt 0.01 * abs(idf))
 let last = vecmax(time * out)
-if (abs(dv) lt 10) and (iref ge 5) and (iref le 20)
+if (abs(dv) lt 10) and (iref ge irlo) and (iref le irhi)
   if last le tend - 10u
     if last gt tpd
       let ready = (last - tpd) * 1e6

@@ -10,6 +10,8 @@
 .include ../build/flow/refbuf_ctrl_gates.spice
 
 * ---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param tck=20n              $ 50 MHz, the controller's stated maximum clock
 .param tup=1u               $ AVDD and DVDD ramp up together from 0
 .param trst=1.5u            $ rst_n released
@@ -34,11 +36,13 @@ XRDY readyb ready dvdd 0 sg13g2_inv_1                       $ the ADC's input on
 XLS  run pd pdb dvdd avdd 0 refbuf_ls
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-XDUT vin vout pd avdd 0 refbuf
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 
 * ---- Probe ----
-.save v(vout) v(vin) v(ready) v(pd) @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+.save v(vout) v(vin) v(ready) v(pd) i(v.xdut.viref)
 
 * ---- Options ----
 * reltol=1e-3 with a 0.5 ns step limit (tran). At 1e-4 the controller's 658 transistors cost
@@ -57,6 +61,9 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 * within 5 to 20 uA).
 .control
 set num_threads=1
+* IREF window of the mode: 5 to 20 uA, in LP 2.5 to 12 uA
+let irlo = 5 - 2.5 * lp
+let irhi = 20 - 8 * lp
 tran 0.1n $&tend 0 0.5n uic
 let tf = tend - 1u
 let hin = dvdd / 2
@@ -68,7 +75,7 @@ let trdy = -1
 let trdyl = -1
 meas tran vf avg v(vout) from=$&tf to=$&tend > /dev/null
 meas tran vinf avg v(vin) from=$&tf to=$&tend > /dev/null
-meas tran irf avg @n.xdut.xi.xmout.nsg13_hv_pmos[ids] from=$&tf to=$&tend > /dev/null
+meas tran irf avg i(v.xdut.viref) from=$&tf to=$&tend > /dev/null
 meas tran trdy when v(ready)=$&hin rise=1 > /dev/null
 meas tran trdyl when v(ready)=$&hin rise=last > /dev/null
 let dv = (vf - vinf) * 1e3
@@ -78,7 +85,7 @@ let last = vecmax(time * out)
 let ready_us = trdy * 1e6
 let last_us = last * 1e6
 echo "wake_logic: ready rises at $&ready_us us, VOUT last leaves its band at $&last_us us; final VOUT - VIN $&dv mV, IREF $&iref uA"
-if (abs(dv) lt 10) and (iref ge 5) and (iref le 20)
+if (abs(dv) lt 10) and (iref ge irlo) and (iref le irhi)
   if (trdy gt ten) and (abs(trdyl - trdy) lt 1e-12)
     if (last gt ten) and (last le tend - 4u)
       let margin = (trdy - last) * 1e6

@@ -289,7 +289,7 @@ proc measures::collect {channel state} {
 #   -kit         the stimulus uses kit devices: the kit's .spiceinit and PDK are set
 #   -title       the deck's title in place of the case's name
 #   -deck        the deck's own .param and .csparam lines go before the fragment, less those
-#                of a name that -parameters sets
+#                of a name that -parameters sets; without it, only the deck's lp lines do
 proc measures::run_measure {bench case args} {
     variable cases
     set options [dict merge {-parameters {} -edits {} -kit 0 -title {} -deck 0} $args]
@@ -316,9 +316,16 @@ proc measures::run_measure {bench case args} {
     foreach {name value} [dict get $options -parameters] {
         lappend head ".param $name=$value"
     }
+    set given [lmap {name -} [dict get $options -parameters] {string tolower $name}]
     if {[dict get $options -deck]} {
-        set given [lmap {name -} [dict get $options -parameters] {string tolower $name}]
         lappend head {*}[deck_parameter_lines $bench $given]
+    } else {
+        # the mode: a deck's control section reads lp for its IREF window
+        foreach line [deck_parameter_lines $bench $given] {
+            if {[regexp -nocase {^\s*\.(cs)?param\s+lp\s*=} $line]} {
+                lappend head $line
+            }
+        }
     }
     set deck "[join $head \n]\n[string trimright $fragment]\n$control.end\n"
 

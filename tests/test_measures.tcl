@@ -152,8 +152,8 @@ proc options {defaults overrides} {
     return [list [dict merge $defaults $overrides] $edits]
 }
 
-# the IREF device is not at the bench's path
-set iref_device_renamed {{^XMOUT } {XMOUTX }}
+# the IREF meter is not at the bench's path
+set iref_device_renamed {{^VIREF } {VIREFX }}
 
 proc first_order_db {gain corner frequency highpass} {
     set x [expr {double($frequency) / $corner}]
@@ -574,7 +574,7 @@ namespace eval Psrr {
     }
 
     measure_test test_missing_iref_device_gives_no_figure \
-        "no device at XDUT.XI.XMOUT: IREF cannot be read, no figure" {
+        "no meter XDUT.VIREF: IREF cannot be read, no figure" {
         expect [paths -edits $::iref_device_renamed] [none]
     }
 
@@ -628,7 +628,7 @@ namespace eval Offset {
     }
 
     measure_test test_missing_iref_device_gives_no_figure \
-        "no device at XDUT.XI.XMOUT: no vos_mv" {
+        "no meter XDUT.VIREF: no vos_mv" {
         expect [follower 1e-3 10e-6 $::iref_device_renamed] {vos_mv absent}
     }
 }
@@ -864,7 +864,7 @@ proc settle_cases {} {
         }
 
         measure_test test_missing_iref_device_gives_no_figure \
-            "no device at XDUT.XI.XMOUT: no ready_us" {
+            "no meter XDUT.VIREF: no ready_us" {
             expect [settle 8e-6 5e-6 -edits $::iref_device_renamed] {ready_us absent}
         }
     }
@@ -1071,7 +1071,7 @@ namespace eval Conversion {
     }
 
     measure_test test_missing_iref_device_gives_no_figure \
-        "no device at XDUT.XI.XMOUT: no worst_err_mv" {
+        "no meter XDUT.VIREF: no worst_err_mv" {
         expect [trials -edits $::iref_device_renamed] {worst_err_mv absent}
     }
 
@@ -1558,7 +1558,7 @@ namespace eval WakeLogic {
     }
 
     measure_test test_missing_iref_device_gives_no_figure \
-        "no device at XDUT.XI.XMOUT: no ready_margin_us" {
+        "no meter XDUT.VIREF: no ready_margin_us" {
         expect [ready 2.5e-6 4.1e-6 -edits $::iref_device_renamed] {ready_margin_us absent}
     }
 }

@@ -3,7 +3,7 @@
 * trial). Trial k spans t0 + k 400 ns to t0 + (k + 1) 400 ns: VOUT is kicked by +kick (even k)
 * or -kick (odd k) 5 ns after the trial starts, is at vs + ek 300 ns after and holds that to the
 * trial's end. So the error 1 ns before trial k's end is |ek|, and worst_err_mv = 1e3 max |ek|.
-* VIN is 1.2 V. IREF is the ids of a kit PMOS diode at XDUT.XI.XMOUT fed iref.
+* VIN is 1.2 V. IREF is the current of XDUT.VIREF fed iref.
 * Needs the kit (-kit 1). The case supplies vos kick e0 ... e9 iref.
 .lib cornerMOShv.lib mos_tt
 .param t0=30u vs={1.2+vos}
@@ -21,10 +21,11 @@ VOUT vout 0 pwl(0 0 1u {vs} {t0} {vs} {t0+5n} {vs+kick}
 VDDI vddi 0 3.3                        $ the IREF device's own rail
 XDUT vddi stub_refbuf
 .subckt stub_refbuf vddi
-XI vddi stub_ref
+VIREF vddi iref 0                      $ the IREF meter of spice/refbuf.sp
+XI iref stub_ref
 .ends stub_refbuf
 .subckt stub_ref vddi
-XMOUT d d vddi vddi sg13_hv_pmos w=2u l=2u   $ ids = iref
+ROUT  vddi d 1                         $ the reference's output; IREF = iref
 IB    d 0 {iref}
 .ends stub_ref
-.save v(vout) v(vin) @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+.save v(vout) v(vin) i(v.xdut.viref)

@@ -4,7 +4,7 @@
 *   LP(s) = 1 / (1 + s/ws)      (a first-order low-pass, corner fs)
 * so psrr = -20 log10 |gd HP(j2 pi f)| and avss_rej = -20 log10 |gs LP(j2 pi f)|.
 * The sources are the bench's own: VDD (AC 1) and VSS (AC 0, AC 1 in the second run).
-* IREF: a kit PMOS diode at XDUT.XI.XMOUT fed iref, as in offset_follower.cir.
+* IREF: the current of XDUT.VIREF, iref, as in offset_follower.cir.
 * Needs the kit (-kit 1). The case supplies vos, iref, gd, fd, gs, fs.
 .lib cornerMOShv.lib mos_tt
 .param rp=1k twopi=6.283185307179586
@@ -21,9 +21,10 @@ EOUT vout 0 value={v(vin) + v(nos) + gd*v(hd) + gs*v(ns)}
 VDDI vddi 0 3.3
 XDUT vddi stub_refbuf
 .subckt stub_refbuf vddi
-XI vddi stub_ref
+VIREF vddi iref 0                      $ the IREF meter of spice/refbuf.sp
+XI iref stub_ref
 .ends stub_refbuf
 .subckt stub_ref vddi
-XMOUT d d vddi vddi sg13_hv_pmos w=2u l=2u   $ ids = iref
+ROUT  vddi d 1                         $ the reference's output; IREF = iref
 IB    d 0 {iref}
 .ends stub_ref

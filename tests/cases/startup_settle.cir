@@ -5,7 +5,7 @@
 *   vf = 1.2 V + vos; VIN is 1.2 V.
 * AVDD current (an ideal sink): 0 at time 0, isurge at 0.5 us, holds idf (1 + ri) from 1 us to
 *   ti and steps to idf in 10 ns (with |ri| = 1.5 % it leaves the +-1 % band last at ti + 3.3 ns).
-* IREF: the ids of a kit PMOS diode at XDUT.XI.XMOUT, 1 nA at time 0 and iref from 0.5 us.
+* IREF: the current of XDUT.VIREF, 1 nA at time 0 and iref from 0.5 us.
 * XMSU: the ids of a kit NMOS diode at XDUT.XI.XMSU, 30 uA from 0.2 us to 0.5 us (the kick)
 *   and isu from 1 us. Needs the kit (-kit 1).
 * The case supplies tramp ov dvh tv vos isurge ri ti idf iref isu.
@@ -20,12 +20,14 @@ VPD  pd 0 0
 VDDI vddi 0 3.3                        $ the probed devices' own rail, not AVDD
 XDUT vddi stub_refbuf
 .subckt stub_refbuf vddi
-XI vddi stub_ref
+VIREF vddi iref 0                      $ the IREF meter of spice/refbuf.sp
+XI iref stub_ref
 .ends stub_refbuf
 .subckt stub_ref vddi
-XMOUT d d vddi vddi sg13_hv_pmos w=2u l=2u   $ ids = IB
+ROUT  vddi d 1                         $ the reference's output; IREF = IB
 IB    d 0 pwl(0 1n 0.5u {iref})
 XMSU  s s 0 0 sg13_hv_nmos w=2u l=2u         $ ids = IS
-IS    vddi s pwl(0 0 0.2u 30u 0.5u 30u 1u {isu})
+VSU   su 0 3.3                         $ XMSU's own rail, outside the IREF meter
+IS    su s pwl(0 0 0.2u 30u 0.5u 30u 1u {isu})
 .ends stub_ref
-.save v(vout) v(vin) i(vdd) @n.xdut.xi.xmout.nsg13_hv_pmos[ids] @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+.save v(vout) v(vin) i(vdd) i(v.xdut.viref) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]

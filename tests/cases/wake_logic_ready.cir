@@ -5,7 +5,7 @@
 *   band last at tv + 3.3 ns). vf = 1.2 V + vos; VIN is 1.2 V.
 * ready: a pulse of ag at tg (20 ns wide, none with ag = 0), then a 1 ns rise to DVDD at tr
 *   (it crosses DVDD/2 at tr + 0.5 ns).
-* IREF (the ids of a kit PMOS diode at XDUT.XI.XMOUT) is 1 nA until 0.5 us after en and iref
+* IREF (the current of XDUT.VIREF) is 1 nA until 0.5 us after en and iref
 *   from 1 us after en. Needs the kit (-kit 1).
 * The case supplies v0 ov dvh tv vos tg ag tr iref, and dvdd for the bench's .csparam lines.
 .lib cornerMOShv.lib mos_tt
@@ -17,10 +17,11 @@ VRDY ready 0 pwl(0 0 {tg} 0 {tg+1n} {ag} {tg+20n} {ag} {tg+21n} 0 {tr} 0 {tr+1n}
 VDDI vddi  0 3.3                       $ the IREF device's own rail
 XDUT vddi stub_refbuf
 .subckt stub_refbuf vddi
-XI vddi stub_ref
+VIREF vddi iref 0                      $ the IREF meter of spice/refbuf.sp
+XI iref stub_ref
 .ends stub_refbuf
 .subckt stub_ref vddi
-XMOUT d d vddi vddi sg13_hv_pmos w=2u l=2u   $ ids = IB
+ROUT  vddi d 1                         $ the reference's output; IREF = IB
 IB    d 0 pwl(0 1n {ten+0.5u} 1n {ten+1u} {iref})
 .ends stub_ref
-.save v(vout) v(vin) v(ready) @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+.save v(vout) v(vin) v(ready) i(v.xdut.viref)

@@ -6,7 +6,7 @@
 * AVDD current (an ideal sink): ipdo in PD, isurge 0.5 us after the edge, holds idf (1 + ri)
 *   from 1 us after the edge to ti and steps to idf in 10 ns (with |ri| = 1.5 % it leaves the
 *   +-1 % band last at ti + 3.3 ns).
-* IREF (the ids of a kit PMOS diode at XDUT.XI.XMOUT) is 1 nA in PD and iref from 0.5 us after
+* IREF (the current of XDUT.VIREF) is 1 nA in PD and iref from 0.5 us after
 * the edge. Needs the kit (-kit 1).
 * The case supplies vpdo ov dvh tv vos ipdo isurge ri ti idf iref.
 .lib cornerMOShv.lib mos_tt
@@ -19,10 +19,11 @@ VOUT vout 0 pwl(0 {vpdo} {te} {vpdo} {te+0.5u} {vf+ov} {te+1u} {vf+dvh} {tv} {vf
 VDDI vddi 0 3.3                        $ the IREF device's own rail, not AVDD
 XDUT vddi stub_refbuf
 .subckt stub_refbuf vddi
-XI vddi stub_ref
+VIREF vddi iref 0                      $ the IREF meter of spice/refbuf.sp
+XI iref stub_ref
 .ends stub_refbuf
 .subckt stub_ref vddi
-XMOUT d d vddi vddi sg13_hv_pmos w=2u l=2u   $ ids = IB
+ROUT  vddi d 1                         $ the reference's output; IREF = IB
 IB    d 0 pwl(0 1n {te} 1n {te+0.5u} {iref})
 .ends stub_ref
-.save v(vout) v(vin) i(vdd) @n.xdut.xi.xmout.nsg13_hv_pmos[ids]
+.save v(vout) v(vin) i(vdd) i(v.xdut.viref)
