@@ -1,1 +1,0 @@
-cd /work/main/build/dev_mc/spec/loop/ff_hot_sample_12 && stdbuf -oL ngspice -b /work/main/build/dev_mc/spec/loop/ff_hot_sample_12/run.sp

@@ -1,1 +1,0 @@
-cd /work/main/build/dev_sat/spec/sat/tt && stdbuf -oL ngspice -b /work/main/build/dev_sat/spec/sat/tt/run.sp
