@@ -15,6 +15,9 @@ PYTHON_EXE   ?= /opt/eda/bin/python3
 FLOW_HOME    ?= /opt/orfs/flow
 export KLAYOUT_PATH PYTHON_EXE FLOW_HOME
 
+# make with no target runs kick and loop at tt
+.DEFAULT_GOAL := all
+
 .PHONY: all gds rules flow sim corners crossings plots long_record test measures signoff pending clean
 
 # ---------------------------------------------------------------------------

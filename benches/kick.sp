@@ -2,7 +2,9 @@
 * A 1 pF cap_cmim, precharged by one sg13_hv_nmos switch, is connected to VOUT by another.
 * Kick 1: precharged to AVSS (VOUT droops, about -200 mV); kick 2: precharged to 2.4 V
 * (charge returned by the CDAC, about +200 mV). settle_ns is the worse kick's time from the
-* connecting gate edge to the last exit from +-0.6 mV of the pre-kick value.
+* connecting gate edge to the last exit from +-0.6 mV of the pre-kick value. Kick-back into
+* the source: vin_kick_mv is VIN's worse peak departure from its pre-kick value and
+* vin_recover_ns its last exit from +-0.6 mV of it, from the connecting edge.
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -13,6 +15,7 @@
 .param rs_l=77u          $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
 .param t1=2u t2=5u       $ connecting edges of kick 1 and kick 2 (the Control section repeats them)
 .param tw=1.5u           $ window searched for the last exit, each kick
+.param cl=5p             $ CDAC load (the load-range rows set 2 pF and 10 pF)
 
 *---- Force ----
 VDD  avdd 0 {vdd}
@@ -22,7 +25,7 @@ VPD  pd 0 0
 VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
 XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
 XDUT vin vout pd lp avdd 0 refbuf
-XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
+XCL  vout 0 cap_cmim w={sqrt(cl/1.5e-3)} l={sqrt(cl/1.5e-3)} $ CDAC load, 1.5 fF/um2 (5 pF: 57.7 um square)
 * kick capacitor and its two kit switches, 2 ns edges
 XCK  ck 0 cap_cmim w=25.8u l=25.8u                          $ 1 pF (666 um2)
 XSWC vout gc ck 0 sg13_hv_nmos w=10u l=0.45u                $ connecting switch, about 300 Ohm on
@@ -38,7 +41,7 @@ VGC  gc 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t1+tw} {vdd} {t1+tw+2n} 0 {t2} 0 {t2+2n}
 .nodeset v(xdut.xi.nb)=0.8 v(xdut.xi.nc)=1.2 v(xdut.xi.pb)={vdd-0.9} v(xdut.xi.pc)={vdd-1.2}
 
 *---- Probe ----
-.save v(vout) v(ck)
+.save v(vout) v(vin) v(ck)
 
 *---- Options ----
 .option method=gear reltol=1e-4
@@ -87,5 +90,35 @@ let d1 = (vmin1 - vpre1) * 1e3
 let d2 = (vmax2 - vpre2) * 1e3
 echo "droop_mv = $&d1"
 echo "rise_mv = $&d2"
+* kick-back: VIN against its own pre-kick values
+meas tran vinpre1 find v(vin) at=$&t1b
+meas tran vinpre2 find v(vin) at=$&t2b
+let din1 = abs(v(vin) - vinpre1) * w1
+let din2 = abs(v(vin) - vinpre2) * w2
+let kb = vecmax(din1) * 1e3
+if vecmax(din2) * 1e3 gt kb
+  let kb = vecmax(din2) * 1e3
+end
+* a VIN that never leaves the band recovers at once; one still out near the window's end is no measurement
+let vlast1 = vecmax(time * (din1 gt 0.6m))
+let vlast2 = vecmax(time * (din2 gt 0.6m))
+let vr1 = 0
+let vr2 = 0
+if vlast1 gt 0
+  let vr1 = (vlast1 - t1) * 1e9
+end
+if vlast2 gt 0
+  let vr2 = (vlast2 - t2) * 1e9
+end
+if (vlast1 lt t1e - 10n) and (vlast2 lt t2e - 10n)
+  let vrw = vr1
+  if vr2 gt vr1
+    let vrw = vr2
+  end
+  echo "vin_kick_mv = $&kb"
+  echo "vin_recover_ns = $&vrw"
+else
+  echo "kick: VIN does not come back within 0.6 mV in a window: no kick-back figures"
+end
 .endc
 .end

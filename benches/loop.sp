@@ -9,6 +9,7 @@
 
 *---- Parameters ----
 .param rs_l=77u          $ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)
+.param cl=5p             $ CDAC load (the load-range rows set 2 pF and 10 pF)
 
 *---- Force ----
 VDD  avdd 0 {vdd}
@@ -18,7 +19,7 @@ VPD  pd 0 0
 XI   iref pd avdd 0 refbuf_ibias
 XC   vin fb vout iref pd avdd 0 refbuf_core
 VX   fb vout dc 0 ac 1                                       $ injection between VOUT and FB
-XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
+XCL  vout 0 cap_cmim w={sqrt(cl/1.5e-3)} l={sqrt(cl/1.5e-3)}  $ CDAC load, 1.5 fF/um2 (5 pF: 57.7 um square)
 
 *---- Probe ----
 .save v(vout) v(fb) v(vin)

@@ -170,7 +170,8 @@ namespace eval Kick {
 
     proc clean {x1 x2 args} {
         variable bench
-        lassign [options {v0 1.2 v1 1.2 v2 1.2 a1 -0.2 a2 0.2} $args] parameters edits
+        lassign [options {v0 1.2 v1 1.2 v2 1.2 a1 -0.2 a2 0.2 b1 0 b2 0 y1 60e-9 y2 60e-9
+                          e1 0 e2 0} $args] parameters edits
         dict set parameters x1 $x1
         dict set parameters x2 $x2
         return [measures::run_measure $bench kick_clean.cir -parameters $parameters -edits $edits]
@@ -245,6 +246,43 @@ namespace eval Kick {
         "kick 1 never leaves the band (a 0.3 mV dip): no settle figure" {
         expect [measures::run_measure $bench kick_flat.cir] \
             [absent {settle_ns settle_dn_ns settle_up_ns}]
+    }
+
+    measure_test test_kick_back_up_kick_is_worse \
+        "VIN departs 50 mV on kick 1 and is back at 70 ns, 90 mV on kick 2 and back at 95 ns" {
+        expect [clean 100e-9 150e-9 b1 -0.05 y1 70e-9 b2 0.09 y2 95e-9] {
+            vin_kick_mv      90   $tolerance_mv
+            vin_recover_ns   95   $tolerance_ns
+            settle_ns       150   $tolerance_ns
+        }
+    }
+
+    measure_test test_kick_back_down_kick_is_worse \
+        "the same with the two kicks' departures and returns the other way round" {
+        expect [clean 100e-9 150e-9 b1 0.09 y1 95e-9 b2 -0.05 y2 70e-9] {
+            vin_kick_mv      90   $tolerance_mv
+            vin_recover_ns   95   $tolerance_ns
+        }
+    }
+
+    measure_test test_kick_back_quiet_source \
+        "VIN never leaves its band: no departure and no recovery time" {
+        expect [clean 100e-9 150e-9] {
+            vin_kick_mv       0   $tolerance_mv
+            vin_recover_ns    0   $tolerance_ns
+        }
+    }
+
+    measure_test test_kick_back_no_return_gives_no_figure \
+        "VIN stays 1 mV off after kick 2 to the end of its window: no kick-back figure" {
+        expect [clean 100e-9 150e-9 b2 0.09 y2 95e-9 e2 1e-3] \
+            [absent {vin_kick_mv vin_recover_ns}]
+    }
+
+    measure_test test_missing_vin_gives_no_kick_back_figure \
+        "the source drives node vi, not vin: no kick-back figure" {
+        expect [clean 100e-9 150e-9 b2 0.09 -edits {{\yvin\y} vi}] \
+            [absent {vin_kick_mv vin_recover_ns}]
     }
 
     measure_test test_missing_vout_gives_no_figure \

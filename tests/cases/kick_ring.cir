@@ -7,3 +7,5 @@ VOUT vout 0 pwl(0 {v1}
 + {t1+110n} {v1} {t1+120n} {v1+0.6m} {t1+125n} {v1+1m} {t1+130n} {v1+0.6m} {t1+140n} {v1}
 + {t2+2n} {v1} {t2+5n} {v1+0.2} {t2+90n} {v1+1.2m} {t2+100n} {v1+0.6m} {t2+110n} {v1})
 RL vout 0 1k
+VIN vin 0 1.2                          $ a source that absorbs the kick-back
+RLI vin 0 1k

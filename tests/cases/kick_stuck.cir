@@ -8,3 +8,5 @@ VOUT vout 0 pwl(0 {v1}
 + {t1+2n} {v1} {t1+5n} {v1-0.2} {t1+200n} {v1-o1}
 + 3.6u {v1-o1} 4u {v1} {t2+2n} {v1} {t2+5n} {v1+0.2} {t2+200n} {v1+o2})
 RL vout 0 1k
+VIN vin 0 1.2                          $ a source that absorbs the kick-back
+RLI vin 0 1k
