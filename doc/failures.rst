@@ -21,7 +21,9 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - refbuf_replica without a series switch (the plan's PD scheme): with VZ pulled to AVDD in PD, the
   replica's two diodes draw 120 uA at tt and 166 uA at ff_hot (benches/pdown.sp, design-time run on
   a copy without MSW). Fix: MSW, a PMOS opened by PD, between VZ and MR2's drain; MR2's gate stays
-  on VZ. Power-down current now 0.6 nA (tt) to 6.1 nA (ff_hot). The planted fault
+  on VZ. Power-down current of that first circuit, all schematic, became 0.6 nA (tt) to 6.1 nA
+  (ff_hot); the signed-off buffer with its core extracted reads 0.50 to 3.09 nA (make test,
+  2026-12-25, datasheet section 4). The planted fault
   tests/faults/replica_switch_always_on.patch keeps this case.
 
 2. Benches
