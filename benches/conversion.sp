@@ -61,8 +61,8 @@ BGPB gpb 0 v = v(ppb) * (1 + v(prb) / {vdd})
 *---- Control ----
 .control
 set num_threads=1
-* IREF window of the mode: 5 to 20 uA, in LP 2.5 to 12 uA
-let irlo = 5 - 2.5 * lp
+* IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA
+let irlo = 5 - 2 * lp
 let irhi = 20 - 8 * lp
 let t0 = 30u
 let tstop = t0 + 4000n

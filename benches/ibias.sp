@@ -33,7 +33,7 @@
 *---------------------------------------------------------------- Force
 * the block sits at xdut.xi, so the start-up probe is @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
 .subckt ibias_dut IREF PD AVDD AVSS
-xi IREF PD AVDD AVSS refbuf_ibias
+xi IREF PD AVSS AVDD AVSS refbuf_ibias   $ LP on AVSS: normal mode
 .ends ibias_dut
 
 vavss avss 0 0

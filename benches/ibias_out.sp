@@ -22,7 +22,7 @@
 
 *---------------------------------------------------------------- Force
 .subckt ibias_dut IREF PD AVDD AVSS
-xi IREF PD AVDD AVSS refbuf_ibias
+xi IREF PD AVSS AVDD AVSS refbuf_ibias   $ LP on AVSS: normal mode
 .ends ibias_dut
 
 vavss avss 0 0

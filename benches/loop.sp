@@ -8,6 +8,8 @@
 .include ../spice/refbuf.sp
 
 *---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param rs_l=77u          $ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)
 .param cl=5p             $ CDAC load (the load-range rows set 2 pF and 10 pF)
 
@@ -16,8 +18,10 @@ VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                      $ reference source impedance
 VPD  pd 0 0
-XI   iref pd avdd 0 refbuf_ibias
-XC   vin fb vout iref pd avdd 0 refbuf_core
+VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
+XI   iref pd lp avdd 0 refbuf_ibias
+XC   vin fb vout iref pd lp avdd 0 refbuf_core
 VX   fb vout dc 0 ac 1                                       $ injection between VOUT and FB
 XCL  vout 0 cap_cmim w={sqrt(cl/1.5e-3)} l={sqrt(cl/1.5e-3)}  $ CDAC load, 1.5 fF/um2 (5 pF: 57.7 um square)
 

@@ -6,6 +6,8 @@
 .include ../spice/refbuf_core.sp
 
 * ---- Parameters ----
+.param lp=0             $ mode (rows in LP set 1)
+.csparam lp={lp}
 .param rs_l=77u          $ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)
 
 * ---- Force ----
@@ -13,9 +15,11 @@ VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                      $ reference source impedance
 VPD  pd 0 0
-IBIAS avdd nir dc 10u                                        $ bench reference current
+VLP  lpsrc 0 {lp*vdd}                                        $ mode, AVDD level: 0 normal, 1 low power
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                          $ LP driver's source resistance, about 1 kOhm
+IBIAS avdd nir dc {10u - 4u*lp}                              $ bench reference current, 6 uA in LP
 XRI  nir iref 0 rppd w=2u l=77u b=0                          $ its source resistance, 10 kOhm
-XC   vin fb vout iref pd avdd 0 refbuf_core
+XC   vin fb vout iref pd lp avdd 0 refbuf_core
 VX   fb vout dc 0 ac 1                                       $ injection between VOUT and FB
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
 

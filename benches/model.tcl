@@ -34,14 +34,14 @@ namespace eval model {
     variable wake_final 2e-6
     variable wake_quiet 10e-6
 
-    # loop fit up to fit_top times the crossing; a worse rms residual is no fit
-    variable fit_top      2.0
-    variable fit_rounds   200
-    variable fit_residual 0.05
+    # per mode (0 normal, 1 LP): IREF window in A, as the benches' irlo and irhi, and M7's
+    # units of IREF (twelve, half of them opened in LP)
+    variable iref_low  {0 5e-6  1 2.5e-6}
+    variable iref_high {0 20e-6 1 12e-6}
+    variable m7_units  {0 12    1 6}
 
-    # the model's slew limits are trimmed until its step shows the transistors' slopes
-    variable slew_rounds    8
-    variable slew_tolerance 0.002
+    # The fit places no zero: a zero this far up leaves Rz = 1/gm6 within 1e-9.
+    variable no_zero_mhz 1e9
 
     variable step_ns 0.1
 }
@@ -309,26 +309,7 @@ proc model::wake_time {times signals} {
     return [expr {$latest - $tpd}]
 }
 
-# ---- complex numbers, {re im} ----
-
-proc model::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc model::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc model::cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-# ---- the model's loop gain ----
+# ---- the model's loop in closed form ----
 
 # Elements of the two-stage Miller amplifier, as in model/refbuf_rnm.sv
 proc model::elements {parameters} {
@@ -346,245 +327,122 @@ proc model::elements {parameters} {
     return [dict create cc $cc cl $cl gm1 $gm1 gm6 $gm6 rz $rz go $go g1 $g1]
 }
 
-# Loop gain T at frequency f, with the loop broken at the first stage's input
-proc model::loop_gain {parameters f} {
+# Loop gain of the elements, broken at the pair's input:
+#   T(s) = gm1 gm6 (1 + s tz) / (a s^2 + b s + c), tz = Cc (Rz - 1/gm6)
+#   a = Cc CL (1 + g1 Rz), b = g1 go Rz Cc + g1 CL + Cc (g1 + go + gm6), c = g1 go
+proc model::loop_terms {parameters} {
     set e [elements $parameters]
     dict with e {}
-    set s [list 0.0 [expr {2 * acos(-1) * $f}]]
-    set numerator [list [expr {$gm1 * $gm6}] [expr {$gm1 * $gm6 * 2 * acos(-1) * $f * $cc * ($rz - 1 / $gm6)}]]
-    set output [cadd [list $go 0.0] [cmul $s [list $cl 0.0]]]
-    set series [cadd {1.0 0.0} [cmul $s [list [expr {$rz * $cc}] 0.0]]]
-    set across [cadd [list [expr {$g1 + $go + $gm6}] 0.0] [cmul $s [list $cl 0.0]]]
-    set denominator [cadd [cmul [list $g1 0.0] [cmul $output $series]] \
-                         [cmul [cmul $s [list $cc 0.0]] $across]]
-    return [cdiv $numerator $denominator]
+    return [dict create k [expr {$gm1 * $gm6}] tz [expr {$cc * ($rz - 1 / $gm6)}] \
+                a [expr {$cc * $cl * (1 + $g1 * $rz)}] \
+                b [expr {$g1 * $go * $rz * $cc + $g1 * $cl + $cc * ($g1 + $go + $gm6)}] \
+                c [expr {$g1 * $go}]]
 }
 
-# Crossing of |T| = 1 (Hz) and the phase margin there (deg), from samples {f re im}; the
-# phase is unwrapped from the first sample
-proc model::crossing {data} {
-    set previous ""
-    set turns 0.0
-    foreach point $data {
-        lassign $point f re im
-        set magnitude [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * 180 / acos(-1) + $turns}]
-        if {$previous ne ""} {
-            lassign $previous fp mp pp
-            while {$phase - $pp > 180} {
-                set phase [expr {$phase - 360}]
-                set turns [expr {$turns - 360}]
-            }
-            while {$phase - $pp < -180} {
-                set phase [expr {$phase + 360}]
-                set turns [expr {$turns + 360}]
-            }
-            if {$mp >= 1 && $magnitude < 1} {
-                set x [expr {log($mp) / (log($mp) - log($magnitude))}]
-                set fu [expr {exp(log($fp) + $x * (log($f) - log($fp)))}]
-                return [list $fu [expr {180 + $pp + $x * ($phase - $pp)}]]
-            }
-        }
-        set previous [list $f $magnitude $phase]
+# The model's crossing (Hz) and phase margin (deg). |T| = 1 is a quadratic in w^2:
+#   a^2 x^2 + (b^2 - 2 a c - k^2 tz^2) x + c^2 - k^2 = 0
+proc model::model_loop {parameters} {
+    set terms [loop_terms $parameters]
+    dict with terms {}
+    set p [expr {$b * $b - 2 * $a * $c - $k * $k * $tz * $tz}]
+    set q [expr {$c * $c - $k * $k}]
+    if {!($q < 0)} {
+        error "the model's DC loop gain is below 1"
     }
-    error "the loop gain never falls through 1"
+    set x [expr {(-$p + sqrt($p * $p - 4 * $a * $a * $q)) / (2 * $a * $a)}]
+    set w [expr {sqrt($x)}]
+    set phase [expr {atan($w * $tz) - atan2($b * $w, $c - $a * $x)}]
+    return [list [expr {$w / (2 * acos(-1))}] [expr {180 + $phase * 180 / acos(-1)}]]
 }
 
-# Closed-loop output impedance at frequency f, VIN held, with CL alone on VOUT
-proc model::output_impedance {parameters f} {
-    set e [elements $parameters]
-    dict with e {}
-    set s [list 0.0 [expr {2 * acos(-1) * $f}]]
-    set branch [cdiv [cmul $s [list $cc 0.0]] [cadd {1.0 0.0} [cmul $s [list [expr {$rz * $cc}] 0.0]]]]
-    set n1 [cdiv [cadd [list $gm1 0.0] $branch] [cadd [list $g1 0.0] $branch]]
-    set admittance [cadd [cadd [list $go 0.0] [cmul $s [list $cl 0.0]]] \
-                        [cadd $branch [cmul [cadd [list $gm6 0.0] [cmul {-1.0 0.0} $branch]] $n1]]]
-    return [cdiv {1.0 0.0} $admittance]
+# Model parameters from the transistors' loop: DC gain A0 and A2 (dB), crossing (Hz), phase
+# margin (deg), Cc and CL (pF), and the zero (MHz). The loop is A0 (1 + s tz) / (alpha s^2 +
+# beta s + 1), tz = Cc d with d = Rz - 1/gm6, and T(j wu) = -exp(j pm) gives
+#   alpha = (1 + A0 (cos pm + wu tz sin pm)) / wu^2, beta = A0 (sin pm - wu tz cos pm) / wu
+# With go = gm6 / A2 and g1 = gm1 A2 / A0, beta - tz = P / gm6 + Q / gm1 and
+#   alpha gm6^2 - (R (beta - tz) + A2 Cc CL d) gm6 + A2^2 CL^2 / (A2 + 1) = 0
+# where P = Cc (A2 + 1) + A2 CL, Q = A0 Cc (1 + 1/A2) and R = CL A2 / (A2 + 1). The larger
+# root is the output pole's gm6.
+proc model::fit_loop {a0_db a2_db ugf_hz pm_deg cc_pf cl_pf zero_mhz} {
+    set pi [expr {acos(-1)}]
+    set a0 [expr {10 ** ($a0_db / 20.0)}]
+    set a2 [expr {10 ** ($a2_db / 20.0)}]
+    set cc [expr {$cc_pf * 1e-12}]
+    set cl [expr {$cl_pf * 1e-12}]
+    set wu [expr {2 * $pi * $ugf_hz}]
+    set pm [expr {$pm_deg * $pi / 180}]
+    if {!($a0 > 1 && $a2 > 1 && $wu > 0 && $cc > 0 && $cl > 0 && $zero_mhz != 0)} {
+        error "no loop to fit (A0 $a0_db dB, A2 $a2_db dB, crossing $ugf_hz Hz, Cc $cc_pf pF, CL $cl_pf pF, zero $zero_mhz MHz)"
+    }
+    set tz [expr {1 / (2 * $pi * $zero_mhz * 1e6)}]
+    set d [expr {$tz / $cc}]
+    set alpha [expr {(1 + $a0 * (cos($pm) + $wu * $tz * sin($pm))) / ($wu * $wu)}]
+    set beta [expr {$a0 * (sin($pm) - $wu * $tz * cos($pm)) / $wu}]
+    if {!($alpha > 0 && $beta > 0)} {
+        error "a phase margin of [format %.4g $pm_deg] deg is beyond a loop of two poles and this zero"
+    }
+    set p [expr {$cc * ($a2 + 1) + $a2 * $cl}]
+    set q [expr {$a0 * $cc * (1 + 1 / $a2)}]
+    set r [expr {$cl * $a2 / ($a2 + 1)}]
+    set middle [expr {$r * ($beta - $tz) + $a2 * $cc * $cl * $d}]
+    set discriminant [expr {$middle * $middle - 4 * $alpha * $a2 * $a2 * $cl * $cl / ($a2 + 1)}]
+    if {$discriminant < 0} {
+        error "the loop's poles are complex: no second stage of this A2 and CL gives them"
+    }
+    set gm6 [expr {($middle + sqrt($discriminant)) / (2 * $alpha)}]
+    if {!($beta - $tz > $p / $gm6)} {
+        error "the loop's poles leave no first stage: gm1 would be negative"
+    }
+    set gm1 [expr {$q / ($beta - $tz - $p / $gm6)}]
+    if {1 / $gm6 + $d <= 0} {
+        error "the zero at [format %.4g $zero_mhz] MHz needs a negative Rz"
+    }
+    return [dict create a0_db $a0_db a2_db $a2_db \
+                gbw_mhz [expr {$gm1 / (2 * $pi * $cc) / 1e6}] \
+                p2_mhz [expr {$gm6 / (2 * $pi * $cl) / 1e6}] \
+                zero_mhz $zero_mhz cc_pf $cc_pf cl_pf $cl_pf]
 }
 
-# Residuals of ln(model / measured), log magnitude and phase (rad), for the loop gain and
-# the output impedance, samples {f re im}
-proc model::residuals {parameters gain impedance} {
-    set result {}
-    foreach {data function} [list $gain loop_gain $impedance output_impedance] {
-        foreach point $data {
-            lassign $point f re im
-            lassign [cdiv [$function $parameters $f] [list $re $im]] rr ri
-            lappend result [expr {0.5 * log($rr * $rr + $ri * $ri)}] [expr {atan2($ri, $rr)}]
+# Slew limit S (V/us) whose pair gives the measured mean slope m over slew_from..slew_to of
+# a step of height H. The pair steers I tanh(gm1 vd / I), I = S Cc, and VOUT follows at
+# I/Cc tanh(u) with u = gm1 (H - v) / I, so the time over the window is
+# ln(sinh(u_from) / sinh(u_to)) / (S u_per_volt): one equation in S, solved by bisection.
+proc model::fit_slew {slope height gbw_mhz} {
+    variable slew_from
+    variable slew_to
+    set h [expr {abs($height)}]
+    set rate [expr {2 * acos(-1) * $gbw_mhz}]
+    set span [expr {($slew_to - $slew_from) * $h}]
+    if {!($slope > 0 && $h > 0 && $rate > 0)} {
+        error "no slew to fit (slope $slope V/us, step $height V)"
+    }
+    set low $slope
+    set high [expr {1e3 * $slope}]
+    if {[slope_of $high $h $rate] < $slope} {
+        error "no slew limit gives [format %.4g $slope] V/us with a GBW of [format %.4g $gbw_mhz] MHz"
+    }
+    for {set round 0} {$round < 100} {incr round} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[slope_of $middle $h $rate] < $slope} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    return $result
+    return [expr {0.5 * ($low + $high)}]
 }
 
-# Fit variables: log10 A0, ln GBW, ln p2, p2/zero (signed, so that a zero may cross to the
-# right half plane) and ln CL; A2 and Cc stay as measured
-proc model::to_parameters {x fixed} {
-    lassign $x a0 gbw p2 ratio cl
-    set p2_mhz [expr {exp($p2)}]
-    if {abs($ratio) < 1e-9} {
-        set ratio [expr {$ratio < 0 ? -1e-9 : 1e-9}]
-    }
-    return [dict merge $fixed [dict create a0_db [expr {20 * $a0}] gbw_mhz [expr {exp($gbw)}] \
-                                  p2_mhz $p2_mhz zero_mhz [expr {$p2_mhz / $ratio}] \
-                                  cl_pf [expr {exp($cl)}]]]
-}
-
-proc model::cost {r} {
-    set sum 0.0
-    foreach value $r {
-        set sum [expr {$sum + $value * $value}]
-    }
-    return $sum
-}
-
-# Solution of A x = b by elimination with partial pivoting
-proc model::solve {matrix vector} {
-    set n [llength $vector]
-    for {set i 0} {$i < $n} {incr i} {
-        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
-    }
-    for {set column 0} {$column < $n} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
-            error "singular system"
-        }
-        set swap [lindex $matrix $column]
-        lset matrix $column [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k <= $n} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-        }
-    }
-    set x [lrepeat $n 0.0]
-    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $matrix $row $n]
-        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $x $k]}]
-        }
-        lset x $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $x
-}
-
-# Samples at or below `top` Hz
-proc model::fit_band {data top} {
-    set band {}
-    foreach point $data {
-        if {[lindex $point 0] <= $top} {
-            lappend band $point
-        }
-    }
-    if {[llength $band] < 8} {
-        error "too few samples below [format %.3g $top] Hz"
-    }
-    return $band
-}
-
-# Levenberg-Marquardt fit of the model's loop gain and output impedance to the transistors'
-# samples {f re im}, up to fit_top times the loop's crossing. fixed holds a2_db and cc_pf;
-# cl_pf starts from the load capacitor as measured.
-proc model::fit_loop {gain impedance fixed cl_pf} {
-    variable fit_top
-    variable fit_rounds
-    variable fit_residual
-
-    lassign [crossing $gain] fu
-    set gain_band [fit_band $gain [expr {$fit_top * $fu}]]
-    set impedance_band [fit_band $impedance [expr {$fit_top * $fu}]]
-    lassign [lindex $gain_band 0] f0 re0 im0
-    set x [list [expr {log10(hypot($re0, $im0))}] [expr {log($fu / 1e6)}] \
-               [expr {log(3 * $fu / 1e6)}] 1.0 [expr {log($cl_pf)}]]
-    set count [llength $x]
-    set indices {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend indices $i
-    }
-
-    set r [residuals [to_parameters $x $fixed] $gain_band $impedance_band]
-    set now [cost $r]
-    set lambda 1e-3
-    set converged 0
-    for {set round 0} {$round < $fit_rounds && !$converged} {incr round} {
-        set jacobian {}
-        foreach i $indices {
-            set shifted $x
-            lset shifted $i [expr {[lindex $x $i] + 1e-6}]
-            set column {}
-            foreach a [residuals [to_parameters $shifted $fixed] $gain_band $impedance_band] b $r {
-                lappend column [expr {($a - $b) / 1e-6}]
-            }
-            lappend jacobian $column
-        }
-        set normal {}
-        set gradient {}
-        foreach i $indices {
-            set row {}
-            foreach j $indices {
-                set sum 0.0
-                foreach a [lindex $jacobian $i] b [lindex $jacobian $j] {
-                    set sum [expr {$sum + $a * $b}]
-                }
-                lappend row $sum
-            }
-            lappend normal $row
-            set sum 0.0
-            foreach a [lindex $jacobian $i] b $r {
-                set sum [expr {$sum - $a * $b}]
-            }
-            lappend gradient $sum
-        }
-        while 1 {
-            set damped $normal
-            foreach i $indices {
-                lset damped $i $i [expr {[lindex $normal $i $i] * (1 + $lambda)}]
-            }
-            set trial $x
-            foreach i $indices delta [solve $damped $gradient] {
-                lset trial $i [expr {[lindex $x $i] + $delta}]
-            }
-            # a step that leaves the range of real numbers counts as a failed step
-            if {[catch {residuals [to_parameters $trial $fixed] $gain_band $impedance_band} trial_r]} {
-                set trial_cost Inf
-            } else {
-                set trial_cost [cost $trial_r]
-            }
-            if {$trial_cost < $now} {
-                if {$now - $trial_cost < 1e-12 * $now} {
-                    set converged 1
-                }
-                set x $trial
-                set r $trial_r
-                set now $trial_cost
-                set lambda [expr {max($lambda / 3, 1e-12)}]
-                break
-            }
-            set lambda [expr {$lambda * 4}]
-            if {$lambda > 1e12} {
-                set converged 1
-                break
-            }
-        }
-    }
-    if {!$converged} {
-        error "the loop fit did not converge in $fit_rounds rounds"
-    }
-    set rms [expr {sqrt($now / [llength $r])}]
-    if {!($rms <= $fit_residual)} {
-        error "the two-pole model misses the loop gain and output impedance by [format %.3g $rms] rms (ln units)"
-    }
-    set parameters [to_parameters $x $fixed]
-    if {[dict get [elements $parameters] rz] < 0} {
-        error "the fitted zero needs a negative Rz"
-    }
-    return [list $parameters $rms]
+# Mean slope (V/us) of the tanh pair at slew limit S (V/us), step h (V), GBW in rad/us
+proc model::slope_of {limit h rate} {
+    variable slew_from
+    variable slew_to
+    set per_volt [expr {$rate / $limit}]
+    set from [expr {$per_volt * (1 - $slew_from) * $h}]
+    set to [expr {$per_volt * (1 - $slew_to) * $h}]
+    # ln sinh(u), written to stay finite for large u
+    set lnsinh {{u} {expr {$u + log((1 - exp(-2 * $u)) / 2)}}}
+    set time [expr {([apply $lnsinh $from] - [apply $lnsinh $to]) / ($limit * $per_volt)}]
+    return [expr {($slew_to - $slew_from) * $h / $time}]
 }
 
 # ---- ngspice ----
@@ -637,7 +495,12 @@ proc model::read_value {values name} {
 
 # ---- decks ----
 
-proc model::deck {title header netlist body} {
+# Times in ns for a deck or a testbench
+proc model::ns {seconds} {
+    return [format %.6g [expr {$seconds * 1e9}]]
+}
+
+proc model::deck {title header netlist mode body} {
     variable root
     return [join [list \
         "* $title" \
@@ -648,32 +511,58 @@ proc model::deck {title header netlist body} {
         ".include \"[file join $root spice refbuf.sp]\"" \
         "" \
         "*---- Parameters ----" \
+        ".param mode=$mode         \$ 0 normal, 1 low power" \
         ".param rs_l=77u          \$ 10 kOhm rppd source resistance (2 um wide, 38.5 squares)" \
         "" \
         [string trim $body \n] \
         ".end" ""] \n]
 }
 
-# Loop gain as benches/loop.sp, with N1 for the second stage's gain; the closed loop's
-# output impedance; the kit's cap_cmim at the three sizes; the kick switch's conductance
-# with its source at 0 and at 1.2 V
-proc model::loop_deck {header netlist} {
-    return [deck "model: loop gain, capacitors and kick switch" $header $netlist {
+# The top level of spice/refbuf.sp with the core's FB pin brought out, so that the loop
+# can be broken there while the deck follows the top level's wiring in both modes
+proc model::open_top {} {
+    variable root
+    set path [file join $root spice refbuf.sp]
+    set lines {}
+    set inside 0
+    set opened 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase {^\.subckt\s+refbuf\s+(\S+)\s+(.*)$} $line -> first rest]} {
+            set inside 1
+            set line ".subckt refbuf_open $first FB_OPEN $rest"
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            lappend lines ".ends refbuf_open"
+            set inside 0
+            continue
+        } elseif {$inside && [regexp -nocase {^(x\S*)\s+(\S+)\s+(\S+)\s+(.*\mrefbuf_core)\s*$} $line -> name vin fb rest]} {
+            set line "$name $vin FB_OPEN $rest"
+            incr opened
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    if {$opened != 1} {
+        error "$path: no single refbuf_core instance in subcircuit refbuf to open"
+    }
+    return [join $lines \n]
+}
+
+# Loop gain as benches/loop.sp, the voltage injected between VOUT and FB; A2 from N1; the
+# kit's cap_cmim at the three sizes; the kick switch with its source at 0 and at 1.2 V
+proc model::loop_deck {header netlist mode} {
+    return [deck "model: loop gain, capacitors and kick switch" $header $netlist $mode \
+                "[open_top]\n[string trim {
 *---- Force ----
 VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0
 VPD  pd 0 0
-XI   iref pd avdd 0 refbuf_ibias
-XC   vin fb vout iref pd avdd 0 refbuf_core
+VLP  lpsrc 0 {mode*vdd}
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0
+XDUT vin fb vout pd lp avdd 0 refbuf_open
 VX   fb vout dc 0 ac 1
 XCL  vout 0 cap_cmim w=57.7u l=57.7u
-
-*---- Closed loop, AC current into VOUT ----
-XRSZ vref vinz 0 rppd w=2u l={rs_l} b=0
-XZ   vinz vz pd 0 avdd 0 refbuf
-XCLZ vz 0 cap_cmim w=57.7u l=57.7u
-IZ   0 vz dc 0 ac 1
 
 *---- Capacitors and switch ----
 VCL  cl 0 dc 0 ac 1
@@ -690,9 +579,10 @@ VS1  s1 0 1.2
 VD1  d1 0 1.21
 XS1  d1 gate s1 0 sg13_hv_nmos w=10u l=0.45u
 
+.nodeset v(xdut.xi.nb)=0.8 v(xdut.xi.nc)=1.2 v(xdut.xi.pb)={vdd-0.9} v(xdut.xi.pc)={vdd-1.2}
+
 *---- Probe ----
-.save v(vout) v(fb) v(vin) v(xc.n1) v(vz) i(vcl) i(vcc) i(vck) i(vd0) i(vd1)
-+ @n.xi.xmout.nsg13_hv_pmos[ids] @n.xz.xi.xmout.nsg13_hv_pmos[ids]
+.save v(vout) v(fb) v(vin) v(xdut.xc.n1) i(vcl) i(vcc) i(vck) i(vd0) i(vd1) i(v.xdut.viref)
 
 *---- Options ----
 .option method=gear reltol=1e-4
@@ -701,23 +591,25 @@ XS1  d1 gate s1 0 sg13_hv_nmos w=10u l=0.45u
 .control
 set num_threads=1
 op
-print v(vout) v(vin) v(vz) i(vd0) i(vd1)
-print @n.xi.xmout.nsg13_hv_pmos[ids] @n.xz.xi.xmout.nsg13_hv_pmos[ids]
+print v(vout) v(vin) i(vd0) i(vd1) i(v.xdut.viref)
 ac dec 40 1 1g
 let t = -v(vout)/v(fb)
-let a2 = -v(vout)/v(xc.n1)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let a2db = db(-v(vout)/v(xdut.xc.n1))
 let cl = -imag(i(vcl))/(2*pi*frequency)
 let cc = -imag(i(vcc))/(2*pi*frequency)
 let ck = -imag(i(vck))/(2*pi*frequency)
-let z = v(vz)
-wrdata loop.txt t a2 cl cc ck z
+meas ac loop_gain_db find tdb at=1
+meas ac loop_phase_dc find tph at=1
+meas ac loop_a2_db find a2db at=1
+meas ac loop_cl find cl at=1k
+meas ac loop_cc find cc at=1k
+meas ac loop_ck find ck at=1k
+meas ac loop_ugf_hz when tdb=0
+meas ac loop_phase_u find tph when tdb=0
 .endc
-}]
-}
-
-# Times in ns for a deck or a testbench
-proc model::ns {seconds} {
-    return [format %.6g [expr {$seconds * 1e9}]]
+} \n]"]
 }
 
 # The operating point's guesses and a transient of VOUT alone, 0.2 ns steps, to file
@@ -739,8 +631,21 @@ wrdata $file v(vout)
 }]
 }
 
+# Supplies, source, mode and load of every transient deck
+proc model::top_force {vref pd} {
+    return [subst -nocommands -nobackslashes {*---- Force ----
+VDD  avdd 0 {vdd}
+VREF vref 0 $vref
+XRS  vref vin 0 rppd w=2u l={rs_l} b=0
+$pd
+VLP  lpsrc 0 {mode*vdd}
+XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0
+XDUT vin vout pd lp avdd 0 refbuf
+XCL  vout 0 cap_cmim w=57.7u l=57.7u}]
+}
+
 # The two kicks of benches/kick.sp
-proc model::kick_deck {header netlist} {
+proc model::kick_deck {header netlist mode} {
     variable t1
     variable t2
     variable window
@@ -755,25 +660,17 @@ proc model::kick_deck {header netlist} {
     set charge [ns $recharge]
     set charge_e [ns [expr {$recharge + 2e-9}]]
     set end [ns $kick_end]
-    return [deck "model: kick" $header $netlist [subst -nocommands -nobackslashes {
-*---- Force ----
-VDD  avdd 0 {vdd}
-VREF vref 0 1.2
-XRS  vref vin 0 rppd w=2u l={rs_l} b=0
-VPD  pd 0 0
-XDUT vin vout pd 0 avdd 0 refbuf
-XCL  vout 0 cap_cmim w=57.7u l=57.7u
-XCK  ck 0 cap_cmim w=25.8u l=25.8u
+    return [deck "model: kick" $header $netlist $mode "[top_force 1.2 {VPD  pd 0 0}]\n[subst -nocommands -nobackslashes {XCK  ck 0 cap_cmim w=25.8u l=25.8u
 XSWC vout gc ck 0 sg13_hv_nmos w=10u l=0.45u
 XSWP ck gp pre 0 sg13_hv_nmos w=10u l=0.45u
 VPRE pre 0 pwl(0 0 ${charge}n 0 ${charge_e}n 2.4)
 VGP  gp 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0 3.7u 0 3.702u {vdd+2.4} 4.6u {vdd+2.4} 4.602u 0)
 VGC  gc 0 pwl(0 0 ${on1}n 0 ${on1e}n {vdd} ${off1}n {vdd} ${off1e}n 0 ${on2}n 0 ${on2e}n {vdd})
-}][vout_transient $end kick.txt]]
+}][vout_transient $end kick.txt]"]
 }
 
 # VIN steps from vin_high down to vin_low and back, 2 ns edges, through the source resistance
-proc model::step_deck {header netlist} {
+proc model::step_deck {header netlist mode} {
     variable vin_high
     variable vin_low
     variable step_down
@@ -784,34 +681,20 @@ proc model::step_deck {header netlist} {
     set up [ns $step_up]
     set up_e [ns [expr {$step_up + 2e-9}]]
     set end [ns $step_end]
-    return [deck "model: VIN step" $header $netlist [subst -nocommands -nobackslashes {
-*---- Force ----
-VDD  avdd 0 {vdd}
-VREF vref 0 pwl(0 $vin_high ${down}n $vin_high ${down_e}n $vin_low ${up}n $vin_low ${up_e}n $vin_high)
-XRS  vref vin 0 rppd w=2u l={rs_l} b=0
-VPD  pd 0 0
-XDUT vin vout pd 0 avdd 0 refbuf
-XCL  vout 0 cap_cmim w=57.7u l=57.7u
-}][vout_transient $end step.txt]]
+    set vref "pwl(0 $vin_high ${down}n $vin_high ${down_e}n $vin_low ${up}n $vin_low ${up_e}n $vin_high)"
+    return [deck "model: VIN step" $header $netlist $mode \
+                "[top_force $vref {VPD  pd 0 0}]\n[vout_transient $end step.txt]"]
 }
 
 # Wake as benches/wake.sp: from the powered-down operating point, PD falls at tpd
-proc model::wake_deck {header netlist} {
+proc model::wake_deck {header netlist mode} {
     variable tpd
     variable wake_run
     set fall [ns $tpd]
     set fall_e [ns [expr {$tpd + 2e-9}]]
     set end [ns [expr {$tpd + $wake_run}]]
-    return [deck "model: wake" $header $netlist [subst -nocommands -nobackslashes {
-*---- Force ----
-VDD  avdd 0 {vdd}
-VREF vref 0 1.2
-XRS  vref vin 0 rppd w=2u l={rs_l} b=0
-VPD  pdsrc 0 pwl(0 {vdd} ${fall}n {vdd} ${fall_e}n 0)
-XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0
-XDUT vin vout pd 0 avdd 0 refbuf
-XCL  vout 0 cap_cmim w=57.7u l=57.7u
-
+    set pd "VPD  pdsrc 0 pwl(0 {vdd} ${fall}n {vdd} ${fall_e}n 0)\nXRPD pdsrc pd 0 rppd w=1u l=3.6u b=0"
+    return [deck "model: wake" $header $netlist $mode "[top_force 1.2 $pd]\n[subst -nocommands -nobackslashes {
 *---- Probe ----
 .save v(vout) v(vin) i(vdd) i(v.xdut.viref)
 
@@ -826,59 +709,67 @@ let idd = -i(vdd)
 let iref = i(v.xdut.viref)
 wrdata wake.txt v(vout) v(vin) idd iref
 .endc
-}]]
+}]"]
 }
 
 # ---- transistor figures ----
 
-# Loop gain and output impedance samples {f re im}, A2 (dB), the three capacitors (pF),
-# IREF, the switch and the operating point
-proc model::loop_figures {folder values} {
-    set rows [read_table [file join $folder loop.txt] 18 {3 6 9 12 15}]
-    set gain {}
-    set impedance {}
-    foreach row $rows {
-        lappend gain [lrange $row 0 2]
-        lappend impedance [concat [lindex $row 0] [lrange $row 16 17]]
+# Loop figures as printed by the loop deck: gain, A2 and crossing, the three capacitors (pF),
+# I6 from IREF, the switch and the operating point
+proc model::loop_figures {values mode} {
+    variable iref_low
+    variable iref_high
+    variable m7_units
+    set phase [read_value $values loop_phase_dc]
+    if {abs($phase) > 30} {
+        error "the loop gain's phase at 1 Hz is [format %.4g $phase] deg, not a negative-feedback loop"
     }
-    lassign [lindex $rows 0] f0 - - - a2re a2im - clre - - ccre - - ckre
-    set result [dict create gain $gain impedance $impedance \
-        a2_db [expr {20 * log10(hypot($a2re, $a2im))}] \
-        cl_pf [expr {$clre * 1e12}] cc_pf [expr {$ccre * 1e12}] ck_pf [expr {$ckre * 1e12}]]
+    set result [dict create \
+        a0_db [read_value $values loop_gain_db] \
+        a2_db [read_value $values loop_a2_db] \
+        ugf_hz [read_value $values loop_ugf_hz] \
+        pm_deg [expr {180 + [read_value $values loop_phase_u]}] \
+        cl_pf [expr {[read_value $values loop_cl] * 1e12}] \
+        cc_pf [expr {[read_value $values loop_cc] * 1e12}] \
+        ck_pf [expr {[read_value $values loop_ck] * 1e12}]]
     foreach name {cl_pf cc_pf ck_pf} {
         if {!([dict get $result $name] > 0.1)} {
             error "$name = [dict get $result $name] is no capacitor"
         }
     }
-    set vout [read_value $values v(vout)]
-    set vin [read_value $values v(vin)]
+    if {!([dict get $result ugf_hz] > 0)} {
+        error "the loop gain never falls through 1"
+    }
     set g0 [expr {-[read_value $values i(vd0)] / 10e-3}]
     set g1 [expr {-[read_value $values i(vd1)] / 10e-3}]
     if {!($g0 > $g1 && $g1 > 0)} {
         error "the kick switch conducts [format %.3g $g0] S with its source at 0 and [format %.3g $g1] S at 1.2 V"
     }
-    foreach copy {xi xz.xi} {
-        set current [read_value $values "@n.$copy.xmout.nsg13_hv_pmos\[ids\]"]
-        if {!($current >= 5e-6 && $current <= 20e-6)} {
-            error "IREF of $copy is [format %.3g [expr {$current * 1e6}]] uA, outside 5 to 20 uA"
-        }
+    set iref [read_value $values i(v.xdut.viref)]
+    set low [dict get $iref_low $mode]
+    set high [dict get $iref_high $mode]
+    if {!($iref >= $low && $iref <= $high)} {
+        error [format "IREF is %.3g uA, outside %.3g to %.3g uA" [expr {$iref * 1e6}] \
+                   [expr {$low * 1e6}] [expr {$high * 1e6}]]
     }
-    set iref [read_value $values {@n.xi.xmout.nsg13_hv_pmos[ids]}]
-    if {abs([read_value $values v(vz)] - $vin) > 10e-3} {
-        error "the output impedance's copy does not follow VIN"
-    }
-    dict set result vout $vout
-    dict set result vin $vin
-    dict set result i6_ua [expr {12 * $iref * 1e6}]
+    dict set result vout [read_value $values v(vout)]
+    dict set result vin [read_value $values v(vin)]
+    dict set result iref $iref
+    dict set result i6_ua [expr {[dict get $m7_units $mode] * $iref * 1e6}]
     dict set result switch [list $g0 $g1]
     return $result
 }
 
 # ---- model runs ----
 
-proc model::parameter_text {parameters} {
+# Parameter overrides of the mode: the LP set carries the suffix _lp, and LP's bias wake is
+# wake_lp_us
+proc model::parameter_text {parameters mode} {
     set words {}
     dict for {name value} $parameters {
+        if {$mode} {
+            set name [expr {$name eq "bias_wake_us" ? "wake_lp_us" : "${name}_lp"}]
+        }
         lappend words ".$name\([format %.10g $value]\)"
     }
     return [join $words ", "]
@@ -887,7 +778,7 @@ proc model::parameter_text {parameters} {
 # Testbench around the model: the model, the stimulus of `kind`, one line `t vout` a record.
 # switch holds the kick switch's conductances with its source at 0 and at 1.2 V, the supply
 # and the kick capacitor.
-proc model::testbench {kind parameters switch output} {
+proc model::testbench {kind parameters mode switch output} {
     variable step_ns
     variable t1
     variable t2
@@ -902,7 +793,8 @@ proc model::testbench {kind parameters switch output} {
     variable step_up
     variable step_end
     set values [dict create @step@ $step_ns @output@ $output @vin@ $vin_high \
-                    @parameters@ [parameter_text $parameters] @pd@ [expr {$kind eq "wake"}]]
+                    @parameters@ [parameter_text $parameters $mode] @pd@ [expr {$kind eq "wake"}] \
+                    @lp@ [expr {$mode ? 1 : 0}]]
     set head {`timescale 1ns / 1ps
 
 module fit_tb;
@@ -910,10 +802,11 @@ module fit_tb;
     real    iload;
     real    vout;
     logic   pd  = 1'b@pd@;
+    logic   lp  = 1'b@lp@;
     integer out;
 
     refbuf_rnm #(@parameters@, .step_ns(@step@))
-        dut (.vin(vin), .iload(iload), .pd(pd), .vout(vout));
+        dut (.vin(vin), .iload(iload), .pd(pd), .lp(lp), .vout(vout));
 }
     switch -- $kind {
         kick {
@@ -1014,7 +907,7 @@ endmodule
 }
 
 # One model run: times (s) and VOUT
-proc model::run_model {folder kind parameters {switch {}}} {
+proc model::run_model {folder kind parameters mode {switch {}}} {
     variable root
     variable iverilog
     variable vvp
@@ -1023,7 +916,7 @@ proc model::run_model {folder kind parameters {switch {}}} {
     set output [file join $folder model_$kind.txt]
     set log [file join $folder model_$kind.log]
     file delete -force $output
-    write_text $bench [testbench $kind $parameters $switch $output]
+    write_text $bench [testbench $kind $parameters $mode $switch $output]
     if {[catch {exec $iverilog -g2012 -o $binary [file join $root model refbuf_rnm.sv] $bench \
                     >& $log} message]} {
         error "iverilog failed on the $kind testbench ($message), see $log"
@@ -1042,41 +935,18 @@ proc model::run_model {folder kind parameters {switch {}}} {
     return [list $times [column $rows 1]]
 }
 
-# Slew limits that give the model's step the transistors' slopes
-proc model::fit_slew {folder parameters up down} {
-    variable slew_rounds
-    variable slew_tolerance
-    variable step_down
-    variable step_up
-    variable step_end
-    dict set parameters slew_up_vus $up
-    dict set parameters slew_down_vus $down
-    for {set round 0} {$round < $slew_rounds} {incr round} {
-        lassign [run_model $folder step $parameters] times values
-        set model_down [slew_rate $times $values $step_down $step_up]
-        set model_up [slew_rate $times $values $step_up $step_end]
-        if {abs($model_up / $up - 1) <= $slew_tolerance
-                && abs($model_down / $down - 1) <= $slew_tolerance} {
-            return $parameters
-        }
-        dict set parameters slew_up_vus [expr {[dict get $parameters slew_up_vus] * $up / $model_up}]
-        dict set parameters slew_down_vus [expr {[dict get $parameters slew_down_vus] * $down / $model_down}]
-    }
-    error "the model's slew limits did not reach the transistors' slopes in $slew_rounds rounds"
-}
-
-# Bias wake-up time that gives the model the transistors' wake time
-proc model::fit_wake {folder parameters target} {
+# Bias wake-up that gives the model the transistors' wake time: with the bias off, VOUT holds
+# on CL, so the model's wake is its bias wake-up plus its own recovery, taken from one run
+proc model::fit_wake {folder parameters mode target} {
     dict set parameters bias_wake_us 0.0
-    lassign [run_model $folder wake $parameters] times values
+    lassign [run_model $folder wake $parameters $mode] times values
     set own [wake_time $times [list $values absolute 0.6e-3]]
     set bias [expr {($target - $own) * 1e6}]
     if {$bias < 0} {
         error "the model alone takes [format %.3g [expr {$own * 1e6}]] us to wake, longer than the transistors"
     }
     dict set parameters bias_wake_us $bias
-    lassign [run_model $folder wake $parameters] times values
-    return [list $parameters [wake_time $times [list $values absolute 0.6e-3]]]
+    return [list $parameters [expr {$own + $bias * 1e-6}]]
 }
 
 # ---- run ----
@@ -1086,6 +956,18 @@ proc model::environment {name} {
         error "$name is not set"
     }
     return $::env($name)
+}
+
+# The mode from SIGNOFF_LP, 0 when unset
+proc model::mode {} {
+    if {![info exists ::env(SIGNOFF_LP)]} {
+        return 0
+    }
+    set value [number $::env(SIGNOFF_LP) SIGNOFF_LP]
+    if {$value != 0 && $value != 1} {
+        error "SIGNOFF_LP = $::env(SIGNOFF_LP) is no mode (0 or 1)"
+    }
+    return [expr {int($value)}]
 }
 
 proc model::figure {name value} {
@@ -1100,6 +982,9 @@ proc model::main {arguments} {
     variable step_down
     variable step_up
     variable step_end
+    variable iref_low
+    variable iref_high
+    variable no_zero_mhz
     if {$arguments ne {}} {
         error "unknown arguments '$arguments'"
     }
@@ -1107,6 +992,7 @@ proc model::main {arguments} {
     set netlist [file normalize [environment SIGNOFF_NETLIST]]
     set folder [file normalize [environment SIGNOFF_DIR]]
     set vdd [number [environment SIGNOFF_VDD] SIGNOFF_VDD]
+    set mode [mode]
     foreach path [list $header $netlist] {
         if {![file isfile $path]} {
             error "no file at '$path'"
@@ -1115,18 +1001,20 @@ proc model::main {arguments} {
     set report {}
 
     # ---- transistors
-    set loop [loop_figures $folder [simulate $folder loop [loop_deck $header $netlist]]]
-    simulate $folder kick [kick_deck $header $netlist]
+    set loop [loop_figures [simulate $folder loop [loop_deck $header $netlist $mode]] $mode]
+    simulate $folder kick [kick_deck $header $netlist $mode]
     set kick [read_table [file join $folder kick.txt] 2]
-    simulate $folder step [step_deck $header $netlist]
+    simulate $folder step [step_deck $header $netlist $mode]
     set step [read_table [file join $folder step.txt] 2]
-    simulate $folder wake [wake_deck $header $netlist] {{^note: transient op}}
+    simulate $folder wake [wake_deck $header $netlist $mode] {{^note: transient op}}
     set wake [read_table [file join $folder wake.txt] 8 {2 4 6}]
 
     set times [column $step 0]
     set values [column $step 1]
     set slew_down [slew_rate $times $values $step_down $step_up]
     set slew_up [slew_rate $times $values $step_up $step_end]
+    set height [expr {[value_at $times $values [expr {$step_up - 1e-9}]]
+                      - [value_at $times $values [expr {$step_down - 1e-9}]]}]
 
     set times [column $wake 0]
     set tend [expr {$tpd + $wake_run}]
@@ -1134,33 +1022,31 @@ proc model::main {arguments} {
     set final_vout [mean $times [column $wake 1] $tf $tend]
     set final_vin [mean $times [column $wake 3] $tf $tend]
     set final_iref [mean $times [column $wake 7] $tf $tend]
-    if {!(abs($final_vout - $final_vin) < 10e-3 && $final_iref >= 5e-6 && $final_iref <= 20e-6)} {
+    if {!(abs($final_vout - $final_vin) < 10e-3 && $final_iref >= [dict get $iref_low $mode]
+          && $final_iref <= [dict get $iref_high $mode])} {
         error [format "not woken to a valid state (VOUT - VIN %.3g mV, IREF %.3g uA)" \
                    [expr {($final_vout - $final_vin) * 1e3}] [expr {$final_iref * 1e6}]]
     }
     set transistor_wake [wake_time $times [list [column $wake 1] absolute 0.6e-3 \
                                                 [column $wake 5] relative 0.01]]
 
-    # ---- fit
-    set fixed [dict create a2_db [dict get $loop a2_db] cc_pf [dict get $loop cc_pf]]
-    lassign [fit_loop [dict get $loop gain] [dict get $loop impedance] $fixed \
-                 [dict get $loop cl_pf]] parameters rms
-    set fitted {}
-    foreach point [dict get $loop gain] {
-        lappend fitted [concat [lindex $point 0] [loop_gain $parameters [lindex $point 0]]]
-    }
-    lassign [crossing $fitted] model_ugf model_pm
-    set a0 [expr {10 ** ([dict get $parameters a0_db] / 20.0)}]
+    # ---- fit, in closed form but for the wake's own recovery
+    set parameters [fit_loop [dict get $loop a0_db] [dict get $loop a2_db] [dict get $loop ugf_hz] \
+                        [dict get $loop pm_deg] [dict get $loop cc_pf] [dict get $loop cl_pf] \
+                        $no_zero_mhz]
+    lassign [model_loop $parameters] model_ugf model_pm
+    set gbw [dict get $parameters gbw_mhz]
+    dict set parameters slew_up_vus [fit_slew $slew_up $height $gbw]
+    dict set parameters slew_down_vus [fit_slew $slew_down $height $gbw]
     set vout [dict get $loop vout]
     dict set parameters i6_ua [dict get $loop i6_ua]
     dict set parameters vq_v $vout
     dict set parameters vos_mv [expr {($vout - [dict get $loop vin]) * 1e3}]
-    set parameters [fit_slew $folder $parameters $slew_up $slew_down]
-    lassign [fit_wake $folder $parameters $transistor_wake] parameters model_wake
+    lassign [fit_wake $folder $parameters $mode $transistor_wake] parameters model_wake
 
     # ---- kick on the model, the 1 pF left connected
     set switch [concat [dict get $loop switch] $vdd [dict get $loop ck_pf]]
-    lassign [run_model $folder kick $parameters $switch] model_times model_values
+    lassign [run_model $folder kick $parameters $mode $switch] model_times model_values
     set kick_times [column $kick 0]
     set kick_values [column $kick 1]
     foreach band $bands {
@@ -1171,6 +1057,7 @@ proc model::main {arguments} {
                             $band [expr {$transistor($band) * 1e9}] [expr {$modelled($band) * 1e9}]]
     }
 
+    lappend report "model: parameters of the [expr {$mode ? {low-power} : {normal}}] mode"
     lappend report [figure settle_err_pct $error(0.6)]
     lappend report [figure settle_err_03_pct $error(0.3)]
     lappend report [figure settle_err_12_pct $error(1.2)]
@@ -1180,13 +1067,15 @@ proc model::main {arguments} {
                   i6_ua vq_v vos_mv bias_wake_us} {
         lappend report [figure $name [dict get $parameters $name]]
     }
+    lappend report [figure transistor_ugf_mhz [expr {[dict get $loop ugf_hz] / 1e6}]]
+    lappend report [figure transistor_pm_deg [dict get $loop pm_deg]]
     lappend report [figure ugf_mhz [expr {$model_ugf / 1e6}]]
     lappend report [figure pm_deg $model_pm]
-    lappend report [figure fit_rms [expr {$rms}]]
     lappend report [figure transistor_slew_up_vus $slew_up]
     lappend report [figure transistor_slew_down_vus $slew_down]
     lappend report [figure transistor_wake_us [expr {$transistor_wake * 1e6}]]
     lappend report [figure wake_us [expr {$model_wake * 1e6}]]
+    lappend report [figure iref_ua [expr {[dict get $loop iref] * 1e6}]]
     lappend report [figure kick_cap_pf [dict get $loop ck_pf]]
     lappend report [figure switch_0v_ohm [expr {1 / [lindex $switch 0]}]]
     lappend report [figure switch_12v_ohm [expr {1 / [lindex $switch 1]}]]

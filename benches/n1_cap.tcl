@@ -295,8 +295,9 @@ proc n1_cap::deck {header netlist devices} {
         "VREF vref 0 1.2" \
         "XRS  vref vin 0 rppd w=2u l={rs_l} b=0" \
         "VPD  pd 0 0" \
-        "XI   iref pd avdd 0 refbuf_ibias" \
-        "XC   vin vout vout iref pd avdd 0 refbuf_core" \
+        "VLP  lp 0 0" \
+        "XI   iref pd lp avdd 0 refbuf_ibias" \
+        "XC   vin vout vout iref pd lp avdd 0 refbuf_core" \
         "XCL  vout 0 cap_cmim w=57.7u l=57.7u" \
         "" \
         "*---- Options ----" \

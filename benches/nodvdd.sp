@@ -3,11 +3,11 @@
 * ---------------------------------------------------------------------------
 
 * ---- Include ----
-* The controller's routed gates come from the flow (make flow writes build/flow); their
+* The controller's routed gates, committed beside the flow that generates them; their
 * sg13g2 cells are the kit's SPICE, which signoff supplies by name.
 .include ../spice/refbuf_ls.sp
 .include ../spice/refbuf.sp
-.include ../build/flow/refbuf_ctrl_gates.spice
+.include ../flow/refbuf_ctrl_gates.spice
 
 * ---- Parameters ----
 .param lp=0             $ mode (rows in LP set 1)
@@ -24,16 +24,17 @@ VDV  dvdd 0 0
 VCK  cksrc 0 0
 VRST rstsrc 0 0
 VEN  ensrc 0 0
+VLP  lpsrc 0 0
 XRCK cksrc clk 0 rppd w=1u l=3.6u b=0                      $ about 1 kOhm each
 XRRS rstsrc rst_n 0 rppd w=1u l=3.6u b=0
 XREN ensrc en 0 rppd w=1u l=3.6u b=0
-XCTL clk rst_n en run ready dvdd 0 refbuf_ctrl
+XRLP lpsrc lpin 0 rppd w=1u l=3.6u b=0
+XCTL clk rst_n en lpin run lp_run ready dvdd 0 refbuf_ctrl
 XRDY readyb ready dvdd 0 sg13g2_inv_1                       $ the ADC's input on ready
 XLS  run pd pdb dvdd avdd 0 refbuf_ls
+XLSL lp_run lpn lp dvdd avdd 0 refbuf_ls                     $ LP is OUTB: low without DVDD
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
-XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
 XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 

@@ -33,8 +33,8 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 *---- Control ----
 .control
 set num_threads=1
-* IREF window of the mode: 5 to 20 uA, in LP 2.5 to 12 uA
-let irlo = 5 - 2.5 * lp
+* IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA
+let irlo = 5 - 2 * lp
 let irhi = 20 - 8 * lp
 op
 * sentinels: a vector that cannot be made keeps these, and no figure prints

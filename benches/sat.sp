@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* sat.sp: saturation margin of the core's signal-path MOS
+* sat.sp: saturation margins, Rz gm6 and reference switches
 * ---------------------------------------------------------------------------
 
 * ---- Include ----
@@ -26,7 +26,8 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                         $ 5 pF CDAC load
 * ---- Control ----
 * Margin |VDS| - |VDS,sat| in mV for each listed device, the least as sat_margin_mv. MZ works
 * in triode by design, so it is left out of the list and its VGS - VT printed as mz_vov_mv.
-* The PD switches, clamps and MSW are switches and not listed. Schematic names only.
+* Switches and clamps are not listed; M7's and MPR's half B only in normal mode, since LP
+* leaves them without current. Schematic names only.
 .control
 set num_threads=1
 op
@@ -34,10 +35,25 @@ let worst = 1e6
 let bad = 0
 set pvds = "[vds]"
 set pvdss = "[vdss]"
-foreach dev xamp.xm1.nsg13_hv_pmos xamp.xm2.nsg13_hv_pmos xamp.xm3.nsg13_hv_nmos xamp.xm4.nsg13_hv_nmos xamp.xm6.nsg13_hv_nmos xbias.xmpt.nsg13_hv_pmos xbias.xmptc.nsg13_hv_pmos xbias.xm7.nsg13_hv_pmos xbias.xm7c.nsg13_hv_pmos xbias.xmp1.nsg13_hv_pmos xbias.xmp1c.nsg13_hv_pmos xbias.xmp2.nsg13_hv_pmos xbias.xmpr.nsg13_hv_pmos xbias.xmn1.nsg13_hv_nmos xbias.xmn1c.nsg13_hv_nmos xbias.xmn2.nsg13_hv_nmos xbias.xmn2c.nsg13_hv_nmos xbias.xmn3.nsg13_hv_nmos xbias.xmn3c.nsg13_hv_nmos xrep.xmr1.nsg13_hv_nmos xrep.xmr2.nsg13_hv_nmos
+
+* ---- device lists
+set devices = ( xc.xamp.xm1.nsg13_hv_pmos xc.xamp.xm2.nsg13_hv_pmos xc.xamp.xm3.nsg13_hv_nmos xc.xamp.xm4.nsg13_hv_nmos xc.xamp.xm6.nsg13_hv_nmos )
+set devices = ( $devices xc.xbias.xmpt.nsg13_hv_pmos xc.xbias.xmptc.nsg13_hv_pmos xc.xbias.xm7a.nsg13_hv_pmos xc.xbias.xm7ca.nsg13_hv_pmos )
+set devices = ( $devices xc.xbias.xmp1.nsg13_hv_pmos xc.xbias.xmp1c.nsg13_hv_pmos xc.xbias.xmp2.nsg13_hv_pmos xc.xbias.xmpra.nsg13_hv_pmos )
+set devices = ( $devices xc.xbias.xmn1.nsg13_hv_nmos xc.xbias.xmn1c.nsg13_hv_nmos xc.xbias.xmn2.nsg13_hv_nmos xc.xbias.xmn2c.nsg13_hv_nmos )
+set devices = ( $devices xc.xbias.xmn3.nsg13_hv_nmos xc.xbias.xmn3c.nsg13_hv_nmos xc.xrep.xmr1.nsg13_hv_nmos xc.xrep.xmr2.nsg13_hv_nmos )
+set devices = ( $devices xi.xmn1.nsg13_hv_nmos xi.xmn2a.nsg13_hv_nmos xi.xmn2b.nsg13_hv_nmos xi.xmn2c.nsg13_hv_nmos xi.xmn2d.nsg13_hv_nmos )
+set devices = ( $devices xi.xmnc1.nsg13_hv_nmos xi.xmnc2.nsg13_hv_nmos xi.xmp1.nsg13_hv_pmos xi.xmp2.nsg13_hv_pmos )
+set devices = ( $devices xi.xmpc1.nsg13_hv_pmos xi.xmpc2.nsg13_hv_pmos xi.xmp5.nsg13_hv_pmos xi.xmout.nsg13_hv_pmos )
+if lp eq 0
+  set devices = ( $devices xc.xbias.xm7b.nsg13_hv_pmos xc.xbias.xm7cb.nsg13_hv_pmos xc.xbias.xmprb.nsg13_hv_pmos )
+end
+
+* ---- saturation margins
+foreach dev $devices
 * sentinel: a device that cannot be read leaves m at it, and the figure is withheld
   let m = -1e9
-  let m = (abs(@n.xdut.xc.$dev$pvds) - abs(@n.xdut.xc.$dev$pvdss)) * 1e3
+  let m = (abs(@n.xdut.$dev$pvds) - abs(@n.xdut.$dev$pvdss)) * 1e3
   if m lt -1e8
     echo "sat: device $dev could not be read"
     let bad = 1
@@ -53,7 +69,8 @@ if bad eq 0
 else
   echo "sat: no sat_margin_mv, a listed device is missing"
 end
-* MZ, guarded like the list: a device that cannot be read leaves the sentinels
+
+* ---- MZ, guarded like the list: a device that cannot be read leaves the sentinels
 let vovz = -1e9
 let vdsz = -1e9
 let vovz = (@n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vgs] - @n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[vth]) * 1e3
@@ -63,6 +80,51 @@ if (vovz lt -1e8) or (vdsz lt -1e8)
 else
   echo "mz_vov_mv = $&vovz"
   echo "mz_vds_mv = $&vdsz"
+end
+
+* ---- Rz gm6, against 1 + CL/Cc = 4.33
+* Rz is MZ's channel resistance 1/gds in triode; a missing or zero reading gives no figure.
+let gdsz = -1e9
+let gm6 = -1e9
+let gdsz = @n.xdut.xc.xcomp.xmz.nsg13_hv_nmos[gds]
+let gm6 = @n.xdut.xc.xamp.xm6.nsg13_hv_nmos[gm]
+if (gdsz gt 0) and (gm6 gt 0)
+  let rzgm6 = gm6 / gdsz
+  let rz_kohm = 1e-3 / gdsz
+  echo "rzgm6 = $&rzgm6"
+  echo "rz_kohm = $&rz_kohm"
+else
+  echo "sat: MZ's gds or M6's gm not read, no rzgm6"
+end
+
+* ---- reference switches against their segments
+* Normal mode: each switch's on-resistance 1/gds in % of the rppd segment it shorts
+* (sw_*_pct). LP: the segment's resistance in % of the open switch's (sw_*_leak_pct),
+* the share of the branch current that bypasses the segment.
+set switches = ( r0 rn rc )
+set switch_devices = ( xsr0.nsg13_hv_nmos xsrn.nsg13_hv_nmos xsrc.nsg13_hv_pmos )
+set segments = ( xr0l.nr1 xrnl.nr1 xrcl.nr1 )
+set pgds = "[gds]"
+set prdc = "[r_dc]"
+foreach k 1 2 3
+  set sw = $switches[$k]
+  set mos = $switch_devices[$k]
+  set res = $segments[$k]
+  let gsw = -1e9
+  let rseg = -1e9
+  let gsw = @n.xdut.xi.$mos$pgds
+  let rseg = @n.xdut.xi.$res$prdc
+  if (gsw gt 0) and (rseg gt 0)
+    if lp eq 0
+      let share = 100 / (gsw * rseg)
+      echo "sw_{$sw}_pct = $&share"
+    else
+      let share = 100 * gsw * rseg
+      echo "sw_{$sw}_leak_pct = $&share"
+    end
+  else
+    echo "sat: switch or segment of $sw not read, no share"
+  end
 end
 .endc
 .end

@@ -35,8 +35,8 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 *---- Control ----
 .control
 set num_threads=1
-* IREF window of the mode: 5 to 20 uA, in LP 2.5 to 12 uA
-let irlo = 5 - 2.5 * lp
+* IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA
+let irlo = 5 - 2 * lp
 let irhi = 20 - 8 * lp
 let tpd = 2u
 let tend = tpd + 40u

@@ -23,6 +23,7 @@ namespace eval flow_bench {
         flow/make_tracks.tcl
         flow/fastroute.tcl
         flow/slack_report.tcl
+        flow/gates.tcl
         flow/flow.tcl
     }
 }
@@ -154,9 +155,23 @@ proc flow_bench::check_age {work slack} {
     }
 }
 
+# ---- the flow ----
+
+# flow/flow.tcl in its own folder under the run's; its log stays there, since a line of the
+# flow's own output could read as a figure
+proc flow_bench::run_flow {folder} {
+    variable here
+    set work [file join $folder flow]
+    set log [file join $folder flow.log]
+    set command [list [info nameofexecutable] [file join $here flow.tcl] -work $work]
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
+        error "the flow failed ($message), see $log"
+    }
+    return $work
+}
+
 proc flow_bench::main {arguments} {
-    variable root
-    set work [file join $root build flow]
+    set work ""
     while {$arguments ne {}} {
         set arguments [lassign $arguments word]
         switch -- $word {
@@ -170,6 +185,14 @@ proc flow_bench::main {arguments} {
                 error "unknown argument '$word'"
             }
         }
+    }
+
+    # Without -work the flow runs now, in the run folder that signoff gives
+    if {$work eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            error "SIGNOFF_DIR is not set: give -work FOLDER of a finished flow run"
+        }
+        set work [run_flow [file normalize $::env(SIGNOFF_DIR)]]
     }
 
     set paths [paths $work]

@@ -254,15 +254,17 @@ Y_NMOS = 2.6            # NMOS row, gates on top
 Y_CH1 = 14.2            # channel 1: first track
 Y_PAIR = 28.6           # input pair row, gates below, own well on S
 Y_CH2 = 43.0            # channel 2: first track
-Y_PMOS = 55.0           # PMOS row, gates below, a well tie strip under the gates
-Y_NTAP = 86.4           # well tie strip, AVDD rail
+Y_PMOS = 58.2           # PMOS row, gates below, a well tie strip under the gates
+Y_NTAP = 89.6           # well tie strip, AVDD rail
 X_START = 8.0           # NMOS and PMOS rows start here; left risers before
 
 CH1 = ["VBN", "NB2", "NB3", "IREF", "PD", "PDB", "VBP", "VBPC", "R1",
        "D1", "N1", "FB", "VIN", "VOUT", "D2", "VZ", "X"]
 # S lowest in channel 2: the pair's risers go up to it, the PMOS row's come down
-CH2 = ["S", "VBP", "VBPC", "PD", "PDB", "NP1", "NT", "N7", "VOUT", "D2", "VZ"]
-LEFT_RISERS = {"VBP": 1.0, "VBPC": 2.0, "PD": 3.0, "PDB": 4.0}
+CH2 = ["S", "VBP", "VBPC", "PD", "PDB", "NP1", "NT", "N7A", "N7B", "LDB", "RPB", "LP",
+       "VOUT", "D2", "VZ"]
+# VOUT, D2 and VZ cross on the left too, clear of the PMOS row's drops wherever its devices fall
+LEFT_RISERS = {"VBP": 1.0, "VBPC": 2.0, "PD": 3.0, "PDB": 4.0, "VOUT": 5.0, "D2": 6.0, "VZ": 7.0}
 
 
 class Row:
@@ -347,9 +349,15 @@ def draw(d):
     m["MP1C"] = mrow.add("MP1C", "pmosHV", 30, 1, 2, "NP1", "VBP", "VBPC")
     m["MPT"] = mrow.add("MPT", "pmosHV", 60, 2, 4, "AVDD", "NT", "VBP")
     m["MPTC"] = mrow.add("MPTC", "pmosHV", 60, 1, 4, "NT", "S", "VBPC")
-    m["M7"] = mrow.add("M7", "pmosHV", 360, 2, 12, "AVDD", "N7", "VBP")
-    m["M7C"] = mrow.add("M7C", "pmosHV", 360, 1, 12, "N7", "VOUT", "VBPC")
-    m["MPR"] = mrow.add("MPR", "pmosHV", 90, 2, 6, "AVDD", "VZ", "VBP")
+    # M7 and the replica source in halves; LP opens half B through SL and SR
+    m["M7A"] = mrow.add("M7A", "pmosHV", 180, 2, 6, "AVDD", "N7A", "VBP")
+    m["M7CA"] = mrow.add("M7CA", "pmosHV", 180, 1, 6, "N7A", "VOUT", "VBPC")
+    m["M7B"] = mrow.add("M7B", "pmosHV", 180, 2, 6, "AVDD", "N7B", "VBP")
+    m["M7CB"] = mrow.add("M7CB", "pmosHV", 180, 1, 6, "N7B", "LDB", "VBPC")
+    m["SL"] = mrow.add("SL", "pmosHV", 20, 0.5, 1, "LDB", "VOUT", "LP")
+    m["MPRA"] = mrow.add("MPRA", "pmosHV", 45, 2, 3, "AVDD", "VZ", "VBP")
+    m["MPRB"] = mrow.add("MPRB", "pmosHV", 45, 2, 3, "AVDD", "RPB", "VBP")
+    m["SR"] = mrow.add("SR", "pmosHV", 10, 0.5, 1, "RPB", "VZ", "LP")
     m["MSW"] = mrow.add("MSW", "pmosHV", 10, 0.5, 1, "VZ", "D2", "PD")
     x_end = max(mrow.x, x_cc + 33.0) + 1.0
 
@@ -381,8 +389,6 @@ def draw(d):
     # ---- risers between the channels
     for net, x in LEFT_RISERS.items():
         link(ch1, ch2, net, x)
-    for k, net in enumerate(("VOUT", "D2", "VZ")):
-        link(ch1, ch2, net, x_right_risers + 1.0 * k)
 
     # ---- Cc: top plate X, bottom plate (Metal5) VOUT
     y_cc = Y_NMOS
@@ -430,7 +436,7 @@ def draw(d):
     y_low = Y_PMOS - 2.4
     d.pcell("ntap1", {"w": f"{mrow.x - X_START - 0.5:.2f}u", "l": "1u"}, X_START - 0.5, y_low)
     d.rect("Metal1", X_START - 0.3, y_low + 0.1, mrow.x - 1.2, y_low + 0.9, "AVDD")
-    for name in ("MP2", "MP1C", "MPTC", "M7C", "MPR"):
+    for name in ("MP2", "MP1C", "MPTC", "M7CA", "M7CB", "MPRB"):
         xs = m[name].right + 0.9
         d.rect("Metal4", xs - 0.3, y_low + 0.5, xs + 0.3, rail_avdd, "AVDD")
         d.via("Metal1", "Metal4", xs, y_low + 0.5, "AVDD")
@@ -450,6 +456,8 @@ def draw(d):
     for net in ("VIN", "FB", "VOUT", "IREF", "PD"):
         y, xs = ch1.tracks[net]
         d.label("Metal2", min(xs), y, net)
+    y, xs = ch2.tracks["LP"]
+    d.label("Metal2", min(xs), y, "LP")
 
 
 def wire(devices, route):

@@ -30,8 +30,9 @@ module long_record_tb #(
     real  iload;
     real  vout;
     logic pd  = 1'b0;
+    logic lp  = 1'b0;
 
-    refbuf_rnm #(`REFBUF_RNM_PARAMETERS) dut (.vin(vin), .iload(iload), .pd(pd), .vout(vout));
+    refbuf_rnm #(`REFBUF_RNM_PARAMETERS) dut (.vin(vin), .iload(iload), .pd(pd), .lp(lp), .vout(vout));
 
     // ---- kick capacitors A (trials 0 2 4 6 8) and B (1 3 5 7 9), as benches/conversion.sp
     localparam real cap = cap_pf * 1e-12;

@@ -8,10 +8,10 @@
 .include refbuf_comp.sp
 .include refbuf_replica.sp
 
-.subckt refbuf_core VIN FB VOUT IREF PD AVDD AVSS
+.subckt refbuf_core VIN FB VOUT IREF PD LP AVDD AVSS
 
 * ---- blocks
-XBIAS IREF S   VOUT VZ   PD PDB AVDD AVSS refbuf_mirrors
+XBIAS IREF S   VOUT VZ   PD PDB LP AVDD AVSS refbuf_mirrors
 XAMP  VIN  FB  S    N1   VOUT AVSS        refbuf_amp
 XCOMP VOUT N1  VZ   AVSS                  refbuf_comp
 XREP  VZ   PD  PDB  AVDD AVSS             refbuf_replica

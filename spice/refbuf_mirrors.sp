@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Junction areas: the kit's defaults (as = 0, computed from w and ng).
 
-.subckt refbuf_mirrors IREF TAIL LOAD REP PD PDB AVDD AVSS
+.subckt refbuf_mirrors IREF TAIL LOAD REP PD PDB LP AVDD AVSS
 
 * ---- NMOS reference stack, V(IREF) = 2 VGS
 XMN1  VBN  VBN  AVSS AVSS sg13_hv_nmos w=20u  l=2u ng=2  ; wide: IREF below 1.9 V at ss_cold keeps the reference's output saturated
@@ -24,12 +24,17 @@ XMP2  VBPC VBPC AVDD AVDD sg13_hv_pmos w=4u   l=2u       ; 1/7.5 of a unit: VBPC
 XMPT  NT   VBP  AVDD AVDD sg13_hv_pmos w=60u  l=2u ng=4  ; 20 uA, 10 uA a side of the pair
 XMPTC TAIL VBPC NT   AVDD sg13_hv_pmos w=60u  l=1u ng=4  ; cascode: tail impedance for CMRR and supply rejection
 
-* ---- M7, 12 units
-XM7   N7   VBP  AVDD AVDD sg13_hv_pmos w=360u l=2u ng=12 ; 120 uA: gm6 near 1 mS, kick recharge at 20 V/us
-XM7C  LOAD VBPC N7   AVDD sg13_hv_pmos w=360u l=1u ng=12 ; cascode: AVDD reaches VOUT only through its output resistance
+* ---- M7, 12 units in two halves; LP opens half B
+XM7A  N7A  VBP  AVDD AVDD sg13_hv_pmos w=180u l=2u ng=6  ; 60 uA: with half B, gm6 near 1 mS and kick recharge at 20 V/us
+XM7CA LOAD VBPC N7A  AVDD sg13_hv_pmos w=180u l=1u ng=6  ; cascode: AVDD reaches VOUT only through its output resistance
+XM7B  N7B  VBP  AVDD AVDD sg13_hv_pmos w=180u l=2u ng=6  ; 60 uA, normal mode only
+XM7CB LDB  VBPC N7B  AVDD sg13_hv_pmos w=180u l=1u ng=6
+XSL   LOAD LP   LDB  AVDD sg13_hv_pmos w=20u  l=0.5u      ; half B's switch, about 0.35 V drop: M7CB has a volt to spare
 
-* ---- replica source, 3 units
-XMPR  REP  VBP  AVDD AVDD sg13_hv_pmos w=90u  l=2u ng=6  ; 30 uA: MR1 at M6's current density; no room for a cascode at 3.0 V
+* ---- replica source, 3 units in two halves, split as M7 so that MR1 stays at M6's density
+XMPRA REP  VBP  AVDD AVDD sg13_hv_pmos w=45u  l=2u ng=3  ; 15 uA; no room for a cascode at 3.0 V
+XMPRB RPB  VBP  AVDD AVDD sg13_hv_pmos w=45u  l=2u ng=3  ; 15 uA, normal mode only
+XSR   REP  LP   RPB  AVDD sg13_hv_pmos w=10u  l=0.5u      ; half B's switch, about 20 mV drop
 
 * ---- decoupling to AVDD
 XCBP  AVDD VBP  cap_cmim w=20u l=20u                      ; 0.6 pF: VBP follows AVDD above a few MHz

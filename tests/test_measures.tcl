@@ -434,18 +434,21 @@ namespace eval LoopCore {
     }
 }
 
-# ---- sat: least margin ----
+# ---- sat: least margin, Rz gm6, switch shares ----
 
 namespace eval Sat {
     bench sat
-    variable first  xamp.xm1.nsg13_hv_pmos
-    variable last   xrep.xmr2.nsg13_hv_nmos
-    variable listed 21
+    variable first  xc.xamp.xm1.nsg13_hv_pmos
+    variable last   xc.xbias.xmprb.nsg13_hv_pmos
+    variable last_lp xi.xmout.nsg13_hv_pmos
+    variable listed 37
+    variable listed_lp 34
 
-    proc stub {pick {vsat 0.8} {edits {}}} {
+    proc stub {pick {vsat 0.8} {edits {}} {lp 0}} {
         variable bench
         return [measures::run_measure $bench sat_stub.cir -kit 1 -edits $edits \
-                    -parameters [list pick $pick vsat $vsat vtri 0.05 vzds 0.02]]
+                    -parameters [list pick $pick vsat $vsat vtri 0.05 vzds 0.02 \
+                                     vsw 0.01 vgsw 3.0 vseg 0.1 lp $lp]]
     }
 
     # margin lines (margin DEVICE: VALUE mV), a garbled one is an error
@@ -466,10 +469,9 @@ namespace eval Sat {
         return $margins
     }
 
-    proc least_is {run device} {
-        variable listed
+    proc least_is {run device {count 37}} {
         set margins [margins $run]
-        assert {[dict size $margins] == $listed} \
+        assert {[dict size $margins] == $count} \
             "margins printed: [dict size $margins]\n[measures::tail $run]"
         assert {[dict get $margins $device] < 0} \
             "$device is in triode: [dict get $margins $device] mV"
@@ -486,12 +488,88 @@ namespace eval Sat {
         }
 
         # two PMOS of the same size, VDS 10 mV apart, differ by 10 mV in margin (mV units)
-        set step [expr {[dict get $margins xbias.xmptc.nsg13_hv_pmos]
-                        - [dict get $margins xbias.xmpt.nsg13_hv_pmos]}]
+        set step [expr {[dict get $margins xc.xbias.xmptc.nsg13_hv_pmos]
+                        - [dict get $margins xc.xbias.xmpt.nsg13_hv_pmos]}]
         assert_near $step 10.0 0.1 "margin step of XMPTC over XMPT"
         set overdrive [measures::figure $run mz_vov_mv]
         assert {0 < $overdrive && $overdrive < 1000} "MZ VGS - VT $overdrive mV not within (0, VGS)"
         return ""
+    }
+
+    # The stub's devices at the stub's bias, measured without the probes that the bench reads:
+    # MZ's channel resistance and M6's gm from a twin 1 mV apart, each rppd segment as V / I,
+    # each switch's on-resistance from a twin 1 mV apart
+    proc reference {} {
+        set deck [join {
+            "* sat reference: the stub's devices against twins 1 mV apart"
+            ".lib cornerMOShv.lib mos_tt"
+            ".lib cornerRES.lib res_typ"
+            "VDD   avdd 0 3.3"
+            "XMZ   dz  gz 0 0 sg13_hv_nmos w=10u l=1u"
+            "VDZ   dz  0 0.02"
+            "XMZT  dzt gz 0 0 sg13_hv_nmos w=10u l=1u"
+            "VDZT  dzt 0 0.021"
+            "VGZ   gz  0 1.0"
+            "XM6   d6  g6  0 0 sg13_hv_nmos w=10u l=1u"
+            "XM6T  d6  g6t 0 0 sg13_hv_nmos w=10u l=1u"
+            "VD6   d6  0 0.85"
+            "VG6   g6  0 1.0"
+            "VG6T  g6t 0 1.001"
+            "XS0   ds0  gs 0 0 sg13_hv_nmos w=20u l=0.5u"
+            "XS0T  ds0t gs 0 0 sg13_hv_nmos w=20u l=0.5u"
+            "VDS0  ds0  0 0.01"
+            "VDS0T ds0t 0 0.011"
+            "XSN   dsn  gs 0 0 sg13_hv_nmos w=20u l=0.5u"
+            "XSNT  dsnt gs 0 0 sg13_hv_nmos w=20u l=0.5u"
+            "VDSN  dsn  0 0.01"
+            "VDSNT dsnt 0 0.011"
+            "VGS   gs 0 3.0"
+            "XSC   dsc  gsp avdd avdd sg13_hv_pmos w=40u l=0.5u"
+            "XSCT  dsct gsp avdd avdd sg13_hv_pmos w=40u l=0.5u"
+            "VDSC  avdd dsc  0.01"
+            "VDSCT avdd dsct 0.011"
+            "VGSP  avdd gsp 3.0"
+            "XR0   r0 0 0 rppd w=2u l=28.5u b=0"
+            "VR0   r0 0 0.1"
+            "XRN   rn 0 0 rppd w=1u l=40u b=0"
+            "VRN   rn 0 0.1"
+            "XRC   rc 0 0 rppd w=1u l=35u b=0"
+            "VRC   rc 0 0.1"
+            ".control"
+            "op"
+            "let rz = 1e-3 / abs(i(vdzt) - i(vdz))"
+            "let ref_rzgm6 = rz * abs(@n.xm6t.nsg13_hv_nmos[ids] - @n.xm6.nsg13_hv_nmos[ids]) / 1e-3"
+            "let ref_rz_kohm = rz / 1e3"
+            "let ref_r0 = 100 * 1e-3 / abs(i(vds0t) - i(vds0)) / (0.1 / abs(i(vr0)))"
+            "let ref_rn = 100 * 1e-3 / abs(i(vdsnt) - i(vdsn)) / (0.1 / abs(i(vrn)))"
+            "let ref_rc = 100 * 1e-3 / abs(i(vdsct) - i(vdsc)) / (0.1 / abs(i(vrc)))"
+            "echo \"ref_rzgm6 = \$&ref_rzgm6\""
+            "echo \"ref_rz_kohm = \$&ref_rz_kohm\""
+            "echo \"ref_r0 = \$&ref_r0\""
+            "echo \"ref_rn = \$&ref_rn\""
+            "echo \"ref_rc = \$&ref_rc\""
+            ".endc"
+            ".end" ""} \n]
+        set folder [measures::temporary_folder]
+        try {
+            file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+            set path [file join $folder reference.cir]
+            measures::write_text $path $deck
+            lassign [measures::ngspice_batch $folder $path {OMP_NUM_THREADS 1 PDK ihp-sg13g2}] \
+                code output
+        } finally {
+            file delete -force $folder
+        }
+        set run [measures::parse_run $code $output $deck]
+        if {$code != 0} {
+            error "the reference run did not finish:\n[measures::tail $run]"
+        }
+        return $run
+    }
+
+    # name, reference value and relative tolerance as an expect row
+    proc near {name value share} {
+        return [list $name $value [expr {abs($value) * $share}]]
     }
 
     measure_test test_least_first_in_list \
@@ -500,13 +578,29 @@ namespace eval Sat {
     }
 
     measure_test test_least_last_in_list \
-        "XREP.XMR2 (last listed) in triode: it sets sat_margin_mv" {
-        least_is [stub 21] $last
+        "XBIAS.XMPRB (last listed in normal mode) in triode: it sets sat_margin_mv" {
+        least_is [stub 37] $last
+    }
+
+    measure_test test_least_reference_device \
+        "XI.XMP2 (a reference device, place 30) in triode: it sets sat_margin_mv" {
+        least_is [stub 30] xi.xmp2.nsg13_hv_pmos
+    }
+
+    measure_test test_lp_leaves_halves_out \
+        "LP: the 34 devices without the halves B are listed; XI.XMOUT (last) in triode sets\
+         sat_margin_mv, and XBIAS.XMPRB in triode does not" {
+        variable last_lp
+        variable listed_lp
+        least_is [stub 34 0.8 {} 1] $last_lp $listed_lp
+        set run [stub 37 0.8 {} 1]
+        assert {[measures::figure $run sat_margin_mv] > 0} "a half B set the LP margin"
     }
 
     measure_test test_all_saturated_above_1_volt \
         "every device saturated with more than 1 V to spare: sat_margin_mv is still the least\
          printed margin (about 1.25 V), not a starting value" {
+        variable listed
         set run [stub 0 1.6]
         set margins [margins $run]
         assert {[dict size $margins] == $listed} [measures::tail $run]
@@ -516,8 +610,8 @@ namespace eval Sat {
     }
 
     measure_test test_missing_device_gives_no_figure \
-        "XBIAS.XM7 is not in the circuit: sat_margin_mv must not be printed" {
-        expect [stub 0 0.8 {{^XM7 } {XM7X }}] {sat_margin_mv absent}
+        "XBIAS.XM7A is not in the circuit: sat_margin_mv must not be printed" {
+        expect [stub 0 0.8 {{^XM7A } {XM7X }}] {sat_margin_mv absent}
     }
 
     measure_test test_missing_first_device_gives_no_figure \
@@ -525,15 +619,79 @@ namespace eval Sat {
         expect [stub 0 0.8 {{^XM1 } {XM1X }}] {sat_margin_mv absent}
     }
 
+    measure_test test_missing_reference_device_gives_no_figure \
+        "XI.XMOUT is not in the circuit: sat_margin_mv must not be printed, in either mode" {
+        expect [stub 0 0.8 {{^XMOUT } {XMOUTX }}] {sat_margin_mv absent}
+        expect [stub 0 0.8 {{^XMOUT } {XMOUTX }} 1] {sat_margin_mv absent}
+    }
+
+    measure_test test_missing_half_b_normal_mode \
+        "XBIAS.XM7B is not in the circuit: no sat_margin_mv in normal mode, one in LP" {
+        expect [stub 0 0.8 {{^XM7B } {XM7BX }}] {sat_margin_mv absent}
+        set run [stub 0 0.8 {{^XM7B } {XM7BX }} 1]
+        assert {[measures::figure $run sat_margin_mv] > 0} [measures::tail $run]
+    }
+
     measure_test test_missing_mz_gives_no_mz_figure \
-        "XCOMP.XMZ is not in the circuit: mz_vov_mv and mz_vds_mv must not be printed,\
+        "XCOMP.XMZ is not in the circuit: mz_vov_mv, mz_vds_mv and rzgm6 must not be printed,\
          and the listed devices still give sat_margin_mv" {
         set whole [measures::figure [stub 0 0.8] sat_margin_mv]
         expect [stub 0 0.8 {{^XMZ } {XMZX }}] {
             mz_vov_mv       absent
             mz_vds_mv       absent
+            rzgm6           absent
+            rz_kohm         absent
             sat_margin_mv   $whole   0.01
         }
+    }
+
+    measure_test test_missing_m6_gives_no_rzgm6 \
+        "XAMP.XM6 is not in the circuit: rzgm6 must not be printed" {
+        expect [stub 0 0.8 {{^XM6 } {XM6X }}] {rzgm6 absent}
+    }
+
+    measure_test test_rzgm6_known \
+        "rzgm6 and rz_kohm against MZ's resistance and M6's gm by 1 mV steps on the same\
+         devices, within 2%: a factor 2 or the ratio turned over is caught" {
+        set reference [reference]
+        expect [stub 0 0.8] [join [list \
+            [near rzgm6   [measures::figure $reference ref_rzgm6]   0.02] \
+            [near rz_kohm [measures::figure $reference ref_rz_kohm] 0.02]] \n]
+    }
+
+    measure_test test_switch_shares_known \
+        "sw_r0_pct, sw_rn_pct, sw_rc_pct against each switch's resistance by a 1 mV step over\
+         its segment's V / I, within 3%" {
+        set reference [reference]
+        expect [stub 0 0.8] [join [list \
+            [near sw_r0_pct [measures::figure $reference ref_r0] 0.03] \
+            [near sw_rn_pct [measures::figure $reference ref_rn] 0.03] \
+            [near sw_rc_pct [measures::figure $reference ref_rc] 0.03]] \n]
+    }
+
+    measure_test test_switch_leak_in_lp \
+        "LP: the shares turn into sw_*_leak_pct, the segment over the switch, 1e4 / share when\
+         the switch is biased the same; sw_*_pct must not be printed" {
+        set normal [stub 0 0.8]
+        set lp [stub 0 0.8 {} 1]
+        expect $lp [join [list \
+            [near sw_r0_leak_pct [expr {1e4 / [measures::figure $normal sw_r0_pct]}] 1e-4] \
+            [near sw_rc_leak_pct [expr {1e4 / [measures::figure $normal sw_rc_pct]}] 1e-4] \
+            "sw_r0_pct absent"] \n]
+    }
+
+    measure_test test_missing_switch_gives_no_share \
+        "XI.XSRN is not in the circuit: no sw_rn_pct, the other two printed" {
+        set whole [stub 0 0.8]
+        expect [stub 0 0.8 {{^XSRN } {XSRNX }}] [join [list \
+            "sw_rn_pct absent" \
+            [near sw_r0_pct [measures::figure $whole sw_r0_pct] 1e-4] \
+            [near sw_rc_pct [measures::figure $whole sw_rc_pct] 1e-4]] \n]
+    }
+
+    measure_test test_missing_segment_gives_no_share \
+        "XI.XR0L is not in the circuit: no sw_r0_pct" {
+        expect [stub 0 0.8 {{^XR0L } {XR0LX }}] {sw_r0_pct absent}
     }
 }
 
@@ -1490,114 +1648,315 @@ namespace eval Nodvdd {
 
 namespace eval WakeLogic {
     bench wake_logic
-    variable tolerance_us 0.01    ;# samples at most 2 ns apart; a wrong band or edge moves it 0.5 us
-    variable defaults {v0 0 ov 0.02 dvh 0.9e-3 vos 1e-3 tg 1e-6 ag 0 iref 10e-6}
+    variable tolerance_us 0.012   ;# samples at most 10 ns apart; a wrong band or edge moves it 0.5 us
+    variable defaults {
+        dvh 0.9e-3 vos0 1e-3 vos1 -0.2e-3 vos2 1e-3 tv0 2.5e-6 tv1 1.0e-6 tv2 1.5e-6
+        tr0 4.1e-6 tr1 4.0e-6 tr2 4.05e-6 td1 60e-9 td2 60e-9 tg 1e-6 ag 0
+        iref0 10e-6 iref1 6e-6 iref2 10e-6
+    }
+    variable names {ready_margin_us change_down_margin_us change_up_margin_us}
 
-    # tv and tr counted from en
-    proc ready {tv tr args} {
+    proc spans {args} {
         variable bench
         variable defaults
+        set mode {}
+        if {[dict exists $args lp]} {
+            set mode [list lp [dict get $args lp]]
+            set args [dict remove $args lp]
+        }
         lassign [options $defaults $args] given edits
-        set ten [en]
-        dict set given tv [expr {$ten + $tv}]
-        dict set given tr [expr {$ten + $tr}]
-        return [measures::run_measure $bench wake_logic_ready.cir -kit 1 -deck 1 -edits $edits \
-                    -parameters [dict merge {vdd 3.0 dvdd 1.08} $given]]
+        return [measures::run_measure $bench wake_logic_spans.cir -deck 1 -edits $edits \
+                    -parameters [dict merge {vdd 3.0 dvdd 1.08} $mode $given]]
     }
 
-    proc en {} {
+    # the wake starts at ten, the changes twake and tchange after
+    proc start {span} {
         variable bench
-        return [dict get [measures::deck_parameters $bench] ten]
+        set parameters [measures::deck_parameters $bench]
+        set time [dict get $parameters ten]
+        if {$span > 0} {
+            set time [expr {$time + [dict get $parameters twake]}]
+        }
+        if {$span > 1} {
+            set time [expr {$time + [dict get $parameters tchange]}]
+        }
+        return $time
     }
 
-    # ready crosses DVDD/2 0.5 ns after tr; VOUT's last sample outside the band is at most
-    # 3.3 ns after tv
-    proc margin {tv tr} {
-        variable tolerance_us
-        return "ready_margin_us [expr {($tr - $tv) * 1e6}] $tolerance_us"
+    measure_test test_known_margins \
+        "VOUT settles 2.5, 1.0 and 1.5 us into the spans, ready rises 4.1, 4.0 and 4.05 us in:\
+         ready_margin_us = 1.6, change_down_margin_us = 3.0, change_up_margin_us = 2.55" {
+        expect [spans] {
+            ready_margin_us         1.6    $tolerance_us
+            change_down_margin_us   3.0    $tolerance_us
+            change_up_margin_us     2.55   $tolerance_us
+        }
     }
 
-    measure_test test_ready_after_settling \
-        "VOUT settles 2.5 us after en, ready rises 4.1 us after en: ready_margin_us = 1.6" {
-        expect [ready 2.5e-6 4.1e-6] [margin 2.5e-6 4.1e-6]
+    measure_test test_low_power_start_swaps_the_changes \
+        "lp = 1 (IREF 6, 10, 6 uA): the first change is up, the second down" {
+        expect [spans lp 1 iref0 6e-6 iref1 10e-6 iref2 6e-6 vos1 1e-3 vos0 -0.2e-3 vos2 -0.2e-3] {
+            ready_margin_us         1.6    $tolerance_us
+            change_up_margin_us     3.0    $tolerance_us
+            change_down_margin_us   2.55   $tolerance_us
+        }
     }
 
-    measure_test test_early_ready_is_negative \
-        "VOUT settles 2.5 us after en, ready rises 2 us after en: ready_margin_us = -0.5" {
-        expect [ready 2.5e-6 2.0e-6] [margin 2.5e-6 2.0e-6]
+    measure_test test_early_ready_in_a_change_is_negative \
+        "ready back 0.5 us into the change to low power, VOUT settles at 1.0 us:\
+         change_down_margin_us = -0.5" {
+        expect [spans tr1 0.5e-6] {
+            ready_margin_us         1.6    $tolerance_us
+            change_down_margin_us  -0.5    $tolerance_us
+            change_up_margin_us     2.55   $tolerance_us
+        }
     }
 
-    measure_test test_band_is_about_final_vout_not_vin \
-        "VOUT settles 5 mV above VIN: the band is about VOUT's final value, ready_margin_us = 1.6" {
-        expect [ready 2.5e-6 4.1e-6 vos 5e-3] [margin 2.5e-6 4.1e-6]
+    measure_test test_band_is_about_each_final_vout \
+        "VOUT settles 5 mV above VIN in the second span: its margin stays 3.0" {
+        expect [spans vos1 5e-3] {change_down_margin_us   3.0   $tolerance_us}
     }
 
-    measure_test test_vout_inside_band_is_ignored \
-        "VOUT held 0.4 mV off (inside +-0.6 mV) to 6 us after en, after an overshoot that\
-         re-enters the band 0.995 us after en: ready_margin_us = 4.1 - 0.995 = 3.105" {
-        expect [ready 6e-6 4.1e-6 dvh 0.4e-3] {ready_margin_us   3.105   $tolerance_us}
+    measure_test test_ready_not_falling_gives_no_figure \
+        "ready falls 1 us into the second span, not within 0.2 us: no change_down_margin_us" {
+        expect [spans td1 1e-6] {
+            ready_margin_us         1.6    $tolerance_us
+            change_down_margin_us   absent
+            change_up_margin_us     2.55   $tolerance_us
+        }
     }
 
     measure_test test_ready_twice_gives_no_figure \
-        "a 20 ns ready pulse 1 us after en, then the rise at 4.1 us: no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 tg [expr {[en] + 1e-6}] ag 1.08] {ready_margin_us absent}
+        "a 20 ns ready pulse 2 us into the third span, after its fall: no change_up_margin_us" {
+        expect [spans tg [expr {[start 2] + 2e-6}] ag 1.08] {
+            ready_margin_us         1.6    $tolerance_us
+            change_up_margin_us     absent
+        }
     }
 
-    measure_test test_ready_before_en_gives_no_figure \
-        "a 20 ns ready pulse 0.5 us before en, then the rise at 4.1 us: no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 tg [expr {[en] - 0.5e-6}] ag 1.08] {ready_margin_us absent}
+    measure_test test_early_pulse_in_the_wake_gives_no_figure \
+        "a 20 ns ready pulse 1 us after en: no ready_margin_us" {
+        expect [spans tg [expr {[start 0] + 1e-6}] ag 1.08] {ready_margin_us absent}
     }
 
     measure_test test_ready_never_rises_gives_no_figure \
-        "ready rises only after the run's end: no ready_margin_us" {
-        expect [ready 2.5e-6 15e-6] {ready_margin_us absent}
+        "ready rises again only after the third span's end: no change_up_margin_us" {
+        expect [spans tr2 20e-6] {change_up_margin_us absent}
     }
 
     measure_test test_vout_still_moving_gives_no_figure \
-        "VOUT settles 3.5 us before the run's end (less than 4 us): no ready_margin_us" {
-        set tend [dict get [measures::deck_parameters $bench] tend]
-        expect [ready [expr {$tend - [en] - 3.5e-6}] 4.1e-6] {ready_margin_us absent}
+        "VOUT settles 1.5 us before the second span's end (less than 2 us): no\
+         change_down_margin_us" {
+        set span [expr {[start 2] - [start 1]}]
+        expect [spans tv1 [expr {$span - 1.5e-6}]] {change_down_margin_us absent}
     }
 
     measure_test test_vout_not_moving_gives_no_figure \
-        "VOUT at its final value throughout: the wake was not seen, no ready_margin_us (not a\
-         margin from time 0)" {
-        expect [ready 2.5e-6 4.1e-6 v0 1.201 ov 0 dvh 0] {ready_margin_us absent}
+        "VOUT at its final value through both changes: no change figures (not a margin from the\
+         span's start)" {
+        expect [spans dvh 0 vos0 0 vos1 0 vos2 0] {
+            change_down_margin_us   absent
+            change_up_margin_us     absent
+        }
     }
 
-    measure_test test_offset_gate_high_gives_no_figure \
-        "final VOUT - VIN = +12 mV: not a valid state, no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 vos 12e-3] {ready_margin_us absent}
+    measure_test test_offset_gate_gives_no_figure \
+        "final VOUT - VIN = +12 mV in the wake: no ready_margin_us" {
+        expect [spans vos0 12e-3] {
+            ready_margin_us         absent
+            change_down_margin_us   3.0    $tolerance_us
+        }
     }
 
-    measure_test test_offset_gate_low_gives_no_figure \
-        "final VOUT - VIN = -12 mV: no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 vos -12e-3] {ready_margin_us absent}
-    }
-
-    measure_test test_iref_low_gives_no_figure \
-        "final IREF 4.5 uA: no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 iref 4.5e-6] {ready_margin_us absent}
-    }
-
-    measure_test test_iref_high_gives_no_figure \
-        "final IREF 21 uA: no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 iref 21e-6] {ready_margin_us absent}
+    measure_test test_iref_window_follows_the_mode \
+        "IREF 15 uA in the low-power span (in the normal window, above LP's 12 uA), 2.5 uA in the\
+         last: no change figures" {
+        expect [spans iref1 15e-6 iref2 2.5e-6] {
+            ready_margin_us         1.6    $tolerance_us
+            change_down_margin_us   absent
+            change_up_margin_us     absent
+        }
     }
 
     measure_test test_missing_vout_gives_no_figure \
-        "the stimulus drives node vo, not vout: no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 -edits {{^VOUT vout } {VOUT vo }}] {ready_margin_us absent}
+        "the stimulus drives node vo, not vout: no figures" {
+        expect [spans -edits {{^VOUT vout } {VOUT vo }}] [absent $names]
     }
 
     measure_test test_missing_ready_gives_no_figure \
-        "the stimulus drives node rdy, not ready: no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 -edits {{^VRDY ready } {VRDY rdy }}] {ready_margin_us absent}
+        "the stimulus drives node rdy, not ready: no figures" {
+        expect [spans -edits {{^VGLI ready } {VGLI rdy }}] [absent $names]
     }
 
     measure_test test_missing_iref_device_gives_no_figure \
-        "no meter XDUT.VIREF: no ready_margin_us" {
-        expect [ready 2.5e-6 4.1e-6 -edits $::iref_device_renamed] {ready_margin_us absent}
+        "no meter XDUT.VIREF: no figures" {
+        expect [spans -edits $::iref_device_renamed] [absent $names]
+    }
+}
+
+# ---- lp_change: recovery after a change of mode while running ----
+
+namespace eval LpChange {
+    bench lp_change
+    variable tolerance_us 0.06    ;# 50 ns steps; a wrong band or edge moves it 0.5 us
+    variable defaults {
+        dvh 0.9e-3 vos0 -0.2e-3 vos1 1e-3 tv0 1e-6 tv1 2e-6 dih 0.02 id0 90e-6 id1 220e-6
+        ti0 3e-6 ti1 0.5e-6 iref0 6e-6 iref1 10e-6
+    }
+    variable names {change_down_us change_up_us}
+
+    proc spans {args} {
+        variable bench
+        variable defaults
+        set mode {}
+        if {[dict exists $args lp]} {
+            set mode [list lp [dict get $args lp]]
+            set args [dict remove $args lp]
+        }
+        lassign [options $defaults $args] given edits
+        return [measures::run_measure $bench lp_change_spans.cir -deck 1 -edits $edits \
+                    -parameters [dict merge {vdd 3.3} $mode $given]]
+    }
+
+    measure_test test_known_recoveries \
+        "into LP the current settles last (3 us after VOUT's 1 us), out of it VOUT (2 us after the\
+         current's 0.5 us): change_down_us = 3, change_up_us = 2" {
+        expect [spans] {
+            change_down_us   3.0   $tolerance_us
+            change_up_us     2.0   $tolerance_us
+        }
+    }
+
+    measure_test test_low_power_start_swaps_the_names \
+        "lp = 1: the first span is the change to normal (IREF 10 uA), the second to LP (6 uA)" {
+        expect [spans lp 1 iref0 10e-6 iref1 6e-6] {
+            change_up_us     3.0   $tolerance_us
+            change_down_us   2.0   $tolerance_us
+        }
+    }
+
+    measure_test test_band_is_about_each_final_vout \
+        "VOUT settles 5 mV above VIN after the change to LP: change_down_us stays 3" {
+        expect [spans vos0 5e-3] {change_down_us   3.0   $tolerance_us}
+    }
+
+    measure_test test_small_current_step_is_ignored \
+        "the current 0.5 % off until it steps (inside +-1 %): VOUT alone counts, 1 and 2 us" {
+        expect [spans dih 0.005] {
+            change_down_us   1.0   $tolerance_us
+            change_up_us     2.0   $tolerance_us
+        }
+    }
+
+    measure_test test_still_moving_gives_no_figure \
+        "the current settles 8 us before the first span's end (less than 10 us): no change_down_us" {
+        set span [expr {[dict get [measures::deck_parameters $bench] tspan]}]
+        expect [spans ti0 [expr {$span - 8e-6}]] {
+            change_down_us   absent
+            change_up_us     2.0   $tolerance_us
+        }
+    }
+
+    measure_test test_nothing_moving_gives_no_figure \
+        "VOUT and the current at their final values throughout: no figures" {
+        expect [spans dvh 0 dih 0 vos0 0 vos1 0 id0 200e-6 id1 200e-6] [absent $names]
+    }
+
+    measure_test test_iref_window_follows_the_mode \
+        "IREF 15 uA in LP (above its 12 uA), 4 uA in normal mode (below 5 uA): no figures" {
+        expect [spans iref0 15e-6 iref1 4e-6] [absent $names]
+    }
+
+    measure_test test_offset_gate_gives_no_figure \
+        "final VOUT - VIN = -12 mV after the change to normal: no change_up_us" {
+        expect [spans vos1 -12e-3] {
+            change_down_us   3.0   $tolerance_us
+            change_up_us     absent
+        }
+    }
+
+    measure_test test_missing_vout_gives_no_figure \
+        "the stimulus drives node vo, not vout: no figures" {
+        expect [spans -edits {{^VOUT vout } {VOUT vo }}] [absent $names]
+    }
+
+    measure_test test_missing_supply_gives_no_figure \
+        "the supply source is VDDX, not VDD: no figures" {
+        expect [spans -edits {{^VDD  avdd} {VDDX avdd}}] [absent $names]
+    }
+
+    measure_test test_missing_iref_device_gives_no_figure \
+        "no meter XDUT.VIREF: no figures" {
+        expect [spans -edits $::iref_device_renamed] [absent $names]
+    }
+}
+
+# ---- noise: output noise and the reference's share ----
+
+namespace eval Noise {
+    bench noise
+
+    # tests/cases/noise_rc.cir: branch b (10 MOhm on 1 nF) carries almost all the noise,
+    # branch a (the six rppd on 1 uF) adds kT/1uF; 27 C, 0.1 Hz to 100 MHz
+    variable kt   [expr {1.380649e-23 * 300.15}]
+    variable rb   10e6
+    variable cb   1e-9
+    variable ca   1e-6
+    variable fb   [expr {1 / (2 * acos(-1) * 10e6 * 1e-9)}]
+
+    proc lorentz {from to} {
+        variable fb
+        return [expr {$fb * (atan($to / $fb) - atan($from / $fb))}]
+    }
+
+    proc spot_nv {f} {
+        variable kt
+        variable rb
+        variable fb
+        return [expr {sqrt(4 * $kt * $rb / (1 + ($f / $fb) ** 2)) * 1e9}]
+    }
+
+    proc rc {args} {
+        variable bench
+        lassign [options {iref 10e-6 gain_a 1 lp 0} $args] parameters edits
+        return [measures::run_measure $bench noise_rc.cir -kit 1 -parameters $parameters \
+                    -edits $edits]
+    }
+
+    variable power [expr {4 * $kt * $rb * [lorentz 0.1 100e6] + $kt / $ca}]
+
+    measure_test test_kt_over_c \
+        "kT/C: 1 nF and 1 uF give 2.035 uVrms, 10 MOhm white to 15.9 Hz, the rppd 0.1% of the power" {
+        expect [rc] {
+            vn_uvrms       [expr {sqrt($power) * 1e6}]                           0.01
+            vn_lf_uvrms    [expr {sqrt(4 * $kt * $rb * [lorentz 0.1 10]) * 1e6}] 0.005
+            spot_1k_nv     [spot_nv 1e3]                                          0.03
+            spot_100k_nv   [spot_nv 1e5]                                          0.0005
+            ref_rppd_pct   [expr {100 * $kt / $ca / $power}]                      0.01
+        }
+    }
+
+    measure_test test_lp_window \
+        "IREF 15 uA runs in normal mode (5 to 20 uA) but not in LP (2.5 to 12 uA); 10 uA runs in LP" {
+        expect [rc iref 15e-6] {vn_uvrms [expr {sqrt($power) * 1e6}] 0.01}
+        expect [rc iref 15e-6 lp 1] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+        expect [rc iref 10e-6 lp 1] {vn_uvrms [expr {sqrt($power) * 1e6}] 0.01}
+    }
+
+    measure_test test_reference_stopped_gives_no_figure \
+        "IREF 1 uA: the reference has not started, no figure" {
+        expect [rc iref 1e-6] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+    }
+
+    measure_test test_follower_off_gives_no_figure \
+        "VOUT 20 mV from VIN: no figure" {
+        expect [rc -edits {{^EB   c 0 b 0 1} {EB   c d b 0 1
+VOFF d 0 20m}}] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+    }
+
+    measure_test test_silent_reference_gives_no_figure \
+        "the rppd's noise does not reach VOUT (a zero share): no figure, though the total is there" {
+        expect [rc gain_a 0] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
     }
 }
 

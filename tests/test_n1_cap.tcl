@@ -170,7 +170,7 @@ proc n1::kit_setting {folder} {
 # operating point, every other port held at its own, in fF
 proc n1::kit_reference {folder netlist level} {
     variable ngspice
-    set ports "VIN FB VOUT IREF PD AVDD AVSS"
+    set ports "VIN FB VOUT IREF PD LP AVDD AVSS"
     set text [read_text $netlist]
     set count [regsub "(?m)^\\.subckt refbuf_core $ports\$" $text "& n1" text]
     if {$count != 1} {
@@ -187,7 +187,7 @@ proc n1::kit_reference {folder netlist level} {
         "VIREF iref 0 {vdd/2}" \
         "VPD   pd 0 0" \
         "VN1   n1 0 dc $level ac 1" \
-        "XC    vin vout vout iref pd avdd 0 n1 refbuf_core" \
+        "XC    vin vout vout iref pd 0 avdd 0 n1 refbuf_core" \
         ".control" \
         "set num_threads=1" \
         "ac lin 1 1meg 1meg" \

@@ -1,6 +1,6 @@
 * n1_devices: MOS devices with N1 on each terminal, one split over a continuation line
 
-.subckt refbuf_core VIN FB VOUT IREF PD AVDD AVSS
+.subckt refbuf_core VIN FB VOUT IREF PD LP AVDD AVSS
 X1 VOUT n1 AVSS AVSS sg13_hv_nmos w=10u l=1u
 X2 n1 VIN s s sg13_hv_pmos w=10u l=2u
 X3 s VIN n1 s sg13_hv_pmos w=10u l=2u

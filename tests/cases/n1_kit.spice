@@ -4,12 +4,12 @@
 * on N1, so that PSP reports them with drain and source interchanged (sdint = -1); X5 then
 * conducts in saturation, where the two sides' capacitances differ most. X6 has its well on N1.
 
-.subckt refbuf_ibias IREF PD AVDD AVSS
+.subckt refbuf_ibias IREF PD LP AVDD AVSS
 R1 AVDD IREF 100k
 R2 IREF AVSS 100k
 .ends refbuf_ibias
 
-.subckt refbuf_core VIN FB VOUT IREF PD AVDD AVSS
+.subckt refbuf_core VIN FB VOUT IREF PD LP AVDD AVSS
 X1 n1 n1 AVSS AVSS sg13_hv_nmos w=4.5u l=3u
 X2 n1 IREF AVDD AVDD sg13_hv_pmos w=2u l=2u
 X3 AVSS IREF n1 AVSS sg13_hv_nmos w=1u l=4u

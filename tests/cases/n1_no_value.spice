@@ -1,5 +1,5 @@
 * n1_no_value: a capacitor on N1 with no value
 
-.subckt refbuf_core VIN FB VOUT IREF PD AVDD AVSS
+.subckt refbuf_core VIN FB VOUT IREF PD LP AVDD AVSS
 Cw1 n1 AVSS
 .ends refbuf_core

@@ -1,12 +1,12 @@
 * n1_sum: N1 wiring written both ways round, with scale suffixes and plain exponents
 * N1 sums to 1 + 2 + 4 + 8 + 16 + 32 = 63 fF; each other net carries a distinct power of two
 
-.subckt refbuf_ibias IREF PD AVDD AVSS
+.subckt refbuf_ibias IREF PD LP AVDD AVSS
 Cb1 n1 AVSS 512f
 R1  IREF n1 10k
 .ends refbuf_ibias
 
-.subckt refbuf_core VIN FB VOUT IREF PD AVDD AVSS
+.subckt refbuf_core VIN FB VOUT IREF PD LP AVDD AVSS
 * on N1
 Cw1 n1 AVSS 1f
 Cw2 VOUT n1 2e-15
