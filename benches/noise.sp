@@ -3,7 +3,8 @@
 * integrates the output noise density from 0.1 Hz to 100 MHz, vn_lf_uvrms from 0.1 Hz to 10 Hz;
 * spot densities at 1 kHz and 100 kHz; ref_rppd_pct is the share of the reference's rppd
 * resistors in the output noise power, from ngspice's per-device densities. A zero share
-* means the kit's poly resistors made no noise, so no figure is printed then.
+* means the kit's poly resistors made no noise, so no figure is printed then; nor is one when
+* the density is nan anywhere (negative noise power of a device).
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -30,6 +31,7 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 
 *---- Options ----
 .option method=gear reltol=1e-4
+.option sparse          $ KLU does not run .noise; this wins over a klu option set before it
 
 *---- Control ----
 .control
@@ -66,15 +68,16 @@ if (abs(dv) lt 10) and (iref ge irlo) and (iref le irhi)
   let vn = sqrt(total) * 1e6
   let vnlf = sqrt(at10) * 1e6
   let share = 100 * rppd_power[top] / total
-
-  if (share gt 0) and (spot1k gt 0) and (spot100k gt 0)
+  * a device with negative noise power makes the density nan where it outweighs the rest; the
+  * integral is then nan, and nan compares false, so no figure is printed
+  if (vn gt 0) and (share gt 0) and (spot1k gt 0) and (spot100k gt 0)
     echo "vn_uvrms = $&vn"
     echo "vn_lf_uvrms = $&vnlf"
     echo "spot_1k_nv = $&spot1k"
     echo "spot_100k_nv = $&spot100k"
     echo "ref_rppd_pct = $&share"
   else
-    echo "noise: the reference's rppd resistors add $&share % or a spot frequency is off the grid: no figures"
+    echo "noise: total $&vn uVrms, the reference's rppd resistors $&share %, or a spot frequency off the grid: no figures"
   end
 else
   echo "noise: not running (VOUT - VIN $&dv mV, IREF $&iref uA): no figures"

@@ -1958,6 +1958,19 @@ VOFF d 0 20m}}] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_p
         "the rppd's noise does not reach VOUT (a zero share): no figure, though the total is there" {
         expect [rc gain_a 0] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
     }
+
+    measure_test test_missing_resistor_gives_no_figure \
+        "R0 renamed (a drawn reference's flat names): its density is missing, no figure" {
+        expect [rc -edits {{^XR0  IN} {XRX  IN}}] \
+            [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+    }
+
+    measure_test test_negative_noise_gives_no_figure \
+        "-0.1 Ohm in VOUT's path: negative noise power outweighs the rest above 160 kHz, no figure" {
+        expect [rc -edits {{^EB   c 0 b 0 1} {EB   c d b 0 1
+EN   d 0 e 0 1
+RN   e 0 -0.1}}] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+    }
 }
 
 # ---- every deck is covered ----
