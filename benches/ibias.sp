@@ -18,6 +18,7 @@
 .option method=gear reltol=1e-4
 
 *---------------------------------------------------------------- Parameters
+.param lp=0             $ mode (rows in LP set 1)
 .param tramp=1u
 .param tsettle=20u
 .param tpdhigh=10u
@@ -32,8 +33,8 @@
 
 *---------------------------------------------------------------- Force
 * the block sits at xdut.xi, so the start-up probe is @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
-.subckt ibias_dut IREF PD AVDD AVSS
-xi IREF PD AVSS AVDD AVSS refbuf_ibias   $ LP on AVSS: normal mode
+.subckt ibias_dut IREF PD LP AVDD AVSS
+xi IREF PD LP AVDD AVSS refbuf_ibias
 .ends ibias_dut
 
 vavss avss 0 0
@@ -41,7 +42,9 @@ vavdd avdd avss pwl(0 0 {tramp} {vdd})
 * PD: 2 ns edges through 1 kOhm of rppd
 vpd pdsrc avss pwl(0 0 {tpd} 0 {tpd+2n} {vdd} {trel} {vdd} {trel+2n} 0)
 xrpd pdsrc pd avss rppd w=1u l=3.6u b=0   $ PD driver's source resistance, about 1 kOhm of rppd
-xdut iref pd avdd avss ibias_dut
+vlp lpsrc avss pwl(0 0 {tramp} {lp*vdd})  $ mode, AVDD level, rising with AVDD: 0 normal, 1 low power
+xrlp lpsrc lp avss rppd w=1u l=3.6u b=0   $ LP driver's source resistance, about 1 kOhm of rppd
+xdut iref pd lp avdd avss ibias_dut
 * load: the next block's NMOS diode; vload reads IREF
 vload iref ld 0
 xload ld ld avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -18,21 +18,24 @@
 .option method=gear reltol=1e-4
 
 *---------------------------------------------------------------- Parameters
+.param lp=0             $ mode (rows in LP set 1)
 .csparam vdd={vdd}
 
 *---------------------------------------------------------------- Force
-.subckt ibias_dut IREF PD AVDD AVSS
-xi IREF PD AVSS AVDD AVSS refbuf_ibias   $ LP on AVSS: normal mode
+.subckt ibias_dut IREF PD LP AVDD AVSS
+xi IREF PD LP AVDD AVSS refbuf_ibias
 .ends ibias_dut
 
 vavss avss 0 0
 vavdd avdd avss dc {vdd} ac 1
 vpd pd avss 0
+vlp lpsrc avss {lp*vdd}                 $ mode, AVDD level: 0 normal, 1 low power
+xrlp lpsrc lp avss rppd w=1u l=3.6u b=0   $ LP driver's source resistance, about 1 kOhm of rppd
 * instance A: NMOS diode load (supply figures); instance B: forced pin voltage (compliance)
-xduta irefa pd avdd avss ibias_dut
+xduta irefa pd lp avdd avss ibias_dut
 vloada irefa lda 0
 xloada lda lda avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdutb irefb pd avdd avss ibias_dut
+xdutb irefb pd lp avdd avss ibias_dut
 vpin irefb avss 1.2
 .nodeset v(xduta.xi.nb)=0.8 v(xduta.xi.nc)=1.2 v(xduta.xi.pb)={vdd-0.9} v(xduta.xi.pc)={vdd-1.2}
 .nodeset v(xdutb.xi.nb)=0.8 v(xdutb.xi.nc)=1.2 v(xdutb.xi.pb)={vdd-0.9} v(xdutb.xi.pc)={vdd-1.2}
