@@ -273,7 +273,24 @@ proc n1_cap::device_capacitance {on values} {
     return $total
 }
 
-proc n1_cap::deck {header netlist devices} {
+# The mode from the header's .param lp (rows in LP set it to 1); 0 where the header sets none
+proc n1_cap::mode {header} {
+    set channel [open $header r]
+    set text [read $channel]
+    close $channel
+    set mode 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.param\s+lp\s*=\s*(\S+)\s*$} $line -> value]} {
+            if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+                error "the header sets lp = $value, neither 0 nor 1"
+            }
+            set mode [expr {$value == 0 ? 0 : 1}]
+        }
+    }
+    return $mode
+}
+
+proc n1_cap::deck {header netlist devices mode} {
     set probes {}
     foreach device $devices {
         foreach parameter [parameters] {
@@ -295,7 +312,8 @@ proc n1_cap::deck {header netlist devices} {
         "VREF vref 0 1.2" \
         "XRS  vref vin 0 rppd w=2u l={rs_l} b=0" \
         "VPD  pd 0 0" \
-        "VLP  lp 0 0" \
+        "VLP  lpsrc 0 {$mode*vdd}" \
+        "XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0" \
         "XI   iref pd lp avdd 0 refbuf_ibias" \
         "XC   vin vout vout iref pd lp avdd 0 refbuf_core" \
         "XCL  vout 0 cap_cmim w=57.7u l=57.7u" \
@@ -329,13 +347,13 @@ proc n1_cap::read_log {text} {
     return $values
 }
 
-proc n1_cap::simulate {header netlist folder devices} {
+proc n1_cap::simulate {header netlist folder devices mode} {
     variable ngspice
     variable timeout
     set deck [file join $folder n1_cap.sp]
     set log [file join $folder n1_cap.log]
     set channel [open $deck w]
-    puts -nonewline $channel [deck $header $netlist $devices]
+    puts -nonewline $channel [deck $header $netlist $devices $mode]
     close $channel
 
     set command [list $ngspice -b $deck]
@@ -430,7 +448,7 @@ proc n1_cap::main {arguments} {
     if {![file isfile $header]} {
         error "no header at '$header'"
     }
-    set values [simulate $header [file normalize $netlist] $folder $devices]
+    set values [simulate $header [file normalize $netlist] $folder $devices [mode $header]]
     set level [read_value $values v(xc.$net)]
 
     # n1_total_ff holds the wiring to every other net and each device's own capacitance at its N1

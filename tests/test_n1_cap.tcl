@@ -334,6 +334,37 @@ n1_test log_faults "an error, an unread vector or a transient op voids the log" 
     }
 }
 
+# Mode
+n1_test mode_from_header "lp = 1.0 in the header gives LP high; lp = 0 or none gives normal mode" {
+    foreach {text want} {
+        ".param vdd=3.3\n.param lp=1.0\n" 1
+        ".param lp=1\n" 1
+        ".param lp=0.0\n.param vdd=3.3\n" 0
+        ".param vdd=3.3\n" 0
+    } {
+        set header [file join $folder mode_header.spice]
+        write_text $header [subst -nocommands -novariables $text]
+        set got [n1_cap::mode $header]
+        if {$got != $want} {
+            error "header '$text' read as mode $got; expected $want"
+        }
+    }
+    set deck [n1_cap::deck h.spice n.spice {} 1]
+    if {[string first "VLP  lpsrc 0 {1*vdd}" $deck] < 0} {
+        error "the deck does not drive LP high in mode 1"
+    }
+}
+
+n1_test mode_refused "lp = 2 or a garbled lp in the header raises an error" {
+    foreach text {".param lp=2\n" ".param lp=high\n" ".param lp=1x\n"} {
+        set header [file join $folder mode_bad.spice]
+        write_text $header [subst -nocommands -novariables $text]
+        if {![catch {n1_cap::mode $header} got]} {
+            error "header '$text' read as mode $got"
+        }
+    }
+}
+
 # Inputs that must fail
 n1_test missing_file "a netlist that does not exist" {
     refuse [bench_run [file join $folder no_such_netlist.spice]]
