@@ -585,18 +585,14 @@ cannot see AVDD. The cases below were simulated on the extracted buffer with the
    * - DVDD lost while running
      - PD back at 100% of AVDD within 10 us
      - ls bench, four corners
-   * - DVDD first with run low, then AVDD
-     - PD follows AVDD up, lagging by at most 0.26 V on a 1 us ramp and 0.14 V on a 100 us ramp;
-       AVDD current 2.3 uA during the 1 us ramp, 0.5 nA after it; a later run wakes normally
-     - design-time deck outside the repository, ss_hot only
    * - both up, then en
      - normal wake; VOUT settles 1.22 to 2.07 us after en and ready rises 4.02 us after en, 1.95 us
        or more after VOUT
      - wake_logic bench, four corners
-   * - AVDD rising after en (not allowed)
-     - en at 2.0 us, AVDD ramping from 2.5 to 7.5 us: ready still rises at en + 4.02 us, while AVDD
-       is 2.1 V and VOUT 0.05 V; VOUT settles at 8.48 us, 2.45 us after ready
-     - design-time deck outside the repository, ss_hot only
+
+Two further orders are not simulated by any bench in the repository, so this datasheet gives no
+figure for them: DVDD first with run low and AVDD ramping afterwards, and AVDD rising after en, which
+is not allowed: the controller counts from en, so ready may then rise before VOUT has settled.
 
 While DVDD itself ramps slowly with run high, the shifter leaves power-down as DVDD passes 0.75 V
 (ff_hot) to 0.90 V (ss_cold) and returns to it below 0.32 to 0.61 V. Near the switching point it
