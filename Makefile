@@ -51,7 +51,7 @@ sim: gds
 
 corners: gds
 	signoff sim $(CONFIG) kick loop psrr offset power conversion startup wake pdown ibias ls nodvdd \
-	  --corner $(CORNERS) -j $(JOBS) --out build/corners
+	  noise --corner $(CORNERS) -j $(JOBS) --out build/corners
 	signoff sim signoff/refbuf_schematic.toml sat --corner $(CORNERS) -j $(JOBS) --out build/corners_schematic
 
 crossings: gds
@@ -65,9 +65,9 @@ long_record: gds
 	signoff sim $(CONFIG) model --corner ss_hot --out build/long_record/bench
 	tclsh model/long_record.tcl build/long_record/bench/spec/model/ss_hot build/long_record/ramp
 
-# matplotlib for the curves; the layout plot needs the GDS
+# matplotlib for the curves (kick, loop, psrr, offset, noise); the layout plot needs the GDS
 plots: gds
-	python3 doc/plots/make_plots.py
+	python3 doc/plots/make_plots.py --config $(CONFIG) --jobs $(JOBS)
 	$(KLAYOUT_RUN) layout/plot_core.py; s=$$?; rm -rf "$$d"; exit $$s
 
 # ---------------------------------------------------------------------------

@@ -2,9 +2,14 @@
 # ---------------------------------------------------------------------------
 # make_plots.py: datasheet plots from the buffer's benches
 # ---------------------------------------------------------------------------
-# make plots: kick, loop and psrr through signoff sim at the four locked corners
-# and offset's 40 samples at tt (the drawn core extracted); decks re-run with a
-# wrdata line. Waveforms stay in build/plots; the PNGs go to doc/plots.
+# make plots: kick, loop, psrr and noise through signoff sim at the four locked corners
+# (noise in both modes) and offset's 40 samples at tt (the drawn core extracted); decks
+# re-run with a wrdata line. Waveforms stay in build/plots/BENCH; the PNGs go to doc/plots.
+# Each plot's footer names its run folder and the date of its runs.
+#   make_plots.py [--config FILE] [--jobs N] [--out FOLDER] [PLOT ...]
+#   PLOT: kick loop psrr offset noise (default all); FOLDER: the runs, default build/plots
+import argparse
+import datetime
 import os
 import shutil
 import subprocess
@@ -18,20 +23,43 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 OUT = os.path.join(ROOT, "doc", "plots")
 BUILD = os.path.join(ROOT, "build", "plots")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+PLOTS = ["kick", "loop", "psrr", "offset", "noise"]
 
 
-def simulate():
-    subprocess.run(["signoff", "sim", "signoff/refbuf.toml", "kick", "loop", "psrr", "--corner",
-                    ",".join(CORNERS), "--samples", "0", "-j", "4", "--out", BUILD], cwd=ROOT,
-                   check=True, stdout=subprocess.DEVNULL)
-    subprocess.run(["signoff", "sim", "signoff/refbuf.toml", "offset", "--corner", "tt",
-                    "-j", "4", "--out", BUILD + "_offset"], cwd=ROOT, check=True,
+def sim(config, jobs, benches, corners, out, extra=()):
+    subprocess.run(["signoff", "sim", config, *benches, "--corner", ",".join(corners),
+                    *extra, "-j", str(jobs), "--out", out], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
+
+
+def runs(bench):
+    """Each bench's runs in a folder of their own, so that re-making one plot keeps the others'."""
+    return os.path.join(BUILD, bench)
+
+
+def simulate(config, jobs, plots):
+    for bench in ("kick", "loop", "psrr"):
+        if bench in plots:
+            sim(config, jobs, [bench], CORNERS, runs(bench), ("--samples", "0"))
+    if "offset" in plots:
+        sim(config, jobs, ["offset"], ["tt"], runs("offset"))
+    if "noise" in plots:
+        # the noise row runs both modes (at = {lp = [0, 1]})
+        sim(config, jobs, ["noise"], CORNERS, runs("noise"))
+
+
+def stamp(fig, out, bench, corner):
+    """Footer: the run folder and the date of the run's log."""
+    log = os.path.join(out, "spec", bench, corner, "run.log")
+    day = datetime.datetime.fromtimestamp(os.path.getmtime(log), datetime.timezone.utc)
+    fig.text(0.99, 0.005, "run %s, %s" % (os.path.relpath(out, ROOT), day.strftime("%Y-%m-%d")),
+             ha="right", va="bottom", fontsize=6, color="0.4")
 
 
 def rerun(bench, corner, after, line):
     """Re-run the assembled deck with `line` inserted after the first line starting with `after`."""
-    folder = os.path.join(BUILD, "spec", bench, corner)
+    out = runs(bench)
+    folder = os.path.join(out, "spec", bench, corner)
     with open(os.path.join(folder, "run.sp")) as f:
         lines = f.read().splitlines()
     i = next(k for k, s in enumerate(lines) if s.lstrip().startswith(after))
@@ -39,31 +67,42 @@ def rerun(bench, corner, after, line):
     with open(os.path.join(folder, "plot.sp"), "w") as f:
         f.write("\n".join(lines) + "\n")
     # the kit's models and OSDI devices, as signoff set them up for this run
-    shutil.copy(os.path.join(BUILD, "spice", ".spiceinit"), folder)
+    shutil.copy(os.path.join(out, "spice", ".spiceinit"), folder)
     subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, check=True,
                    stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     return np.loadtxt(os.path.join(folder, "wave.txt"))
 
 
 def kick():
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    fig, axes = plt.subplots(1, 3, figsize=(10, 3.3))
     for corner in CORNERS:
         d = rerun("kick", corner, "tran ", "wrdata wave.txt v(vout)")
         t, v = d[:, 0], d[:, 1]
-        for ax, t0 in zip(axes, (2e-6, 5e-6)):
+        # full scale: kick 1's droop, and the overshoot while N1 recovers through Cc
+        pre = np.interp(2e-6 - 1e-9, t, v)
+        m = (t > 2e-6 - 20e-9) & (t < 2e-6 + 400e-9)
+        dv = (v[m] - pre) * 1e3
+        low = np.argmin(dv)
+        over = dv[low:].max()
+        axes[0].plot((t[m] - 2e-6) * 1e9, dv, lw=1, label="%s (+%.0f mV)" % (corner, over))
+        for ax, t0 in zip(axes[1:], (2e-6, 5e-6)):
             pre = np.interp(t0 - 1e-9, t, v)
             m = (t > t0 - 20e-9) & (t < t0 + 400e-9)
             ax.plot((t[m] - t0) * 1e9, (v[m] - pre) * 1e3, label=corner, lw=1)
-    for ax, title in zip(axes, ("kick 1: 1 pF discharged", "kick 2: 1 pF at 2.4 V")):
+    axes[0].set_title("kick 1, full scale: droop, then overshoot", fontsize=9)
+    axes[0].set_ylabel("VOUT - pre-kick value (mV)")
+    axes[0].legend(fontsize=7, title="corner (overshoot)", title_fontsize=7)
+    for ax, title in zip(axes[1:], ("kick 1: 1 pF discharged", "kick 2: 1 pF at 2.4 V")):
         ax.axhspan(-0.6, 0.6, color="0.85")
         ax.set_ylim(-3, 3)
+        ax.set_title(title + " (band +-0.6 mV)", fontsize=9)
+    axes[2].legend(fontsize=7)
+    for ax in axes:
         ax.set_xlabel("time after the connecting edge (ns)")
-        ax.set_title(title, fontsize=9)
         ax.grid(alpha=0.3)
-    axes[0].set_ylabel("VOUT - pre-kick value (mV)")
-    axes[1].legend(fontsize=8)
-    fig.suptitle("benches/kick.sp, core extracted, four corners (band: +-0.6 mV)", fontsize=9)
-    fig.tight_layout()
+    fig.suptitle("benches/kick.sp, core extracted, 5 pF, four corners", fontsize=9)
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    stamp(fig, runs("kick"), "kick", "tt")
     fig.savefig(os.path.join(OUT, "kick.png"), dpi=90)
 
 
@@ -83,7 +122,8 @@ def loop():
     for a in (a1, a2):
         a.grid(alpha=0.3)
     a1.set_title("benches/loop.sp, core extracted: loop gain T = -V(vout)/V(fb), 5 pF", fontsize=9)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    stamp(fig, runs("loop"), "loop", "tt")
     fig.savefig(os.path.join(OUT, "loop.png"), dpi=90)
 
 
@@ -102,13 +142,14 @@ def psrr():
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
     ax.set_title("benches/psrr.sp, core extracted: AVDD (solid) and AVSS (dashed) ripple", fontsize=9)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    stamp(fig, runs("psrr"), "psrr", "tt")
     fig.savefig(os.path.join(OUT, "psrr.png"), dpi=90)
 
 
 def offset():
     values = []
-    folder = os.path.join(BUILD + "_offset", "spec", "offset")
+    folder = os.path.join(runs("offset"), "spec", "offset")
     for name in sorted(os.listdir(folder)):
         with open(os.path.join(folder, name, "run.log")) as f:
             found = [float(line.split("=")[1]) for line in f if line.startswith("vos_mv =")]
@@ -128,13 +169,63 @@ def offset():
     ax.set_ylabel("samples")
     ax.set_title("offset.sp, core extracted, tt, 40 seeds:\nmean %.2f mV, sigma %.2f mV"
                  % (mean, sigma), fontsize=9)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    stamp(fig, runs("offset"), "offset", sorted(os.listdir(folder))[0])
     fig.savefig(os.path.join(OUT, "offset.png"), dpi=90)
 
 
+def noise_run(out, corner, lp):
+    """The run folder of one corner and mode, as the row's at list names it."""
+    for name in ("%s_lp_%d" % (corner, lp), "%s_lp_%d.0" % (corner, lp)):
+        if os.path.isdir(os.path.join(out, "spec", "noise", name)):
+            return name
+    raise SystemExit(f"make_plots.py: no noise run for {corner} lp={lp} in {out}")
+
+
+def noise():
+    out = runs("noise")
+    totals = {}
+    for corner in CORNERS:
+        for lp in (0, 1):
+            run = noise_run(out, corner, lp)
+            with open(os.path.join(out, "spec", "noise", run, "run.log")) as f:
+                found = [float(line.split("=")[1]) for line in f if line.startswith("vn_uvrms =")]
+            if len(found) != 1:
+                raise SystemExit(f"make_plots.py: noise {corner} lp={lp} printed {len(found)} "
+                                 "vn_uvrms lines")
+            totals[corner, lp] = found[0]
+    worst = max(CORNERS, key=lambda c: max(totals[c, 0], totals[c, 1]))
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for k, corner in enumerate(dict.fromkeys(["tt", worst])):
+        for lp, style in ((0, "-"), (1, "--")):
+            d = rerun("noise", noise_run(out, corner, lp), "setplot noise1",
+                      "wrdata wave.txt onoise_spectrum")
+            ax.loglog(d[:, 0], d[:, 1] * 1e9, color="C%d" % k, ls=style, lw=1,
+                      label="%s, %s: %.0f uVrms" % (corner, ("normal", "LP")[lp],
+                                                    totals[corner, lp]))
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise density (nV/rtHz)")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7, title="0.1 Hz to 100 MHz", title_fontsize=7)
+    ax.set_title("benches/noise.sp, core extracted: noise at VOUT, VIN ideal, 5 pF;\n"
+                 "tt and the worst corner (%s), normal (solid) and LP (dashed)" % worst, fontsize=9)
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    stamp(fig, out, "noise", noise_run(out, "tt", 0))
+    fig.savefig(os.path.join(OUT, "noise.png"), dpi=90)
+
+
 if __name__ == "__main__":
-    simulate()
-    kick()
-    loop()
-    psrr()
-    offset()
+    parser = argparse.ArgumentParser(description="datasheet plots from the buffer's benches")
+    parser.add_argument("--config", default="signoff/refbuf.toml")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default=BUILD)
+    parser.add_argument("plots", nargs="*", metavar="PLOT", help=" ".join(PLOTS))
+    args = parser.parse_args()
+    BUILD = os.path.abspath(args.out)
+    plots = args.plots or PLOTS
+    for name in plots:
+        if name not in PLOTS:
+            parser.error("unknown plot %s (one of %s)" % (name, " ".join(PLOTS)))
+    simulate(args.config, args.jobs, plots)
+    for name in plots:
+        globals()[name]()
