@@ -1,10 +1,6 @@
-* wake: wake-up from power-down with AVDD steady at {vdd}
-* The transient starts from the operating point with PD high (the settled powered-down
-* state); PD falls at 2 us (2 ns edge). ready_us is the time from the PD edge to the last
-* exit of VOUT from +-0.6 mV of its final value or of the AVDD current from +-1% of its final
-* value, whichever is later; final values are averages over the last 2 us of a run that
-* goes on 40 us after the edge. Valid as startup: at the end |VOUT - VIN| < 10 mV and IREF
-* (the current of the reference's output device XMOUT) within 5 to 20 uA.
+* ---------------------------------------------------------------------------
+* wake.sp: wake-up from power-down with AVDD steady
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -33,6 +29,12 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 .option method=gear reltol=1e-4
 
 *---- Control ----
+* The transient starts from the operating point with PD high (the settled powered-down
+* state); PD falls at 2 us (2 ns edge). ready_us is the time from the PD edge to the last
+* exit of VOUT from +-0.6 mV of its final value or of the AVDD current from +-1% of its final
+* value, whichever is later; final values are averages over the last 2 us of a run that
+* goes on 40 us after the edge. Valid as startup: at the end |VOUT - VIN| < 10 mV and IREF
+* within the window of the mode.
 .control
 set num_threads=1
 * IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA

@@ -42,9 +42,10 @@ XRLP lpsrc lpin 0 rppd w=1u l=3.6u b=0
 
 * The controller's routed gates in Icarus. A gap between the input thresholds makes the bridge
 * pass an unknown state on every edge, which Verilog takes as a second rising edge, so both
-* thresholds sit at DVDD/2.
+* thresholds sit at DVDD/2. The output bridge's edges are 1 ns: with 0.3 ns the transient
+* stopped at ff_hot ('timestep too small') where lp_run rises alone.
 .model todigital adc_bridge(in_low={dvdd/2} in_high={dvdd/2})
-.model toanalog dac_bridge(out_low=0 out_high={dvdd} t_rise=0.3n t_fall=0.3n)
+.model toanalog dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 .model controller d_cosim simulation="ivlng" sim_args=["ctrl.vvp"]
 AIN  [clk rst_n en lpin] [dclk drst den dlp] todigital
 ACTL [dclk drst den dlp] [drun dlprun drdy] controller

@@ -42,6 +42,7 @@ proc flow::case {name} {
 
 # A work folder laid out as the flow's, filled from the named cases and dated now
 proc flow::work {name slack route_log route_drc drc_report drc_log} {
+    variable root
     variable folder
     variable cases
     set work [file join $folder $name]
@@ -56,7 +57,23 @@ proc flow::work {name slack route_log route_drc drc_report drc_log} {
         file copy -force [file join $cases $source] $path
         file mtime $path [clock seconds]
     }
+
+    # the committed gate netlists, as a flow run of the same RTL writes them
+    foreach path [dict get $paths netlists] {
+        file copy -force [file join $root flow [file tail $path]] $path
+    }
     return $work
+}
+
+# Replace line `index` (from 0) of the work's gate netlist `number` (0 Verilog, 1 SPICE)
+proc flow::edit_netlist {work number index text} {
+    set path [lindex [dict get [flow_bench::paths $work] netlists] $number]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [join [lreplace $lines $index $index {*}$text] \n]
+    close $channel
 }
 
 # The bench as a program: exit code, standard output and error
@@ -189,19 +206,47 @@ flow_test drc_refused "a truncated database, a log that disagrees either way, a 
     refused {flow_bench::read_drc "" [case flow_drc_clean.log]}
 }
 
+# Gate netlists
+flow_test diff_known "equal texts, one line changed, one removed, two inserted, all replaced" {
+    set text "a\nb\nc\nd\ne"
+    near [flow_bench::diff_lines $text $text] 0 equal
+    near [flow_bench::diff_lines $text "a\nb\nX\nd\ne"] 2 changed
+    near [flow_bench::diff_lines $text "a\nb\nd\ne"] 1 removed
+    near [flow_bench::diff_lines "a\nb\nd\ne" $text] 1 "removed, other order"
+    near [flow_bench::diff_lines $text "a\nP\nQ\nb\nc\nd\ne"] 2 inserted
+    near [flow_bench::diff_lines $text "v\nw\nx"] 8 replaced
+    near [flow_bench::diff_lines "a\nb\na\nb" "b\na\nb\na"] 2 rotated
+}
+
 # The bench as a program
 flow_test bench_clean "clean reports: the two worst slacks and no violation" {
     set work [work clean flow_slack_slow_setup.rpt flow_route_clean.log flow_route_drc_clean.rpt \
         flow_drc_clean.lyrdb flow_drc_clean.log]
     expect_figures [bench_run [list -work $work]] \
-        {setup_slack_ns 3.5 hold_slack_ns 0.125 violations 0}
+        {setup_slack_ns 3.5 hold_slack_ns 0.125 violations 0 netlist_diff_lines 0}
 }
 
 flow_test bench_sum "3 routing markers, 2 antenna nets and 2 DRC markers make 7" {
     set work [work sum flow_slack_negative.rpt flow_route_three.log flow_route_drc_three.rpt \
         flow_drc_two.lyrdb flow_drc_two.log]
     expect_figures [bench_run [list -work $work]] \
-        {setup_slack_ns -0.42 hold_slack_ns -0.03 violations 7}
+        {setup_slack_ns -0.42 hold_slack_ns -0.03 violations 7 netlist_diff_lines 0}
+}
+
+flow_test bench_netlist_changed "one line changed in the Verilog, two added to the SPICE" {
+    set work [work changed flow_slack_slow_setup.rpt flow_route_clean.log flow_route_drc_clean.rpt \
+        flow_drc_clean.lyrdb flow_drc_clean.log]
+    edit_netlist $work 0 20 [list " wire _99_;"]
+    edit_netlist $work 1 5 [list "X_90_ a b VDD VSS sg13g2_inv_1" "X_91_ b c VDD VSS sg13g2_inv_1"]
+    expect_figures [bench_run [list -work $work]] \
+        {setup_slack_ns 3.5 hold_slack_ns 0.125 violations 0 netlist_diff_lines 5}
+}
+
+flow_test bench_netlist_missing "the run wrote no SPICE gate netlist" {
+    set work [work no_netlist flow_slack_slow_setup.rpt flow_route_clean.log flow_route_drc_clean.rpt \
+        flow_drc_clean.lyrdb flow_drc_clean.log]
+    file delete [lindex [dict get [flow_bench::paths $work] netlists] 1]
+    refuse [bench_run [list -work $work]]
 }
 
 flow_test bench_missing_report "each of the five reports missing in turn" {

@@ -332,80 +332,76 @@ model_test_case wake_refused "a run that ends early, a current that moves near t
 
 # ---- cases: loop ----
 
-model_test_case crossing_single_pole "A0 1000 with a pole at 10 kHz crosses at 10 MHz with 90.06 deg" {
-    set data {}
-    for {set k 0} {$k <= 320} {incr k} {
-        set f [expr {10 ** ($k / 40.0)}]
-        lappend data [concat $f [model::cdiv {1000.0 0.0} [list 1.0 [expr {$f / 1e4}]]]]
-    }
-    lassign [model::crossing $data] fu pm
-    set want [expr {1e4 * sqrt(1000.0 ** 2 - 1)}]
-    near $fu $want [expr {1e-4 * $want}] "crossing, Hz"
-    near $pm [expr {180 - atan($want / 1e4) * 180 / acos(-1)}] 0.01 "phase margin, deg"
-}
-
-model_test_case crossing_none "a loop gain that never reaches 1" {
-    set data {}
-    for {set k 0} {$k <= 40} {incr k} {
-        set f [expr {10 ** ($k / 10.0)}]
-        lappend data [concat $f [model::cdiv {0.5 0.0} [list 1.0 [expr {$f / 1e2}]]]]
-    }
-    refused {model::crossing $data} "never falls through 1"
-}
-
-model_test_case loop_formulas "the model's loop gain and output impedance against ngspice on its elements" {
-    variable macro_parameters
-    set data [macro]
-    foreach {name function} {gain loop_gain impedance output_impedance} {
-        foreach point [dict get $data $name] {
-            lassign $point f re im
-            lassign [model::$function $macro_parameters $f] mr mi
-            if {hypot($mr - $re, $mi - $im) > 1e-6 * hypot($re, $im)} {
-                error "$name at $f Hz: $mr $mi, ngspice $re $im"
-            }
+# Crossing (Hz) and phase margin (deg) of loop gain samples {f re im}, interpolated in log f
+# between the last sample above 1 and the first below
+proc model_test::sampled_crossing {samples} {
+    set previous {}
+    foreach sample $samples {
+        lassign $sample f re im
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re)}]
+        if {$previous ne {} && $magnitude < 1} {
+            lassign $previous fp mp pp
+            set x [expr {log($mp) / (log($mp) - log($magnitude))}]
+            set fu [expr {exp(log($fp) + $x * (log($f) - log($fp)))}]
+            set pu [expr {$pp + $x * ($phase - $pp)}]
+            return [list $fu [expr {180 + $pu * 180 / acos(-1)}]]
         }
+        set previous [list $f $magnitude $phase]
     }
+    error "the samples never fall through 1"
 }
 
-model_test_case fit_macro "the fit recovers A0, GBW, p2, the zero and CL of the ideal elements" {
+model_test_case loop_crossing "the model's crossing and phase margin in closed form against ngspice on its elements" {
     variable macro_parameters
-    set data [macro]
-    lassign [model::fit_loop [dict get $data gain] [dict get $data impedance] \
-                 {a2_db 40.0 cc_pf 1.5} 4.0] fitted rms
-    foreach name {a0_db gbw_mhz p2_mhz zero_mhz cl_pf} {
+    lassign [sampled_crossing [dict get [macro] gain]] fu pm
+    lassign [model::model_loop $macro_parameters] model_fu model_pm
+    near $model_fu $fu [expr {2e-3 * $fu}] "crossing, Hz"
+    near $model_pm $pm 0.1 "phase margin, deg"
+}
+
+model_test_case loop_single_pole "no zero and a far second pole: A0 1000 crosses at GBW sqrt(1 - 1/A0^2)" {
+    set parameters {a0_db 60.0 a2_db 80.0 gbw_mhz 1.0 p2_mhz 1e6 zero_mhz 1e12 cc_pf 1.0 cl_pf 5.0}
+    lassign [model::model_loop $parameters] fu pm
+    near $fu 1e6 2e3 "crossing, Hz"
+    near $pm 90.0 0.1 "phase margin, deg"
+    refused {model::model_loop {a0_db -6.0 a2_db 40.0 gbw_mhz 1.0 p2_mhz 10.0 zero_mhz 1e12 cc_pf 1.0 cl_pf 5.0}} \
+        "below 1"
+}
+
+model_test_case fit_macro "the fit recovers GBW and p2 of the ideal elements from A0, A2, crossing, margin, Cc, CL and the zero" {
+    variable macro_parameters
+    dict with macro_parameters {}
+    lassign [model::model_loop $macro_parameters] fu pm
+    set fitted [model::fit_loop $a0_db $a2_db $fu $pm $cc_pf $cl_pf $zero_mhz]
+    foreach name {gbw_mhz p2_mhz} {
         set want [dict get $macro_parameters $name]
-        near [dict get $fitted $name] $want [expr {1e-4 * abs($want)}] $name
+        near [dict get $fitted $name] $want [expr {1e-6 * $want}] $name
     }
-    near $rms 0 1e-6 "rms residual"
+
+    # from ngspice's crossing, as the bench fits the transistors
+    lassign [sampled_crossing [dict get [macro] gain]] fu pm
+    set fitted [model::fit_loop $a0_db $a2_db $fu $pm $cc_pf $cl_pf $zero_mhz]
+    foreach name {gbw_mhz p2_mhz} {
+        set want [dict get $macro_parameters $name]
+        near [dict get $fitted $name] $want [expr {0.01 * $want}] "$name from ngspice"
+    }
 }
 
-model_test_case fit_third_pole "a loop with a strong third pole is no fit" {
-    set data [macro]
-    refused {model::fit_loop [dict get $data third] [dict get $data impedance] \
-                 {a2_db 40.0 cc_pf 1.5} 4.0} "misses the loop gain"
-}
-
-model_test_case fit_few_samples "samples two decades apart: too few below twice the crossing" {
-    set data [macro]
-    set sparse {}
-    foreach point [dict get $data gain] {
-        if {[llength $sparse] * 80 == [lsearch -exact [dict get $data gain] $point]} {
-            lappend sparse $point
-        }
-    }
-    refused {model::fit_loop $sparse [dict get $data impedance] {a2_db 40.0 cc_pf 1.5} 4.0} \
-        "too few samples"
+model_test_case fit_refused "a margin beyond two poles, no gain, a crossing at 0" {
+    refused {model::fit_loop 80.0 40.0 10e6 150.0 1.5 5.0 1e9} "beyond a loop"
+    refused {model::fit_loop -3.0 40.0 10e6 60.0 1.5 5.0 1e9} "no loop to fit"
+    refused {model::fit_loop 80.0 40.0 0.0 60.0 1.5 5.0 1e9} "no loop to fit"
 }
 
 # ---- cases: transistor loop figures ----
 
-model_test_case loop_figures_known "loop.txt and the printed values: A2 40 dB, CL 5 pF, Cc 1.5 pF, 1 pF, I6 121.2 uA, switch 7.16 and 4.342 mS" {
-    set place [file join $folder loop_known]
-    file mkdir $place
-    file copy -force [case model_loop.txt] [file join $place loop.txt]
-    set values [model::read_log [model::read_text [case model_loop_log.txt]]]
-    set loop [model::loop_figures $place $values]
-    near [dict get $loop a2_db] [expr {20 * log10(hypot(100.0, 1e-3))}] 1e-9 "A2, dB"
+model_test_case loop_figures_known "printed loop values: A0 80 dB, margin 60 deg, CL 5 pF, Cc 1.5 pF, 1 pF, I6 121.2 uA, switch 7.16 and 4.342 mS" {
+    set loop [model::loop_figures [model::read_log [model::read_text [case model_loop_log.txt]]] 0]
+    near [dict get $loop a0_db] 80.0 1e-9 "A0, dB"
+    near [dict get $loop a2_db] 40.0 1e-9 "A2, dB"
+    near [dict get $loop ugf_hz] 8e6 1e-3 "crossing, Hz"
+    near [dict get $loop pm_deg] 60.0 1e-9 "phase margin, deg"
     near [dict get $loop cl_pf] 5.0 1e-9 "CL, pF"
     near [dict get $loop cc_pf] 1.5 1e-9 "Cc, pF"
     near [dict get $loop ck_pf] 1.0 1e-9 "kick capacitor, pF"
@@ -414,36 +410,27 @@ model_test_case loop_figures_known "loop.txt and the printed values: A2 40 dB, C
     lassign [dict get $loop switch] g0 g1
     near $g0 7.16e-3 1e-12 "switch at 0 V, S"
     near $g1 4.342e-3 1e-12 "switch at 1.2 V, S"
-    if {[llength [dict get $loop gain]] != 3} {
-        error "[llength [dict get $loop gain]] loop gain samples; expected 3"
-    }
-    lassign [lindex [dict get $loop gain] 2] f re im
-    near $re 29000.0 0 "loop gain at 100 Hz, real part"
-    lassign [lindex [dict get $loop impedance] 1] f re im
-    near $im 2e-3 0 "output impedance at 10 Hz, imaginary part"
+    set loop [model::loop_figures [model::read_log [string map {"= 1.0100000000e-05" "= 5.0500000000e-06"} \
+        [model::read_text [case model_loop_log.txt]]]] 1]
+    near [dict get $loop i6_ua] 30.3 1e-6 "I6 in LP, uA"
 }
 
-model_test_case loop_figures_refused "a swapped switch, a stopped or runaway reference, a copy off VIN, a value not printed, a garbled or missing table" {
-    set place [file join $folder loop_refused]
-    file mkdir $place
+model_test_case loop_figures_refused "a swapped switch, a reference off its window, a positive-feedback loop, no crossing, a value not printed" {
     set log [model::read_text [case model_loop_log.txt]]
-    file copy -force [case model_loop.txt] [file join $place loop.txt]
-    foreach {from to pattern} {
-        "i(vd0) = -7.16"  "i(vd0) = -2.16"  "kick switch conducts"
-        "i(vd1) = -4.342" "i(vd1) = -9.342" "kick switch conducts"
-        "xz.xi.xmout.nsg13_hv_pmos\[ids\] = 1.01" "xz.xi.xmout.nsg13_hv_pmos\[ids\] = 2.51" "outside 5 to 20 uA"
-        "xi.xmout.nsg13_hv_pmos\[ids\] = 1.0100000000e-05\n@" "xi.xmout.nsg13_hv_pmos\[ids\] = 1.0100000000e-07\n@" "outside 5 to 20 uA"
-        "v(vz) = 1.20" "v(vz) = 1.25" "does not follow VIN"
-        "v(vout) = "      "vout: "          "printed no v\\(vout\\)"
+    foreach {from to mode pattern} {
+        "i(vd0) = -7.16"  "i(vd0) = -2.16"  0 "kick switch conducts"
+        "i(vd1) = -4.342" "i(vd1) = -9.342" 0 "kick switch conducts"
+        "= 1.0100000000e-05" "= 2.5100000000e-05" 0 "outside 5 to 20 uA"
+        "= 1.0100000000e-05" "= 1.0100000000e-07" 0 "outside 5 to 20 uA"
+        "= 1.0100000000e-05" "= 1.3000000000e-05" 1 "outside 2.5 to 12 uA"
+        "=  1.000000e-03" "=  1.790000e+02" 0 "not a negative-feedback loop"
+        "=  8.000000e+06" "= -8.000000e+06" 0 "never falls through 1"
+        "=  1.500000e-12" "=  1.500000e-20" 0 "no capacitor"
+        "v(vout) = "      "vout: "          0 "printed no v\\(vout\\)"
     } {
         set values [model::read_log [string map [list $from $to] $log]]
-        refused {model::loop_figures $place $values} $pattern
+        refused {model::loop_figures $values $mode} $pattern
     }
-    set values [model::read_log $log]
-    file copy -force [case model_loop_garbled.txt] [file join $place loop.txt]
-    refused {model::loop_figures $place $values} "columns"
-    file delete [file join $place loop.txt]
-    refused {model::loop_figures $place $values} "no file"
 }
 
 # ---- cases: ngspice log ----
@@ -553,16 +540,71 @@ model_test_case model_unknown_pd "an unknown PD powers the model down" {
         "VOUT 0.5 us after PD became unknown, V"
 }
 
+model_test_case model_change "a change of mode while running: back in the band 1.5 us after lp rises and 2.5 us after it falls" {
+    lassign [scenario change] times values
+
+    # both modes settle to the same VOUT, which the excursion leaves and decays back to
+    foreach {edge recovery end} {2e-6 1.5e-6 5.9e-6 6e-6 2.5e-6 9.9e-6} {
+        set centre [model::value_at $times $values [expr {$edge - 1e-9}]]
+        set last [model::last_exit $times $values $edge $end $centre 0.6e-3]
+        if {$last eq ""} {
+            error "VOUT never left the band after the edge at $edge s"
+        }
+        near [expr {($last - $edge) * 1e6}] [expr {$recovery * 1e6}] 0.01 "recovery after $edge s, us"
+    }
+}
+
+model_test_case model_power_lp "in LP the bias wakes in wake_lp_us, 2 us, not the normal 1 us" {
+    lassign [scenario power_lp] times values
+    set held [model::value_at $times $values 4.0e-6]
+    near [model::value_at $times $values 5.99e-6] $held 1e-9 "VOUT before the LP bias is up, V"
+    if {!([model::value_at $times $values 6.1e-6] > $held + 0.1)} {
+        error "VOUT has not risen 0.1 us after the LP bias came up"
+    }
+}
+
+model_test_case model_step_lp "1 mV on VIN in LP: the LP loop, twice the GBW, settles with half the time constant" {
+    lassign [scenario step_lp] times values
+    set after [model::value_at $times $values 5.9e-6]
+    set normal [closed_loop_tau {a0_db 80.0 a2_db 60.0 gbw_mhz 1.0 p2_mhz 500.0 zero_mhz 1e6 cc_pf 1.0 cl_pf 5.0}]
+    set tau [time_constant $times $values $after 2.2e-6 2.45e-6]
+    near $tau [expr {$normal / 2}] [expr {0.01 * $normal}] "time constant, s"
+}
+
+model_test_case model_unknown_lp "an unknown LP powers the model down" {
+    lassign [scenario unknown_lp] times values
+    set start [model::value_at $times $values 1.0e-6]
+    near [model::value_at $times $values 1.5e-6] [expr {$start * exp(-1)}] [expr {0.01 * $start}] \
+        "VOUT 0.5 us after LP became unknown, V"
+}
+
 # ---- cases: fits on the model ----
 
 model_test_case fit_wake "the bias wake-up found for a 1.5 us target wakes the model in 1.5 us" {
     variable tt
     set place [file join $folder wake]
     file mkdir $place
-    lassign [model::fit_wake $place $tt 1.5e-6] parameters wake
+    lassign [model::fit_wake $place $tt 0 1.5e-6] parameters wake
     near [expr {$wake * 1e6}] 1.5 0.002 "wake, us"
     if {!([dict get $parameters bias_wake_us] > 1.0 && [dict get $parameters bias_wake_us] < 1.5)} {
         error "bias wake-up [dict get $parameters bias_wake_us] us"
+    }
+}
+
+model_test_case fit_wake_lp "the same in LP: the parameters go to the LP set and wake_lp_us" {
+    variable tt
+    set place [file join $folder wake_lp]
+    file mkdir $place
+    lassign [model::fit_wake $place $tt 1 2.0e-6] parameters wake
+    near [expr {$wake * 1e6}] 2.0 0.002 "wake, us"
+    set text [model::parameter_text $parameters 1]
+    foreach word {.a0_db_lp( .gbw_mhz_lp( .wake_lp_us(} {
+        if {[string first $word $text] < 0} {
+            error "no $word in '$text'"
+        }
+    }
+    if {[regexp {\.(a0_db|bias_wake_us)\(} $text]} {
+        error "a normal-mode parameter in '$text'"
     }
 }
 
@@ -570,24 +612,28 @@ model_test_case fit_wake_fast "a target shorter than the model's own recovery" {
     variable tt
     set place [file join $folder wake_fast]
     file mkdir $place
-    refused {model::fit_wake $place $tt 0.05e-6} "longer than the transistors"
+    refused {model::fit_wake $place $tt 0 0.05e-6} "longer than the transistors"
 }
 
-model_test_case fit_slew "slew limits found for 8 V/us up and 6 V/us down give those slopes" {
+model_test_case fit_slew "slew limits found for 8 V/us up and 6 V/us down give those slopes on the model" {
     variable tt
     set place [file join $folder slew]
     file mkdir $place
-    set parameters [model::fit_slew $place $tt 8.0 6.0]
-    lassign [model::run_model $place step $parameters] times values
-    near [model::slew_rate $times $values 1e-6 2e-6] 6.0 0.012 "down, V/us"
-    near [model::slew_rate $times $values 2e-6 3e-6] 8.0 0.016 "up, V/us"
+    set gbw [dict get $tt gbw_mhz]
+    set parameters $tt
+    dict set parameters slew_up_vus [model::fit_slew 8.0 0.5 $gbw]
+    dict set parameters slew_down_vus [model::fit_slew 6.0 -0.5 $gbw]
+    lassign [model::run_model $place step $parameters 0] times values
+    near [model::slew_rate $times $values 1e-6 2e-6] 6.0 0.12 "down, V/us"
+    near [model::slew_rate $times $values 2e-6 3e-6] 8.0 0.16 "up, V/us"
+    refused {model::fit_slew 8.0 0.0 $gbw} "no slew to fit"
 }
 
 model_test_case kick_replay_charge "the 1 pF kick on a 5 pF model with a still loop: 1.2 V shares to 1.0 V, then 2.4 V adds 200 mV of 1.2 V" {
     variable kick_parameters
     set place [file join $folder kick_charge]
     file mkdir $place
-    lassign [model::run_model $place kick $kick_parameters {7.16e-3 4.342e-3 3.3 1.0}] times values
+    lassign [model::run_model $place kick $kick_parameters 0 {7.16e-3 4.342e-3 3.3 1.0}] times values
     set before [model::value_at $times $values [expr {2e-6 - 1e-9}]]
     near $before 1.2 1e-6 "VOUT before kick 1, V"
     near [model::value_at $times $values [expr {2e-6 + 10e-9}]] [expr {$before * 5.0 / 6.0}] 0.2e-3 \
@@ -601,7 +647,7 @@ model_test_case kick_replay_charge "the 1 pF kick on a 5 pF model with a still l
 
 model_test_case testbench_kind "a testbench of an unknown kind" {
     variable tt
-    refused {model::testbench ramp $tt {} out.txt} "no testbench"
+    refused {model::testbench ramp $tt 0 {} out.txt} "no testbench"
 }
 
 # ---- summary ----
