@@ -32,8 +32,9 @@ XSWC vout gc ck 0 sg13_hv_nmos w=10u l=0.45u                $ connecting switch,
 XSWP ck gp pre 0 sg13_hv_nmos w=10u l=0.45u                 $ precharge switch
 * precharge level: 0 V for kick 1, 2.4 V for kick 2 (it moves while both switches are open)
 VPRE pre 0 pwl(0 0 3.6u 0 3.602u 2.4)
-* precharge gate: vdd for kick 1 (on from the start, so that ck is not floating at the operating point); for kick 2 it rides 2.4 V above it (bootstrapped, as a
-* CDAC's top-plate switch is), so that VGS = vdd once the capacitor is at 2.4 V
+* precharge gate: vdd for kick 1 (on from the start, so that ck is not floating at the operating
+* point); for kick 2 it rides 2.4 V above it (bootstrapped, as a CDAC's top-plate switch is), so
+* that VGS = vdd once the capacitor is at 2.4 V
 VGP  gp 0 pwl(0 {vdd} 1.5u {vdd} 1.502u 0 3.7u 0 3.702u {vdd+2.4} 4.6u {vdd+2.4} 4.602u 0)
 VGC  gc 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t1+tw} {vdd} {t1+tw+2n} 0 {t2} 0 {t2+2n} {vdd})
 

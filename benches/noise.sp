@@ -77,7 +77,7 @@ if (abs(dv) lt 10) and (iref ge irlo) and (iref le irhi)
     echo "spot_100k_nv = $&spot100k"
     echo "ref_rppd_pct = $&share"
   else
-    echo "noise: total $&vn uVrms, the reference's rppd resistors $&share %, or a spot frequency off the grid: no figures"
+    echo "noise: total $&vn uVrms, rppd share $&share %, or a spot frequency off the grid: no figures"
   end
 else
   echo "noise: not running (VOUT - VIN $&dv mV, IREF $&iref uA): no figures"

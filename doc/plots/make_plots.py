@@ -11,6 +11,7 @@
 import argparse
 import datetime
 import os
+import re
 import shutil
 import subprocess
 
@@ -73,18 +74,31 @@ def rerun(bench, corner, after, line):
     return np.loadtxt(os.path.join(folder, "wave.txt"))
 
 
+def overshoot(t, v, t0=2e-6):
+    """Kick 1 from its connecting edge, in mV from the pre-kick value, and the overshoot."""
+    pre = np.interp(t0 - 1e-9, t, v)
+    m = (t > t0 - 20e-9) & (t < t0 + 400e-9)
+    dv = (v[m] - pre) * 1e3
+    return (t[m] - t0) * 1e9, dv, dv[np.argmin(dv):].max()
+
+
 def kick():
     fig, axes = plt.subplots(1, 3, figsize=(10, 3.3))
-    for corner in CORNERS:
+    folder = os.path.join(runs("kick"), "spec", "kick")
+    for k, corner in enumerate(CORNERS):
         d = rerun("kick", corner, "tran ", "wrdata wave.txt v(vout)")
         t, v = d[:, 0], d[:, 1]
-        # full scale: kick 1's droop, and the overshoot while N1 recovers through Cc
-        pre = np.interp(2e-6 - 1e-9, t, v)
-        m = (t > 2e-6 - 20e-9) & (t < 2e-6 + 400e-9)
-        dv = (v[m] - pre) * 1e3
-        low = np.argmin(dv)
-        over = dv[low:].max()
-        axes[0].plot((t[m] - 2e-6) * 1e9, dv, lw=1, label="%s (+%.0f mV)" % (corner, over))
+        # full scale: kick 1's droop, and the overshoot while N1 recovers through Cc; LP
+        # dashed where the configuration runs it (row settle_lp)
+        x, dv, over = overshoot(t, v)
+        label = "%s (+%.0f mV" % (corner, over)
+        axes[0].plot(x, dv, lw=1, color="C%d" % k)
+        if os.path.isdir(os.path.join(folder, corner + "_lp_1")):
+            lp = rerun("kick", corner + "_lp_1", "tran ", "wrdata wave.txt v(vout)")
+            x, dv, over = overshoot(lp[:, 0], lp[:, 1])
+            axes[0].plot(x, dv, lw=1, ls="--", color="C%d" % k)
+            label += ", LP +%.0f mV" % over
+        axes[0].plot([], [], color="C%d" % k, label=label + ")")
         for ax, t0 in zip(axes[1:], (2e-6, 5e-6)):
             pre = np.interp(t0 - 1e-9, t, v)
             m = (t > t0 - 20e-9) & (t < t0 + 400e-9)
@@ -100,7 +114,8 @@ def kick():
     for ax in axes:
         ax.set_xlabel("time after the connecting edge (ns)")
         ax.grid(alpha=0.3)
-    fig.suptitle("benches/kick.sp, core extracted, 5 pF, four corners", fontsize=9)
+    fig.suptitle("benches/kick.sp, core extracted, 5 pF, four corners, normal mode "
+                 "(LP dashed in the first panel)", fontsize=9)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     stamp(fig, runs("kick"), "kick", "tt")
     fig.savefig(os.path.join(OUT, "kick.png"), dpi=90)
@@ -147,30 +162,47 @@ def psrr():
     fig.savefig(os.path.join(OUT, "psrr.png"), dpi=90)
 
 
-def offset():
+def offset_samples(folder, prefix):
+    """vos_mv of every sample folder PREFIX<n>, one line each."""
     values = []
-    folder = os.path.join(runs("offset"), "spec", "offset")
     for name in sorted(os.listdir(folder)):
+        if not re.fullmatch(re.escape(prefix) + r"\d+", name):
+            continue
         with open(os.path.join(folder, name, "run.log")) as f:
             found = [float(line.split("=")[1]) for line in f if line.startswith("vos_mv =")]
         if len(found) != 1:
             raise SystemExit(f"make_plots.py: {name} printed {len(found)} vos_mv lines")
         values.append(found[0])
-    if len(values) != 40:
-        raise SystemExit(f"make_plots.py: {len(values)} offset samples, not 40")
-    mean, sigma = np.mean(values), np.std(values, ddof=1)
-    fig, ax = plt.subplots(figsize=(5, 3))
-    ax.hist(values, bins=12, color="C0")
-    for x in (mean - 3 * sigma, mean + 3 * sigma):
-        ax.axvline(x, color="k", lw=0.8, ls="--")
+    return values
+
+
+def offset():
+    folder = os.path.join(runs("offset"), "spec", "offset")
+    # normal mode, and LP where the configuration has its row (offset_lp)
+    modes = [("normal", offset_samples(folder, "tt_sample_")),
+             ("LP", offset_samples(folder, "tt_lp_1_sample_"))]
+    for mode, values in modes:
+        if len(values) not in ((40, 0) if mode == "LP" else (40,)):
+            raise SystemExit(f"make_plots.py: {len(values)} offset samples in {mode}, not 40")
+    modes = [(mode, values) for mode, values in modes if values]
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    bins = np.linspace(-9, 9, 37)
+    lines = []
+    for k, (mode, values) in enumerate(modes):
+        mean, sigma = np.mean(values), np.std(values, ddof=1)
+        ax.hist(values, bins=bins, color="C%d" % k, alpha=0.6, label=mode)
+        for x in (mean - 3 * sigma, mean + 3 * sigma):
+            ax.axvline(x, color="C%d" % k, lw=0.8, ls="--")
+        lines.append("%s: mean %.2f mV, sigma %.2f mV" % (mode, mean, sigma))
     for x in (-9, 9):
         ax.axvline(x, color="r", lw=0.8)
     ax.set_xlabel("VOUT - VIN (mV)")
     ax.set_ylabel("samples")
-    ax.set_title("offset.sp, core extracted, tt, 40 seeds:\nmean %.2f mV, sigma %.2f mV"
-                 % (mean, sigma), fontsize=9)
+    ax.legend(fontsize=7)
+    ax.set_title("offset.sp, core extracted, tt, 40 seeds (dashed: mean +- 3 sigma)\n"
+                 + "; ".join(lines), fontsize=8)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
-    stamp(fig, runs("offset"), "offset", sorted(os.listdir(folder))[0])
+    stamp(fig, runs("offset"), "offset", "tt_sample_1")
     fig.savefig(os.path.join(OUT, "offset.png"), dpi=90)
 
 
