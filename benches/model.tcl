@@ -28,6 +28,10 @@ namespace eval model {
     variable slew_from 0.3
     variable slew_to   0.5
 
+    # first kick's recharge, between these fractions of its droop
+    variable recharge_from 0.7
+    variable recharge_to   0.3
+
     # wake, as benches/wake.sp
     variable tpd        2e-6
     variable wake_run   40e-6
@@ -275,6 +279,59 @@ proc model::slew_rate {times values edge until} {
         error "the step at [format %.3g $edge] s crosses its levels out of order"
     }
     return [expr {abs($height) * ($slew_to - $slew_from) / ($tb - $ta) * 1e-6}]
+}
+
+# Recharge rate after the first kick's droop (V/us): the mean slope from recharge_from to
+# recharge_to of the droop on the way back, past its lowest point. M6 is off there, so M7's
+# current sets it.
+proc model::recharge_rate {times values} {
+    variable t1
+    variable recharge_from
+    variable recharge_to
+    set before [value_at $times $values [expr {$t1 - 1e-9}]]
+    set end [expr {$t1 + 100e-9}]
+    set lowest ""
+    foreach t $times v $values {
+        if {$t <= $t1} {
+            continue
+        }
+        if {$t >= $end} {
+            break
+        }
+        if {$lowest eq "" || $v < [lindex $lowest 1]} {
+            set lowest [list $t $v]
+        }
+    }
+    if {$lowest eq "" || [lindex $lowest 1] > $before - 0.05} {
+        error "the first kick droops by less than 50 mV"
+    }
+    lassign $lowest bottom low
+    set crossings {}
+    foreach fraction [list $recharge_from $recharge_to] {
+        set level [expr {$before + $fraction * ($low - $before)}]
+        set found ""
+        set tp ""
+        foreach t $times v $values {
+            if {$t < $bottom} {
+                continue
+            }
+            if {$t >= $end} {
+                break
+            }
+            if {$tp ne "" && $v >= $level} {
+                set found [expr {$tp + ($level - $vp) * ($t - $tp) / ($v - $vp)}]
+                break
+            }
+            set tp $t
+            set vp $v
+        }
+        if {$found eq ""} {
+            error "the first kick does not recover to [expr {round($fraction * 100)}]% of its droop within 100 ns"
+        }
+        lappend crossings $found
+    }
+    lassign $crossings ta tb
+    return [expr {($recharge_from - $recharge_to) * ($before - $low) / ($tb - $ta) * 1e-6}]
 }
 
 # Wake: time from the PD edge to the last exit of every signal from its band around its
@@ -935,6 +992,44 @@ proc model::run_model {folder kind parameters mode {switch {}}} {
     return [list $times [column $rows 1]]
 }
 
+# The model's recharge rate at I6 (uA); 0 where the droop does not recover in 100 ns
+proc model::recharge_at {folder parameters mode switch current} {
+    dict set parameters i6_ua $current
+    if {[catch {recharge_rate {*}[run_model $folder kick $parameters $mode $switch]} rate]} {
+        if {![string match "*does not recover*" $rate]} {
+            error $rate
+        }
+        return 0.0
+    }
+    return $rate
+}
+
+# M7's current (uA) that gives the model the transistors' recharge rate (V/us), by bisection
+# between a quarter of the nominal current and twice it. The rate rises with I6, though not
+# in proportion: the first stage's current through Cc adds to it.
+proc model::fit_recharge {folder parameters mode switch target} {
+    set nominal [dict get $parameters i6_ua]
+    set low [expr {0.25 * $nominal}]
+    set high [expr {2.0 * $nominal}]
+    foreach {end want} [list $low below $high above] {
+        set rate [recharge_at $folder $parameters $mode $switch $end]
+        if {($want eq "below") != ($rate < $target)} {
+            error [format "no I6 from %.4g to %.4g uA gives a recharge of %.4g V/us (%.4g V/us at %.4g uA)" \
+                       $low $high $target $rate $end]
+        }
+    }
+    for {set round 0} {$round < 12} {incr round} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[recharge_at $folder $parameters $mode $switch $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    dict set parameters i6_ua [expr {0.5 * ($low + $high)}]
+    return $parameters
+}
+
 # Bias wake-up that gives the model the transistors' wake time: with the bias off, VOUT holds
 # on CL, so the model's wake is its bias wake-up plus its own recovery, taken from one run
 proc model::fit_wake {folder parameters mode target} {
@@ -1030,7 +1125,7 @@ proc model::main {arguments} {
     set transistor_wake [wake_time $times [list [column $wake 1] absolute 0.6e-3 \
                                                 [column $wake 5] relative 0.01]]
 
-    # ---- fit, in closed form but for the wake's own recovery
+    # ---- fit, in closed form but for M7's recharge and the wake's own recovery
     set parameters [fit_loop [dict get $loop a0_db] [dict get $loop a2_db] [dict get $loop ugf_hz] \
                         [dict get $loop pm_deg] [dict get $loop cc_pf] [dict get $loop cl_pf] \
                         $no_zero_mhz]
@@ -1042,13 +1137,15 @@ proc model::main {arguments} {
     dict set parameters i6_ua [dict get $loop i6_ua]
     dict set parameters vq_v $vout
     dict set parameters vos_mv [expr {($vout - [dict get $loop vin]) * 1e3}]
+    set switch [concat [dict get $loop switch] $vdd [dict get $loop ck_pf]]
+    set kick_times [column $kick 0]
+    set kick_values [column $kick 1]
+    set recharge [recharge_rate $kick_times $kick_values]
+    set parameters [fit_recharge $folder $parameters $mode $switch $recharge]
     lassign [fit_wake $folder $parameters $mode $transistor_wake] parameters model_wake
 
     # ---- kick on the model, the 1 pF left connected
-    set switch [concat [dict get $loop switch] $vdd [dict get $loop ck_pf]]
     lassign [run_model $folder kick $parameters $mode $switch] model_times model_values
-    set kick_times [column $kick 0]
-    set kick_values [column $kick 1]
     foreach band $bands {
         set transistor($band) [worse_kick $kick_times $kick_values [expr {$band * 1e-3}]]
         set modelled($band) [worse_kick $model_times $model_values [expr {$band * 1e-3}]]
@@ -1073,6 +1170,9 @@ proc model::main {arguments} {
     lappend report [figure pm_deg $model_pm]
     lappend report [figure transistor_slew_up_vus $slew_up]
     lappend report [figure transistor_slew_down_vus $slew_down]
+    lappend report [figure transistor_recharge_vus $recharge]
+    lappend report [figure recharge_vus [recharge_rate $model_times $model_values]]
+    lappend report [figure i6_nominal_ua [dict get $loop i6_ua]]
     lappend report [figure transistor_wake_us [expr {$transistor_wake * 1e6}]]
     lappend report [figure wake_us [expr {$model_wake * 1e6}]]
     lappend report [figure iref_ua [expr {[dict get $loop iref] * 1e6}]]

@@ -286,6 +286,49 @@ model_test_case kick_flat "a kick that never leaves the band" {
     refused {model::worse_kick $times $values 0.6e-3} "never leaves"
 }
 
+# ---- cases: recharge ----
+
+# VOUT at 1.2 V that falls by `droop` 1 ns after t1 = 2 us and climbs back at `rate` V/us
+proc model_test::recharge_wave {droop rate} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {1.9e-6 + $k * 0.1e-9}]
+        lappend times $t
+        if {$t <= 2e-6} {
+            lappend values 1.2
+        } elseif {$t < 2.001e-6} {
+            lappend values [expr {1.2 - $droop * ($t - 2e-6) / 1e-9}]
+        } else {
+            lappend values [expr {min(1.2, 1.2 - $droop + $rate * 1e6 * ($t - 2.001e-6))}]
+        }
+    }
+    return [list $times $values]
+}
+
+model_test_case recharge_known "a 175 mV droop climbing back at 10 V/us, and at 4 V/us" {
+    near [model::recharge_rate {*}[recharge_wave 0.175 10.0]] 10.0 1e-3 "fast, V/us"
+    near [model::recharge_rate {*}[recharge_wave 0.175 4.0]] 4.0 1e-3 "slow, V/us"
+}
+
+model_test_case recharge_refused "a droop of 30 mV, and one that climbs too slowly for 100 ns" {
+    refused {model::recharge_rate {*}[recharge_wave 0.03 10.0]} "less than 50 mV"
+    refused {model::recharge_rate {*}[recharge_wave 0.175 0.5]} "does not recover"
+}
+
+model_test_case fit_recharge_model "the I6 fitted to the model's own recharge at 90 uA is 90 uA" {
+    variable tt
+    set place [file join $folder recharge]
+    file mkdir $place
+    set switch {7.16e-3 4.342e-3 3.3 1.0}
+    set parameters $tt
+    dict set parameters bias_wake_us 0.0
+    set target [model::recharge_at $place $parameters 0 $switch 90.0]
+    set fitted [model::fit_recharge $place $parameters 0 $switch $target]
+    near [dict get $fitted i6_ua] 90.0 0.1 "I6, uA"
+    refused {model::fit_recharge $place $parameters 0 $switch 1000.0} "no I6"
+}
+
 # ---- cases: slew ----
 
 model_test_case slew_ramps "a 10 V/us fall and a 5 V/us rise" {
