@@ -236,6 +236,43 @@ proc model::worse_kick {times values band} {
     return [expr {max($first, $second)}]
 }
 
+# First time in (from, until) at which the waveform reaches level, moving the way of sense
+# (+1 up, -1 down); an empty string if it never does
+proc model::reach {times values from until level sense} {
+    set tp ""
+    foreach t $times v $values {
+        if {$t >= $until} {
+            break
+        }
+        if {$t > $from && $tp ne "" && ($v - $level) * $sense >= 0} {
+            return [expr {$tp + ($level - $vp) * ($t - $tp) / ($v - $vp)}]
+        }
+        set tp $t
+        set vp $v
+    }
+    return ""
+}
+
+# Mean slope (V/us) of a move from start towards final between the fractions from and to,
+# searched in (after, until); what names the move in errors
+proc model::mean_slope {times values after until start final from to what} {
+    set height [expr {$final - $start}]
+    set sense [expr {$height > 0 ? 1 : -1}]
+    set crossings {}
+    foreach fraction [list $from $to] {
+        set found [reach $times $values $after $until [expr {$start + $fraction * $height}] $sense]
+        if {$found eq ""} {
+            error "$what never reaches [expr {round($fraction * 100)}]%"
+        }
+        lappend crossings $found
+    }
+    lassign $crossings ta tb
+    if {$tb <= $ta} {
+        error "$what crosses its levels out of order"
+    }
+    return [expr {abs($height) * ($to - $from) / ($tb - $ta) * 1e-6}]
+}
+
 # Mean slope between slew_from and slew_to of a step (V/us), the step taken from 1 ns
 # before the edge to 1 ns before `until`
 proc model::slew_rate {times values edge until} {
@@ -243,95 +280,37 @@ proc model::slew_rate {times values edge until} {
     variable slew_to
     set start [value_at $times $values [expr {$edge - 1e-9}]]
     set final [value_at $times $values [expr {$until - 1e-9}]]
-    set height [expr {$final - $start}]
-    if {abs($height) < 0.05} {
-        error "the step at [format %.3g $edge] s moves VOUT by [format %.3g $height] V only"
+    if {abs($final - $start) < 0.05} {
+        error "the step at [format %.3g $edge] s moves VOUT by [format %.3g [expr {$final - $start}]] V only"
     }
-    set crossings {}
-    foreach fraction [list $slew_from $slew_to] {
-        set level [expr {$start + $fraction * $height}]
-        set found ""
-        set tp ""
-        set vp ""
-        foreach t $times v $values {
-            if {$t <= $edge} {
-                set tp $t
-                set vp $v
-                continue
-            }
-            if {$t >= $until} {
-                break
-            }
-            if {($v - $level) * $height >= 0} {
-                set found [expr {$tp + ($level - $vp) * ($t - $tp) / ($v - $vp)}]
-                break
-            }
-            set tp $t
-            set vp $v
-        }
-        if {$found eq ""} {
-            error "the step at [format %.3g $edge] s never reaches [expr {round($fraction * 100)}]%"
-        }
-        lappend crossings $found
-    }
-    lassign $crossings ta tb
-    if {$tb <= $ta} {
-        error "the step at [format %.3g $edge] s crosses its levels out of order"
-    }
-    return [expr {abs($height) * ($slew_to - $slew_from) / ($tb - $ta) * 1e-6}]
+    return [mean_slope $times $values $edge $until $start $final $slew_from $slew_to \
+                "the step at [format %.3g $edge] s"]
 }
 
-# Recharge rate after the first kick's droop (V/us): the mean slope from recharge_from to
-# recharge_to of the droop on the way back, past its lowest point. M6 is off there, so M7's
-# current sets it.
+# Recharge rate after the first kick's droop (V/us): the mean slope of the way back from
+# recharge_from to recharge_to of the droop, past its lowest point in 100 ns. M6 is off
+# there, so M7's current sets it.
 proc model::recharge_rate {times values} {
     variable t1
     variable recharge_from
     variable recharge_to
     set before [value_at $times $values [expr {$t1 - 1e-9}]]
     set end [expr {$t1 + 100e-9}]
-    set lowest ""
+    set lowest [list $t1 $before]
     foreach t $times v $values {
-        if {$t <= $t1} {
-            continue
-        }
-        if {$t >= $end} {
-            break
-        }
-        if {$lowest eq "" || $v < [lindex $lowest 1]} {
+        if {$t > $t1 && $t < $end && $v < [lindex $lowest 1]} {
             set lowest [list $t $v]
         }
     }
-    if {$lowest eq "" || [lindex $lowest 1] > $before - 0.05} {
+    lassign $lowest bottom low
+    if {$low > $before - 0.05} {
         error "the first kick droops by less than 50 mV"
     }
-    lassign $lowest bottom low
-    set crossings {}
-    foreach fraction [list $recharge_from $recharge_to] {
-        set level [expr {$before + $fraction * ($low - $before)}]
-        set found ""
-        set tp ""
-        foreach t $times v $values {
-            if {$t < $bottom} {
-                continue
-            }
-            if {$t >= $end} {
-                break
-            }
-            if {$tp ne "" && $v >= $level} {
-                set found [expr {$tp + ($level - $vp) * ($t - $tp) / ($v - $vp)}]
-                break
-            }
-            set tp $t
-            set vp $v
-        }
-        if {$found eq ""} {
-            error "the first kick does not recover to [expr {round($fraction * 100)}]% of its droop within 100 ns"
-        }
-        lappend crossings $found
+    if {[catch {mean_slope $times $values $bottom $end $low $before \
+                    [expr {1 - $recharge_from}] [expr {1 - $recharge_to}] "the first kick"} rate]} {
+        error "$rate: it does not recover within 100 ns"
     }
-    lassign $crossings ta tb
-    return [expr {($recharge_from - $recharge_to) * ($before - $low) / ($tb - $ta) * 1e-6}]
+    return $rate
 }
 
 # Wake: time from the PD edge to the last exit of every signal from its band around its
@@ -832,10 +811,10 @@ proc model::parameter_text {parameters mode} {
     return [join $words ", "]
 }
 
-# Testbench around the model: the model, the stimulus of `kind`, one line `t vout` a record.
-# switch holds the kick switch's conductances with its source at 0 and at 1.2 V, the supply
-# and the kick capacitor.
-proc model::testbench {kind parameters mode switch output} {
+# iverilog's arguments for model/fit_tb.sv: the model's parameters as a define, the stimulus's
+# times and, for a kick, the switch (conductances with its source at 0 and at 1.2 V, the supply
+# and the kick capacitor)
+proc model::testbench {kind parameters mode switch} {
     variable step_ns
     variable t1
     variable t2
@@ -849,118 +828,24 @@ proc model::testbench {kind parameters mode switch output} {
     variable step_down
     variable step_up
     variable step_end
-    set values [dict create @step@ $step_ns @output@ $output @vin@ $vin_high \
-                    @parameters@ [parameter_text $parameters $mode] @pd@ [expr {$kind eq "wake"}] \
-                    @lp@ [expr {$mode ? 1 : 0}]]
-    set head {`timescale 1ns / 1ps
-
-module fit_tb;
-    real    vin = @vin@;
-    real    iload;
-    real    vout;
-    logic   pd  = 1'b@pd@;
-    logic   lp  = 1'b@lp@;
-    integer out;
-
-    refbuf_rnm #(@parameters@, .step_ns(@step@))
-        dut (.vin(vin), .iload(iload), .pd(pd), .lp(lp), .vout(vout));
-}
-    switch -- $kind {
-        kick {
-            lassign $switch g0 g1 vdd ck_pf
-            set k [expr {($g0 - $g1) / 1.2}]
-            dict set values @k@ $k
-            dict set values @vt@ [expr {$vdd - $g0 / $k}]
-            dict set values @vdd@ $vdd
-            dict set values @cap@ [expr {$ck_pf * 1e-12}]
-            dict set values @t1@ [ns $t1]
-            dict set values @off@ [ns [expr {$t1 + $window}]]
-            dict set values @t2@ [ns $t2]
-            dict set values @recharge@ [ns $recharge]
-            dict set values @end@ [ns $kick_end]
-            set body {
-    // Kick capacitor and its switch, conductance k (VG - VS - VT). The switch's RC is shorter
-    // than a step, so each step moves the charge that the RC moves in that time with VOUT
-    // held, which stays stable.
-    real vck = 0.0;
-    real g   = 0.0;
-    real vg, vs, t;
-    assign iload = (vout - vck) * (1.0 - $exp(-g * @step@e-9 / @cap@)) * @cap@ / @step@e-9;
-
-    always #(@step@) begin
-        t = $realtime;
-
-        // gate: on over 2 ns at t1, off over 2 ns at t1 + window, on again at t2
-        if (t < @t1@) vg = 0.0;
-        else if (t < @t1@ + 2.0) vg = @vdd@ * (t - @t1@) / 2.0;
-        else if (t < @off@) vg = @vdd@;
-        else if (t < @off@ + 2.0) vg = @vdd@ * (@off@ + 2.0 - t) / 2.0;
-        else if (t < @t2@) vg = 0.0;
-        else if (t < @t2@ + 2.0) vg = @vdd@ * (t - @t2@) / 2.0;
-        else vg = @vdd@;
-        vs = vout < vck ? vout : vck;
-        g <= vg - vs > @vt@ ? @k@ * (vg - vs - @vt@) : 0.0;
-
-        // precharged to 2.4 V before the second kick
-        if (t > @recharge@ && t < @t2@) vck <= 2.4;
-        else vck <= vck + @step@e-9 * iload / @cap@;
-        $fdisplay(out, "%.4f %.12e", t, vout);
-    end
-
-}
-        }
-        step {
-            dict set values @low@ $vin_low
-            dict set values @down@ [ns $step_down]
-            dict set values @up@ [ns $step_up]
-            dict set values @drop@ [expr {$vin_high - $vin_low}]
-            dict set values @end@ [ns $step_end]
-            set body {
-    real t;
-    assign iload = 0.0;
-
-    always #(@step@) begin
-        t = $realtime;
-        if (t < @down@) vin <= @vin@;
-        else if (t < @down@ + 2.0) vin <= @vin@ - @drop@ * (t - @down@) / 2.0;
-        else if (t < @up@) vin <= @low@;
-        else if (t < @up@ + 2.0) vin <= @low@ + @drop@ * (t - @up@) / 2.0;
-        else vin <= @vin@;
-        $fdisplay(out, "%.4f %.12e", t, vout);
-    end
-
-}
-        }
-        wake {
-            dict set values @fall@ [ns [expr {$tpd + 1e-9}]]
-            dict set values @end@ [ns [expr {$tpd + $wake_run + 1e-9}]]
-            set body {
-    integer count = 0;
-    assign iload = 0.0;
-
-    // PD falls at the middle of the transistors' 2 ns edge; a record every ns
-    always #(@step@) begin
-        pd <= $realtime < @fall@;
-        count = count + 1;
-        if (count % 10 == 0) $fdisplay(out, "%.4f %.12e", $realtime, vout);
-    end
-
-}
-        }
-        default {
-            error "no testbench of kind '$kind'"
-        }
+    if {$kind ni {kick step wake}} {
+        error "no testbench of kind '$kind'"
     }
-    set tail {
-    initial begin
-        out = $fopen("@output@", "w");
-        #@end@;
-        $fclose(out);
-        $finish;
-    end
-endmodule
-}
-    return [string map $values "$head$body$tail"]
+    set settings [list step_ns $step_ns lp_mode [expr {$mode ? 1 : 0}] \
+        t1_ns [ns $t1] off_ns [ns [expr {$t1 + $window}]] t2_ns [ns $t2] \
+        precharge_ns [ns $recharge] kick_end_ns [ns $kick_end] \
+        vin_high $vin_high vin_low $vin_low down_ns [ns $step_down] up_ns [ns $step_up] \
+        step_end_ns [ns $step_end] fall_ns [ns [expr {$tpd + 1e-9}]] \
+        wake_end_ns [ns [expr {$tpd + $wake_run + 1e-9}]]]
+    if {$kind eq "kick"} {
+        lassign $switch g0 g1 vdd ck_pf
+        lappend settings g0_s $g0 g12_s $g1 vdd_v $vdd cap_pf $ck_pf
+    }
+    set arguments [list "-DREFBUF_RNM_PARAMETERS=[parameter_text $parameters $mode], .step_ns($step_ns)"]
+    foreach {name value} $settings {
+        lappend arguments -Pfit_tb.$name=$value
+    }
+    return $arguments
 }
 
 # One model run: times (s) and VOUT
@@ -968,17 +853,16 @@ proc model::run_model {folder kind parameters mode {switch {}}} {
     variable root
     variable iverilog
     variable vvp
-    set bench [file join $folder model_$kind.sv]
     set binary [file join $folder model_$kind.vvp]
     set output [file join $folder model_$kind.txt]
     set log [file join $folder model_$kind.log]
     file delete -force $output
-    write_text $bench [testbench $kind $parameters $mode $switch $output]
-    if {[catch {exec $iverilog -g2012 -o $binary [file join $root model refbuf_rnm.sv] $bench \
-                    >& $log} message]} {
+    set command [list $iverilog -g2012 -o $binary {*}[testbench $kind $parameters $mode $switch] \
+                     [file join $root model refbuf_rnm.sv] [file join $root model fit_tb.sv]]
+    if {[catch {exec {*}$command >& $log} message]} {
         error "iverilog failed on the $kind testbench ($message), see $log"
     }
-    if {[catch {exec $vvp -n $binary >>& $log} message]} {
+    if {[catch {exec $vvp -n $binary +kind=$kind +out=$output >>& $log} message]} {
         error "vvp failed on the $kind testbench ($message), see $log"
     }
     if {![regexp {\$finish called} [read_text $log]]} {

@@ -690,7 +690,7 @@ model_test_case kick_replay_charge "the 1 pF kick on a 5 pF model with a still l
 
 model_test_case testbench_kind "a testbench of an unknown kind" {
     variable tt
-    refused {model::testbench ramp $tt 0 {} out.txt} "no testbench"
+    refused {model::testbench ramp $tt 0 {}} "no testbench"
 }
 
 # ---- summary ----
