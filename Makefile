@@ -35,7 +35,7 @@ rules: gds
 	$(PYTHON_EXE) layout/rule_check.py --gate build/gds/refbuf_core.gds refbuf_core
 
 # ---------------------------------------------------------------------------
-# Controller: stock ORFS flow, kit DRC, gate netlist (build/flow)
+# Controller: stock ORFS flow, kit DRC; refreshes the committed gate netlists in flow/
 # ---------------------------------------------------------------------------
 flow:
 	tclsh flow/flow.tcl
@@ -87,8 +87,8 @@ pending:
 	@echo "---- signoff/pending: not met or not built yet ----"
 	@cat signoff/pending
 
-# the flow's reports and gate netlist feed the benches flow and wake_logic
-signoff: gds flow
+# the flow bench runs the flow itself; the whole-circuit benches read the committed gate netlists
+signoff: gds
 	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c; done
 
 clean:
