@@ -2,7 +2,8 @@
 * A 1 pF cap_cmim, precharged by one sg13_hv_nmos switch, is connected to VOUT by another.
 * Kick 1: precharged to AVSS (VOUT droops, about -200 mV); kick 2: precharged to 2.4 V
 * (charge returned by the CDAC, about +200 mV). settle_ns is the worse kick's time from the
-* connecting gate edge to the last exit from +-0.6 mV of the pre-kick value. Kick-back into
+* connecting gate edge to the last exit from +-0.6 mV of the pre-kick value; overshoot_mv is
+* kick 1's rise above its pre-kick value after its lowest point. Kick-back into
 * the source: vin_kick_mv is VIN's worse peak departure from its pre-kick value and
 * vin_recover_ns its last exit from +-0.6 mV of it, from the connecting edge.
 
@@ -91,6 +92,16 @@ let d1 = (vmin1 - vpre1) * 1e3
 let d2 = (vmax2 - vpre2) * 1e3
 echo "droop_mv = $&d1"
 echo "rise_mv = $&d2"
+* overshoot after the downward kick: VOUT's highest point above its pre-kick value after its
+* lowest, in kick 1's window (0 if it never rises above); only for a kick that recovered
+if ok1
+  let vw1 = v(vout) * w1 + 1e3 * (1 - w1)
+  let vlow1 = vecmin(vw1)
+  let tlow1 = vecmax(time * (vw1 le vlow1))
+  let after1 = w1 and (time ge tlow1)
+  let ov1 = vecmax((v(vout) - vpre1) * after1) * 1e3
+  echo "overshoot_mv = $&ov1"
+end
 * kick-back: VIN against its own pre-kick values
 meas tran vinpre1 find v(vin) at=$&t1b
 meas tran vinpre2 find v(vin) at=$&t2b

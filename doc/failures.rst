@@ -76,6 +76,20 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - n1_cap: a run given a relative netlist path failed (ngspice runs in the run folder), and the log
   check did not name the cause. Cause: ``\b`` in a Tcl regular expression is a backspace, not a word
   boundary, so no error line matched. Fix: paths are made absolute, and the check uses ``\y``.
+- n1_cap in low-power mode: the bench's generated deck held LP at 0, so a run at lp = 1 printed
+  normal-mode figures (187.39 fF at tt in both modes). Cause: the deck was written before the LP pin
+  existed and ignored the header's lp. Fix: the bench reads ``.param lp`` from the header (0 or 1,
+  anything else is an error) and drives LP through 1 kOhm of rppd; LP at tt now reads 175.96 fF.
+  tests/test_n1_cap.tcl, cases mode_from_header and mode_refused.
+- ibias and ibias_out tied LP to AVSS inside their wrapper, so the reference alone was never run in
+  LP. Fix: ``.param lp`` drives LP through 1 kOhm of rppd, as in the other benches; own rows
+  ibias_restart_lp and iref_compliance_lp.
+- pd_current read "not measured": the power-down current, a fraction of a nA printed in uA, looked
+  to signoff like a figure that lacks its unit's prefix. The value is right (the mean of -i(vdd)
+  over 35 to 40 us, times 1e6). Fix: the pdown bench's entry lists idd_pd_ua under as_printed.
+- tests/faults/ls_pull_on_run_side.patch applied only with a fuzz of 2 after a comment in
+  spice/refbuf_ls.sp changed. Fix: the patch was made again against the current file; the planted
+  change is the same.
 
 3. Layout
 ---------

@@ -223,6 +223,26 @@ namespace eval Kick {
         }
     }
 
+    measure_test test_overshoot_after_the_low \
+        "kick 1 rings out to 1 mV above its pre-kick value after its low: overshoot_mv 1" {
+        expect [measures::run_measure $bench kick_ring.cir] {
+            overshoot_mv   1   $tolerance_mv
+        }
+    }
+
+    measure_test test_overshoot_is_kick_1s_own \
+        "kick 1 comes back to its pre-kick value from below; kick 2's +200 mV is not kick 1's\
+         overshoot, nor is the 3 mV drift between the kicks: overshoot_mv 0" {
+        expect [clean 100e-9 150e-9 v2 1.203] {
+            overshoot_mv   0   $tolerance_mv
+        }
+    }
+
+    measure_test test_overshoot_needs_a_recovered_kick \
+        "kick 1 stays 1 mV below to the end of its window: no overshoot figure" {
+        expect [stuck 1e-3 0] [absent {overshoot_mv}]
+    }
+
     measure_test test_ramp_back \
         "both kicks ramp back in 200 ns: last exits at 195 ns x (1 - 0.6 mV / 200 mV) + 5 ns\
          = 199.4 ns, the reference for the two cases below" {

@@ -74,12 +74,20 @@ def rerun(bench, corner, after, line):
     return np.loadtxt(os.path.join(folder, "wave.txt"))
 
 
-def overshoot(t, v, t0=2e-6):
-    """Kick 1 from its connecting edge, in mV from the pre-kick value, and the overshoot."""
+def kick1(t, v, t0=2e-6):
+    """Kick 1 from its connecting edge, in mV from the pre-kick value."""
     pre = np.interp(t0 - 1e-9, t, v)
     m = (t > t0 - 20e-9) & (t < t0 + 400e-9)
-    dv = (v[m] - pre) * 1e3
-    return (t[m] - t0) * 1e9, dv, dv[np.argmin(dv):].max()
+    return (t[m] - t0) * 1e9, (v[m] - pre) * 1e3
+
+
+def figure(bench, run, name):
+    """A figure that the bench printed once in a run's log."""
+    with open(os.path.join(runs(bench), "spec", bench, run, "run.log")) as f:
+        found = [float(line.split("=")[1]) for line in f if line.startswith(name + " =")]
+    if len(found) != 1:
+        raise SystemExit(f"make_plots.py: {bench} {run} printed {len(found)} {name} lines")
+    return found[0]
 
 
 def kick():
@@ -88,16 +96,14 @@ def kick():
     for k, corner in enumerate(CORNERS):
         d = rerun("kick", corner, "tran ", "wrdata wave.txt v(vout)")
         t, v = d[:, 0], d[:, 1]
-        # full scale: kick 1's droop, and the overshoot while N1 recovers through Cc; LP
-        # dashed where the configuration runs it (row settle_lp)
-        x, dv, over = overshoot(t, v)
-        label = "%s (+%.0f mV" % (corner, over)
-        axes[0].plot(x, dv, lw=1, color="C%d" % k)
+        # full scale: kick 1's droop, and the overshoot while N1 recovers through Cc (the
+        # bench's overshoot_mv); LP dashed where the configuration runs it (row settle_lp)
+        axes[0].plot(*kick1(t, v), lw=1, color="C%d" % k)
+        label = "%s (+%.0f mV" % (corner, figure("kick", corner, "overshoot_mv"))
         if os.path.isdir(os.path.join(folder, corner + "_lp_1")):
             lp = rerun("kick", corner + "_lp_1", "tran ", "wrdata wave.txt v(vout)")
-            x, dv, over = overshoot(lp[:, 0], lp[:, 1])
-            axes[0].plot(x, dv, lw=1, ls="--", color="C%d" % k)
-            label += ", LP +%.0f mV" % over
+            axes[0].plot(*kick1(lp[:, 0], lp[:, 1]), lw=1, ls="--", color="C%d" % k)
+            label += ", LP +%.0f mV" % figure("kick", corner + "_lp_1", "overshoot_mv")
         axes[0].plot([], [], color="C%d" % k, label=label + ")")
         for ax, t0 in zip(axes[1:], (2e-6, 5e-6)):
             pre = np.interp(t0 - 1e-9, t, v)
@@ -105,7 +111,7 @@ def kick():
             ax.plot((t[m] - t0) * 1e9, (v[m] - pre) * 1e3, label=corner, lw=1)
     axes[0].set_title("kick 1, full scale: droop, then overshoot", fontsize=9)
     axes[0].set_ylabel("VOUT - pre-kick value (mV)")
-    axes[0].legend(fontsize=7, title="corner (overshoot)", title_fontsize=7)
+    axes[0].legend(fontsize=7, title="corner (overshoot_mv)", title_fontsize=7)
     for ax, title in zip(axes[1:], ("kick 1: 1 pF discharged", "kick 2: 1 pF at 2.4 V")):
         ax.axhspan(-0.6, 0.6, color="0.85")
         ax.set_ylim(-3, 3)
@@ -219,13 +225,7 @@ def noise():
     totals = {}
     for corner in CORNERS:
         for lp in (0, 1):
-            run = noise_run(out, corner, lp)
-            with open(os.path.join(out, "spec", "noise", run, "run.log")) as f:
-                found = [float(line.split("=")[1]) for line in f if line.startswith("vn_uvrms =")]
-            if len(found) != 1:
-                raise SystemExit(f"make_plots.py: noise {corner} lp={lp} printed {len(found)} "
-                                 "vn_uvrms lines")
-            totals[corner, lp] = found[0]
+            totals[corner, lp] = figure("noise", noise_run(out, corner, lp), "vn_uvrms")
     worst = max(CORNERS, key=lambda c: max(totals[c, 0], totals[c, 1]))
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for k, corner in enumerate(dict.fromkeys(["tt", worst])):
