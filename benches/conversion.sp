@@ -6,8 +6,8 @@
 * Trial k spans t0 + k*400n to t0 + (k+1)*400n: the previous capacitor is disconnected
 * (2 ns edge), then the next one connected (2 ns edge), and it stays on to the trial's end.
 * worst_err_mv: worst |V(VOUT) - Vsettled| 1 ns before each trial's end, Vsettled = V(VOUT)
-* 1 ns before t0. Valid only if at that time |VOUT - VIN| < 10 mV and IREF (the current of
-* the reference's output device XMOUT) lies within 5 to 20 uA.
+* 1 ns before t0. Valid only if at that time |VOUT - VIN| < 10 mV and IREF (read by VIREF
+* in spice/refbuf.sp) lies within the window of its mode, 5 to 20 uA or in LP 3 to 12 uA.
 
 *---- Include ----
 .include ../spice/refbuf.sp

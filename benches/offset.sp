@@ -1,7 +1,7 @@
 * offset: input offset of the closed-loop buffer, vos_mv = V(VOUT) - V(VIN) in mV
 * One value a run; signoff draws the seeded mismatch samples. The operating point is the
-* running one only if IREF (the current of the reference's output device XMOUT) lies
-* within 5 to 20 uA; otherwise no value.
+* running one only if IREF (read by VIREF in spice/refbuf.sp) lies within 5 to 20 uA, in LP
+* 3 to 12 uA; otherwise no value.
 
 *---- Include ----
 .include ../spice/refbuf.sp

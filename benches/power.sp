@@ -1,8 +1,8 @@
 * power: AVDD current of the whole IP (bias reference and core), PD low, from a transient
 * AVDD ramps from 0 in 1 us, every node starting at 0 (uic); idd_ua is the average AVDD
-* current over 35 to 40 us. Valid only if the IP runs (|VOUT - VIN| < 10 mV, IREF of the
-* reference's output device XMOUT within 5 to 20 uA) and the current has settled (the
-* averages over 30 to 35 us and 35 to 40 us agree within 0.5%).
+* current over 35 to 40 us. Valid only if the IP runs (|VOUT - VIN| < 10 mV, IREF read by
+* VIREF within 5 to 20 uA, in LP 3 to 12 uA) and the current has settled (the averages
+* over 30 to 35 us and 35 to 40 us agree within 0.5%).
 
 *---- Include ----
 .include ../spice/refbuf.sp

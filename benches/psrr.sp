@@ -3,7 +3,7 @@
 * Then AC 1 on a 0 V source that drives the IP's AVSS pin alone (VREF, the load and the
 * source resistance stay on ground): avss_rej = -20 log10 |v(vout)/v(avss)|.
 * Valid only if the operating point is the running one: |VOUT - VIN| < 10 mV and IREF
-* (the current of the reference's output device XMOUT) within 5 to 20 uA.
+* (read by VIREF in spice/refbuf.sp) within 5 to 20 uA, in LP 3 to 12 uA.
 
 *---- Include ----
 .include ../spice/refbuf.sp

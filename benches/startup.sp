@@ -23,7 +23,7 @@ XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 
 * ---- Probe ----
-* IREF: PSP's ids of the PMOS XMOUT is positive when it sources current into IREF.
+* IREF is read by VIREF in spice/refbuf.sp, positive into the core.
 * XMSU, the reference's start-up device, is an NMOS; a missing device is an ngspice error,
 * which voids the run.
 .save v(vout) v(vin) i(vdd) i(v.xdut.viref) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]

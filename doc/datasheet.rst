@@ -10,19 +10,27 @@ a 3.0 to 3.6 V analog supply, -40 to 85 C. A two-stage Miller amplifier in unity
 CDAC. Its nulling resistor is a triode sg13_hv NMOS whose gate a replica bias sets, so that Rz
 tracks 1/gm6 across corners.
 
+The buffer has two modes. In normal mode it draws 221.8 uA at tt; in low-power mode (LP high) the
+reference's current falls to 0.61 of its normal value and half of the second stage's and the
+replica's sources are opened, so that it draws 89.7 uA at tt and settles the kick in at most
+198 ns. Every limit of the specification holds in both modes at every locked corner (section 4).
+The controller picks the mode from its lp input; a change while running drops ready until the
+buffer has recovered (section 7).
+
 The IP has four parts. The analog buffer (spice/refbuf.sp) holds the bias reference refbuf_ibias, a
 schematic, and the core refbuf_core, drawn from the kit's PCells by layout/refbuf_core.py and
-simulated after extraction. The power-down controller refbuf_ctrl (rtl/refbuf_ctrl.sv) runs on the
-1.2 V logic supply DVDD and is placed and routed with the kit's standard cells. The level shifter
-refbuf_ls (spice/refbuf_ls.sp) carries the controller's run signal to the buffer's PD pin at AVDD.
-The real-number model refbuf_rnm (model/refbuf_rnm.sv) stands in for the buffer in the chip's
-simulations.
+simulated after extraction. The power-down and mode controller refbuf_ctrl (rtl/refbuf_ctrl.sv)
+runs on the 1.2 V logic supply DVDD and is placed and routed with the kit's standard cells. Two
+instances of the level shifter refbuf_ls (spice/refbuf_ls.sp) carry the controller's run and
+lp_run to the buffer's PD and LP pins at AVDD. The real-number model refbuf_rnm
+(model/refbuf_rnm.sv) stands in for the buffer in the chip's simulations.
 
 2. Pins
 -------
 
-The IP's pins are listed below. run and PD are internal: the controller's run drives the level
-shifter's IN, and its OUT is the buffer's PD.
+The IP's pins are listed below. run, lp_run, PD and LP are internal: the controller's run and
+lp_run drive the IN of one level shifter each; the first one's OUT is the buffer's PD and the
+second one's OUTB its LP.
 
 .. list-table::
    :header-rows: 1
@@ -73,28 +81,43 @@ shifter's IN, and its OUT is the buffer's PD.
      - in
      - DVDD logic, high = run the buffer
      - asynchronous; raised only once AVDD is in range (section 8)
+   * - lp
+     - refbuf_ctrl
+     - in
+     - DVDD logic, high = low-power mode
+     - asynchronous; synchronised, may change while running (section 7)
    * - ready
      - refbuf_ctrl
      - out
      - DVDD logic, high = VOUT settled
-     - N clock cycles after run rises
+     - N (normal) or N_LP (LP) clock cycles after run rises; N_CHANGE after lp_run changes
    * - run
-     - refbuf_ctrl to refbuf_ls IN
+     - refbuf_ctrl to the first refbuf_ls IN
      - internal
      - DVDD logic, high = run
      -
+   * - lp_run
+     - refbuf_ctrl to the second refbuf_ls IN
+     - internal
+     - DVDD logic, high = low-power mode
+     - low while run is low
    * - PD
-     - refbuf_ls OUT to refbuf
+     - first refbuf_ls OUT to refbuf
      - internal
      - AVDD logic, high = power-down
      - 0 or AVDD
+   * - LP
+     - second refbuf_ls OUTB to refbuf
+     - internal
+     - AVDD logic, high = low-power mode
+     - 0 or AVDD; low without DVDD, when PD holds the buffer off
 
 3. Operating conditions
 -----------------------
 
 Unless a table says otherwise, VIN is 1.2 V through 10 kOhm of rppd, VOUT carries 5 pF of
-cap_cmim, and PD is low. The locked corners are listed below. DVDD is the logic supply of the
-controller and the level shifter's input side.
+cap_cmim, PD is low, and LP is low (normal mode). The locked corners are listed below. DVDD is the
+logic supply of the controller and the level shifters' input side.
 
 .. list-table::
    :header-rows: 1
@@ -136,248 +159,40 @@ gives each order and what the buffer does in it.
 4. Figures by corner
 --------------------
 
-Every figure below comes from ``make test`` on 2026-12-25, that is ``signoff run
-signoff/refbuf.toml`` (SIGNOFF PASS), with refbuf_core extracted (C only) from build/gds/refbuf_core.gds.
-The source column says what was simulated. "extracted" is the extracted core with refbuf_ibias as
-its schematic; "schematic" is refbuf_ibias alone; the level shifter is always its schematic, and
-"gates" is the controller's routed gate netlist on the kit's standard-cell SPICE, without the
-wiring's parasitics. The model's own figures are in section 9, the controller's timing in
-section 7.
+Every figure of this section comes from one run, called "the refbuf run" in this datasheet:
+``signoff run signoff/refbuf.toml`` on 2026-12-25 at commit 6a87dfc, after ``make gds``, which
+ended with 55 of 55 rows passed. refbuf_core was simulated extracted (C only) from
+build/gds/refbuf_core.gds, refbuf_ibias and the level shifters as their schematics, and the
+controller, where it acts, as its routed gate-level Verilog in d_cosim (Icarus) or, in the case
+without DVDD, as its gate netlist on the kit's standard-cell SPICE, without the wiring's
+parasitics. Each row is named as in signoff/refbuf.toml, where its bench and figure stand. A row
+ending in _lp is the same bench with LP high; its limit is the row's own. The model's own figures
+are in section 9, the controller's timing in section 7, noise in section 16 and load range in
+section 17.
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
 
-   * - Figure (bench)
-     - Source
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - settle_ns (kick), worse of both kicks
-     - extracted
-     - <= 400
-     - 77.1
-     - 92.9
-     - 100.6
-     - 61.3
-   * - psrr100k_db (psrr)
-     - extracted
-     - >= 30
-     - 95.5
-     - 93.7
-     - 92.2
-     - 97.4
-   * - psrr1m_db (psrr), stretch
-     - extracted
-     - >= 20
-     - 57.8
-     - 56.3
-     - 55.1
-     - 59.5
-   * - pm_deg (loop)
-     - extracted
-     - >= 55
-     - 75.49
-     - 76.18
-     - 77.70
-     - 73.96
-   * - ugf_mhz (loop)
-     - extracted
-     - >= 5
-     - 9.46
-     - 8.43
-     - 7.52
-     - 11.10
-   * - gain_db (loop)
-     - extracted
-     - >= 66
-     - 88.8
-     - 90.1
-     - 88.5
-     - 87.4
-   * - idd_ua (power)
-     - extracted
-     - <= 400 at tt
-     - 222
-     -
-     -
-     -
-   * - worst_err_mv (conversion)
-     - extracted
-     - <= 0.6 at tt
-     - 0 as printed
-     -
-     -
-     -
-   * - ready_us (startup), 1 us / 100 us ramp
-     - extracted
-     - <= 20
-     - 1.37 / 0.00
-     - 1.74 / 0.00
-     - 2.02 / 0.00
-     - 1.11 / 0.00
-   * - settle_err_pct (model)
-     - model against extracted
-     - <= 15
-     - 8.67
-     - 9.54
-     - 8.22
-     - 8.08
-   * - slew_up_vus (model), own row
-     - model fitted to extracted
-     - >= 7
-     - 12.90
-     - 8.69
-     - 12.32
-     - 19.80
-   * - slew_down_vus (model), own row
-     - model fitted to extracted
-     - >= 7
-     - 12.40
-     - 8.88
-     - 12.01
-     - 16.68
-   * - avss_rej100k_db (psrr), own row
-     - extracted
-     - >= 30
-     - 39.7
-     - 38.7
-     - 37.6
-     - 41.1
-   * - n1_total_ff (n1_cap), own row
-     - extracted
-     - <= 250
-     - 187.3
-     - 184.1
-     - 182.1
-     - 192.2
-   * - n1_wiring_ff (n1_cap), own row
-     - extracted
-     - <= 30
-     - 23.0
-     - 23.0
-     - 23.0
-     - 23.0
-   * - ready_us (wake), own row
-     - extracted
-     - <= 2.667
-     - 1.52
-     - 1.90
-     - 2.10
-     - 1.23
-   * - istart_pct (startup), own row
-     - extracted
-     - <= 1
-     - 2.0e-27 / 2.0e-27
-     - 9.7e-37 / 9.7e-37
-     - 1.2e-23 / 1.2e-23
-     - 2.4e-22 / 2.4e-22
-   * - iref_ua (startup), own row
-     - extracted
-     - 5 to 20
-     - 10.08 / 10.08
-     - 7.75 / 7.75
-     - 10.16 / 10.16
-     - 13.23 / 13.23
-   * - idd_pd_ua (pdown), own row, in nA
-     - extracted
-     - <= 1000 nA
-     - 0.50
-     - 0.15
-     - 0.72
-     - 3.09
-   * - wake_us (ibias), own row
-     - schematic
-     - <= 10
-     - 1.48
-     - 1.84
-     - 2.07
-     - 1.21
-   * - compl_pct (ibias_out), own row
-     - schematic
-     - <= 1
-     - 0.0022
-     - 0.0022
-     - 0.0026
-     - 0.0043
-   * - ls_delay_ns (ls), own row
-     - schematic shifter, extracted core
-     - <= 5
-     - 1.00
-     - 1.44
-     - 1.73
-     - 0.85
-   * - ls_idd_ua (ls), own row
-     - schematic shifter, extracted core
-     - <= 0.2
-     - 0.061
-     - 0.062
-     - 0.036
-     - 0.063
-   * - ls_default_pct (ls), own row, 1 us / 100 us ramp
-     - schematic shifter, extracted core
-     - >= 90
-     - 99.99 / 100.00
-     - 99.99 / 100.00
-     - 99.98 / 100.00
-     - 99.99 / 100.00
-   * - idd_nodvdd_ua (nodvdd), own row, in nA, 1 us / 100 us ramp
-     - gates, shifter, extracted core
-     - <= 1000 nA
-     - 0.16 / 0.13
-     - 0.10 / 0.06
-     - 0.32 / 0.26
-     - 2.76 / 2.74
-   * - ready_margin_us (wake_logic), own row
-     - gates, shifter, extracted core
-     - >= 0
-     - 2.53
-     - 2.14
-     - 1.95
-     - 2.80
-   * - failures (ctrl)
-     - RTL and model, Icarus
-     - 0
-     - 0
-     -
-     -
-     -
-   * - setup_slack_ns (flow), slow and fast Liberty
-     - routed gates
-     - >= 0
-     - 14.81
-     -
-     -
-     -
-   * - hold_slack_ns (flow), slow and fast Liberty
-     - routed gates
-     - >= 0
-     - 0.141
-     -
-     -
-     -
-   * - violations (flow)
-     - routed gates
-     - 0
-     - 0
-     -
-     -
-     -
+The startup rows count ready_us from the end of the AVDD ramp; each cell gives the 1 us ramp, then
+the 100 us ramp. A 0 after the 100 us ramp means that VOUT and the supply current were already
+within their bands before the ramp ended. The buffer is then ready 64 to 81 us (LP 58 to 73 us)
+after the ramp's start, while AVDD is still rising; the bench prints this time from the ramp's
+start as ready_from_start_us (2.05 to 3.04 us after the 1 us ramp, LP 2.28 to 3.25 us). The iref
+and startup_device rows give the same two ramps in each cell; pd_current, pd_nodvdd and ls_idd
+are in uA, so that 0.00268 is 2.68 nA.
 
-The startup row's ready_us counts from the end of the AVDD ramp. A 0 after the 100 us ramp means
-that VOUT and the supply current were already within their bands before the ramp ended. The buffer
-is then ready 64 to 81 us after the ramp's start, while AVDD is still rising; the bench prints this
-time from the ramp's start as ready_from_start_us (2.11 to 3.02 us after the 1 us ramp, 64.1 to
-80.6 us after the 100 us ramp).
+The conversion error prints as 0 at the end of every 400 ns trial in both modes, since the kick has
+settled by about 200 ns at the latest. ngspice's ``meas`` keeps about 7 significant digits, so the
+bench resolves 1 uV at 1.2 V, well under the 0.6 mV limit.
 
-The conversion error prints as 0 at the end of every 400 ns trial, since the kick has settled by
-about 100 ns. ngspice's ``meas`` keeps about 7 significant digits, so the bench resolves 1 uV at
-1.2 V, well under the 0.6 mV limit.
+The rows ready_margin, change_up_margin and change_down_margin come from one whole-circuit record
+per mode (section 7); each cell gives the record that starts in normal mode, then the one that
+starts in LP. lp_change_up and lp_change_down come from one record that changes the mode both
+ways. The rows psrr_1m and psrr_1m_lp are stretch rows. pm_mismatch gives the range of its 20
+samples (section 5).
 
-AVSS rejection at 1 MHz is printed but has no row: 21.2, 18.8, 17.8 and 19.8 dB at tt, ss_cold,
-ss_hot and ff_hot. The flow's hold slack of 0.141 ns is the fast corner's; at the slow corner it is
-0.431 ns.
+AVSS rejection at 1 MHz is printed but has no row: 19.8, 18.8, 17.8 and 21.2 dB at tt, ss_cold,
+ss_hot and ff_hot (LP 17.2, 16.2, 15.1 and 18.6 dB). The flow's hold slack of 0.134 ns is the fast
+Liberty corner's; at the slow corner it is 0.416 ns.
 
 At tt the extracted core's operating point with PD high does not converge directly, and ngspice
 falls back to a transient operating point (signoff notes it for the wake bench). The wake figure
@@ -386,7 +201,7 @@ there starts from that powered-down state.
 5. Mismatch
 -----------
 
-The offset and phase-margin rows draw fixed-seed mismatch samples in the same run.
+The offset and phase-margin rows draw fixed-seed mismatch samples in the refbuf run.
 
 .. list-table::
    :header-rows: 1
@@ -399,21 +214,32 @@ The offset and phase-margin rows draw fixed-seed mismatch samples in the same ru
    * - offset (vos_mv)
      - 40
      - tt
-     - mean -0.53 mV, sigma 1.61 mV, mean +- 3 sigma -5.37 to +4.31 mV
+     - mean -0.29 mV, sigma 1.60 mV, mean +- 3 sigma -5.09 to +4.52 mV
+     - within +-9 mV
+   * - offset_lp (vos_mv), LP
+     - 40
+     - tt
+     - mean -0.53 mV, sigma 1.59 mV, mean +- 3 sigma -5.28 to +4.23 mV
      - within +-9 mV
    * - pm_mismatch (pm_deg), own row
      - 20
      - ff_hot
-     - 73.40 to 74.17 deg
+     - 73.6 to 74.3 deg
      - >= 55 in every sample
+
+The mean and sigma were worked out from the 40 printed samples of each row; signoff prints the
+two 3 sigma bounds. The nominal offset without mismatch is 0.003 mV in normal mode and -0.23 mV
+in LP at tt (section 9, vos_mv).
 
 6. Schematic against extracted
 ------------------------------
 
-The same benches were run on the schematic netlists (no wire loads) with
-`signoff sim signoff/refbuf.toml kick loop psrr --corner tt,ss_cold,ss_hot,ff_hot --schematic
---samples 0`, 2026-12-25. The layout costs at most 0.2 deg of phase margin and 0.3% of UGF,
-against targets of 3 deg and 10%.
+The same benches were run on the schematic netlists (no wire loads) in both modes with
+``signoff sim signoff/refbuf.toml kick loop psrr --corner tt,ss_cold,ss_hot,ff_hot --at lp=0,1
+--schematic --samples 0 -j 4 --out build/lead/schematic``, 2026-12-25, at the refbuf run's
+commit; the extracted figures are the refbuf run's. The layout costs at most 0.48 deg of phase
+margin and 0.6% of UGF (LP at ff_hot), against targets of 3 deg and 10%. Each cell gives normal
+mode, then LP.
 
 .. list-table::
    :header-rows: 1
@@ -426,74 +252,151 @@ against targets of 3 deg and 10%.
      - ff_hot
    * - settle_ns
      - schematic
-     - 77.5
-     - 93.3
-     - 101.0
-     - 61.5
+     - | 77.7
+       | LP 148.3
+     - | 93.5
+       | LP 198.7
+     - | 101.4
+       | LP 180.2
+     - | 61.7
+       | LP 110.3
    * - settle_ns
      - extracted
-     - 77.1
-     - 92.9
-     - 100.6
-     - 61.3
+     - | 77.3
+       | LP 147.5
+     - | 92.9
+       | LP 197.7
+     - | 101.0
+       | LP 179.4
+     - | 61.5
+       | LP 109.7
    * - pm_deg
      - schematic
-     - 75.66
-     - 76.38
-     - 77.90
-     - 74.10
+     - | 75.78
+       | LP 74.86
+     - | 76.49
+       | LP 76.14
+     - | 78.00
+       | LP 76.63
+     - | 74.23
+       | LP 73.03
    * - pm_deg
      - extracted
-     - 75.49
-     - 76.18
-     - 77.70
-     - 73.96
+     - | 75.48
+       | LP 74.39
+     - | 76.18
+       | LP 75.66
+     - | 77.69
+       | LP 76.16
+     - | 73.93
+       | LP 72.57
    * - ugf_mhz
      - schematic
-     - 9.487
-     - 8.452
-     - 7.540
-     - 11.133
+     - | 9.486
+       | LP 6.882
+     - | 8.463
+       | LP 6.160
+     - | 7.524
+       | LP 5.437
+     - | 11.118
+       | LP 8.048
    * - ugf_mhz
      - extracted
-     - 9.464
-     - 8.432
-     - 7.523
-     - 11.105
+     - | 9.449
+       | LP 6.847
+     - | 8.432
+       | LP 6.131
+     - | 7.498
+       | LP 5.413
+     - | 11.072
+       | LP 8.003
    * - psrr100k_db
      - schematic
-     - 95.9
-     - 94.1
-     - 92.6
-     - 97.8
+     - | 87.3
+       | LP 91.9
+     - | 85.8
+       | LP 90.1
+     - | 84.3
+       | LP 88.7
+     - | 89.0
+       | LP 93.5
    * - psrr100k_db
      - extracted
-     - 95.5
-     - 93.7
-     - 92.2
-     - 97.4
+     - | 87.0
+       | LP 91.2
+     - | 85.6
+       | LP 89.4
+     - | 84.0
+       | LP 88.0
+     - | 88.8
+       | LP 92.9
 
-N1, the first stage's output, carries 23.0 fF of extracted wiring (budget 30 fF) and 182 to 192 fF
-in all (budget 250 fF), most of it M6's gate (128 fF at tt). The whole core's extracted wiring
-capacitance (refbuf_core.wiring_fF) is 593 fF.
+N1, the first stage's output, carries 23.1 fF of extracted wiring (budget 30 fF) and 182 to 192 fF
+in all (budget 250 fF), most of it M6's gate (128 fF at tt); rows n1_wiring and n1_cap of the
+refbuf run, normal mode. The whole core's extracted wiring
+capacitance (refbuf_core.wiring_fF, core run of section 11) is 685.6 fF.
 
-7. Power-down controller
-------------------------
+7. Power-down and mode controller
+---------------------------------
 
-refbuf_ctrl sequences the buffer's wake-up. A two-flop synchroniser takes en into the clock domain,
-and run rises at the second rising clock edge after en. A counter then counts N clock cycles and
-raises ready. While en or rst_n is low, the synchroniser and the counter are cleared at once, run
-and ready are low, and the level shifter holds the buffer in power-down. A glitch on en therefore
+refbuf_ctrl sequences the buffer's wake-up and its mode. A two-flop synchroniser takes en into the
+clock domain, and run rises at the second rising clock edge after en. lp passes through a
+two-flop synchroniser of its own, clocked at the same edges, so that lp_run reaches the level
+shifter with run when the buffer wakes in LP. A counter then counts N clock cycles (N_LP in LP)
+and raises ready. A change of lp while running reaches lp_run two edges later; at that edge ready
+falls and the counter counts N_CHANGE cycles before it rises again, the same in both directions.
+While en or rst_n is low, the synchronisers and the counter are cleared at once, run, lp_run and
+ready are low, and the level shifters hold the buffer in power-down. A glitch on en therefore
 restarts the whole wake. run is low out of reset.
 
-The count must cover the slowest wake with margin at the fastest clock:
+Each count must cover the slowest time that it waits for, with margin, at the fastest clock:
 
-    N >= 1.5 x t_wake x f_clk
+    N_x >= 1.5 x t_x,worst x f_clk
 
-t_wake is the worst wake.ready_us of the extracted buffer, 2.10 us at ss_hot (section 4), and
-f_clk is the stated maximum clock, 50 MHz. This asks for N >= 158, and N = 200 is used. The
-project's wake row is held to N / (1.5 x 50 MHz) = 2.667 us, so a slower wake fails the sign-off
-before it can outrun the count. At a slower clock the count lasts longer and the margin grows.
+with f_clk the stated maximum clock, 50 MHz. The worst times are the refbuf run's, on the extracted
+core (section 4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count
+     - Covers
+     - Worst time
+     - 1.5 x t x 50 MHz
+     - Used
+     - Row held to N / (1.5 x 50 MHz)
+   * - N
+     - wake in normal mode (wake)
+     - 2.22 us, ss_hot
+     - 166
+     - 200
+     - wake <= 2.667 us
+   * - N_LP
+     - wake in LP (wake_lp)
+     - 2.48 us, ss_cold
+     - 186
+     - 240
+     - wake_lp <= 3.2 us
+   * - N_CHANGE
+     - mode change while running, either direction (lp_change_up, lp_change_down)
+     - 0.48 us, normal to LP at tt
+     - 36
+     - 75
+     - lp_change_up, lp_change_down <= 1.0 us
+
+Each row is held to the time that its count covers at 50 MHz with the margin of 1.5, so a slower
+wake or recovery fails the sign-off before it can outrun the count. At a slower clock the counts
+last longer and the margin grows. N_CHANGE = 75 holds more than twice the margin that the formula
+asks for, which leaves the mode-change rows room at 1.0 us.
+
+The whole circuit acting (benches/wake_logic.sp, rows ready_margin, change_up_margin and
+change_down_margin) wakes the buffer in one mode at 2.0037 us, changes the mode at 10.5 us and
+changes it back at 15.5 us, with the controller's routed gate-level Verilog in d_cosim, the two
+level shifters, the reference and the extracted core, a 50 MHz clock at every corner. Each margin
+is ready's rise less VOUT's last exit from its 0.6 mV band; a negative margin, or a ready that is
+high within 0.2 us after a span's start, fails the row. In the refbuf run ready rose 4.02 us after
+en in normal mode and 4.82 us in LP, and 1.52 us after each change of lp; the margins were 1.85 us
+or more for the wake and 1.18 us or more for a change (section 4).
 
 The controller's timing is given below, for the clock at 50 MHz.
 
@@ -510,12 +413,18 @@ The controller's timing is given below, for the clock at 50 MHz.
      - 2 rising clock edges (20 to 40 ns)
      - ctrl bench
    * - run rise to ready rise
-     - N = 200 clock cycles (4.0 us)
+     - N = 200 clock cycles (4.0 us), in LP N_LP = 240 (4.8 us)
      - ctrl bench; whole-circuit wake
    * - en rise to ready rise
-     - 4.02 us
+     - 4.02 us, in LP 4.82 us
      - wake_logic bench, every corner
-   * - en or rst_n low to run and ready low
+   * - lp edge to ready low
+     - 2 rising clock edges (20 to 40 ns), as lp_run moves
+     - ctrl bench; wake_logic bench
+   * - lp edge to ready rise
+     - 1.52 us (N_CHANGE = 75 cycles after lp_run moves)
+     - wake_logic bench, every corner
+   * - en or rst_n low to run, lp_run and ready low
      - asynchronous clear; the RTL bench checks run and ready low 1 ns after it
      - ctrl bench
    * - en low pulse that restarts the wake
@@ -524,17 +433,23 @@ The controller's timing is given below, for the clock at 50 MHz.
 
 The ctrl bench (benches/ctrl.tcl with benches/ctrl_tb.sv, Icarus) runs the RTL around two instances
 of the model, one woken by run and one awake from the start as the settled value. It starts with
-rst_n and en unknown, then checks reset with en unknown, a wake, en dropped mid-count, a 3 ns glitch
-on en once ready and mid-count, and reset mid-count, all at 50 MHz. It fails on a ready that rises
-before the model's VOUT is within 0.6 mV of its settled value, on a run or ready at a wrong clock
-edge, and on any unknown output once reset is applied. The model's wake in this bench is the whole
-worst wake of the transistors, 2.10 us, so its VOUT settles later than the extracted buffer's at
-any corner.
+rst_n, en and lp unknown, then checks reset with en unknown, a wake, en dropped mid-count, a 3 ns
+glitch on en once ready and mid-count, reset mid-count, a change from normal to LP and back, a wake
+in LP, en dropped mid-count in LP, a change during the wake, a change during a change and a short
+pulse on lp, all at 50 MHz. It fails on a ready that rises before the model's VOUT is within 0.6 mV
+of its settled value, on a ready that is high inside a mode change's recovery, on a run, lp_run or
+ready at a wrong clock edge, and on any unknown output once reset is applied. The model carries
+the worst wake of the transistors in each mode (2.22 us, 2.49 us in LP) and the worst recovery
+after a change (0.41 us from LP to normal, 0.49 us into LP), so its VOUT settles later than the
+extracted buffer's at any corner. In the refbuf run it printed no failure; ready rose 4.03 us
+after the wake began (4.84 us in LP) and 1.53 to 1.55 us after each change.
 
 The controller is synthesised and routed by the kit's stock OpenROAD flow (flow/flow.tcl, platform
-ihp-sg13g2, slow and fast Liberty corners, 5% derate). ``make flow``, 2026-12-25, gave the
-figures below; the kit's KLayout DRC was run on the routed GDS without the global density rules,
-which judge a chip after its fill and were not run on this block.
+ihp-sg13g2, slow and fast Liberty corners, 5% derate). The flow bench of the refbuf run ran the
+flow afresh and gave the figures below; the kit's KLayout DRC was run on the routed GDS without
+the global density rules, which judge a chip after its fill and were not run on this block. The
+bench found 0 lines of difference between its fresh gate netlists (Verilog and SPICE) and the ones
+committed in flow/ (row netlist_diff), which the other benches simulate.
 
 .. list-table::
    :header-rows: 1
@@ -542,28 +457,32 @@ which judge a chip after its fill and were not run on this block.
    * - Figure
      - Value
    * - cells (synthesis, before buffering and fill)
-     - 51 cells, 947 um2, 11 flip-flops
-   * - cells in the routed gate netlist (fill left out)
-     - 62
+     - 53 cells, 1056 um2, 13 flip-flops
+   * - cell instances in the routed gate netlist (fill left out)
+     - 65
    * - worst setup slack, slow / fast
-     - 14.81 / 15.41 ns
+     - 14.75 / 15.39 ns
    * - worst hold slack, slow / fast
-     - 0.431 / 0.141 ns
-   * - routing and DRC violations left
+     - 0.416 / 0.134 ns
+   * - routing, antenna and DRC violations left
      - 0
 
 8. Level shifter and supply order
 ---------------------------------
 
-refbuf_ls turns run at DVDD into PD at AVDD, with PD high while run is low. A low input means
-either "off" or "no DVDD", and both give power-down. The input pair (sg13_hv NMOS, gates at DVDD)
-sets a cross-coupled PMOS latch. While DVDD is absent, three long PMOS devices in series pull the
-latch's power-down side up from AVDD, and the latch holds power-down with no static current. The
-pull is overridden by the input while running, where it draws about 60 nA. Its figures at the four
-corners are in section 4, rows ls_delay, ls_idd and ls_default.
+refbuf_ls turns run at DVDD into PD at AVDD, with PD high while run is low; a second instance turns
+lp_run into LP, taken from its OUTB, so that LP is low while lp_run is low or DVDD is absent. A low
+input means either "off" or "no DVDD", and both give power-down. The input pair (sg13_hv NMOS, gates
+at DVDD) sets a cross-coupled PMOS latch. While DVDD is absent, three long PMOS devices in series
+pull the latch's power-down side up from AVDD, and the latch holds power-down with no static
+current. The pull is overridden by the input while running, where it draws about 60 nA. Its figures
+at the four corners are in section 4, rows ls_delay, ls_idd and ls_default; the bench drives the
+shifter that carries run.
 
 The same bench was run at seven crossings of the ranges outside the locked corners
-(``signoff sim benches/crossings.toml ls nodvdd``, 2026-12-25, corners of benches/crossings.toml).
+(``signoff sim benches/crossings.toml ls nodvdd``, 2026-12-25, corners of benches/crossings.toml),
+on the buffer as it stood before its low-power mode; the shifter has not changed since, and this
+run was not repeated with the LP circuit.
 The slowest edge took 2.12 ns and the largest static current was 0.093 uA, both at ss, -40 C,
 AVDD 3.6 V and DVDD 1.08 V, where the ratio of the two supplies is largest. PD stayed at 99.98% of
 AVDD or more without DVDD, and the whole circuit drew at most 2.8 nA with DVDD at 0.
@@ -586,28 +505,29 @@ cannot see AVDD. The cases below were simulated on the extracted buffer with the
      - PD back at 100% of AVDD within 10 us
      - ls bench, four corners
    * - both up, then en
-     - normal wake; VOUT settles 1.22 to 2.07 us after en and ready rises 4.02 us after en, 1.95 us
-       or more after VOUT
+     - normal wake; VOUT settles 1.28 to 2.17 us after en (LP 1.45 to 2.52 us) and ready rises
+       4.02 us after en (LP 4.82 us), 1.85 us or more after VOUT
      - wake_logic bench, four corners
 
 Two further orders are not simulated by any bench in the repository, so this datasheet gives no
-figure for them: DVDD first with run low and AVDD ramping afterwards, and AVDD rising after en, which
-is not allowed: the controller counts from en, so ready may then rise before VOUT has settled.
+figure for them: DVDD first with run low and AVDD ramping afterwards, and AVDD rising after en,
+which is not allowed: the controller counts from en, so ready may then rise before VOUT has settled.
 
-While DVDD itself ramps slowly with run high, the shifter leaves power-down as DVDD passes 0.75 V
-(ff_hot) to 0.90 V (ss_cold) and returns to it below 0.32 to 0.61 V. Near the switching point it
-draws 0.2 to 0.45 mA from AVDD for a short time. In use run is low until rst_n is released, after
-DVDD is up, so this does not occur.
+No bench of the repository ramps DVDD slowly while run is high, so no threshold or current is
+given for that case. Near its switching point the shifter's input pair and latch conduct at once,
+as in any such shifter; in use run is low until rst_n is released, after DVDD is up, so the case
+does not arise.
 
 9. Real-number model
 --------------------
 
 refbuf_rnm is a real-number SystemVerilog model of the buffer for the chip's simulations (Icarus).
 Its ports are real ``vin`` (V), real ``iload`` (the current drawn from VOUT by the CDAC, A, positive
-out of VOUT), logic ``pd`` (high or unknown = power-down) and real ``vout`` (V). It steps every
-0.1 ns.
+out of VOUT), logic ``pd`` (high or unknown = power-down), logic ``lp`` (high = low-power mode,
+unknown = power-down) and real ``vout`` (V). It steps every 0.1 ns.
 
-The model is the two-stage amplifier itself, reduced to its elements:
+The model is the two-stage amplifier itself, reduced to its elements, with one set of parameters
+per mode:
 
 - The first stage steers its tail current, i1 = I_tail tanh(gm1 vd / I_tail), with I_tail = SR Cc
   in each direction, so its slew rate is I_tail / Cc.
@@ -616,205 +536,93 @@ The model is the two-stage amplifier itself, reduced to its elements:
 - The second stage is M6 in square law at I6 with output conductance go into CL, and ``iload``
   is drawn from the same node.
 
-The elements come from the fitted figures: gm1 = 2 pi GBW Cc, gm6 = 2 pi p2 CL, A2 = gm6 / go and
-A0 = gm1 gm6 / (g1 go), where g1 is N1's conductance to AVSS. The slew parameters are trimmed
-until the model's own VIN step shows the transistors' slopes, so they lie above the slopes that the
-step measures. The offset is added to vin. When pd falls, the amplifier stays off for
-bias_wake_us while VOUT floats on CL, and then runs from the state it finds. In power-down VOUT is
-pulled to AVSS through 100 kOhm.
+The elements come from the parameters: gm1 = 2 pi GBW Cc, gm6 = 2 pi p2 CL, A2 = gm6 / go and
+A0 = gm1 gm6 / (g1 go), where g1 is N1's conductance to AVSS. The offset is added to vin. When pd
+falls, the amplifier stays off for the mode's bias wake-up time while VOUT floats on CL, and then
+runs from the state it finds. In power-down VOUT is pulled to AVSS through 100 kOhm. A change of
+lp while running restarts the loop at the new mode's operating point and adds an excursion of
+10 mV that decays through the 0.6 mV band exactly at the mode's measured recovery time
+(change_up_us from LP to normal, change_down_us into LP), so a ready that the controller raises
+inside a recovery is seen in the model as in the transistors.
 
-The model bench (benches/model.tcl, a command bench) fits these parameters at each corner from the
-extracted buffer: the loop's gain and phase up to twice the crossing, a VIN step from 1.2 to 0.7 V
-and back for the slew rates, and the wake after PD falls. It then replays the kick bench's 1 pF kick
-on the model, with the kick capacitor's charge through ``iload`` and its capacitance left on VOUT,
-and compares the settling time with the transistors' at the same corner. The table below gives the
-fitted parameters and the agreement at each corner, from the run of section 4.
+The model bench (benches/model.tcl, a command bench) derives the parameters at each corner and in
+each mode from the extracted buffer, by the model's own equations and not by a search over the
+loop's curve: the loop deck measures A0, A2 (from N1), the crossing, the phase margin and Cc,
+and CL is the measured load; with the zero left out (Rz = 1/gm6 within 1e-9), gm6 is the larger
+root of a quadratic that the crossing and the phase margin give, and gm1 follows in closed form.
+The slew limits come from the slope of a VIN step from 1.2 to 0.7 V and back, and I6 from the
+recharge rate after the kick's droop, each as the one root of a monotonic equation, found by
+bisection. The bench then replays the kick bench's 1 pF kick on the model, with the kick
+capacitor's charge through ``iload`` and its capacitance left on VOUT, and compares the settling
+time with the transistors' at the same corner (rows model and model_lp). The table below is from
+the model bench of the refbuf run; each cell gives normal mode, then LP.
 
-.. list-table::
-   :header-rows: 1
+.. include:: model_table.rst
 
-   * - Parameter or figure (printed name)
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - loop DC gain A0, dB (a0_db)
-     - 89.3
-     - 90.5
-     - 88.9
-     - 87.9
-   * - second-stage gain A2, dB (a2_db)
-     - 40.8
-     - 40.9
-     - 40.6
-     - 40.5
-   * - GBW, MHz (gbw_mhz)
-     - 9.57
-     - 8.55
-     - 7.59
-     - 11.22
-   * - second pole p2, MHz (p2_mhz)
-     - 31.6
-     - 27.0
-     - 25.5
-     - 37.4
-   * - zero, MHz (zero_mhz)
-     - 443
-     - 169
-     - 125
-     - -879
-   * - Cc, pF (cc_pf)
-     - 1.503
-     - 1.652
-     - 1.653
-     - 1.353
-   * - CL, pF (cl_pf)
-     - 4.334
-     - 4.764
-     - 4.751
-     - 3.928
-   * - slew limit rising, V/us (slew_up_vus)
-     - 12.90
-     - 8.69
-     - 12.32
-     - 19.80
-   * - slew limit falling, V/us (slew_down_vus)
-     - 12.40
-     - 8.88
-     - 12.01
-     - 16.68
-   * - second-stage current I6, uA (i6_ua)
-     - 120.9
-     - 93.0
-     - 122.0
-     - 158.7
-   * - offset, nominal, mV (vos_mv)
-     - 0.0027
-     - -0.0035
-     - 0.0194
-     - 0.0002
-   * - bias wake-up after PD falls, us (bias_wake_us)
-     - 1.401
-     - 1.730
-     - 1.966
-     - 1.149
-   * - rms residual of the loop fit (fit_rms)
-     - 0.025
-     - 0.023
-     - 0.023
-     - 0.028
-   * - model loop UGF, MHz (ugf_mhz)
-     - 9.11
-     - 8.12
-     - 7.24
-     - 10.68
-   * - model loop phase margin, deg (pm_deg)
-     - 75.3
-     - 76.2
-     - 77.6
-     - 73.5
-   * - transistors, VIN step slope rising, V/us (transistor_slew_up_vus)
-     - 11.41
-     - 8.15
-     - 10.17
-     - 16.03
-   * - transistors, VIN step slope falling, V/us (transistor_slew_down_vus)
-     - 11.23
-     - 8.42
-     - 10.10
-     - 14.57
-   * - transistors, kick settling, ns (transistor_settle_ns)
-     - 77.3
-     - 93.1
-     - 100.8
-     - 61.3
-   * - model, kick settling, ns (model_settle_ns)
-     - 70.6
-     - 84.2
-     - 92.5
-     - 56.4
-   * - settling error at 0.3 mV, % (settle_err_03_pct)
-     - 9.80
-     - 10.82
-     - 9.52
-     - 13.61
-   * - settling error at 0.6 mV, % (row model) (settle_err_pct)
-     - 8.67
-     - 9.54
-     - 8.22
-     - 8.08
-   * - settling error at 1.2 mV, % (settle_err_12_pct)
-     - 7.60
-     - 8.33
-     - 7.11
-     - 7.38
-   * - transistors, wake, us (transistor_wake_us)
-     - 1.537
-     - 1.917
-     - 2.132
-     - 1.258
-   * - model, wake, us (wake_us)
-     - 1.537
-     - 1.917
-     - 2.132
-     - 1.258
-
-The model settles the kick 7 to 10% earlier than the transistors at every corner, and the errors
-at the 0.3 and 1.2 mV bands lie on either side of the row's, so no overshoot lobe grazes the 0.6 mV
-band. Cc is not fitted: it is the cap_cmim of Cc's drawn size as the loop deck measures it at the
-corner (1.50 pF at tt, 1.65 pF with wcs passives). CL starts from the measured load and is fitted
-with the loop's other parameters; it ends 3.9 to 4.8 pF, below the 5 pF that VOUT carries, so the
-model's CL is a fitted figure and not the physical load. The loop is fitted up to twice its crossing, so a zero above about 100 MHz is weakly
-determined by it; at ff_hot the fit puts the zero at 879 MHz on the other side of the axis, which
-changes the loop in the fitted range by less than the fit's residual. The model's nominal offset
-is the systematic one; an offset of the mismatch spread in section 5 is set through the parameter
-vos_mv. The transistors' wake in the model bench, 2.132 us at ss_hot, reads the crossing at a
-sample and lies 0.034 us above the wake bench's 2.098 us.
+The model's settling lies within 3.0 to 10.6% of the transistors' at every corner in both modes:
+earlier everywhere but at ff_hot in LP, where it is 10.6% later. The errors at the 0.3 and 1.2 mV
+bands stay within 5.1 points of the row's, so no overshoot lobe grazes the 0.6 mV band. The model's
+crossing and phase margin equal the transistors' by construction. Cc is not fitted: it is the
+cap_cmim of Cc's drawn size as the loop deck measures it at the corner (1.50 pF at tt, 1.65 pF with
+wcs passives). I6 from the recharge rate is 0.61 to 0.79 of M7's units times IREF in normal mode and
+0.83 to 0.89 in LP (the document "Design failures", section 5, gives why the model takes the
+recharge's current). The model's nominal offset is the systematic one; an offset of the mismatch
+spread in section 5 is set through the parameter vos_mv. The defaults in model/refbuf_rnm.sv are the
+tt fit of each mode, with the worst corner's wake and recovery times.
 
 10. Long record on the model
 ----------------------------
 
 ``make long_record`` (outside CI) converts every code of a 10-bit SAR ramp on the model, with the
-parameters fitted at ss_hot, two 1 pF kick capacitors taking turns as in the conversion bench, and
-the reference error read 1 ns before each of the 10240 decisions. Its run of 2026-12-25 converted
-all 1024 codes correctly, with no decision flipped against the settled VOUT. The worst reference
-error at a decision was 9.4e-13 V, the numerical floor of the model, and the slowest kick settled in
-92.6 ns. The model carries no slow tail (the recovery of INP through the source resistance, a
-thermal tail, switch charge injection), so the record does not show one; the conversion row holds
-those on the transistors at tt. The whole record is in the document "donau-refbuf long record:
-SAR ramp on the model", sections 2 to 5.
+normal mode's parameters fitted at ss_hot, two 1 pF kick capacitors taking turns as in the
+conversion bench, and the reference error read 1 ns before each of the 10240 decisions. Its run
+of 2026-12-25 at commit 6a87dfc converted all 1024 codes correctly, with no decision flipped
+against the settled VOUT. The worst reference error at a decision was 1.2e-13 V, the numerical
+floor of the model, and the slowest kick settled in 98.1 ns. The model carries no slow tail (the
+recovery of INP through the source resistance, a thermal tail, switch charge injection), so the
+record does not show one; the conversion rows hold those on the transistors at tt. The record was
+not run in LP. The whole record is in the document "donau-refbuf long record: SAR ramp on the
+model", sections 2 to 5.
 
 11. Layout
 ----------
 
-The core measures 180 x 89 um (16,094 um2 by signoff's area figure) and is drawn by
+The core measures 180 x 93 um (16,670 um2 by signoff's area figure) and is drawn by
 layout/refbuf_core.py from the kit's SG13_dev PCells. From the bottom, the rows hold the NMOS
 devices on a substrate tie strip, a routing channel, the input pair in its own well on S, a second
 channel and the PMOS devices between two well tie strips; Cc sits to the right, the decoupling caps
 on the left. The pair is drawn on a common centroid in one row (dummy, M1, M2, M2, M1, dummy), the
 mirror load interdigitated with dummies (dummy, M3, M4, M4, M3, dummy), with M6, MZ, MR2 and MR1
-beside them.
+beside them. M7 and the replica source are drawn in two halves each in the PMOS row, with the LP
+switches SL and SR beside them; LP runs on Metal2 in the second channel and is labelled there.
 
-``signoff run signoff/refbuf_core.toml``, 2026-12-25: DRC clean in the kit's deck, LVS match (41
-devices, 23 nets), extraction, and loop_core (the core alone, IREF from a 10 uA source through 10
-kOhm of rppd) with pm 74.6 deg at ff_hot, the least of the four corners. The project's own measure
-(``make rules``, layout/rule_check.py) finds no LU.b violation, the farthest N+ point 11.6 um from a
-substrate tie, and no space beside a wide line under its limit.
+``signoff run signoff/refbuf_core.toml``, 2026-12-25, at the refbuf run's commit: DRC clean in the
+kit's deck, LVS match (39 devices, 8 ports; parallel devices count as one), extraction (685.6 fF
+of wiring capacitance), and loop_core (the core alone, IREF from a 10 uA source through 10 kOhm of
+rppd) with pm 74.6 deg at ff_hot, the least of the four corners. The run ends SIGNOFF OPEN on its
+two 'tool:' rows only (section 19). The project's own measure (``make rules``, layout/rule_check.py,
+same day) finds no LU.b violation, the farthest N+ point 11.6 um from a substrate tie, and no space
+beside a wide line under its limit.
 
 .. image:: plots/layout.png
    :alt: drawn core
 
-Made by ``make plots`` (layout/plot_core.py) from the GDS of the same day.
+Made by ``make plots`` (layout/plot_core.py) on 2026-12-25 from the GDS that the layout script
+draws at the refbuf run's commit (the script has not changed since the plot was made).
 
 12. The bias reference alone (refbuf_ibias)
 -------------------------------------------
 
-The reference is a beta multiplier, K = 4, with R0 rppd 2/74 um (about 9.6 kOhm), so that
-I = 1/(2 beta1 R0^2) and gm(MN1) = 1/R0. Both branches are cascoded with resistor-biased cascode
-gates. The start-up device XMSU fires while NB is low and is reverse-biased once the reference
-runs. Bench ibias drives IREF into an NMOS diode after a 1 us AVDD ramp, holds PD high for 10 us and
-releases it; ibias_out sweeps the IREF pin from 0.6 to 1.9 V and steps AVDD. The table is from the
-run of section 4, on the schematic.
+The reference is a beta multiplier, K = 4, with R0 rppd 2/73.5 um in normal mode (about 9.5 kOhm
+with its switch), so that I = 1/(2 beta1 R0^2) and gm(MN1) = 1/R0. Both branches are cascoded with
+resistor-biased cascode gates. In LP a switch opens beside each of three further rppd segments: R0
+grows by 28.5 um, and RN and RC, which bias the cascodes, grow with it so that MN1, MN2, MP1 and
+MP2 stay saturated at the lower current. The reference runs in moderate inversion, so R0 1.39 times
+longer gives 0.61 of the current and not the 0.52 of square law; the segments were sized by
+simulation. The start-up device XMSU fires while NB is low and is reverse-biased once the
+reference runs. Bench ibias drives IREF into an NMOS diode after a 1 us AVDD ramp, holds PD high
+for 10 us and releases it; ibias_out sweeps the IREF pin from 0.6 to 1.9 V and steps AVDD. The
+table is from the refbuf run, on the schematic; each cell gives normal mode, then LP.
 
 .. list-table::
    :header-rows: 1
@@ -825,40 +633,58 @@ run of section 4, on the schematic.
      - ss_hot
      - ff_hot
    * - IREF (uA)
-     - 10.08
-     - 7.75
-     - 10.16
-     - 13.23
+     - 10.06 / 6.15
+     - 7.75 / 4.71
+     - 10.12 / 6.21
+     - 13.18 / 8.04
    * - ready after the ramp (us)
-     - 1.34
-     - 1.71
-     - 1.97
-     - 1.08
+     - 1.36 / 1.51
+     - 1.74 / 1.90
+     - 1.99 / 2.19
+     - 1.04 / 1.22
    * - restart after PD (us)
-     - 1.48
-     - 1.84
-     - 2.07
-     - 1.21
+     - 1.56 / 1.66
+     - 1.94 / 2.05
+     - 2.19 / 2.30
+     - 1.29 / 1.37
    * - AVDD current in PD (nA)
-     - 0.67
-     - 0.43
-     - 0.82
-     - 1.48
+     - 0.68 / 0.68
+     - 0.43 / 0.43
+     - 0.83 / 0.83
+     - 1.49 / 1.52
    * - IREF change per volt of AVDD, DC / 100 kHz (%/V)
-     - 0.10 / 0.91
-     - 0.12 / 1.20
-     - 0.07 / 0.92
-     - 0.16 / 0.70
+     - 0.29 / 2.92, LP 0.20 / 1.87
+     - 0.28 / 3.72, LP 0.15 / 2.47
+     - 0.41 / 2.86, LP 0.10 / 1.85
+     - 0.36 / 2.32, LP 0.48 / 1.50
+
+Each mode switch is a MOS device in series with or beside an rppd segment; its on-resistance
+share of the resistance it sits in, printed by the sat bench of the schematic run (section 14),
+is at most 3.6% (XSRC at ss_hot). The supply rejection of IREF at 100 kHz is three times what it was
+before the mode switches were added (0.91 %/V at tt), and remains small beside the buffer's own
+rejection rows (section 4).
 
 13. Plots
 ---------
 
-These plots were made by ``make plots`` (doc/plots/make_plots.py and layout/plot_core.py),
-2026-12-25, from benches kick, loop and psrr at the four locked corners and offset's 40 samples at
-tt, with the core extracted.
+These plots were made by ``make plots`` (doc/plots/make_plots.py and layout/plot_core.py) on
+2026-12-25, from benches kick, loop and psrr at the four locked corners in both modes, offset's 40
+samples at tt and noise in both modes, with the core extracted. The circuit has not changed since;
+each plot's footer names the run folder that made it.
 
 .. image:: plots/kick.png
    :alt: kick recovery
+
+The first panel shows the whole of kick 1, the 1 pF capacitor discharged to AVSS. VOUT droops by
+about 175 mV, and once the loop has pulled it back it overshoots by 46 to 54 mV in normal mode and
+71 to 98 mV in LP (overshoot_mv of the kick bench, refbuf run) before it settles inside 0.6 mV. The
+droop drives the pair hard to one side and pulls N1 down, so that M6, the NMOS second stage, nearly
+cuts off and M7's current alone recharges VOUT (the recharge rate of section 9). N1 has to come back
+up through Cc before M6 takes M7's current again, and until it has, VOUT rises past its level. In LP
+the first stage's slew limit is about 5 V/us against 12 V/us in normal mode, so N1 comes back later
+and the overshoot is larger. The overshoot is part of the settling that the settle rows judge, and
+the 0.6 mV band is reached in 101 ns at the slowest corner in normal mode and 198 ns in LP. The
+second and third panels show both kicks near the band.
 
 .. image:: plots/loop.png
    :alt: loop gain and phase
@@ -869,33 +695,304 @@ tt, with the core extracted.
 .. image:: plots/offset.png
    :alt: offset histogram
 
-The layout plot is in section 11.
+.. image:: plots/noise.png
+   :alt: output noise density
+
+The layout plot is in section 11, the noise plot is explained in section 16.
 
 14. Sizes and sensitivities
 ---------------------------
 
 The hand analysis below was checked against the tt runs.
 
-- UGF = gm1 / (2 pi Cc): gm1 93 uS at 10 uA a side (simulated), Cc 1.5 pF: 9.9 MHz by hand, 9.46 MHz
+- UGF = gm1 / (2 pi Cc): gm1 93 uS at 10 uA a side (simulated), Cc 1.5 pF: 9.9 MHz by hand, 9.45 MHz
   simulated. Cc +10% lowers UGF by 9%; with Cc = 2 pF the ideal-current runs gave 5.5 MHz at ss_hot.
+  In LP the tail falls to about 12 uA and UGF to 6.85 MHz at tt and 5.41 MHz at ss_hot, the least
+  of any row; a quarter of the tail would have given about 3.8 MHz there, below the 5 MHz limit.
 - Second pole p2 = gm6 / CL: gm6 0.92 mS (simulated), CL 5 pF: 29 MHz. Rz = 1/(uCox (W/L)Z Vov,Z)
   puts the zero on p2 at Rz gm6 = 1 + CL/Cc = 4.3. (W/L)Z 3.3 is a simulated choice. In design-time
   runs of the core with an ideal 10 uA in place of refbuf_ibias (not part of CI), (W/L)Z 4.0 lowered
   the margin at tt by 3.8 deg and 2.7 raised it by 4.6 deg, with UGF moving by under 5%.
 - The third pole p3 = 1 / (2 pi Rz C1), with Rz near 4.7 kOhm and C1 = N1's 187 fF, lies near
-  180 MHz at tt by hand, which is why the extracted margin stays within 0.2 deg of the schematic's.
-- MZ's overdrive VGS - VT is 431 mV at ss_cold and 625 mV at ff_hot (`signoff run
-  signoff/refbuf_schematic.toml`, sat bench, same day), above the 0.3 V that keeps MZ from
-  saturating on a kick. The least saturation margin of the signal-path MOS is 116 mV (ss_cold).
-- Supply current 222 uA at tt: reference about 31 uA (with the 10 uA IREF it sources), the core's two
-  PMOS bias branches 20 uA, tail 20 uA, replica 30 uA, second stage 120 uA (design split).
+  180 MHz at tt by hand, which is why the extracted margin stays within 0.5 deg of the schematic's.
+- The replica's source is halved with M7 in LP, so MR1 stays at M6's current density and Rz follows
+  1/gm6 into the new mode: Rz doubles (4.7 to 9.4 kOhm at tt) while Rz gm6 moves only from 4.39 to
+  4.16.
 
-15. Open items
+The schematic configuration (``signoff run signoff/refbuf_schematic.toml``, 2026-12-25, at the
+refbuf run's commit, rows saturation, saturation_lp and rz_gm6) reads the operating points of the
+schematic netlist, reference included; each cell gives normal mode, then LP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (printed name)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - least saturation margin of the signal-path MOS, mV (sat_margin_mv; >= 50)
+     - 113.6 / 73.5
+     - 103.5 / 68.7
+     - 115.3 / 70.8
+     - 118.9 / 83.7
+   * - Rz gm6 (rzgm6; 3.47 to 5.2)
+     - 4.39 / 4.16
+     - 4.33 / 4.23
+     - 4.44 / 4.12
+     - 4.44 / 4.12
+   * - Rz, kOhm (rz_kohm)
+     - 4.73 / 9.35
+     - 5.00 / 10.23
+     - 5.47 / 10.55
+     - 4.44 / 8.57
+   * - MZ's overdrive VGS - VT, mV (mz_vov_mv)
+     - 516 / 294
+     - 431 / 248
+     - 578 / 324
+     - 624 / 353
+   * - on-switch share, XSR0 / XSRN / XSRC, % (sw_*_pct), normal mode
+     - 2.07 / 0.98 / 2.63
+     - 1.66 / 0.90 / 3.18
+     - 2.56 / 1.39 / 3.59
+     - 2.44 / 1.09 / 2.35
+   * - off-switch leakage share, largest, % (sw_*_leak_pct), LP
+     - 8.5e-7
+     - 9.5e-10
+     - 1.5e-5
+     - 1.8e-4
+
+An on-switch's share is its on-resistance over the segment that it shorts; an off switch's share
+is the part of the branch current that leaks past its open segment. MZ's overdrive was chosen above
+0.3 V in normal mode so that MZ stays in triode on a kick; in LP it is 248 to 353 mV, below that
+guide at ss_cold and tt. The LP rows settle_lp and pm_lp are met all the same, with the larger
+overshoot of section 13; no row holds the guide itself.
+
+Supply current 221.8 uA at tt in normal mode: by the design split, the reference about 31 uA (with
+the 10 uA IREF it sources), the core's two PMOS bias branches 20 uA, tail 20 uA, replica 30 uA and
+second stage 120 uA. In LP the same split scales with IREF's 0.61, and the replica and second stage
+lose half of their units besides: by that split about 19, 12, 12, 9 and 37 uA, 89 uA in all,
+against the 89.7 uA simulated.
+
+15. Low-power mode
+------------------
+
+LP is an AVDD-level pin, high for low-power mode, driven by the second level shifter from the
+controller's lp_run. It changes three things:
+
+- The reference's current falls to 0.61 of its normal value (section 12): IREF 6.15 uA at tt
+  against 10.06 uA. Every current mirrored from IREF falls with it, the tail included: the tail
+  stays two units, about 12 uA at tt, so that UGF stays above the locked 5 MHz at ss_hot (5.41 MHz,
+  row ugf_lp) and the AVSS rejection at 100 kHz above 30 dB (35.0 dB at ss_hot).
+- M7, the second stage's current source, is drawn as two halves of six units; a PMOS switch (XSL)
+  in series with half B's cascode opens in LP, leaving six units.
+- The replica source that biases MZ is split the same way (XSR), so that MR1 stays at M6's current
+  density and Rz keeps tracking 1/gm6 in both modes.
+
+Supply current at tt (rows power and power_lp) is 221.8 uA in normal mode and 89.7 uA in LP,
+within the 100 uA of power_lp; the aim of 80 uA is not met. Every row of the specification has an
+LP twin in signoff/refbuf.toml at the same corners and on the extracted core, and all of them are
+met (section 4). The table below sets the main figures of both modes side by side at the worst
+corner of each row, from the refbuf run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Normal
+     - LP
+     - Limit
+   * - supply current at tt, uA (power)
+     - 221.8
+     - 89.7
+     - <= 400; LP <= 100
+   * - kick settling, worst corner, ns (settle)
+     - 101.0 (ss_hot)
+     - 197.7 (ss_cold)
+     - <= 400
+   * - UGF, least, MHz (ugf)
+     - 7.50 (ss_hot)
+     - 5.41 (ss_hot)
+     - >= 5
+   * - phase margin, least, deg (pm)
+     - 73.9 (ff_hot)
+     - 72.6 (ff_hot)
+     - >= 55
+   * - supply rejection at 100 kHz, least, dB (psrr_100k)
+     - 84.0 (ss_hot)
+     - 88.0 (ss_hot)
+     - >= 30
+   * - AVSS rejection at 100 kHz, least, dB (avss_rej_100k)
+     - 37.6 (ss_hot)
+     - 35.0 (ss_hot)
+     - >= 30
+   * - offset, mean +- 3 sigma at tt, mV (offset)
+     - -5.09 to +4.52
+     - -5.28 to +4.23
+     - within +-9
+   * - wake after PD falls, worst, us (wake)
+     - 2.22 (ss_hot)
+     - 2.48 (ss_cold)
+     - <= 2.667; LP <= 3.2
+   * - power-down current, worst, nA (pd_current)
+     - 2.68 (ff_hot)
+     - 2.55 (ff_hot)
+     - <= 1000
+
+A change of LP while the buffer runs moves its operating point: VOUT leaves the 0.6 mV band and
+comes back as the currents settle. Bench lp_change (benches/lp_change.sp) runs the buffer in one
+mode, moves LP at 2 us and moves it back 40 us later. The recovery of each span is the time from
+the edge to VOUT's last exit from +-0.6 mV of its final value or the supply current's last exit from
++-1% of its final value, whichever is later. In the refbuf run the recovery was, at tt, ss_cold,
+ss_hot and ff_hot:
+
+- into LP (lp_change_down): 0.480, 0.292, 0.459 and 0.472 us,
+- out of LP (lp_change_up): 0.134, 0.236, 0.401 and 0.239 us,
+
+against the 1.0 us that the controller's N_CHANGE = 75 covers (section 7). The same changes with
+the controller acting are rows change_up_margin and change_down_margin.
+
+16. Output noise
+----------------
+
+Bench noise (benches/noise.sp) runs ngspice's .noise from VOUT with VIN driven by an ideal 1.2 V
+source, so that only the buffer's own noise and that of its resistors count, with the 5 pF load.
+It integrates the output density from 0.1 Hz to 100 MHz (row noise, <= 150 uVrms, own row) and
+prints the 0.1 to 10 Hz band, the spot density at 1 kHz and 100 kHz, and the share of the total
+noise power that the reference's rppd resistors give. The figures below are the refbuf run's;
+each cell gives normal mode, then LP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 0.1 Hz to 100 MHz, uVrms (vn_uvrms)
+     - 119.3 / 114.8
+     - 100.0 / 95.9
+     - 127.4 / 121.4
+     - 137.7 / 133.0
+   * - 0.1 to 10 Hz, uVrms (vn_lf_uvrms)
+     - 13.7 / 13.2
+     - 11.7 / 11.3
+     - 16.0 / 15.4
+     - 15.3 / 14.6
+   * - spot at 1 kHz, nV/rtHz (spot_1k_nv)
+     - 167 / 163
+     - 141 / 139
+     - 196 / 192
+     - 185 / 180
+   * - spot at 100 kHz, nV/rtHz (spot_100k_nv)
+     - 28.1 / 31.1
+     - 24.4 / 27.1
+     - 33.3 / 37.0
+     - 30.4 / 33.5
+   * - share of the reference's rppd, % (ref_rppd_pct)
+     - 0.21 / 0.12
+     - 0.27 / 0.15
+     - 0.26 / 0.16
+     - 0.17 / 0.10
+
+.. image:: plots/noise.png
+   :alt: output noise density
+
+Flicker noise rules below about 10 kHz, and the flat part from 10 kHz to the loop's crossing is
+thermal noise; above the crossing the loop no longer
+holds VOUT and the density falls with the load. Most of the integrated noise lies in that
+wide-band plateau, so the total follows the crossing frequency: LP, with its lower crossing, is a
+little quieter in total although its plateau is higher. The limit of 150 uVrms is met at every
+corner with 12 uVrms or more to spare. The design's aim of 100 uVrms is met only at ss_cold; it
+is an aim, not a limit of the specification. The 10-bit converter's LSB at a 1.2 V reference is
+1.17 mV, so the integrated noise is about a tenth of an LSB. The share of the reference's
+resistors is small but not zero, which shows that the bench reads them.
+
+17. Load range
+--------------
+
+The load rows run benches loop and kick in normal mode with CL = 2 pF and 10 pF of cap_cmim in
+place of the 5 pF, at every corner (rows pm_load and settle_load, own rows, each cell 2 pF / 10 pF
+in section 4). From the refbuf run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - phase margin, 2 pF / 10 pF, deg (pm_load, >= 55)
+     - 87.2 / 61.8
+     - 88.3 / 62.3
+     - 89.3 / 64.0
+     - 85.6 / 60.5
+   * - UGF, 2 pF / 10 pF, MHz
+     - 9.95 / 8.39
+     - 8.92 / 7.44
+     - 7.89 / 6.67
+     - 11.65 / 9.84
+   * - kick settling, 2 pF / 10 pF, ns (settle_load, <= 400)
+     - 96.6 / 124.8
+     - 116.6 / 144.4
+     - 122.8 / 154.9
+     - 77.2 / 105.2
+
+The buffer is specified for loads from 2 pF to 10 pF in normal mode: the least phase margin is
+60.5 deg at 10 pF and ff_hot, where the second pole gm6 / CL has moved down and Rz gm6, set for
+5 pF, no longer cancels it. A smaller load leaves the zero above the second pole and adds margin.
+Loads outside 2 to 10 pF, and the load range in LP, were not simulated, and this datasheet gives
+no figure for them.
+
+18. Kick-back into the reference source
+---------------------------------------
+
+VIN is a MOS gate, but it is not free of current: on each bit trial the step on VOUT, and so on
+the pair's other input, steers the pair and couples through the input device's gate capacitance
+onto VIN. Behind the benches' 10 kOhm of rppd the kick bench measures VIN's peak deviation
+(vin_kick_mv) and the time until VIN is back within 0.6 mV of its level (vin_recover_ns), at each
+corner of the refbuf run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - VIN's peak deviation, mV, normal / LP
+     - 96.4 / 95.3
+     - 95.5 / 94.4
+     - 88.6 / 87.7
+     - 100.7 / 100.2
+   * - VIN back within 0.6 mV, ns, normal / LP
+     - 63.9 / 118.3
+     - 74.9 / 152.5
+     - 75.4 / 136.0
+     - 54.3 / 94.1
+
+The reference source must therefore absorb a charge of about Cgs x 175 mV each trial at the pair's
+input, which shows as a step of about 100 mV behind 10 kOhm, and recover from it well inside the
+trial: VIN is back within 0.6 mV in at most 75 ns in normal mode and 153 ns in LP, while VOUT needs
+up to 101 and 198 ns. A source of lower impedance makes the step smaller in proportion (a capacitor
+on VIN would too; no bench simulates one); a source shared with other circuits sees the step, and a
+user who shares it must allow for it. The load rows show the same with 2 pF (VIN step up to 188 mV)
+and 10 pF (up to 57 mV).
+
+19. Open items
 --------------
 
 signoff/pending lists two rows, both of signoff/refbuf_core.toml. The own checks of the kit rules
 LU.b and the wide-metal spacing are a command bench that reads the GDS, and signoff refuses a
 command bench that does not read its netlist, so both rows stand open with a reason that starts
 with 'tool:'. ``make rules`` (layout/rule_check.py) runs them in CI instead and fails unless both
-counts are 0; they are 0 on the drawn core (section 11). Nothing of the specification is left
-unbuilt.
+counts are 0; they are 0 on the drawn core (section 11). Every row of the specification is met in
+both modes, and nothing of it is left unbuilt.
+
+Two aims of the design are not met; neither is a limit of the specification. Supply current in LP
+is 89.7 uA at tt against an aim of 80 uA (limit 100 uA), and output noise is 100.0 to 137.7 uVrms
+in normal mode against an aim of 100 uVrms (limit 150 uVrms). The reference and the level shifters
+are not drawn yet, so they are simulated as schematics.

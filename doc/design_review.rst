@@ -4,12 +4,14 @@ Design review
 1. Findings
 -----------
 
-Every finding of the reviews of the plan, of the first circuit and of steps 2 and 3 stands in the
-table below, with its failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. The runs are named by their command; all were made on 2026-12-25 with the
-core extracted from the GDS of that day unless the row says schematic. "refbuf run" is
-``signoff run signoff/refbuf.toml``, "core run" is ``signoff run signoff/refbuf_core.toml`` and
-"schematic run" is ``signoff run signoff/refbuf_schematic.toml``.
+Every finding of the reviews of the plan, of the first circuit, of steps 2 and 3, of the
+signed-off buffer and of steps 4 and 5 stands in the table below, with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. The runs are named
+by their command; all were made on 2026-12-25 at commit 6a87dfc with the core extracted from the
+GDS that ``make gds`` drew there, unless the row says schematic. "refbuf run" is ``signoff run
+signoff/refbuf.toml``, "core run" is ``signoff run signoff/refbuf_core.toml`` and "schematic run"
+is ``signoff run signoff/refbuf_schematic.toml``. A figure in a row is the worst over the four
+locked corners unless the row names one; "LP" gives the low-power twin's.
 
 .. list-table::
    :header-rows: 1
@@ -26,13 +28,14 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
        can break the loop there.
      - refbuf_core has an FB pin, tied to VOUT in spice/refbuf.sp; benches/loop.sp injects a
        voltage between VOUT and FB.
-     - refbuf run, rows gain, ugf, pm: gain >= 87.4 dB, ugf >= 7.52 MHz, pm >= 73.96 deg. Core
-       run, loop_core: pm >= 74.6 deg.
+     - refbuf run, rows gain, ugf, pm: gain >= 87.4 dB, ugf >= 7.50 MHz, pm >= 73.9 deg;
+       LP gain >= 88.1 dB, ugf >= 5.41 MHz, pm >= 72.6 deg. Core run, loop_core: pm >= 74.6 deg.
    * - DR-2
      - high
      - Offset at ss_hot with an unsized load mirror and per-device sigma: 3 sigma about 9.3 mV.
      - Pair 40/2 um (80 um2 a side); M3, M4 9/3 um (27 um2), W/L chosen so that VGS3 sits at VGS6.
-     - refbuf run, row offset, 40 samples at tt: mean +- 3 sigma -5.37 to +4.31 mV.
+     - refbuf run, row offset, 40 samples at tt: mean +- 3 sigma -5.09 to +4.52 mV; offset_lp
+       -5.28 to +4.23 mV.
    * - DR-3
      - medium
      - An error taken against VIN holds offset and VIN/A0, so the conversion row would miss on DC.
@@ -44,52 +47,56 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
      - PD falling at ss_cold with VZ clamped to AVSS drops Cc out of the loop; a start-up that fires
        only on the supply ramp never fires again.
      - PD pulls VZ to AVDD (MPU); releasing PD re-arms the reference's start-up; own wake row.
-     - refbuf run, own rows wake (<= 2.10 us, ss_hot, held to 2.667 us) and ibias_restart
-       (<= 2.07 us); the controller's count covers the wake (rows ctrl and ready_margin, LR-4).
+     - refbuf run, own rows wake (<= 2.22 us, ss_hot, held to 2.667 us) and ibias_restart
+       (<= 2.19 us); LP 2.48 and 2.30 us; the controller's count covers the wake (rows ctrl and ready_margin, LR-4).
    * - DR-5
      - high
      - A reference restarted to a wrong current passes startup, since a follower gives VOUT = VIN at
        almost any bias; a start-up device that never releases is not seen.
      - ready_us also waits for the AVDD current; own rows startup_device and iref.
-     - refbuf run: startup <= 2.02 us, startup_device <= 3e-22 %, iref 7.75 to 13.2 uA.
+     - refbuf run: startup <= 2.04 us (LP 2.25 us), startup_device <= 2.5e-22 %, iref 7.75 to
+       13.2 uA (LP 4.71 to 8.04 uA, in its window of 3 to 12 uA).
    * - DR-6
      - high
      - An upward kick saturates MZ near Vov_Z / (2 Rz), below the tail current, and VOUT rings.
      - MR2 at four times M6's current density (Vov_Z about 0.3 V by hand); settle_ns is the worse
        of a discharged and a 2.4 V-precharged 1 pF.
-     - refbuf run, row settle: 100.6 ns worst (ss_hot, the discharged kick), the upward kick
-       83.7 ns there. Schematic run, sat: mz_vov_mv 431 mV (ss_cold) to 625 mV (ff_hot).
+     - refbuf run, row settle: 101.0 ns worst (ss_hot, the discharged kick), the upward kick
+       84.0 ns there; settle_lp 197.7 ns (ss_cold). Schematic run, sat: mz_vov_mv 431 mV
+       (ss_cold) to 624 mV (ff_hot), LP 248 to 353 mV (below the 0.3 V guide; datasheet
+       section 14).
    * - DR-7
      - medium
      - pm at ff_hot for a 3 sigma part: Rz moves about 18% and costs about 5 deg.
      - MZ, MR2 and MR1 >= 10 um2 each; own row pm_mismatch.
-     - refbuf run, pm_mismatch, 20 samples at ff_hot: 73.40 to 74.17 deg.
+     - refbuf run, pm_mismatch, 20 samples at ff_hot: 73.6 to 74.3 deg.
    * - DR-8
      - high
      - ugf at ss_hot with a 20 um2 pair: about 4 MHz.
      - Pair W/L 20 (40/2 um); its simulated gm/Id is 9.3, so Cc is 1.5 pF.
-     - refbuf run, row ugf: 7.52 MHz at ss_hot.
+     - refbuf run, row ugf: 7.50 MHz at ss_hot; ugf_lp 5.41 MHz there.
    * - DR-9
      - medium
      - Settling with a large source resistance: INP recovers through Rs, 100 kOhm adds about 140 ns.
      - The datasheet asks Rs C_INP <= 10 ns (Rs <= 40 kOhm); every bench feeds VIN through 10 kOhm
        of rppd.
-     - refbuf run, row settle, which includes INP's recovery: 100.6 ns worst.
+     - refbuf run, row settle, which includes INP's recovery: 101.0 ns worst.
    * - DR-10
      - medium
      - Settling from a one-pole estimate ignores the envelope's 0.71 wu decay at 55 deg.
      - Settling is measured in a transient with the real kick.
-     - refbuf run, row settle: 61.3 to 100.6 ns.
+     - refbuf run, row settle: 61.5 to 101.0 ns; settle_lp 109.7 to 197.7 ns.
    * - DR-11
      - medium
      - M6 at L = 2 um puts about 500 fF on N1 and costs about 7 deg.
      - M6 40/1 um; N1 budget 250 fF with 30 fF of wiring, held by own rows.
-     - refbuf run, n1_cap 182 to 192 fF and n1_wiring 23.0 fF; pm >= 73.96 deg.
+     - refbuf run, n1_cap 182 to 192 fF and n1_wiring 23.1 fF; pm >= 73.9 deg.
    * - SR-1
      - high
      - PD pulls VZ to AVDD across the replica's two diodes: 120 uA at tt, 166 uA at ff_hot.
      - MSW, a PMOS opened by PD, in series with MR2's drain; own row pd_current; planted fault.
-     - refbuf run: pd_current <= 3.1 nA; fault replica_switch_always_on caught (166 uA at ff_hot).
+     - refbuf run: pd_current <= 2.7 nA (LP 2.6 nA); fault replica_switch_always_on caught
+       (166 uA at ff_hot).
    * - SR-2
      - high
      - A reference that never starts leaves VOUT and the supply current at their final values, and
@@ -103,13 +110,14 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
      - model/refbuf_rnm.sv has a real input ``iload`` (A, positive out of VOUT), integrated on its
        load capacitance. benches/model.tcl replays the kick bench's 1 pF kick on the model through
        that input and compares it with the transistors' kick at the same corner.
-     - refbuf run, row model: settle_err_pct 8.08 to 9.54% (limit 15%) at the four corners.
+     - refbuf run, row model: settle_err_pct 3.0 to 5.4% (limit 15%) at the four corners;
+       model_lp 8.0 to 10.6%.
    * - SR-4
      - high
      - A model that wakes at once lets a controller with too short a count pass.
-     - The model carries the bias wake time (bias_wake_us, fitted per corner; 1.966 us at ss_hot);
-       the ctrl bench runs the model with the whole worst wake, 2.10 us. rtl/refbuf_ctrl.sv counts
-       N = 200 cycles at the stated maximum of 50 MHz, N >= 1.5 x 2.10 us x 50 MHz = 158, and the
+     - The model carries the bias wake time (bias_wake_us, fitted per corner; 2.081 us at ss_hot);
+       the ctrl bench runs the model with the whole worst wake, 2.22 us. rtl/refbuf_ctrl.sv counts
+       N = 200 cycles at the stated maximum of 50 MHz, N >= 1.5 x 2.22 us x 50 MHz = 166, and the
        bench fails a ready that rises before the model's VOUT is within 0.6 mV.
      - refbuf run, row ctrl: 0 failures; fault ctrl_count_short (N = 100) fails it with 5
        failures.
@@ -124,24 +132,25 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
        no longer has.
      - Rows built on device probes moved to signoff/refbuf_schematic.toml (DC only), as LR-2; a
        device that cannot be read withholds the figure.
-     - Schematic run, row saturation: 116 mV (ss_cold). Measurement tests, Sat cases.
+     - Schematic run, row saturation: 103.5 mV (ss_cold); saturation_lp 68.7 mV (ss_cold).
+       Measurement tests, Sat cases.
    * - RV-3
      - medium
      - AVSS rejection is only the loop gain, and nothing holds it.
      - Own row avss_rej_100k >= 30 dB, every corner, extracted; 1 MHz printed.
-     - refbuf run: 37.6 dB at ss_hot; 1 MHz 17.8 dB there.
+     - refbuf run: 37.6 dB at ss_hot; 1 MHz 17.8 dB there. avss_rej_100k_lp 35.0 dB at ss_hot.
    * - RV-4
      - medium
      - N1's budget has no figure, so the extracted margin could pass while the budget is spent.
      - benches/n1_cap.tcl reads N1's wiring from the extracted netlist and adds each device's
        capacitance at N1; own rows n1_cap (<= 250 fF) and n1_wiring (<= 30 fF).
-     - refbuf run: 182 to 192 fF, wiring 23.0 fF. ``tclsh tests/test_n1_cap.tcl``: 32 cases.
+     - refbuf run: 182 to 192 fF, wiring 23.1 fF. ``tclsh tests/test_n1_cap.tcl``: 34 cases.
    * - RV-5
      - low
      - Scripts are Python while the specification prefers Tcl.
      - The measurement tests run under tclsh and tcltest with every case kept; new scripts are Tcl
        where the tool allows; the README names the KLayout scripts and the plot script and why.
-     - ``tclsh tests/test_measures.tcl``: 129 cases.
+     - ``tclsh tests/test_measures.tcl``: 197 cases.
    * - RV-6
      - low
      - Files open with summaries of ports and behaviour, and the docs string facts with dashes.
@@ -172,25 +181,136 @@ core extracted from the GDS of that day unless the row says schematic. "refbuf r
      - spice/refbuf_ls.sp: a weak pull of three long PMOS devices sets the latch to power-down
        while DVDD is absent, and the input overrides it. The datasheet states the supply order (en
        only once AVDD is in range) with the case of AVDD rising after en.
-     - refbuf run, rows ls_default (PD >= 99.98% of AVDD without DVDD, 1 us and 100 us ramps) and
-       pd_nodvdd (whole circuit with DVDD at 0, at most 2.8 nA), four corners; fault
+     - refbuf run, rows ls_default (PD at 100% of AVDD to four digits without DVDD, 1 us and
+       100 us ramps) and pd_nodvdd (whole circuit with DVDD at 0, at most 2.5 nA), four corners; fault
        ls_pull_on_run_side fails ls_default.
    * - LR-4
      - medium
      - The ctrl row at tt alone passes a count too short for ss_hot.
      - The own wake row is held to N / (1.5 x 50 MHz) = 2.667 us with N = 200. benches/wake_logic.sp
-       wakes the whole circuit (the controller's routed gates at DVDD, the level shifter, the
-       reference and the extracted core) at every corner, with a 50 MHz clock through 1 kOhm.
-     - refbuf run, row wake: at most 2.098 us (ss_hot); row ready_margin: ready 1.95 us (ss_hot)
-       to 2.80 us (ff_hot) after VOUT's last exit from the 0.6 mV band.
+       wakes the whole circuit (the controller's routed gate-level Verilog in d_cosim, the level
+       shifters, the reference and the extracted core) at every corner, with a 50 MHz clock.
+     - refbuf run, row wake: at most 2.22 us (ss_hot); row ready_margin: ready 1.85 us (ss_hot)
+       to 2.74 us (ff_hot) after VOUT's last exit from the 0.6 mV band, LP 2.31 to 3.38 us.
    * - LR-5
      - medium
      - A last exit jumps where an overshoot lobe grazes the band; a model replayed into 5 pF moves p2
        by 17%.
      - The model bench replays the kick with the 1 pF left connected (its charge through iload,
        its capacitance on VOUT) and prints the error at 0.3 and 1.2 mV beside the 0.6 mV row.
-     - refbuf run, bench model: error at 0.3 / 0.6 / 1.2 mV 9.5 to 13.6 / 8.1 to 9.5 / 7.1 to
-       8.3% over the four corners; the neighbours agree, so no lobe grazes the band.
+     - refbuf run, bench model: error at 0.3 / 0.6 / 1.2 mV 1.9 to 10.4 / 3.0 to 5.4 / 3.8 to
+       5.4% over the four corners, LP 7.7 to 10.1 / 8.0 to 10.6 / 7.6 to 11.5%; the neighbours
+       stay within 5.1 points of the row, so no lobe grazes the band.
+   * - SB-1
+     - medium
+     - 166 generated files under build/ were committed, although .gitignore names build/; a clone
+       started with stale run folders.
+     - Removed from the index; generated files that stay (flow/refbuf_ctrl_final.v,
+       flow/refbuf_ctrl_gates.spice, doc/results.rst, doc/model_table.rst) sit beside their
+       generators and say so in their first lines.
+     - ``git ls-files build`` lists nothing at commit 6a87dfc.
+   * - SB-2
+     - medium
+     - ``make`` with no target built only the GDS; the README promises kick and loop at tt.
+     - ``all`` is the Makefile's default goal: make gds, then kick and loop at tt.
+     - ``make`` on a clean clone, as the README gives it (the CI record in the README names the
+       clone that ran it).
+   * - SB-3
+     - medium
+     - The refbuf run after ``make gds`` alone failed five rows that read build/flow, which only
+       ``make flow`` wrote; after an RTL edit, signoff signed off the old netlist's figures.
+     - The flow bench runs the flow itself. The gate netlists that the analog benches simulate are
+       committed in flow/ as generated files beside flow/flow.tcl, and the flow bench prints how many
+       of their lines differ from its fresh run: own row netlist_diff at 0.
+     - refbuf run after ``make gds`` alone: setup_slack 14.75 ns, hold_slack 0.134 ns,
+       route_violations 0, netlist_diff 0 lines. ``tclsh tests/test_flow.tcl``: diff_known and the
+       bench cases, 21 in all.
+   * - SB-4
+     - medium
+     - Kick-back: each trial's step couples through the pair onto VIN, which behind 10 kOhm jumps
+       89 to 96 mV and is 0.6 mV off for 60 to 75 ns; the datasheet called VIN a MOS gate.
+     - The kick bench prints VIN's peak deviation (vin_kick_mv) and its recovery to 0.6 mV
+       (vin_recover_ns); datasheet section 18 states what the source must absorb.
+     - refbuf run, bench kick: 88.6 to 100.7 mV and 54.3 to 75.4 ns, LP 87.7 to 100.2 mV and 94.1
+       to 152.5 ns. Measurement test Kick.test_missing_vin_gives_no_kick_back_figure.
+   * - SB-5
+     - low
+     - Two supply-order figures of the datasheet came from decks outside the repository.
+     - Both went, with the slow-DVDD-ramp figures that had no bench either; datasheet section 8
+       says that no bench simulates those orders and gives no figure for them.
+     - Read: datasheet section 8 cites only the ls, nodvdd and wake_logic benches.
+   * - SB-6
+     - low
+     - doc/failures.rst gave the power-down current as 0.6 to 6.1 nA; the signed-off run read 0.50
+       to 3.09 nA.
+     - The note says that its figure describes the first, all-schematic circuit, and gives the
+       extracted figure beside it.
+     - Read: "Design failures", section 1, refbuf_replica note.
+   * - SB-7
+     - low
+     - After the downward kick VOUT overshoots by about 46 mV (ss_hot), and no document said so.
+     - The kick bench prints overshoot_mv; the kick plot's full-scale panel shows it per corner and
+       mode, and datasheet section 13 explains it (M6 nearly cut off while N1 recovers through Cc).
+     - refbuf run, bench kick: 46 to 54 mV, LP 71 to 98 mV. Measurement tests
+       Kick.test_overshoot_after_the_low, test_overshoot_is_kick_1s_own,
+       test_overshoot_needs_a_recovered_kick.
+   * - SB-8
+     - low
+     - benches/model.tcl was 1,200 lines with its own complex arithmetic, linear solver and
+       least-squares fit.
+     - The bench derives the loop parameters from the measured A0, A2, crossing, margin, Cc and CL
+       by the model's own pole-zero equations, gm6 as the root of a quadratic; only the slew
+       limits and I6 are found by bisection of a monotonic equation. 1,074 lines now.
+     - refbuf run, rows model and model_lp (3.0 to 5.4%, 8.0 to 10.6%); the model's crossing and
+       margin equal the transistors'. ``tclsh tests/test_model.tcl``: 43 cases.
+   * - PR-1
+     - high
+     - Nine benches judged that the buffer runs from IREF read by a device probe inside
+       refbuf_ibias, which an extracted reference renumbers; in LP, IREF fell below their 5 uA floor.
+     - VIREF, a 0 V source on the IREF net in spice/refbuf.sp, reads IREF for every bench; the
+       window is 5 to 20 uA in normal mode and 3 to 12 uA in LP (2.5 to 12 uA in noise). The
+       operating-point rows stay in the schematic configuration. startup and ibias still read the
+       start-up device XMSU by its probe (rows startup_device and the ibias rows); that holds only
+       while the reference is a schematic.
+     - refbuf run: every LP row passed with IREF 4.71 to 8.04 uA. Measurement tests, the
+       iref_window_follows_the_mode, lp_window and iref_low/high cases of each bench.
+   * - PR-2
+     - high
+     - R0 doubled alone: IREF at ff_hot fell to 0.35 of its value and MN2, MP2 left saturation.
+     - R0 grows by 1.39 times for 0.61 of the current; RN and RC switch with it (XSRN, XSRC beside
+       XSR0), each segment sized by simulation; the sat rows cover LP and the reference's mirrors;
+       each switch's share is printed.
+     - Schematic run: saturation_lp 68.7 mV (ss_cold), shares of the on switches 0.90 to 3.59%,
+       off leakage at most 1.8e-4%. Measurement tests Sat.test_switch_shares_known,
+       test_switch_leak_in_lp, test_missing_switch_gives_no_share.
+   * - PR-3
+     - medium
+     - A quarter of the tail gave about 3.8 MHz at ss_hot, below 5 MHz; nothing held LP.
+     - The tail stays two units of the scaled IREF, about 12 uA; every locked row has an LP twin;
+       planted fault tail_switched_in_lp (a quarter of the tail in LP).
+     - refbuf run: ugf_lp 5.41 MHz, avss_rej_100k_lp 35.0 dB (ss_hot); fault tail_switched_in_lp
+       caught by ugf_lp (3.46 MHz at ss_hot).
+   * - PR-4
+     - medium
+     - After a change from LP the controller counted N, and a row held to N_lp / 75 MHz passed a
+       ready that rose inside the recovery; the model changed mode at once.
+     - One count N_CHANGE = 75 for a change either way, >= 1.5 x 0.48 us x 50 MHz = 36; N_LP = 240
+       for the LP wake; each recovery its own row held to its count / 75 MHz; the model carries
+       the recovery times, and the ctrl bench fails a ready inside one. Planted fault
+       ctrl_change_keeps_ready.
+     - refbuf run: lp_change_up <= 0.401 us, lp_change_down <= 0.480 us (limit 1.0 us), wake_lp
+       <= 2.48 us (limit 3.2 us), ctrl 0 failures; fault ctrl_change_keeps_ready caught by ctrl
+       (155 failures).
+   * - PR-5
+     - medium
+     - The whole-circuit wake on transistor-level gates cost about one minute per simulated
+       microsecond, and the LP runs would have taken CI to 25 to 32 min on 8 cores.
+     - Every whole-circuit run with DVDD present (wake_logic) runs the routed gate-level Verilog
+       in d_cosim (benches/cosim.tcl); transistor-level gates stay only in nodvdd, where DVDD is 0.
+       The wake into LP and both changes run at every corner with rows that fail an early ready.
+     - refbuf run: ready_margin, change_up_margin, change_down_margin >= 1.18 us at every corner
+       and in both starting modes; the whole run took 622 s on 8 cores. CI times on 8 and 2 cores:
+       README.
 
 2. Noted, not faults
 --------------------

@@ -156,6 +156,15 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - flow/flow_bench.tcl read reports left by an earlier run of other RTL as if they were this RTL's.
   Fix: the bench refuses reports older than any of the flow's inputs (tests/test_flow.tcl,
   bench_stale).
+- benches/wake_logic.sp with the routed controller in d_cosim, first run at ff_hot: the transient
+  stopped with "timestep too small" where lp_run rises alone. The output bridge (dac_bridge) drove
+  the level shifter's input with 0.3 ns edges. Fix: 1 ns edges on the bridge (a comment in the deck
+  says why); all four corners finish. Why the steeper edge stalls only there was not found.
+- benches/model.tcl, first fit in low-power mode: the model settled 12 to 17 % short of the
+  transistors. Cause: I6, M7's current in the model, was taken as its units times IREF (12 x IREF, 6
+  x IREF in LP), while the kick's recharge shows 0.69 of that at tt, 0.88 in LP. Fix: the bench
+  finds I6 by bisection as the current that gives the model the transistors' recharge rate (from 0.7
+  to 0.3 of the first kick's droop); model_lp came within 11 % at every corner.
 
 6. Continuous integration
 -------------------------

@@ -6,8 +6,8 @@ donau-refbuf long record: SAR ramp on the model
 
 The long record converts every code of a 10-bit SAR ramp on the real-number model refbuf_rnm
 (model/refbuf_rnm.sv) in Icarus, with the model's parameters fitted to the transistors at the
-worst corner, ss_hot. ss_hot has the slowest kick recovery on the transistors (100.8 ns) and the
-longest wake. The record is too long for CI and is a make target whose results are kept here,
+worst corner, ss_hot, in normal mode. ss_hot has the slowest kick recovery of the normal mode on
+the transistors (101.1 ns) and its longest wake. The record is too long for CI and is a make target whose results are kept here,
 failures included.
 
 Each of the 1024 conversions takes its input at the middle of its code and runs one 400 ns sample
@@ -38,10 +38,10 @@ two are the same in a conversion that comes out right, which every conversion be
    signoff sim signoff/refbuf.toml model --corner ss_hot --out build/long_record/bench
    tclsh model/long_record.tcl build/long_record/bench/spec/model/ss_hot build/long_record/ramp
 
-The results below come from one run of these two commands on 2026-12-25, with the model bench
-entry taken from a trial configuration that holds the same [[bench]] entry, [library] and core
-layout as signoff/refbuf.toml (refbuf_core extracted, C only, refbuf_ibias as its schematic). The
-two commands took 692 s together on one core, 608 s of them in the ramp. The table is written by
+The results below come from one run of ``make long_record`` on 2026-12-25 at commit 6a87dfc
+(refbuf_core extracted, C only, refbuf_ibias as its schematic), pinned to two cores. The model
+bench ran in both modes, as its rows model and model_lp ask; the ramp uses the normal mode's
+parameters. The make target took 658 s, 574 s of them in the ramp. The table is written by
 model/long_record.tcl to build/long_record/ramp/results.rst, and decisions.txt beside it holds
 all 10240 decisions.
 
@@ -58,36 +58,37 @@ The ramp ran on these parameters, printed by the model bench in the run of secti
      - Parameter
      - Value
    * - a0_db
-     - 88.85 dB
+     - 88.48 dB
      - slew_up_vus
-     - 12.32 V/us
+     - 12.24 V/us
    * - a2_db
      - 40.62 dB
      - slew_down_vus
-     - 12.01 V/us
+     - 12.07 V/us
    * - gbw_mhz
-     - 7.588 MHz
+     - 7.755 MHz
      - i6_ua
-     - 122.0 uA
+     - 78.82 uA
    * - p2_mhz
-     - 25.50 MHz
+     - 34.06 MHz
      - vos_mv
-     - 0.019 mV
+     - 0.020 mV
    * - zero_mhz
-     - 124.8 MHz
+     - none (1e9 MHz: Rz = 1/gm6)
      - bias_wake_us
-     - 1.966 us
+     - 2.081 us
    * - cc_pf
      - 1.653 pF
      - kick_cap_pf
      - 1.103 pF
    * - cl_pf
-     - 4.751 pF
+     - 5.504 pF
      - switch_0v_ohm / switch_12v_ohm
      - 190.3 / 404.7 Ohm
 
-In the same run the model settled the 1 pF kick in 92.5 ns against the transistors' 100.8 ns, an
-error of 8.2% (row model, at most 15%). Its loop crosses at 7.24 MHz with 77.6 deg of margin.
+In the same run the model settled the 1 pF kick in 98.1 ns against the transistors' 101.1 ns, an
+error of 3.0% (row model, at most 15%). Its loop crosses at 7.50 MHz with 77.7 deg of margin, the
+transistors' figures, which the fit meets by construction.
 
 4. Results
 ----------
@@ -108,78 +109,78 @@ model.
      - Flipped
    * - 0 (b9)
      - 1024
-     - 9.37e-13 (2)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 1 (b8)
      - 1024
-     - 9.37e-13 (2)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 2 (b7)
      - 1024
-     - 9.37e-13 (2)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 3 (b6)
      - 1024
-     - 9.37e-13 (2)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 4 (b5)
      - 1024
-     - 9.37e-13 (2)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 5 (b4)
      - 1024
-     - 9.37e-13 (2)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 6 (b3)
      - 1024
-     - 9.37e-13 (2)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 7 (b2)
      - 1024
-     - 9.37e-13 (2)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 8 (b1)
      - 1024
-     - 9.37e-13 (4)
-     - 7.38e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 1.47e-14
+     - 98.1 (0)
+     - 87.0
      - 0
    * - 9 (b0)
      - 1024
-     - 9.37e-13 (2)
-     - 7.49e-13
-     - 92.6 (0)
-     - 88.5
+     - -1.16e-13 (0)
+     - 2.05e-14
+     - 98.1 (0)
+     - 87.0
      - 0
 
 All 1024 codes came out equal to their inputs' codes, none was missing, and no decision flipped.
-The worst reference error at a decision was 9.37e-13 V, against half an LSB of 0.6 mV. A kick from
-a capacitor precharged to AVSS settled in 92.6 ns and one from 2.4 V in 84.3 ns, in each of the
+The worst reference error at a decision was 1.16e-13 V, against half an LSB of 0.6 mV. A kick from
+a capacitor precharged to AVSS settled in 98.1 ns and one from 2.4 V in 75.9 ns, in each of the
 5120 trials of its kind.
 
 5. What the record does not show
@@ -192,6 +193,6 @@ that the model does not carry are not seen here: the recovery of INP through the
 a thermal tail, the reference source's own settling, and any charge that the switch injects. The
 transistor bench benches/conversion.sp holds those at tt (row conversion).
 
-The model settles the kick 8.2% faster than the transistors at ss_hot (section 3), so the settling
-times of section 4 read short by about 8 ns. On the transistors the slower kick takes 100.8 ns,
-which still leaves about 300 ns of the 400 ns trial.
+The model settles the kick 3.0% faster than the transistors at ss_hot (section 3), so the settling
+times of section 4 read short by about 3 ns. On the transistors the slower kick takes 101.1 ns,
+which still leaves about 300 ns of the 400 ns trial. The record was not run in LP.
