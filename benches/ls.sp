@@ -60,9 +60,11 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 * Static currents are the shifter's own AVDD current, averaged over the last 2 us of each
 * state. The default is PD in % of AVDD with DVDD at 0: its lowest value from the end of the
 * AVDD ramp to tup, and its value 10 us after DVDD and run fell together while running.
+* A 5 ns maximum step: with 20 ns the 100 us ramp stopped with "timestep too small" at the
+* ff_cold_lowav crossing (node rund, AVDD ramping, DVDD at 0).
 .control
 set num_threads=1
-tran 0.1n $&tend 0 20n uic
+tran 0.1n $&tend 0 5n uic
 let idd = -i(vddl)
 let pct = 100 * v(pd) / vdd
 let hin = dvdd / 2

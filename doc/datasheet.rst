@@ -174,7 +174,7 @@ section 17.
 
 The startup rows count ready_us from the end of the AVDD ramp; each cell gives the 1 us ramp, then
 the 100 us ramp. A 0 after the 100 us ramp means that VOUT and the supply current were already
-within their bands before the ramp ended. The buffer is then ready 64 to 81 us (LP 58 to 73 us)
+within their bands before the ramp ended. The buffer is then ready 65 to 81 us (LP 58 to 73 us)
 after the ramp's start, while AVDD is still rising; the bench prints this time from the ramp's
 start as ready_from_start_us (2.05 to 3.04 us after the 1 us ramp, LP 2.28 to 3.25 us). The iref
 and startup_device rows give the same two ramps in each cell; pd_current, pd_nodvdd and ls_idd
@@ -394,7 +394,7 @@ change_down_margin) wakes the buffer in one mode at 2.0037 us, changes the mode 
 changes it back at 15.5 us, with the controller's routed gate-level Verilog in d_cosim, the two
 level shifters, the reference and the extracted core, a 50 MHz clock at every corner. Each margin
 is ready's rise less VOUT's last exit from its 0.6 mV band; a negative margin, or a ready that is
-high within 0.2 us after a span's start, fails the row. In the refbuf run ready rose 4.02 us after
+not low within 0.2 us of a span's start, fails the row. In the refbuf run ready rose 4.02 us after
 en in normal mode and 4.82 us in LP, and 1.52 us after each change of lp; the margins were 1.85 us
 or more for the wake and 1.18 us or more for a change (section 4).
 

@@ -90,6 +90,11 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - tests/faults/ls_pull_on_run_side.patch applied only with a fuzz of 2 after a comment in
   spice/refbuf_ls.sp changed. Fix: the patch was made again against the current file; the planted
   change is the same.
+- benches/ls.sp at the ff_cold_lowav crossing (``make crossings``, 100 us ramp): ngspice stopped
+  with "timestep too small" at 28.1 us, on node rund, while AVDD ramped with DVDD at 0, so the
+  row ls_default gave no value there. The deck had run at every crossing before the LP pin
+  was added to the benches. Fix: a 5 ns maximum step instead of 20 ns; the run completes in 39 s
+  with PD at 100% of AVDD. The step was found by trial, as for wake_logic.
 
 3. Layout
 ---------

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # results.tcl: datasheet tables from a sign-off run's figures
 # ------------------------------------------------------------------------------
-# tclsh doc/results.tcl VALUES.csv RUN-NAME CONFIG.toml ... > doc/results.rst
+# tclsh doc/results.tcl ?--corners a,b,c? VALUES.csv RUN-NAME CONFIG.toml ... > doc/results.rst
 
 package require Tcl 8.6
 package require csv
@@ -117,8 +117,16 @@ proc limit_text {row} {
 }
 
 # ---- table
+# --corners a,b,c replaces the locked corners (the crossings' table); a row with no figure at
+# any of them is left out
+set all_rows 1
+if {[lindex $argv 0] eq "--corners"} {
+    set corners [split [lindex $argv 1] ,]
+    set all_rows 0
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 3} {
-    fail "usage: tclsh doc/results.tcl VALUES.csv RUN-NAME CONFIG.toml ..."
+    fail "usage: tclsh doc/results.tcl ?--corners a,b,c? VALUES.csv RUN-NAME CONFIG.toml ..."
 }
 lassign $argv csv_path run
 set rows [read_rows [lrange $argv 2 end]]
@@ -146,6 +154,17 @@ dict for {name row} $rows {
         continue
     }
     set twin ${name}_lp
+    if {!$all_rows} {
+        set found 0
+        foreach corner $corners {
+            if {[dict exists $values $name $corner]} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            continue
+        }
+    }
     set label $name
     if {[dict exists $rows $twin]} {
         append label " (normal / LP)"
