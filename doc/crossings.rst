@@ -5,10 +5,11 @@ Crossings
 ----------
 
 Before the corners count as closed, each block's shortest benches run once at the crossings that
-the specification's ranges allow. benches/crossings.toml adds four corners to signoff/refbuf.toml
-(the core extracted), and benches/crossings_schematic.toml adds them to
+the specification's ranges allow. benches/crossings.toml adds seven corners to signoff/refbuf.toml
+(the core extracted), and benches/crossings_schematic.toml adds the same seven to
 signoff/refbuf_schematic.toml for the saturation bench. Both run by ``make crossings``, outside CI,
-without mismatch samples. Three more corners for the level shifter are in section 3.
+without mismatch samples, in both modes where a row has an LP twin. Four corners are listed below;
+the three that were added for the level shifter are in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -43,87 +44,23 @@ without mismatch samples. Three more corners for the level shifter are in sectio
 2. Results
 ----------
 
-Run: ``make crossings``, 2026-12-25, refbuf_core extracted from the GDS of that day and
-refbuf_ibias as its schematic (the saturation row on the schematic of both). Every row below was
-met, and no block stopped working, so no case was added as a row.
+Run: ``make crossings``, 2026-12-25, at commit 0fc185d, with refbuf_core extracted from the GDS
+that ``make gds`` drew there and refbuf_ibias and refbuf_ls as their schematics (the saturation
+rows on the schematic of both). The benches ibias, loop, kick, pdown, wake, startup and ls ran at
+all seven crossings; the tables below are written by doc/results.tcl from the run's figures. Every
+row was met in both modes, and no block stopped working, so no case was added as a row. The first
+run of the same day stopped in the level shifter's bench at ff_cold_lowav (the document "Design
+failures", section 2); the bench's maximum step was changed and the whole target run again.
 
-.. list-table::
-   :header-rows: 1
+.. include:: crossings_results.rst
 
-   * - Row (bench.figure)
-     - ss_cold_bcs
-     - ff_hot_lowv
-     - ff_hot_wcs
-     - ss_hot_bcs
-   * - settle (ns)
-     - 58.1
-     - 61.8
-     - 97.3
-     - 64.0
-   * - pm (deg)
-     - 73.24
-     - 74.01
-     - 76.75
-     - 75.06
-   * - ugf (MHz)
-     - 12.30
-     - 11.10
-     - 7.59
-     - 11.03
-   * - gain (dB)
-     - 89.7
-     - 87.4
-     - 87.9
-     - 87.9
-   * - startup, 1 us ramp (us)
-     - 1.43
-     - 1.40
-     - 1.36
-     - 1.65
-   * - startup, 100 us ramp (us)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - startup from the ramp's start, 100 us ramp (us)
-     - 81.6
-     - 76.5
-     - 60.1
-     - 86.1
-   * - wake (us)
-     - 1.57
-     - 1.49
-     - 1.53
-     - 1.75
-   * - startup_device (%)
-     - 2e-38
-     - 2e-22
-     - 6e-21
-     - 3e-25
-   * - iref (uA)
-     - 10.61
-     - 13.22
-     - 9.69
-     - 13.94
-   * - pd_current (uA)
-     - 0.0002
-     - 0.0018
-     - 0.0031
-     - 0.0007
-   * - ibias_restart (us)
-     - 1.53
-     - 1.48
-     - 1.48
-     - 1.73
-   * - saturation (mV), schematic
-     - 140.3
-     - 186.8
-     - 152.4
-     - 199.1
+.. include:: crossings_schematic.rst
 
-
-The slowest settling at a crossing, 97.3 ns at ff_hot_wcs, follows its UGF (7.59 MHz with high
-passives) and stays under the locked corners' worst, 100.6 ns at ss_hot.
+The slowest settling at a crossing, 100.3 ns at ss_hot_hiav (LP 195.7 ns at ss_cold_hiav), stays
+under the locked corners' worst, 101.0 ns at ss_hot (LP 197.7 ns at ss_cold). The least UGF in LP,
+5.41 MHz at ss_hot_hiav, equals the locked ss_hot's, and the least phase margin, 71.6 deg in LP at
+ff_cold_lowav, lies 1.0 deg under the locked corners' least. The load rows at the crossings keep
+58.5 deg with 10 pF (ff_cold_lowav).
 
 3. The level shifter at the crossings
 -------------------------------------
@@ -159,34 +96,12 @@ are listed below, in benches/crossings.toml with the four above.
      - -40 C
      - bcs
 
-Only the benches ls and nodvdd were run at all seven crossings, by ``signoff sim
-benches/crossings.toml ls nodvdd --corner`` with the seven names, 2026-12-25. The benches of
-section 2 were not run at the three new corners. The table gives the worst of each figure.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (own row)
-     - Worst over seven crossings
-     - Where
-     - Limit
-   * - ls_delay_ns (ls_delay)
-     - 2.12
-     - ss_cold_hiav
-     - <= 5
-   * - ls_idd_ua (ls_idd)
-     - 0.093
-     - ss_cold_hiav
-     - <= 0.2
-   * - ls_default_pct (ls_default), 1 us and 100 us ramps
-     - 99.98
-     - ss_hot_bcs, 1 us ramp
-     - >= 90
-   * - idd_nodvdd_ua (pd_nodvdd), 1 us and 100 us ramps
-     - 0.0028
-     - ff_hot_wcs, 1 us ramp
-     - <= 1
+The level shifter's rows at all seven crossings are in the table of section 2 (ls_delay, ls_idd,
+ls_default). The whole circuit with DVDD at 0 (bench nodvdd, row pd_nodvdd) was run at the seven
+crossings only before the low-power mode, by ``signoff sim benches/crossings.toml ls nodvdd``,
+2026-12-25, when it drew at most 0.0028 uA (ff_hot_wcs, 1 us ramp); that run was not repeated with
+the LP circuit.
 
 The slowest edge and the largest static current are both at ss_cold_hiav, the highest AVDD with the
-lowest DVDD in the cold, where the input devices have the least drive against the PMOS latch. Both stay within their
-rows with more than twice the margin.
+lowest DVDD in the cold, where the input devices have the least drive against the PMOS latch. Both
+stay within their rows with more than twice the margin.

@@ -85,7 +85,8 @@ proc number {value} {
     } elseif {$magnitude >= 100} {
         return [format %.1f $value]
     }
-    return [format %#.3g $value]
+    # three digits; 99.99 rounds to "100." and is written 100.0
+    return [regsub {\.$} [format %#.3g $value] .0]
 }
 
 # Values at one corner, every condition but the mode, joined by " / "
