@@ -479,13 +479,12 @@ current. The pull is overridden by the input while running, where it draws about
 at the four corners are in section 4, rows ls_delay, ls_idd and ls_default; the bench drives the
 shifter that carries run.
 
-The same bench was run at seven crossings of the ranges outside the locked corners
-(``signoff sim benches/crossings.toml ls nodvdd``, 2026-12-25, corners of benches/crossings.toml),
-on the buffer as it stood before its low-power mode; the shifter has not changed since, and this
-run was not repeated with the LP circuit.
-The slowest edge took 2.12 ns and the largest static current was 0.093 uA, both at ss, -40 C,
-AVDD 3.6 V and DVDD 1.08 V, where the ratio of the two supplies is largest. PD stayed at 99.98% of
-AVDD or more without DVDD, and the whole circuit drew at most 2.8 nA with DVDD at 0.
+The same bench was run at seven crossings of the ranges outside the locked corners by ``make
+crossings``, 2026-12-25, at commit 0fc185d (the document "Crossings", section 2). The
+slowest edge took 2.12 ns and the largest static current was 0.093 uA, both at ss, -40 C, AVDD
+3.6 V and DVDD 1.08 V, where the ratio of the two supplies is largest, and PD stood at 100% of AVDD
+without DVDD. The whole circuit with DVDD at 0 was run at the crossings only before the low-power
+mode, when it drew at most 2.8 nA; that run was not repeated.
 
 The supplies may come up in any order, and the buffer stays in power-down until the logic asks for
 it. en must rise only once AVDD is within its range, because the controller counts from en and

@@ -6,10 +6,13 @@ IHP SG13G2. It buffers a 1.2 V reference into the ADC's capacitor DAC and, after
 3.0 to 3.6 V analog supply, -40 to 85 C, on sg13_hv MOS, rppd and cap_cmim. It is a two-stage
 Miller amplifier closed in unity gain. Its compensation uses a triode sg13_hv NMOS as the nulling
 resistor, whose gate a replica bias sets so that Rz tracks 1/gm of the second stage across corners.
-The core is drawn from the kit's PCells by a script and simulated after extraction; the bias
-reference is a schematic. A power-down controller on the 1.2 V logic supply, placed and routed with
-the kit's standard cells, wakes the buffer through a level shifter and raises ready once VOUT has
-settled, and a real-number SystemVerilog model stands in for the buffer in chip simulations.
+It has two modes: normal (222 uA at tt, settles in at most 101 ns) and low power (LP, 90 uA at tt,
+settles in at most 198 ns), and every limit of the specification holds in both. The core is drawn
+from the kit's PCells by a script and simulated after extraction; the bias reference is a
+schematic. A power-down and mode controller on the 1.2 V logic supply, placed and routed with the
+kit's standard cells, wakes the buffer and sets its mode through two level shifters, and raises
+ready once VOUT has settled, after a wake and after a change of mode. A real-number SystemVerilog
+model stands in for the buffer in chip simulations.
 
 ## Block diagram
 
@@ -33,86 +36,97 @@ AVSS ──┴──────────────────────
 ```
 
 ```
-            DVDD 1.2 V                          AVDD 3.3 V
-clk ───▶┌─────────────────┐ run  ┌──────────────┐ PD  ┌─────────────┐
-rst_n ─▶│ refbuf_ctrl     │─────▶│ refbuf_ls    │────▶│ refbuf      │──▶ VOUT
-en ────▶│ sync, count N   │      │ PD when run  │     │ (above)     │
-ready ◀─│ = 200 at 50 MHz │      │ low or DVDD  │     └─────────────┘
-        └─────────────────┘      │ absent       │
-                                 └──────────────┘
+            DVDD 1.2 V                              AVDD 3.3 V
+clk ───▶┌──────────────────┐ run    ┌──────────────┐ PD  ┌─────────────┐
+rst_n ─▶│ refbuf_ctrl      │───────▶│ refbuf_ls    │────▶│ refbuf      │──▶ VOUT
+en ────▶│ sync en and lp,  │        │ PD when run  │     │ (above)     │
+lp ────▶│ count N = 200,   │        │ low or DVDD  │  ┌─▶│ LP high:    │
+ready ◀─│ N_LP = 240, or   │        │ absent       │  │  │ low power   │
+        │ N_CHANGE = 75    │ lp_run ┌──────────────┐  │  └─────────────┘
+        │ at 50 MHz        │───────▶│ refbuf_ls    │──┘
+        └──────────────────┘        │ OUTB: LP     │ LP
+                                    └──────────────┘
 ```
 
 | Block | File | What it does |
 |---|---|---|
-| refbuf_ibias | spice/refbuf_ibias.sp | beta multiplier (K = 4, R0 rppd about 9.6 kOhm), cascoded, start-up, PD; sources IREF |
-| refbuf_mirrors | spice/refbuf_mirrors.sp | NMOS reference stack, wide-swing PMOS cascode bias; tail, M7 load and replica currents |
+| refbuf_ibias | spice/refbuf_ibias.sp | beta multiplier (K = 4, R0 rppd about 9.5 kOhm), cascoded, start-up, PD; in LP switched rppd segments in R0, RN and RC give 0.61 of IREF |
+| refbuf_mirrors | spice/refbuf_mirrors.sp | NMOS reference stack, wide-swing PMOS cascode bias; tail, M7 load and replica currents; LP opens half of M7 and of the replica source |
 | refbuf_amp | spice/refbuf_amp.sp | PMOS pair 40/2 um, NMOS mirror load 9/3 um, NMOS second stage M6 40/1 um |
 | refbuf_comp | spice/refbuf_comp.sp | Cc 1.5 pF cap_cmim (bottom plate on VOUT), triode nulling device MZ 6.6/2 um |
 | refbuf_replica | spice/refbuf_replica.sp | MR2 on a replica of M6 sets VZ, so Rz gm6 = sqrt((W/L)6 (W/L)R2 I6/IR)/(W/L)Z |
 | refbuf_core | spice/refbuf_core.sp, layout/refbuf_core.py | the four blocks above, PD inverter, VOUT pull-down; drawn |
-| refbuf | spice/refbuf.sp | top: ibias and core, FB tied to VOUT |
-| refbuf_ls | spice/refbuf_ls.sp | level shifter, run at DVDD to PD at AVDD; power-down while DVDD is absent |
-| refbuf_ctrl | rtl/refbuf_ctrl.sv, flow/ | two-flop synchroniser on en, run, a count of N = 200, ready; routed by the kit's OpenROAD flow |
-| refbuf_rnm | model/refbuf_rnm.sv | real-number model: two poles and a zero, slew limits, offset, bias wake; charge input iload |
+| refbuf | spice/refbuf.sp | top: ibias and core, FB tied to VOUT, VIREF (0 V) reading IREF |
+| refbuf_ls | spice/refbuf_ls.sp | level shifter, DVDD to AVDD; power-down while DVDD is absent; one for run, one for lp_run |
+| refbuf_ctrl | rtl/refbuf_ctrl.sv, flow/ | two-flop synchronisers on en and lp; run, lp_run, counts N, N_LP, N_CHANGE, ready; routed by the kit's OpenROAD flow |
+| refbuf_rnm | model/refbuf_rnm.sv | real-number model: two poles and a zero, slew limits, offset, bias wake, one parameter set per mode, recovery after a mode change; charge input iload |
 
 Every netlist is hand-written SPICE. The layout script places the kit's PCells and draws each wire
 by name: the input pair on a common centroid (dummy, M1, M2, M2, M1, dummy), the mirror load
-interdigitated with dummies, M6 beside it, then MZ, MR2 and MR1 next to Cc.
+interdigitated with dummies, M6 beside it, then MZ, MR2 and MR1 next to Cc; M7 and the replica
+source in two halves with their LP switches.
 
 ![drawn core](doc/plots/layout.png)
 
 ## Results
 
-Run: `make test`, 2026-12-25, that is `signoff run signoff/refbuf.toml` (SIGNOFF PASS) with
-refbuf_core **extracted** (C only, from build/gds/refbuf_core.gds), refbuf_ibias and refbuf_ls as
-their schematics, and the controller as its routed gate netlist where the whole circuit wakes.
-Worst of the four locked corners (tt 3.3 V 27 C; ss_cold 3.0 V -40 C wcs; ss_hot 3.0 V 85 C wcs;
-ff_hot 3.6 V 85 C bcs).
+Every figure below comes from the **refbuf run**: `signoff run signoff/refbuf.toml` on 2026-12-25
+at commit 6a87dfc, after `make gds`, which ended SIGNOFF PASS (55 of 55 rows, 7 of 7 planted faults
+caught). refbuf_core was **extracted** (C only, from build/gds/refbuf_core.gds), refbuf_ibias and
+refbuf_ls were simulated as their schematics, and the controller, where it acts, as its routed
+gate-level Verilog in d_cosim. Worst of the four locked corners (tt 3.3 V 27 C; ss_cold 3.0 V
+-40 C wcs; ss_hot 3.0 V 85 C wcs; ff_hot 3.6 V 85 C bcs); the LP column is the row's low-power twin
+(`_lp`) at the same corners, with the same limit unless the limit column gives LP's.
 
-| Row | Limit | Worst (corner) | Source | Status |
+| Row | Limit | Normal, worst (corner) | LP, worst (corner) | Status |
 |---|---|---|---|---|
-| settle: kick recovery to 0.6 mV | <= 400 ns | 100.6 ns (ss_hot) | extracted | met |
-| psrr_100k | >= 30 dB | 92.2 dB (ss_hot) | extracted | met |
-| pm, 5 pF | >= 55 deg | 73.96 deg (ff_hot) | extracted | met |
-| ugf, 5 pF | >= 5 MHz | 7.52 MHz (ss_hot) | extracted | met |
-| gain | >= 66 dB | 87.4 dB (ff_hot) | extracted | met |
-| offset, mean +- 3 sigma, 40 samples | within +-9 mV | -5.37 to +4.31 mV (tt) | extracted | met |
-| power at 3.3 V, 27 C | <= 400 uA | 222 uA (tt) | extracted | met |
-| psrr_1m (stretch) | >= 20 dB | 55.1 dB (ss_hot) | extracted | met |
-| conversion, ten 400 ns trials | <= 0.6 mV | 0 mV as printed (tt) | extracted | met |
-| startup, ramps 1 us and 100 us | <= 20 us | 2.02 us (ss_hot, 1 us ramp) | extracted | met |
-| model: settling against the transistors | <= 15% | 9.54% (ss_cold) | model against extracted | met |
-| ctrl: failed checks of the controller's bench | 0 | 0 | RTL and model | met |
-| setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 14.81 ns | routed gates | met |
-| hold_slack | >= 0 ns | 0.141 ns (fast) | routed gates | met |
-| route_violations | 0 | 0 | routed gates | met |
+| settle: kick recovery to 0.6 mV | <= 400 ns | 101.0 ns (ss_hot) | 197.7 ns (ss_cold) | met |
+| psrr_100k | >= 30 dB | 84.0 dB (ss_hot) | 88.0 dB (ss_hot) | met |
+| pm, 5 pF | >= 55 deg | 73.9 deg (ff_hot) | 72.6 deg (ff_hot) | met |
+| ugf, 5 pF | >= 5 MHz | 7.50 MHz (ss_hot) | 5.41 MHz (ss_hot) | met |
+| gain | >= 66 dB | 87.4 dB (ff_hot) | 88.1 dB (ff_hot) | met |
+| offset, mean +- 3 sigma, 40 samples | within +-9 mV | -5.09 to +4.52 mV (tt) | -5.28 to +4.23 mV (tt) | met |
+| power at 3.3 V, 27 C | <= 400 uA; LP <= 100 uA | 221.8 uA (tt) | 89.7 uA (tt) | met |
+| psrr_1m (stretch) | >= 20 dB | 47.3 dB (ss_hot) | 52.5 dB (ss_hot) | met |
+| conversion, ten 400 ns trials | <= 0.6 mV | 0 mV as printed (tt) | 0 mV as printed (tt) | met |
+| startup, ramps 1 us and 100 us | <= 20 us | 2.04 us (ss_hot) | 2.25 us (ss_cold) | met |
+| model: settling against the transistors | <= 15% | 5.36% (ff_hot) | 10.6% (ff_hot) | met |
+| ctrl: failed checks of the controller's bench | 0 | 0 | (both modes in one bench) | met |
+| setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 14.75 ns | | met |
+| hold_slack | >= 0 ns | 0.134 ns (fast) | | met |
+| route_violations | 0 | 0 | | met |
 
-The drawn core costs little against its schematic (the same netlists without wire loads, run
-`signoff sim signoff/refbuf.toml kick loop psrr --schematic --samples 0`, 2026-12-25):
+The project's own rows, same run:
 
-| Figure | Schematic, worst | Extracted, worst | Run |
-|---|---|---|---|
-| settle_ns | 101.0 (ss_hot) | 100.6 (ss_hot) | kick, four corners |
-| pm_deg | 74.10 (ff_hot) | 73.96 (ff_hot) | loop, four corners |
-| ugf_mhz | 7.54 (ss_hot) | 7.52 (ss_hot) | loop, four corners |
-| psrr100k_db | 92.6 (ss_hot) | 92.2 (ss_hot) | psrr, four corners |
-| N1 capacitance, fF | | 182 to 192 total, 23.0 wiring | n1_cap, four corners |
-| refbuf_core.wiring_fF | | 593 | pex of signoff/refbuf_core.toml |
+| Row | Limit | Normal, worst (corner) | LP, worst (corner) | Status |
+|---|---|---|---|---|
+| noise, 0.1 Hz to 100 MHz, VIN ideal | <= 150 uVrms | 137.7 uVrms (ff_hot) | 133.0 uVrms (ff_hot) | met |
+| pm_load, 2 and 10 pF | >= 55 deg | 60.5 deg (ff_hot, 10 pF) | not run | met |
+| settle_load, 2 and 10 pF | <= 400 ns | 154.9 ns (ss_hot, 10 pF) | not run | met |
+| wake after PD falls | <= 2.667 us; LP <= 3.2 us | 2.22 us (ss_hot) | 2.48 us (ss_cold) | met |
+| lp_change_up / lp_change_down, recovery after a mode change | <= 1.0 us | | 0.401 us (ss_hot) / 0.480 us (tt) | met |
+| ready_margin, whole circuit, logic acting | >= 0 us | 1.85 us (ss_hot) | 2.31 us (ss_cold) | met |
+| change_up_margin / change_down_margin | >= 0 us | 1.19 / 1.18 us (ss_hot) | | met |
+| avss_rej_100k | >= 30 dB | 37.6 dB (ss_hot) | 35.0 dB (ss_hot) | met |
+| pd_current | <= 1 uA | 2.68 nA (ff_hot) | 2.55 nA (ff_hot) | met |
+| iref, 1 us and 100 us ramps | 5 to 20 uA; LP 3 to 12 uA | 7.75 to 13.2 uA | 4.71 to 8.04 uA | met |
+| pm_mismatch, 20 samples at ff_hot | >= 55 deg | 73.6 deg | | met |
+| n1_cap / n1_wiring | <= 250 fF / <= 30 fF | 192.3 fF (ff_hot) / 23.1 fF | | met |
+| netlist_diff: committed gate netlists against a fresh flow | 0 lines | 0 | | met |
 
-The project's own rows (same run): AVSS rejection at 100 kHz >= 37.6 dB (ss_hot); pm in 20
-mismatch samples at ff_hot >= 73.4 deg; N1 total <= 192 fF (budget 250) and wiring 23.0 fF (budget
-30); wake after PD <= 2.10 us (ss_hot), held to N / (1.5 x 50 MHz) = 2.667 us; start-up device
-current <= 3e-22 % of IREF; IREF 7.75 to 13.2 uA; power-down current <= 3.1 nA (ff_hot); the
-reference alone restarts in <= 2.07 us; IREF moves <= 0.005% over its pin range; the model's
-fitted slew rates >= 8.69 V/us (ss_cold); level shifter delay <= 1.73 ns, static current
-<= 0.064 uA, PD >= 99.98% of AVDD without DVDD; whole circuit with DVDD at 0 <= 2.8 nA; whole
-circuit waking under its gates: ready 1.95 us (ss_hot) or more after VOUT is within 0.6 mV. Four
-planted faults (two in circuits, one in the level shifter, one in the logic) are each caught, and
-the layout fault of signoff/refbuf_core.toml fails its LVS. On the schematic
-(signoff/refbuf_schematic.toml): saturation margin of every signal-path MOS >= 116 mV (ss_cold). On
-the drawn core (signoff/refbuf_core.toml): DRC clean, LVS match, loop_core pm >= 74.6 deg
-(ff_hot); LU.b and wide-line spaces 0 by the project's own script. Per-corner figures, the model's
-parameters and the controller's timing: doc/datasheet.rst. What is not met: signoff/pending.
+The rest of the refbuf run's own rows (start-up device current, the reference's restart and
+compliance, the model's slew rates, the level shifter's delay, static current and default, the
+whole circuit with DVDD at 0) are met in both modes and stand per corner in the datasheet,
+section 4, which doc/results.tcl writes from the run's figures. On the schematic
+(`signoff run signoff/refbuf_schematic.toml`, same commit, SIGNOFF PASS): saturation margin of
+every signal-path MOS >= 103.5 mV, LP 68.7 mV (ss_cold); Rz gm6 4.33 to 4.44, LP 4.12 to 4.23. On
+the drawn core (`signoff run signoff/refbuf_core.toml`, same commit): DRC clean, LVS match,
+extraction, loop_core pm >= 74.6 deg (ff_hot); LU.b and wide-line spaces 0 by the project's own
+script (`make rules`). The drawn core costs at most 0.48 deg of phase margin and 0.6% of UGF
+against its schematic in either mode (datasheet, section 6, run of `signoff sim
+signoff/refbuf.toml kick loop psrr --at lp=0,1 --schematic --samples 0`). Two aims of the design
+are not met, neither a limit: 89.7 uA in LP against an aim of 80 uA, and output noise under
+100 uVrms only at ss_cold. What is not met or not built: signoff/pending.
 
 ## Tools and commands
 
@@ -128,13 +142,12 @@ that starts with 'tool:'. `make rules` runs that check in CI instead and fails u
 
 - Test (what CI runs, `.ci/run`): `make test`. It runs the measurement, rule, flow, controller and
   model tests, builds the GDS from the layout script and runs the own rule check of the drawn
-  core, prints the pending list, runs the controller's flow (`make flow`), then runs `signoff run`
-  on each configuration in signoff/. In the main checkout it took 18 min 57 s on 8 cores
-  (2026-12-25); the whole-circuit wake, about 10 min a corner, sets the time.
+  core, prints the pending list, then runs `signoff run` on each configuration in signoff/; the
+  flow bench of signoff/refbuf.toml runs the controller's flow itself. @@CI_TIMES@@
 - Main figures at tt: `make` (kick and loop); one bench at one corner:
   `make sim BENCH=psrr CORNER=ss_hot`.
 - Other targets: `make gds`, `make rules`, `make flow`, `make corners`, `make crossings` (outside
-  CI, results in doc/crossings.rst), `make long_record` (outside CI, about 12 min, results in
+  CI, results in doc/crossings.rst), `make long_record` (outside CI, about 11 min, results in
   doc/long_record.rst), `make plots` (needs matplotlib: `python3 -m pip install matplotlib`).
 
 Scripts are Tcl except where a tool's own interface is another language:
