@@ -168,7 +168,9 @@ without DVDD, as its gate netlist on the kit's standard-cell SPICE, without the 
 parasitics. Each row is named as in signoff/refbuf.toml, where its bench and figure stand. A row
 ending in _lp is the same bench with LP high; its limit is the row's own. The model's own figures
 are in section 9, the controller's timing in section 7, noise in section 16 and load range in
-section 17.
+section 17. Since that run, benches/ls.sp has taken a 5 ns maximum step instead of 20 ns
+(commit 0fc185d, for a crossing; the document "Design failures", section 2); the rows ls_delay,
+ls_idd and ls_default below are from the 20 ns step, and CI judges the 5 ns one.
 
 .. include:: results.rst
 
