@@ -18,7 +18,7 @@ export KLAYOUT_PATH PYTHON_EXE FLOW_HOME
 # make with no target runs kick and loop at tt
 .DEFAULT_GOAL := all
 
-.PHONY: all gds rules flow sim corners crossings plots long_record test measures signoff pending clean
+.PHONY: all gds rules flow sim corners crossings plots long_record tables test measures signoff pending clean
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -69,6 +69,13 @@ long_record: gds
 plots: gds
 	python3 doc/plots/make_plots.py --config $(CONFIG) --jobs $(JOBS)
 	$(KLAYOUT_RUN) layout/plot_core.py; s=$$?; rm -rf "$$d"; exit $$s
+
+# the datasheet's generated tables from the last `make signoff`; RUN names that run in them
+RUN ?=
+tables:
+	@test -n "$(RUN)" || { echo "make tables RUN='...': name the run whose figures the tables hold" >&2; exit 1; }
+	tclsh doc/results.tcl build/signoff/refbuf/spec/values.csv "$(RUN)" signoff/refbuf.toml > doc/results.rst
+	tclsh doc/model_table.tcl build/signoff/refbuf/spec/model "$(RUN)" > doc/model_table.rst
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off (CI)

@@ -143,12 +143,15 @@ that starts with 'tool:'. `make rules` runs that check in CI instead and fails u
 - Test (what CI runs, `.ci/run`): `make test`. It runs the measurement, rule, flow, controller and
   model tests, builds the GDS from the layout script and runs the own rule check of the drawn
   core, prints the pending list, then runs `signoff run` on each configuration in signoff/; the
-  flow bench of signoff/refbuf.toml runs the controller's flow itself. @@CI_TIMES@@
+  flow bench of signoff/refbuf.toml runs the controller's flow itself. On a clean clone with an empty HOME, `.ci/run` took
+  12 min 12 s on 8 cores (2026-12-25, commit 9a6e87f) and @@CI2@@ pinned to 2 cores
+  (`taskset -c 0,1 bash .ci/run`, @@CI2C@@).
 - Main figures at tt: `make` (kick and loop); one bench at one corner:
   `make sim BENCH=psrr CORNER=ss_hot`.
 - Other targets: `make gds`, `make rules`, `make flow`, `make corners`, `make crossings` (outside
   CI, results in doc/crossings.rst), `make long_record` (outside CI, about 11 min, results in
-  doc/long_record.rst), `make plots` (needs matplotlib: `python3 -m pip install matplotlib`).
+  doc/long_record.rst), `make tables RUN='...'` (the datasheet's tables from the last `make
+  signoff`), `make plots` (needs matplotlib: `python3 -m pip install matplotlib`).
 
 Scripts are Tcl except where a tool's own interface is another language:
 layout/refbuf_core.py, layout/plot_core.py, layout/rule_check.py and tests/cases/rule_layouts.py
@@ -168,4 +171,4 @@ since that is how the OpenROAD flow takes a design.
 | benches/ | ngspice decks, one figure family each; command benches n1_cap.tcl, model.tcl and ctrl.tcl |
 | signoff/ | configurations, the copy of the locked limits, the pending list |
 | tests/ | measurement tests (tcltest), their cases, the planted faults |
-| doc/ | datasheet, design review table, failures, crossings, long record, plots |
+| doc/ | datasheet, design review table, failures, crossings, long record, plots; tables generated from a run's figures by doc/results.tcl and doc/model_table.tcl (results.rst, model_table.rst, crossings_results.rst, crossings_schematic.rst) |
