@@ -1,13 +1,6 @@
-* conversion: the whole IP from power-up through one 10-bit conversion
-* AVDD ramps from 0 in 1 us (uic, every node at 0), PD low; from t0 = 30 us, ten bit
-* trials of 400 ns. Each trial begins with a 1 pF cap_cmim kick through a sg13_hv_nmos
-* switch: two kick capacitors in ping-pong (A on trials 0 2 4 6 8, B on 1 3 5 7 9), each
-* precharged, while the other is connected, to AVSS (code bit 0) or to 2.4 V (bit 1).
-* Trial k spans t0 + k*400n to t0 + (k+1)*400n: the previous capacitor is disconnected
-* (2 ns edge), then the next one connected (2 ns edge), and it stays on to the trial's end.
-* worst_err_mv: worst |V(VOUT) - Vsettled| 1 ns before each trial's end, Vsettled = V(VOUT)
-* 1 ns before t0. Valid only if at that time |VOUT - VIN| < 10 mV and IREF (read by VIREF
-* in spice/refbuf.sp) lies within the window of its mode, 5 to 20 uA or in LP 3 to 12 uA.
+* ---------------------------------------------------------------------------
+* conversion.sp: the whole IP from power-up through one 10-bit conversion
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -25,7 +18,8 @@
 VDD  avdd 0 pwl(0 0 {tup} {vdd})
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-VPD  pd 0 0
+VPD  pdsrc 0 0                                             $ running throughout
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0                        $ PD driver's source resistance, about 1 kOhm
 VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
 XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
 XDUT vin vout pd lp avdd 0 refbuf
@@ -59,6 +53,15 @@ BGPB gpb 0 v = v(ppb) * (1 + v(prb) / {vdd})
 .option method=gear reltol=1e-4
 
 *---- Control ----
+* AVDD ramps from 0 in 1 us (uic, every node at 0), PD low; from t0 = 30 us, ten bit
+* trials of 400 ns. Each trial begins with a 1 pF cap_cmim kick through a sg13_hv_nmos
+* switch: two kick capacitors in ping-pong (A on trials 0 2 4 6 8, B on 1 3 5 7 9), each
+* precharged, while the other is connected, to AVSS (code bit 0) or to 2.4 V (bit 1).
+* Trial k spans t0 + k*400n to t0 + (k+1)*400n: the previous capacitor is disconnected
+* (2 ns edge), then the next one connected (2 ns edge), and it stays on to the trial's end.
+* worst_err_mv: worst |V(VOUT) - Vsettled| 1 ns before each trial's end, Vsettled = V(VOUT)
+* 1 ns before t0. Valid only if at that time |VOUT - VIN| < 10 mV and IREF (read by VIREF
+* in spice/refbuf.sp) lies within the window of its mode, 5 to 20 uA or in LP 3 to 12 uA.
 .control
 set num_threads=1
 * IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA

@@ -1,14 +1,6 @@
-* ibias: refbuf_ibias start-up, power-down and wake-up (the block's shortest bench)
-*
-* AVDD ramps from 0 to {vdd} in {tramp} with every node at 0 (uic). PD rises {tsettle} after the
-* ramp ends, stays high for {tpdhigh}, then falls with AVDD steady. IREF drives an NMOS diode
-* (sg13_hv_nmos 4/2 um), roughly the next block's input.
-* Prints:  iref_ua     IREF at the end of the run (uA)
-*          istart_pct  largest |I(XMSU)| over the last 2 us, in % of IREF
-*          ready_us    time after the ramp ends until IREF stays within 1% of its value before PD
-*          wake_us     time after PD falls until IREF stays within 1% of its final value
-*          ipd_ua      AVDD current over the last 2 us of PD high (uA)
-* A figure that cannot be measured prints nothing.
+* ---------------------------------------------------------------------------
+* ibias.sp: refbuf_ibias start-up, power-down and wake-up (the block's shortest bench)
+* ---------------------------------------------------------------------------
 
 *---------------------------------------------------------------- Include
 * The kit's models, the corner's temperature and vdd come from signoff's header.
@@ -53,6 +45,16 @@ xload ld ld avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .save v(avdd) v(pd) v(iref) i(vload) i(vavdd) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
 
 *---------------------------------------------------------------- Control
+*
+* AVDD ramps from 0 to {vdd} in {tramp} with every node at 0 (uic). PD rises {tsettle} after the
+* ramp ends, stays high for {tpdhigh}, then falls with AVDD steady. IREF drives an NMOS diode
+* (sg13_hv_nmos 4/2 um), roughly the next block's input.
+* Prints:  iref_ua     IREF at the end of the run (uA)
+*          istart_pct  largest |I(XMSU)| over the last 2 us, in % of IREF
+*          ready_us    time after the ramp ends until IREF stays within 1% of its value before PD
+*          wake_us     time after PD falls until IREF stays within 1% of its final value
+*          ipd_ua      AVDD current over the last 2 us of PD high (uA)
+* A figure that cannot be measured prints nothing.
 .control
 set num_threads=1
 tran 2n $&tstop 0 20n uic

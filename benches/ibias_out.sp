@@ -1,15 +1,6 @@
-* ibias_out: refbuf_ibias output compliance and supply sensitivity of IREF
-*
-* IREF is forced by a voltage source from 0.6 V to 1.9 V (the next block's input range) and by the
-* NMOS diode load for the supply figures. The operating point is steered off the zero state by
-* .nodeset (the start-up is checked by the ibias bench).
-* Prints:  iref_ua          IREF into the NMOS diode load (uA)
-*          iout06_ua        IREF with the pin at 0.6 V (uA)
-*          iout19_ua        IREF with the pin at 1.9 V (uA)
-*          compl_pct        largest |IREF - IREF(1.2 V)| from 0.6 V to 1.9 V, in % of IREF(1.2 V)
-*          sdc_pct_per_v    DC change of IREF per volt of AVDD, in % of IREF
-*          s100k_pct_per_v  the same for a 100 kHz tone on AVDD
-* A figure that cannot be measured prints nothing.
+* ---------------------------------------------------------------------------
+* ibias_out.sp: refbuf_ibias output compliance and supply sensitivity of IREF
+* ---------------------------------------------------------------------------
 
 *---------------------------------------------------------------- Include
 .include ../spice/refbuf_ibias.sp
@@ -44,6 +35,17 @@ vpin irefb avss 1.2
 .save i(vloada) i(vpin) v(irefb)
 
 *---------------------------------------------------------------- Control
+*
+* IREF is forced by a voltage source from 0.6 V to 1.9 V (the next block's input range) and by the
+* NMOS diode load for the supply figures. The operating point is steered off the zero state by
+* .nodeset (the start-up is checked by the ibias bench).
+* Prints:  iref_ua          IREF into the NMOS diode load (uA)
+*          iout06_ua        IREF with the pin at 0.6 V (uA)
+*          iout19_ua        IREF with the pin at 1.9 V (uA)
+*          compl_pct        largest |IREF - IREF(1.2 V)| from 0.6 V to 1.9 V, in % of IREF(1.2 V)
+*          sdc_pct_per_v    DC change of IREF per volt of AVDD, in % of IREF
+*          s100k_pct_per_v  the same for a 100 kHz tone on AVDD
+* A figure that cannot be measured prints nothing.
 .control
 set num_threads=1
 * each analysis makes a new plot: figures carried across are kept in shell variables

@@ -1,11 +1,6 @@
-* kick: recovery of VOUT after a bit trial's charge kick (settle_ns)
-* A 1 pF cap_cmim, precharged by one sg13_hv_nmos switch, is connected to VOUT by another.
-* Kick 1: precharged to AVSS (VOUT droops, about -200 mV); kick 2: precharged to 2.4 V
-* (charge returned by the CDAC, about +200 mV). settle_ns is the worse kick's time from the
-* connecting gate edge to the last exit from +-0.6 mV of the pre-kick value; overshoot_mv is
-* kick 1's rise above its pre-kick value after its lowest point. Kick-back into
-* the source: vin_kick_mv is VIN's worse peak departure from its pre-kick value and
-* vin_recover_ns its last exit from +-0.6 mV of it, from the connecting edge.
+* ---------------------------------------------------------------------------
+* kick.sp: recovery of VOUT after a bit trial's charge kick (settle_ns)
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -22,7 +17,8 @@
 VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-VPD  pd 0 0
+VPD  pdsrc 0 0                                             $ running throughout
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0                        $ PD driver's source resistance, about 1 kOhm
 VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
 XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
 XDUT vin vout pd lp avdd 0 refbuf
@@ -49,6 +45,13 @@ VGC  gc 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t1+tw} {vdd} {t1+tw+2n} 0 {t2} 0 {t2+2n}
 .option method=gear reltol=1e-4
 
 *---- Control ----
+* A 1 pF cap_cmim, precharged by one sg13_hv_nmos switch, is connected to VOUT by another.
+* Kick 1: precharged to AVSS (VOUT droops, about -200 mV); kick 2: precharged to 2.4 V
+* (charge returned by the CDAC, about +200 mV). settle_ns is the worse kick's time from the
+* connecting gate edge to the last exit from +-0.6 mV of the pre-kick value; overshoot_mv is
+* kick 1's rise above its pre-kick value after its lowest point. Kick-back into
+* the source: vin_kick_mv is VIN's worse peak departure from its pre-kick value and
+* vin_recover_ns its last exit from +-0.6 mV of it, from the connecting edge.
 .control
 set num_threads=1
 tran 0.2n 6.6u 0 0.2n

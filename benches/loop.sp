@@ -1,8 +1,6 @@
-* loop: open-loop gain, unity-gain frequency and phase margin of the unity-gain loop
-* The bias reference and the core are placed as in spice/refbuf.sp, but the core's FB pin
-* is fed from VOUT through a zero-DC voltage source VX: FB drives only a gate, so voltage
-* injection (Middlebrook) gives the loop gain T = -V(vout)/V(fb) with the true DC point
-* and the true 5 pF load. gain_db is |T| at 1 Hz, ugf_mhz where |T| = 1, pm_deg = 180 + arg T there.
+* ---------------------------------------------------------------------------
+* loop.sp: open-loop gain, unity-gain frequency and phase margin of the unity-gain loop
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -17,7 +15,8 @@
 VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                      $ reference source impedance
-VPD  pd 0 0
+VPD  pdsrc 0 0                                             $ running throughout
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0                        $ PD driver's source resistance, about 1 kOhm
 VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
 XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
 XI   iref pd lp avdd 0 refbuf_ibias
@@ -32,6 +31,10 @@ XCL  vout 0 cap_cmim w={sqrt(cl/1.5e-3)} l={sqrt(cl/1.5e-3)}  $ CDAC load, 1.5 f
 .option method=gear reltol=1e-4
 
 *---- Control ----
+* The bias reference and the core are placed as in spice/refbuf.sp, but the core's FB pin
+* is fed from VOUT through a zero-DC voltage source VX: FB drives only a gate, so voltage
+* injection (Middlebrook) gives the loop gain T = -V(vout)/V(fb) with the true DC point
+* and the true 5 pF load. gain_db is |T| at 1 Hz, ugf_mhz where |T| = 1, pm_deg = 180 + arg T there.
 .control
 set num_threads=1
 op

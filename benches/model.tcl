@@ -40,7 +40,7 @@ namespace eval model {
 
     # per mode (0 normal, 1 LP): IREF window in A, as the benches' irlo and irhi, and M7's
     # units of IREF (twelve, half of them opened in LP)
-    variable iref_low  {0 5e-6  1 2.5e-6}
+    variable iref_low  {0 5e-6  1 3e-6}
     variable iref_high {0 20e-6 1 12e-6}
     variable m7_units  {0 12    1 6}
 
@@ -593,7 +593,8 @@ proc model::loop_deck {header netlist mode} {
 VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0
-VPD  pd 0 0
+VPD  pdsrc 0 0
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0
 VLP  lpsrc 0 {mode*vdd}
 XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0
 XDUT vin fb vout pd lp avdd 0 refbuf_open
@@ -696,7 +697,8 @@ proc model::kick_deck {header netlist mode} {
     set charge [ns $recharge]
     set charge_e [ns [expr {$recharge + 2e-9}]]
     set end [ns $kick_end]
-    return [deck "model: kick" $header $netlist $mode "[top_force 1.2 {VPD  pd 0 0}]\n[subst -nocommands -nobackslashes {XCK  ck 0 cap_cmim w=25.8u l=25.8u
+    return [deck "model: kick" $header $netlist $mode "[top_force 1.2 {VPD  pdsrc 0 0
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0}]\n[subst -nocommands -nobackslashes {XCK  ck 0 cap_cmim w=25.8u l=25.8u
 XSWC vout gc ck 0 sg13_hv_nmos w=10u l=0.45u
 XSWP ck gp pre 0 sg13_hv_nmos w=10u l=0.45u
 VPRE pre 0 pwl(0 0 ${charge}n 0 ${charge_e}n 2.4)
@@ -719,7 +721,8 @@ proc model::step_deck {header netlist mode} {
     set end [ns $step_end]
     set vref "pwl(0 $vin_high ${down}n $vin_high ${down_e}n $vin_low ${up}n $vin_low ${up_e}n $vin_high)"
     return [deck "model: VIN step" $header $netlist $mode \
-                "[top_force $vref {VPD  pd 0 0}]\n[vout_transient $end step.txt]"]
+                "[top_force $vref {VPD  pdsrc 0 0
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0}]\n[vout_transient $end step.txt]"]
 }
 
 # Wake as benches/wake.sp: from the powered-down operating point, PD falls at tpd

@@ -311,7 +311,8 @@ proc n1_cap::deck {header netlist devices mode} {
         "VDD  avdd 0 {vdd}" \
         "VREF vref 0 1.2" \
         "XRS  vref vin 0 rppd w=2u l={rs_l} b=0" \
-        "VPD  pd 0 0" \
+        "VPD  pdsrc 0 0" \
+        "XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0" \
         "VLP  lpsrc 0 {$mode*vdd}" \
         "XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0" \
         "XI   iref pd lp avdd 0 refbuf_ibias" \

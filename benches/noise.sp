@@ -1,10 +1,6 @@
-* noise: output noise of the whole IP at VOUT, VIN held by an ideal source
-* The source's own noise is the user's, so VIN is driven without source resistance. vn_uvrms
-* integrates the output noise density from 0.1 Hz to 100 MHz, vn_lf_uvrms from 0.1 Hz to 10 Hz;
-* spot densities at 1 kHz and 100 kHz; ref_rppd_pct is the share of the reference's rppd
-* resistors in the output noise power, from ngspice's per-device densities. A zero share
-* means the kit's poly resistors made no noise, so no figure is printed then; nor is one when
-* the density is nan anywhere (negative noise power of a device).
+* ---------------------------------------------------------------------------
+* noise.sp: output noise of the whole IP at VOUT, VIN held by an ideal source
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -34,10 +30,16 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 .option sparse          $ KLU does not run .noise; this wins over a klu option set before it
 
 *---- Control ----
+* The source's own noise is the user's, so VIN is driven without source resistance. vn_uvrms
+* integrates the output noise density from 0.1 Hz to 100 MHz, vn_lf_uvrms from 0.1 Hz to 10 Hz;
+* spot densities at 1 kHz and 100 kHz; ref_rppd_pct is the share of the reference's rppd
+* resistors in the output noise power, from ngspice's per-device densities. A zero share
+* means the kit's poly resistors made no noise, so no figure is printed then; nor is one when
+* the density is nan anywhere (negative noise power of a device).
 .control
 set num_threads=1
-* IREF window of the mode: 5 to 20 uA, in LP 2.5 to 12 uA
-let irlo = 5 - 2.5 * lp
+* IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA, as the other benches
+let irlo = 5 - 2 * lp
 let irhi = 20 - 8 * lp
 op
 let iref = i(v.xdut.viref) * 1e6

@@ -1,7 +1,6 @@
-* offset: input offset of the closed-loop buffer, vos_mv = V(VOUT) - V(VIN) in mV
-* One value a run; signoff draws the seeded mismatch samples. The operating point is the
-* running one only if IREF (read by VIREF in spice/refbuf.sp) lies within 5 to 20 uA, in LP
-* 3 to 12 uA; otherwise no value.
+* ---------------------------------------------------------------------------
+* offset.sp: input offset of the closed-loop buffer, vos_mv = V(VOUT) - V(VIN) in mV
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -15,7 +14,8 @@
 VDD  avdd 0 {vdd}
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-VPD  pd 0 0
+VPD  pdsrc 0 0                                             $ running throughout
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0                        $ PD driver's source resistance, about 1 kOhm
 VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
 XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
 XDUT vin vout pd lp avdd 0 refbuf
@@ -28,6 +28,9 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 .option method=gear reltol=1e-4
 
 *---- Control ----
+* One value a run; signoff draws the seeded mismatch samples. The operating point is the
+* running one only if IREF (read by VIREF in spice/refbuf.sp) lies within 5 to 20 uA, in LP
+* 3 to 12 uA; otherwise no value.
 .control
 set num_threads=1
 * IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA

@@ -1,9 +1,6 @@
-* pdown: AVDD current and VOUT in power-down
-* AVDD ramps from 0 in 1 us (uic, every node at 0) with PD low; the IP runs, then PD rises
-* at 15 us (2 ns edge, AVDD level). idd_pd_ua is the average AVDD current over 35 to 40 us,
-* vout_pd_mv the average VOUT there. Valid only if the IP ran before PD (|VOUT - VIN| < 10 mV
-* and IREF within 5 to 20 uA at 14 us) and the powered-down state has settled (VOUT moves
-* less than 1 mV between 30 and 40 us).
+* ---------------------------------------------------------------------------
+* pdown.sp: AVDD current and VOUT in power-down
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -33,6 +30,11 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 .option method=gear reltol=1e-4
 
 *---- Control ----
+* AVDD ramps from 0 in 1 us (uic, every node at 0) with PD low; the IP runs, then PD rises
+* at 15 us (2 ns edge, AVDD level). idd_pd_ua is the average AVDD current over 35 to 40 us,
+* vout_pd_mv the average VOUT there. Valid only if the IP ran before PD (|VOUT - VIN| < 10 mV
+* and IREF within 5 to 20 uA at 14 us) and the powered-down state has settled (VOUT moves
+* less than 1 mV between 30 and 40 us).
 .control
 set num_threads=1
 * IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA

@@ -1,8 +1,6 @@
-* power: AVDD current of the whole IP (bias reference and core), PD low, from a transient
-* AVDD ramps from 0 in 1 us, every node starting at 0 (uic); idd_ua is the average AVDD
-* current over 35 to 40 us. Valid only if the IP runs (|VOUT - VIN| < 10 mV, IREF read by
-* VIREF within 5 to 20 uA, in LP 3 to 12 uA) and the current has settled (the averages
-* over 30 to 35 us and 35 to 40 us agree within 0.5%).
+* ---------------------------------------------------------------------------
+* power.sp: AVDD current of the whole IP (bias reference and core), PD low, from a transient
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -17,7 +15,8 @@
 VDD  avdd 0 pwl(0 0 {tup} {vdd})
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-VPD  pd 0 0
+VPD  pdsrc 0 0                                             $ running throughout
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0                        $ PD driver's source resistance, about 1 kOhm
 VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
 XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
 XDUT vin vout pd lp avdd 0 refbuf
@@ -30,6 +29,10 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 .option method=gear reltol=1e-4
 
 *---- Control ----
+* AVDD ramps from 0 in 1 us, every node starting at 0 (uic); idd_ua is the average AVDD
+* current over 35 to 40 us. Valid only if the IP runs (|VOUT - VIN| < 10 mV, IREF read by
+* VIREF within 5 to 20 uA, in LP 3 to 12 uA) and the current has settled (the averages
+* over 30 to 35 us and 35 to 40 us agree within 0.5%).
 .control
 set num_threads=1
 * IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA

@@ -1,9 +1,6 @@
-* psrr: rejection of AVDD and AVSS ripple at VOUT, 100 kHz and 1 MHz
-* AC 1 on the AVDD source: psrr = -20 log10 |v(vout)/v(avdd)| (positive dB = rejection).
-* Then AC 1 on a 0 V source that drives the IP's AVSS pin alone (VREF, the load and the
-* source resistance stay on ground): avss_rej = -20 log10 |v(vout)/v(avss)|.
-* Valid only if the operating point is the running one: |VOUT - VIN| < 10 mV and IREF
-* (read by VIREF in spice/refbuf.sp) within 5 to 20 uA, in LP 3 to 12 uA.
+* ---------------------------------------------------------------------------
+* psrr.sp: rejection of AVDD and AVSS ripple at VOUT, 100 kHz and 1 MHz
+* ---------------------------------------------------------------------------
 
 *---- Include ----
 .include ../spice/refbuf.sp
@@ -18,7 +15,8 @@ VDD  avdd 0 dc {vdd} ac 1                                   $ supply ripple
 VSS  avss 0 dc 0 ac 0                                       $ ground ripple (AC 1 in the second run)
 VREF vref 0 1.2
 XRS  vref vin 0 rppd w=2u l={rs_l} b=0                     $ reference source impedance
-VPD  pd 0 0
+VPD  pdsrc 0 0                                             $ running throughout
+XRPD pdsrc pd 0 rppd w=1u l=3.6u b=0                        $ PD driver's source resistance, about 1 kOhm
 VLP  lpsrc 0 {lp*vdd}                                      $ mode, AVDD level: 0 normal, 1 low power
 XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source resistance, about 1 kOhm
 XDUT vin vout pd lp avdd avss refbuf
@@ -31,6 +29,11 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 .option method=gear reltol=1e-4
 
 *---- Control ----
+* AC 1 on the AVDD source: psrr = -20 log10 |v(vout)/v(avdd)| (positive dB = rejection).
+* Then AC 1 on a 0 V source that drives the IP's AVSS pin alone (VREF, the load and the
+* source resistance stay on ground): avss_rej = -20 log10 |v(vout)/v(avss)|.
+* Valid only if the operating point is the running one: |VOUT - VIN| < 10 mV and IREF
+* (read by VIREF in spice/refbuf.sp) within 5 to 20 uA, in LP 3 to 12 uA.
 .control
 set num_threads=1
 * IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA

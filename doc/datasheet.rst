@@ -170,7 +170,11 @@ ending in _lp is the same bench with LP high; its limit is the row's own. The mo
 are in section 9, the controller's timing in section 7, noise in section 16 and load range in
 section 17. Since that run, benches/ls.sp has taken a 5 ns maximum step instead of 20 ns
 (commit 0fc185d, for a crossing; the document "Design failures", section 2); the rows ls_delay,
-ls_idd and ls_default below are from the 20 ns step, and CI judges the 5 ns one.
+ls_idd and ls_default below are from the 20 ns step, and CI judges the 5 ns one. After the run, PD in
+the benches kick, loop, loop_core, offset, power, psrr, sat, startup and conversion (and in the
+decks of the model and n1_cap benches) was moved behind the same 1 kOhm of rppd as LP; those
+benches rerun at tt (``signoff sim ... --corner tt --samples 0 --out build/review_tt``,
+2026-12-25) gave the figures below to four digits, except startup at tt, 1.36 us against 1.38 us.
 
 .. include:: results.rst
 

@@ -268,7 +268,7 @@ locked corners unless the row names one; "LP" gives the low-power twin's.
      - Nine benches judged that the buffer runs from IREF read by a device probe inside
        refbuf_ibias, which an extracted reference renumbers; in LP, IREF fell below their 5 uA floor.
      - VIREF, a 0 V source on the IREF net in spice/refbuf.sp, reads IREF for every bench; the
-       window is 5 to 20 uA in normal mode and 3 to 12 uA in LP (2.5 to 12 uA in noise). The
+       window is 5 to 20 uA in normal mode and 3 to 12 uA in LP. The
        operating-point rows stay in the schematic configuration. startup and ibias still read the
        start-up device XMSU by its probe (rows startup_device and the ibias rows); that holds only
        while the reference is a schematic.

@@ -95,6 +95,21 @@ Each failure met while building donau-refbuf, with its cause and fix.
   row ls_default gave no value there. The deck had run at every crossing before the LP pin
   was added to the benches. Fix: a 5 ns maximum step instead of 20 ns; the run completes in 39 s
   with PD at 100% of AVDD. The step was found by trial, as for wake_logic.
+- benches/conversion.sp, offset.sp, power.sp, psrr.sp and startup.sp kept comments that named
+  the reference's output device XMOUT as the source of IREF after every bench had moved to the
+  0 V source VIREF, with one window per mode; found on reading the benches. Fix: the comments
+  name VIREF and the window of each mode. noise.sp and benches/model.tcl took 2.5 uA as the low
+  end of LP's window, the other benches 3 uA; both take 3 uA now.
+- kick, loop, loop_core, offset, power, psrr, sat, startup, conversion and the decks that
+  benches/model.tcl and benches/n1_cap.tcl write: PD came straight from an ideal 0 V source,
+  while LP and the benches of the power-down rows drive their pins through about 1 kOhm of rppd.
+  Found on reading the benches. Fix: PD passes through the same 1 kOhm of rppd in every deck.
+- benches/crossings_schematic.toml: ``make crossings`` stopped with "there is no corner
+  ss_cold_hiav" when the saturation rows ran, since the three level-shifter crossings had been
+  added to benches/crossings.toml only. Fix: both files list the same seven corners.
+- doc/results.tcl, first table: the offset rows showed no figure in normal mode. Cause: signoff
+  writes the condition of a mismatch row as "tt, 3sigma of 40 samples", and the first word, "tt,",
+  matched no corner. Fix: the comma is stripped from the corner name.
 
 3. Layout
 ---------

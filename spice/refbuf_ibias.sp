@@ -13,9 +13,9 @@
 * ---- core, NMOS side
 XMN1  n1   NB   AVSS AVSS  sg13_hv_nmos w=10u  l=2u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u ; W/L 5, Vov about 0.2 V at 10 uA
 XMN2A n2   NB   NR   AVSS  sg13_hv_nmos w=10u  l=2u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u ; four repeats of MN1, K = 4
-XMN2B n2   NB   NR   AVSS  sg13_hv_nmos w=10u  l=2u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
-XMN2C n2   NB   NR   AVSS  sg13_hv_nmos w=10u  l=2u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
-XMN2D n2   NB   NR   AVSS  sg13_hv_nmos w=10u  l=2u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u
+XMN2B n2   NB   NR   AVSS  sg13_hv_nmos w=10u  l=2u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u ; as XMN2A
+XMN2C n2   NB   NR   AVSS  sg13_hv_nmos w=10u  l=2u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u ; as XMN2A
+XMN2D n2   NB   NR   AVSS  sg13_hv_nmos w=10u  l=2u    as=3.4p   ad=3.4p   ps=20.68u pd=20.68u ; as XMN2A
 XMNC1 NB   NC   n1   AVSS  sg13_hv_nmos w=20u  l=1u    as=6.8p   ad=6.8p   ps=40.68u pd=40.68u ; W/L 20: low VGS leaves MN1 saturated
 XMNC2 PC   NC   n2   AVSS  sg13_hv_nmos w=20u  l=1u    as=6.8p   ad=6.8p   ps=40.68u pd=40.68u ; VDS(MN2) near VDS(MN1): I free of AVDD
 
@@ -29,9 +29,9 @@ XSRN  NBL  LPB  NB   AVSS  sg13_hv_nmos w=20u  l=0.5u  as=6.8p   ad=6.8p   ps=40
 
 * ---- core, PMOS side
 XMP1  p1   PB   AVDD AVDD  sg13_hv_pmos w=32u  l=2u    as=10.88p ad=10.88p ps=64.68u pd=64.68u ; W/L 16, Vov about 0.2 V: IREF compliant above 1.9 V
-XMP2  p2   PB   AVDD AVDD  sg13_hv_pmos w=32u  l=2u    as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMP2  p2   PB   AVDD AVDD  sg13_hv_pmos w=32u  l=2u    as=10.88p ad=10.88p ps=64.68u pd=64.68u ; matched to XMP1: the two branches carry one current
 XMPC1 NC   PC   p1   AVDD  sg13_hv_pmos w=32u  l=1u    as=10.88p ad=10.88p ps=64.68u pd=64.68u ; W/L 32, low VSG: MP1, MP2 saturated
-XMPC2 PB   PC   p2   AVDD  sg13_hv_pmos w=32u  l=1u    as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMPC2 PB   PC   p2   AVDD  sg13_hv_pmos w=32u  l=1u    as=10.88p ad=10.88p ps=64.68u pd=64.68u ; as XMPC1
 XRCL  PB   PBL  AVSS       rppd         w=1u   l=35u   b=0                                     ; LP segment: MP1, MP2 saturated at 0.6 of the current
 XSRC  PBL  LP   PB   AVDD  sg13_hv_pmos w=40u  l=0.5u  as=13.6p  ad=13.6p  ps=80.68u pd=80.68u ; about 3% of XRCL; source on PB, VSG near 2 V
 XRC   PBL  PC   AVSS       rppd         w=1u   l=130u  b=0                                     ; I RC about 0.35 V: Vov(MP) plus margin
@@ -39,8 +39,8 @@ XCPB  AVDD PB              cap_cmim     w=20u  l=20u                            
 XCPC  AVDD PC              cap_cmim     w=20u  l=20u                                           ; 0.6 pF to AVDD, same reason
 
 * ---- output, 1:1 cascoded copy of MP2/MPC2
-XMP5  p5   PB   AVDD AVDD  sg13_hv_pmos w=32u  l=2u    as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XMOUT IREF PC   p5   AVDD  sg13_hv_pmos w=32u  l=1u    as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XMP5  p5   PB   AVDD AVDD  sg13_hv_pmos w=32u  l=2u    as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 1:1 copy of XMP2: IREF = I
+XMOUT IREF PC   p5   AVDD  sg13_hv_pmos w=32u  l=1u    as=10.88p ad=10.88p ps=64.68u pd=64.68u ; cascode as XMPC2: IREF holds as its pin moves
 
 * ---- start-up
 * MPU's gate stays at AVSS so that its large channel charge never moves: with its gate on PD,
@@ -51,16 +51,16 @@ XMS   SU   NB   AVSS AVSS  sg13_hv_nmos w=4u   l=1u    as=1.36p  ad=1.36p  ps=8.
 XMSU  PC   SU   NC   AVSS  sg13_hv_nmos w=2u   l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; tens of uA at start, off running
 
 * ---- mode inverter, AVDD level
-XMLP  LPB  LP   AVDD AVDD  sg13_hv_pmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMLN  LPB  LP   AVSS AVSS  sg13_hv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMLP  LPB  LP   AVDD AVDD  sg13_hv_pmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u ; drives the gates of XSR0 and XSRN, tens of fF
+XMLN  LPB  LP   AVSS AVSS  sg13_hv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u ; half the PMOS width: balanced edges
 
 * ---- power-down
-XMPI  PDB  PD   AVDD AVDD  sg13_hv_pmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMNI  PDB  PD   AVSS AVSS  sg13_hv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMPI  PDB  PD   AVDD AVDD  sg13_hv_pmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u ; drives the gates of XMPD1 and XMPD2, a few fF
+XMNI  PDB  PD   AVSS AVSS  sg13_hv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u ; half the PMOS width: balanced edges
 XMPD1 PB   PDB  AVDD AVDD  sg13_hv_pmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; PB, PC to AVDD: IREF = 0
-XMPD2 PC   PDB  AVDD AVDD  sg13_hv_pmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMPD2 PC   PDB  AVDD AVDD  sg13_hv_pmos w=2u   l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u ; as XMPD1
 XMND1 NB   PD   AVSS AVSS  sg13_hv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; NB, NC to AVSS
-XMND2 NC   PD   AVSS AVSS  sg13_hv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMND2 NC   PD   AVSS AVSS  sg13_hv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u ; as XMND1
 XMND3 SU   PD   AVSS AVSS  sg13_hv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; start-up held off
 
 .ends refbuf_ibias

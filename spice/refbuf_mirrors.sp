@@ -13,7 +13,7 @@ XMN1C IREF IREF VBN  AVSS sg13_hv_nmos w=20u  l=2u ng=2  ; cascode diode, biases
 XMN2  NB2  VBN  AVSS AVSS sg13_hv_nmos w=20u  l=2u ng=2  ; 1:1
 XMN2C VBP  IREF NB2  AVSS sg13_hv_nmos w=20u  l=2u ng=2  ; equal VDS with XMN1: ratio within 1%
 XMN3  NB3  VBN  AVSS AVSS sg13_hv_nmos w=20u  l=2u ng=2  ; 1:1
-XMN3C VBPC IREF NB3  AVSS sg13_hv_nmos w=20u  l=2u ng=2
+XMN3C VBPC IREF NB3  AVSS sg13_hv_nmos w=20u  l=2u ng=2 ; as XMN2C
 
 * ---- PMOS bias, unit 10 uA = 30u / 2u
 XMP1  NP1  VBP  AVDD AVDD sg13_hv_pmos w=30u  l=2u ng=2  ; unit source, Vov about 0.2 V
@@ -28,7 +28,7 @@ XMPTC TAIL VBPC NT   AVDD sg13_hv_pmos w=60u  l=1u ng=4  ; cascode: tail impedan
 XM7A  N7A  VBP  AVDD AVDD sg13_hv_pmos w=180u l=2u ng=6  ; 60 uA: with half B, gm6 near 1 mS and kick recharge at 20 V/us
 XM7CA LOAD VBPC N7A  AVDD sg13_hv_pmos w=180u l=1u ng=6  ; cascode: AVDD reaches VOUT only through its output resistance
 XM7B  N7B  VBP  AVDD AVDD sg13_hv_pmos w=180u l=2u ng=6  ; 60 uA, normal mode only
-XM7CB LDB  VBPC N7B  AVDD sg13_hv_pmos w=180u l=1u ng=6
+XM7CB LDB  VBPC N7B  AVDD sg13_hv_pmos w=180u l=1u ng=6 ; as XM7CA
 XSL   LOAD LP   LDB  AVDD sg13_hv_pmos w=20u  l=0.5u      ; half B's switch, about 0.35 V drop: M7CB has a volt to spare
 
 * ---- replica source, 3 units in two halves, split as M7 so that MR1 stays at M6's density
@@ -41,9 +41,9 @@ XCBP  AVDD VBP  cap_cmim w=20u l=20u                      ; 0.6 pF: VBP follows 
 XCBPC AVDD VBPC cap_cmim w=20u l=20u                      ; 0.6 pF: same for the cascode line
 
 * ---- power-down clamps
-XMPD1 VBP  PDB  AVDD AVDD sg13_hv_pmos w=2u   l=0.5u
-XMPD2 VBPC PDB  AVDD AVDD sg13_hv_pmos w=2u   l=0.5u
-XMPD3 VBN  PD   AVSS AVSS sg13_hv_nmos w=2u   l=0.5u
-XMPD4 IREF PD   AVSS AVSS sg13_hv_nmos w=2u   l=0.5u
+XMPD1 VBP  PDB  AVDD AVDD sg13_hv_pmos w=2u   l=0.5u ; VBP to AVDD in PD: every PMOS copy off; static, so small
+XMPD2 VBPC PDB  AVDD AVDD sg13_hv_pmos w=2u   l=0.5u ; VBPC to AVDD in PD, as XMPD1
+XMPD3 VBN  PD   AVSS AVSS sg13_hv_nmos w=2u   l=0.5u ; VBN to AVSS in PD: every NMOS copy off
+XMPD4 IREF PD   AVSS AVSS sg13_hv_nmos w=2u   l=0.5u ; IREF to AVSS in PD, as XMPD3
 
 .ends refbuf_mirrors

@@ -11,6 +11,6 @@ XMR2 D2 VZ  R1   AVSS sg13_hv_nmos w=5u  l=2u   ; four times M6's density: Vov a
 XMR1 R1 R1  AVSS AVSS sg13_hv_nmos w=10u l=1u   ; replica of M6: 3 uA/um at 30 uA; 10 um2
 
 * ---- power-down: VZ to AVDD keeps MZ on and Cc in the loop
-XMPU VZ PDB AVDD AVDD sg13_hv_pmos w=2u  l=0.5u
+XMPU VZ PDB AVDD AVDD sg13_hv_pmos w=2u  l=0.5u ; static pull in PD only, so small
 
 .ends refbuf_replica

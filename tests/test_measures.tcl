@@ -1957,7 +1957,7 @@ namespace eval Noise {
     }
 
     measure_test test_lp_window \
-        "IREF 15 uA runs in normal mode (5 to 20 uA) but not in LP (2.5 to 12 uA); 10 uA runs in LP" {
+        "IREF 15 uA runs in normal mode (5 to 20 uA) but not in LP (3 to 12 uA); 10 uA runs in LP" {
         expect [rc iref 15e-6] {vn_uvrms [expr {sqrt($power) * 1e6}] 0.01}
         expect [rc iref 15e-6 lp 1] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
         expect [rc iref 10e-6 lp 1] {vn_uvrms [expr {sqrt($power) * 1e6}] 0.01}

@@ -465,7 +465,7 @@ model_test_case loop_figures_refused "a swapped switch, a reference off its wind
         "i(vd1) = -4.342" "i(vd1) = -9.342" 0 "kick switch conducts"
         "= 1.0100000000e-05" "= 2.5100000000e-05" 0 "outside 5 to 20 uA"
         "= 1.0100000000e-05" "= 1.0100000000e-07" 0 "outside 5 to 20 uA"
-        "= 1.0100000000e-05" "= 1.3000000000e-05" 1 "outside 2.5 to 12 uA"
+        "= 1.0100000000e-05" "= 1.3000000000e-05" 1 "outside 3 to 12 uA"
         "=  1.000000e-03" "=  1.790000e+02" 0 "not a negative-feedback loop"
         "=  8.000000e+06" "= -8.000000e+06" 0 "never falls through 1"
         "=  1.500000e-12" "=  1.500000e-20" 0 "no capacitor"

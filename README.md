@@ -78,41 +78,41 @@ gate-level Verilog in d_cosim. Worst of the four locked corners (tt 3.3 V 27 C; 
 -40 C wcs; ss_hot 3.0 V 85 C wcs; ff_hot 3.6 V 85 C bcs); the LP column is the row's low-power twin
 (`_lp`) at the same corners, with the same limit unless the limit column gives LP's.
 
-| Row | Limit | Normal, worst (corner) | LP, worst (corner) | Status |
-|---|---|---|---|---|
-| settle: kick recovery to 0.6 mV | <= 400 ns | 101.0 ns (ss_hot) | 197.7 ns (ss_cold) | met |
-| psrr_100k | >= 30 dB | 84.0 dB (ss_hot) | 88.0 dB (ss_hot) | met |
-| pm, 5 pF | >= 55 deg | 73.9 deg (ff_hot) | 72.6 deg (ff_hot) | met |
-| ugf, 5 pF | >= 5 MHz | 7.50 MHz (ss_hot) | 5.41 MHz (ss_hot) | met |
-| gain | >= 66 dB | 87.4 dB (ff_hot) | 88.1 dB (ff_hot) | met |
-| offset, mean +- 3 sigma, 40 samples | within +-9 mV | -5.09 to +4.52 mV (tt) | -5.28 to +4.23 mV (tt) | met |
-| power at 3.3 V, 27 C | <= 400 uA; LP <= 100 uA | 221.8 uA (tt) | 89.7 uA (tt) | met |
-| psrr_1m (stretch) | >= 20 dB | 47.3 dB (ss_hot) | 52.5 dB (ss_hot) | met |
-| conversion, ten 400 ns trials | <= 0.6 mV | 0 mV as printed (tt) | 0 mV as printed (tt) | met |
-| startup, ramps 1 us and 100 us | <= 20 us | 2.04 us (ss_hot) | 2.25 us (ss_cold) | met |
-| model: settling against the transistors | <= 15% | 5.36% (ff_hot) | 10.6% (ff_hot) | met |
-| ctrl: failed checks of the controller's bench | 0 | 0 | (both modes in one bench) | met |
-| setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 14.75 ns | | met |
-| hold_slack | >= 0 ns | 0.134 ns (fast) | | met |
-| route_violations | 0 | 0 | | met |
+| Row | Limit | Normal, worst (corner) | LP, worst (corner) | Source | Status |
+|---|---|---|---|---|---|
+| settle: kick recovery to 0.6 mV | <= 400 ns | 101.0 ns (ss_hot) | 197.7 ns (ss_cold) | extracted | met |
+| psrr_100k | >= 30 dB | 84.0 dB (ss_hot) | 88.0 dB (ss_hot) | extracted | met |
+| pm, 5 pF | >= 55 deg | 73.9 deg (ff_hot) | 72.6 deg (ff_hot) | extracted | met |
+| ugf, 5 pF | >= 5 MHz | 7.50 MHz (ss_hot) | 5.41 MHz (ss_hot) | extracted | met |
+| gain | >= 66 dB | 87.4 dB (ff_hot) | 88.1 dB (ff_hot) | extracted | met |
+| offset, mean +- 3 sigma, 40 samples | within +-9 mV | -5.09 to +4.52 mV (tt) | -5.28 to +4.23 mV (tt) | extracted | met |
+| power at 3.3 V, 27 C | <= 400 uA; LP <= 100 uA | 221.8 uA (tt) | 89.7 uA (tt) | extracted | met |
+| psrr_1m (stretch) | >= 20 dB | 47.3 dB (ss_hot) | 52.5 dB (ss_hot) | extracted | met |
+| conversion, ten 400 ns trials | <= 0.6 mV | 0 mV as printed (tt) | 0 mV as printed (tt) | extracted | met |
+| startup, ramps 1 us and 100 us | <= 20 us | 2.04 us (ss_hot) | 2.25 us (ss_cold) | extracted | met |
+| model: settling against the transistors | <= 15% | 5.36% (ff_hot) | 10.6% (ff_hot) | model against extracted | met |
+| ctrl: failed checks of the controller's bench | 0 | 0 | (both modes in one bench) | RTL and model | met |
+| setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 14.75 ns |  | routed gates | met |
+| hold_slack | >= 0 ns | 0.134 ns (fast) |  | routed gates | met |
+| route_violations | 0 | 0 |  | routed gates | met |
 
 The project's own rows, same run:
 
-| Row | Limit | Normal, worst (corner) | LP, worst (corner) | Status |
-|---|---|---|---|---|
-| noise, 0.1 Hz to 100 MHz, VIN ideal | <= 150 uVrms | 137.7 uVrms (ff_hot) | 133.0 uVrms (ff_hot) | met |
-| pm_load, 2 and 10 pF | >= 55 deg | 60.5 deg (ff_hot, 10 pF) | not run | met |
-| settle_load, 2 and 10 pF | <= 400 ns | 154.9 ns (ss_hot, 10 pF) | not run | met |
-| wake after PD falls | <= 2.667 us; LP <= 3.2 us | 2.22 us (ss_hot) | 2.48 us (ss_cold) | met |
-| lp_change_up / lp_change_down, recovery after a mode change | <= 1.0 us | | 0.401 us (ss_hot) / 0.480 us (tt) | met |
-| ready_margin, whole circuit, logic acting | >= 0 us | 1.85 us (ss_hot) | 2.31 us (ss_cold) | met |
-| change_up_margin / change_down_margin | >= 0 us | 1.19 / 1.18 us (ss_hot) | | met |
-| avss_rej_100k | >= 30 dB | 37.6 dB (ss_hot) | 35.0 dB (ss_hot) | met |
-| pd_current | <= 1 uA | 2.68 nA (ff_hot) | 2.55 nA (ff_hot) | met |
-| iref, 1 us and 100 us ramps | 5 to 20 uA; LP 3 to 12 uA | 7.75 to 13.2 uA | 4.71 to 8.04 uA | met |
-| pm_mismatch, 20 samples at ff_hot | >= 55 deg | 73.6 deg | | met |
-| n1_cap / n1_wiring | <= 250 fF / <= 30 fF | 192.3 fF (ff_hot) / 23.1 fF | | met |
-| netlist_diff: committed gate netlists against a fresh flow | 0 lines | 0 | | met |
+| Row | Limit | Normal, worst (corner) | LP, worst (corner) | Source | Status |
+|---|---|---|---|---|---|
+| noise, 0.1 Hz to 100 MHz, VIN ideal | <= 150 uVrms | 137.7 uVrms (ff_hot) | 133.0 uVrms (ff_hot) | extracted | met |
+| pm_load, 2 and 10 pF | >= 55 deg | 60.5 deg (ff_hot, 10 pF) | not run | extracted | met |
+| settle_load, 2 and 10 pF | <= 400 ns | 154.9 ns (ss_hot, 10 pF) | not run | extracted | met |
+| wake after PD falls | <= 2.667 us; LP <= 3.2 us | 2.22 us (ss_hot) | 2.48 us (ss_cold) | extracted | met |
+| lp_change_up / lp_change_down, recovery after a mode change | <= 1.0 us |  | 0.401 us (ss_hot) / 0.480 us (tt) | extracted | met |
+| ready_margin, whole circuit, logic acting | >= 0 us | 1.85 us (ss_hot) | 2.31 us (ss_cold) | gate-level Verilog, shifters, extracted | met |
+| change_up_margin / change_down_margin | >= 0 us | 1.19 / 1.18 us (ss_hot) |  | gate-level Verilog, shifters, extracted | met |
+| avss_rej_100k | >= 30 dB | 37.6 dB (ss_hot) | 35.0 dB (ss_hot) | extracted | met |
+| pd_current | <= 1 uA | 2.68 nA (ff_hot) | 2.55 nA (ff_hot) | extracted | met |
+| iref, 1 us and 100 us ramps | 5 to 20 uA; LP 3 to 12 uA | 7.75 to 13.2 uA | 4.71 to 8.04 uA | schematic reference in the extracted buffer | met |
+| pm_mismatch, 20 samples at ff_hot | >= 55 deg | 73.6 deg |  | extracted | met |
+| n1_cap / n1_wiring | <= 250 fF / <= 30 fF | 192.3 fF (ff_hot) / 23.1 fF |  | extracted | met |
+| netlist_diff: committed gate netlists against a fresh flow | 0 lines | 0 |  | routed gates | met |
 
 The rest of the refbuf run's own rows (start-up device current, the reference's restart and
 compliance, the model's slew rates, the level shifter's delay, static current and default, the
