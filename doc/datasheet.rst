@@ -242,7 +242,7 @@ in LP at tt (section 9, vos_mv).
 
 The same benches were run on the schematic netlists (no wire loads) in both modes with
 ``signoff sim signoff/refbuf.toml kick loop psrr --corner tt,ss_cold,ss_hot,ff_hot --at lp=0,1
---schematic --samples 0 -j 4 --out build/lead/schematic``, 2026-12-25, at the refbuf run's
+--schematic --samples 0 -j 4`` into a folder of its own, 2026-12-25, at the refbuf run's
 commit; the extracted figures are the refbuf run's. The layout costs at most 0.48 deg of phase
 margin and 0.6% of UGF (LP at ff_hot), against targets of 3 deg and 10%. Each cell gives normal
 mode, then LP.
