@@ -144,8 +144,8 @@ that starts with 'tool:'. `make rules` runs that check in CI instead and fails u
   model tests, builds the GDS from the layout script and runs the own rule check of the drawn core,
   prints the pending list, then runs `signoff run` on each configuration in signoff/; the flow bench
   of signoff/refbuf.toml runs the controller's flow itself. On a clean clone with an empty HOME,
-  `.ci/run` took 12 min 12 s on 8 cores (2026-12-25, commit 9a6e87f) and 27 min 48 s pinned to 2
-  cores (`taskset -c 0,1 bash .ci/run`, 2026-12-25, commit 118119d).
+  `.ci/run` took 12 min 5 s on 8 cores (2026-12-25, commit 58b8da0) and 27 min 53 s pinned to 2
+  cores (`taskset -c 0,1 bash .ci/run`, 2026-12-25, commit bcfc388).
 - Main figures at tt: `make` (kick and loop); one bench at one corner:
   `make sim BENCH=psrr CORNER=ss_hot`.
 - Other targets: `make gds`, `make rules`, `make flow`, `make corners`, `make crossings` (outside
