@@ -10,7 +10,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import TRACK_PITCH, Drawing, Router, Row, dbu, link, rail_riser, wire  # noqa: E402
+from draw import TRACK_PITCH, Drawing, Router, Row, link, rail_riser, wire  # noqa: E402
 
 OUT = os.environ.get("REFBUF_GDS", "build/gds/refbuf_core.gds")
 
