@@ -24,7 +24,7 @@
 .csparam tstop={tstop}
 
 *---------------------------------------------------------------- Force
-* the block sits at xdut.xi, so the start-up probe is @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+* the block sits at xdut.xi, so its start-up nodes are xdut.xi.su, .pc and .nc
 .subckt ibias_dut IREF PD LP AVDD AVSS
 xi IREF PD LP AVDD AVSS refbuf_ibias
 .ends ibias_dut
@@ -41,8 +41,18 @@ xdut iref pd lp avdd avss ibias_dut
 vload iref ld 0
 xload ld ld avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* start-up device's current, read off its terminals
+* The reference is drawn and extracted, so its devices have no schematic names to probe. A copy of
+* XMSU (size as in spice/refbuf_ibias.sp) sees the voltages of its gate SU, drain PC and source NC
+* through unity-gain VCVS, which load nothing; vsuc reads the copy's drain current.
+esug sug avss xdut.xi.su avss 1
+esud sud avss xdut.xi.pc avss 1
+esus sus avss xdut.xi.nc avss 1
+vsuc sud sudc 0
+xsuc sudc sug sus avss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMSU
+
 *---------------------------------------------------------------- Probe
-.save v(avdd) v(pd) v(iref) i(vload) i(vavdd) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+.save v(avdd) v(pd) v(iref) i(vload) i(vavdd) i(vsuc)
 
 *---------------------------------------------------------------- Control
 *
@@ -50,7 +60,7 @@ xload ld ld avss avss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * ramp ends, stays high for {tpdhigh}, then falls with AVDD steady. IREF drives an NMOS diode
 * (sg13_hv_nmos 4/2 um), roughly the next block's input.
 * Prints:  iref_ua     IREF at the end of the run (uA)
-*          istart_pct  largest |I(XMSU)| over the last 2 us, in % of IREF
+*          istart_pct  largest |I| of XMSU's copy over the last 2 us, in % of IREF
 *          ready_us    time after the ramp ends until IREF stays within 1% of its value before PD
 *          wake_us     time after PD falls until IREF stays within 1% of its final value
 *          ipd_ua      AVDD current over the last 2 us of PD high (uA)
@@ -67,7 +77,7 @@ if tlast < 0.999 * tstop
 end
 let iload = i(vload)
 let idd = -i(vavdd)
-let isu = abs(@n.xdut.xi.xmsu.nsg13_hv_nmos[ids])
+let isu = abs(i(vsuc))
 let t_a = tstop - 2u
 let t_b = tpd - 2u
 let t_c = trel - 2u

@@ -23,11 +23,20 @@ XRLP lpsrc lp 0 rppd w=1u l=3.6u b=0                        $ LP driver's source
 XDUT vin vout pd lp avdd 0 refbuf
 XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (3330 um2 at 1.5 fF/um2)
 
+* ---- start-up device's current, read off its terminals
+* The reference is drawn and extracted, so its devices have no schematic names to probe. A copy of
+* XMSU (size as in spice/refbuf_ibias.sp) sees the voltages of its gate SU, drain PC and source NC
+* through unity-gain VCVS, which load nothing; VSUC reads the copy's drain current.
+ESUG sug 0 xdut.xi.su 0 1
+ESUD sud 0 xdut.xi.pc 0 1
+ESUS sus 0 xdut.xi.nc 0 1
+VSUC sud sudc 0
+XSUC sudc sug sus 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XMSU
+
 * ---- Probe ----
-* IREF is read by VIREF in spice/refbuf.sp, positive into the core.
-* XMSU, the reference's start-up device, is an NMOS; a missing device is an ngspice error,
-* which voids the run.
-.save v(vout) v(vin) i(vdd) i(v.xdut.viref) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+* IREF is read by VIREF in spice/refbuf.sp, positive into the core. A missing node of the
+* reference is an ngspice error, which voids the run.
+.save v(vout) v(vin) i(vdd) i(v.xdut.viref) i(vsuc)
 
 * ---- Options ----
 .option method=gear reltol=1e-4
@@ -37,7 +46,7 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 * last exit of VOUT from +-0.6 mV or of the AVDD current from +-1% of final, counted from the
 * ramp's end (0 if ready before it ends); ready_from_start_us counts the same from time 0.
 * Both need |VOUT - VIN| < 10 mV and IREF within 5 to 20 uA at the end, since a follower gives
-* VOUT = VIN at almost any bias. istart_pct is XMSU's current in % of IREF at the end.
+* VOUT = VIN at almost any bias. istart_pct is the current of XMSU's copy in % of IREF at the end.
 .control
 set num_threads=1
 * IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA
@@ -79,7 +88,7 @@ else
   echo "startup: not started to a valid state (final VOUT - VIN $&dv mV, IREF $&iref_ua uA): no ready_us or ready_from_start_us"
 end
 * start-up device, running: its current at the end in % of IREF
-let isuv = abs(@n.xdut.xi.xmsu.nsg13_hv_nmos[ids])
+let isuv = abs(i(vsuc))
 meas tran isu avg isuv from=$&tf to=$&tend > /dev/null
 if irf gt 0
   let pct = 100 * isu / irf

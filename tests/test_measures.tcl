@@ -1151,9 +1151,9 @@ namespace eval Startup {
         }
     }
 
-    measure_test test_missing_start_device_gives_no_istart \
-        "no device at XDUT.XI.XMSU: no istart_pct" {
-        expect [settle 8e-6 5e-6 -edits {{^XMSU } {XMSUX }}] {istart_pct absent}
+    measure_test test_missing_start_meter_gives_no_istart \
+        "no meter VSUC of XMSU's copy: no istart_pct" {
+        expect [settle 8e-6 5e-6 -edits {{^VSUC } {VSUCX }}] {istart_pct absent}
     }
 
     # ready_from_start_us: the same last exit counted from the ramp's start at time 0
@@ -1380,9 +1380,9 @@ namespace eval Ibias {
         expect [reference 5e-6 6e-6 -edits {{^vload } {vloadx }}] [absent $figures]
     }
 
-    measure_test test_missing_start_device_gives_no_istart \
-        "no device at XDUT.XI.XMSU: no istart_pct; iref_ua still 10.2" {
-        expect [reference 5e-6 6e-6 -edits {{^XMSU } {XMSUX }}] {
+    measure_test test_missing_start_meter_gives_no_istart \
+        "no meter vsuc of XMSU's copy: no istart_pct; iref_ua still 10.2" {
+        expect [reference 5e-6 6e-6 -edits {{^vsuc } {vsucx }}] {
             istart_pct   absent
             iref_ua      10.2   0.001
         }

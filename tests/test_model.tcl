@@ -693,6 +693,72 @@ model_test_case testbench_kind "a testbench of an unknown kind" {
     refused {model::testbench ramp $tt 0 {}} "no testbench"
 }
 
+# ---- cases: the model on the macro's pins ----
+
+# Port names of a SystemVerilog module header, in order
+proc model_test::module_ports {text module} {
+    regsub -all -line {//.*$} $text {} text
+    if {![regexp "module\\s+$module\\s*#\\s*\\(\[^()\]*\\)\\s*\\((\[^()\]*)\\);" $text -> ports]} {
+        error "no header of module $module"
+    }
+    set names {}
+    foreach port [split $ports ","] {
+        set words [regexp -all -inline {[A-Za-z_][A-Za-z_0-9]*} $port]
+        if {[llength $words] == 0} {
+            error "an empty port in module $module"
+        }
+        lappend names [string toupper [lindex $words end]]
+    }
+    return $names
+}
+
+# Port names of a .subckt line, in order
+proc model_test::subckt_ports {text subckt} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$subckt\\s+(.*)$" $text -> ports]} {
+        error "no .subckt $subckt"
+    }
+    return [string toupper [regexp -all -inline {\S+} $ports]]
+}
+
+model_test_case macro_model_port_order "model/refbuf_macro.sv has the ports of spice/refbuf_macro.sp, in order" {
+    variable root
+    set model [module_ports [model::read_text [file join $root model refbuf_macro.sv]] refbuf_macro]
+    set netlist [subckt_ports [model::read_text [file join $root spice refbuf_macro.sp]] refbuf_macro]
+    if {$model ne $netlist} {
+        error "model ports {$model}; netlist ports {$netlist}"
+    }
+}
+
+model_test_case macro_model_port_order_refused "a header with two ports swapped or one missing differs from the netlist" {
+    set netlist [subckt_ports ".subckt refbuf_macro VIN VOUT RUN LP DVDD AVDD AVSS" refbuf_macro]
+    foreach header {
+        "module refbuf_macro #(parameter real a = 1) (input real vout, output real vin, input logic run, input logic lp, input real dvdd, input real avdd, input real avss);"
+        "module refbuf_macro #(parameter real a = 1) (input real vin, output real vout, input logic run, input real dvdd, input real avdd, input real avss);"
+    } {
+        if {[module_ports $header refbuf_macro] eq $netlist} {
+            error "accepted: $header"
+        }
+    }
+    refused {module_ports "module other (input real a);" refbuf_macro} "no header"
+}
+
+model_test_case macro_model_pins "tests/cases/macro_model_tb.sv: DVDD absent, RUN, LP, AVSS lifted, AVDD low" {
+    variable root
+    variable iverilog
+    variable vvp
+    set binary [file join $folder macro_model.vvp]
+    exec $iverilog -g2012 -o $binary [file join $root model refbuf_rnm.sv] \
+        [file join $root model refbuf_macro.sv] [case macro_model_tb.sv] 2>@1
+    set log [exec $vvp -n $binary 2>@1]
+    if {![regexp {\$finish called} $log] || [regexp -nocase {unknown|warning|error} $log]
+            || [regexp -line {^FAIL } $log]} {
+        error "the testbench did not pass cleanly:\n$log"
+    }
+    if {[regexp -all -line {^ok } $log] != 9 || ![regexp -line {^0 failures$} $log]} {
+        error "expected 9 ok lines and 0 failures:\n$log"
+    }
+}
+
 # ---- summary ----
 
 report::note_listed_not_run

@@ -8,9 +8,10 @@
 *   0 in PD. From trel 1.5 % above ifin, back to ifin at twoke (last entry twoke + 3.3 ns),
 *   ramping by dfin over the last 2 us of the run.
 * AVDD current (an ideal sink): ion, imid in PD to trel - 3 us, ipd from trel - 2.5 us to trel.
-* XMSU (the ids of a kit NMOS diode at XDUT.XI.XMSU): 30 uA at 0.5 us (the kick), then isu0,
-*   with a pulse of 3 isupk from tstop - 3.3 us to tstop - 3 us (before the last 2 us) and one
-*   of isupk from tstop - 1.1 us to tstop - 0.8 us (inside them), 0.1 us edges. Needs the kit (-kit 1).
+* Start-up device (the current of vsuc, the meter of the bench's copy of XMSU): 30 uA at 0.5 us
+*   (the kick), then isu0, with a pulse of 3 isupk from tstop - 3.3 us to tstop - 3 us (before
+*   the last 2 us) and one of isupk from tstop - 1.1 us to tstop - 0.8 us (inside them), 0.1 us
+*   edges.
 * The case supplies tramp tsettle tpdhigh twake tr0 tready twoke ipre ifin dpre dfin
 * ion imid ipd isu0 isupk.
 .lib cornerMOShv.lib mos_tt
@@ -32,15 +33,9 @@ IREF  avss iref pwl(0 0 {tr0} 0 {tr0+0.5u} {ipre*0.985} {tready-2u} {ipre*0.985}
 + {tstop} {ifin*(1+dfin)})
 vload iref ld 0
 RLD   ld avss 10k                      $ the load: IREF at 0.1 V
-VDDI  vddi avss 3.3                    $ the start-up device's own rail, not AVDD
-XDUT  vddi stub_ibias
-.subckt stub_ibias vddi
-XI vddi stub_ref
-.ends stub_ibias
-.subckt stub_ref vddi
-XMSU  s s 0 0 sg13_hv_nmos w=2u l=2u         $ ids = IS
-IS    vddi s pwl(0 0 0.3u 30u 0.7u 30u 1u {isu0} {tstop-3.4u} {isu0} {tstop-3.3u} {3*isupk}
+VDDI  vddi avss 3.3                    $ the copy's own rail, not AVDD
+vsuc  vddi sudc 0                      $ the bench's meter of XMSU's copy
+IS    sudc avss pwl(0 0 0.3u 30u 0.7u 30u 1u {isu0} {tstop-3.4u} {isu0} {tstop-3.3u} {3*isupk}
 + {tstop-3u} {3*isupk} {tstop-2.9u} {isu0} {tstop-1.2u} {isu0} {tstop-1.1u} {isupk}
 + {tstop-0.8u} {isupk} {tstop-0.7u} {isu0})
-.ends stub_ref
-.save v(avdd) v(iref) i(vload) i(vavdd) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+.save v(avdd) v(iref) i(vload) i(vavdd) i(vsuc)

@@ -6,8 +6,8 @@
 * AVDD current (an ideal sink): 0 at time 0, isurge at 0.5 us, holds idf (1 + ri) from 1 us to
 *   ti and steps to idf in 10 ns (with |ri| = 1.5 % it leaves the +-1 % band last at ti + 3.3 ns).
 * IREF: the current of XDUT.VIREF, 1 nA at time 0 and iref from 0.5 us.
-* XMSU: the ids of a kit NMOS diode at XDUT.XI.XMSU, 30 uA from 0.2 us to 0.5 us (the kick)
-*   and isu from 1 us. Needs the kit (-kit 1).
+* Start-up device: the current of VSUC, the meter of the bench's copy of XMSU, 30 uA from 0.2 us
+*   to 0.5 us (the kick) and isu from 1 us.
 * The case supplies tramp ov dvh tv vos isurge ri ti idf iref isu.
 .lib cornerMOShv.lib mos_tt
 .param vf={1.2+vos}
@@ -17,7 +17,7 @@ IDD  avdd 0 pwl(0 0 0.5u {isurge} 1u {idf*(1+ri)} {ti} {idf*(1+ri)} {ti+10n} {id
 VIN  vin 0 1.2
 VOUT vout 0 pwl(0 0 0.5u {vf+ov} 1u {vf+dvh} {tv} {vf+dvh} {tv+10n} {vf})
 VPD  pd 0 0
-VDDI vddi 0 3.3                        $ the probed devices' own rail, not AVDD
+VDDI vddi 0 3.3                        $ the IREF meter's own rail, not AVDD
 XDUT vddi stub_refbuf
 .subckt stub_refbuf vddi
 VIREF vddi iref 0                      $ the IREF meter of spice/refbuf.sp
@@ -26,8 +26,8 @@ XI iref stub_ref
 .subckt stub_ref vddi
 ROUT  vddi d 1                         $ the reference's output; IREF = IB
 IB    d 0 pwl(0 1n 0.5u {iref})
-XMSU  s s 0 0 sg13_hv_nmos w=2u l=2u         $ ids = IS
-VSU   su 0 3.3                         $ XMSU's own rail, outside the IREF meter
-IS    su s pwl(0 0 0.2u 30u 0.5u 30u 1u {isu})
 .ends stub_ref
-.save v(vout) v(vin) i(vdd) i(v.xdut.viref) @n.xdut.xi.xmsu.nsg13_hv_nmos[ids]
+VSU   su 0 3.3                         $ the copy's own rail, outside the IREF meter
+VSUC  su sudc 0                        $ the bench's meter of XMSU's copy
+IS    sudc 0 pwl(0 0 0.2u 30u 0.5u 30u 1u {isu})
+.save v(vout) v(vin) i(vdd) i(v.xdut.viref) i(vsuc)

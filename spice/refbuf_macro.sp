@@ -1,0 +1,17 @@
+* ---------------------------------------------------------------------------
+* refbuf_macro.sp: donau-refbuf as one macro, the drawn blocks and their wiring
+* ---------------------------------------------------------------------------
+* The netlist of layout/refbuf_macro.py. RUN and LP come from the controller at DVDD; two
+* level shifters take them to AVDD. FB is tied to VOUT here, as in spice/refbuf.sp.
+
+.subckt refbuf_macro VIN VOUT RUN LP DVDD AVDD AVSS
+
+* ---- level shifters: RUN to PD (OUT), LP to LPA (OUTB); both default to PD high, LPA low
+XLSR RUN PD   RUNB DVDD AVDD AVSS refbuf_ls
+XLSL LP  LPN  LPA  DVDD AVDD AVSS refbuf_ls
+
+* ---- reference and buffer
+XI   IREF PD LPA AVDD AVSS refbuf_ibias
+XC   VIN VOUT VOUT IREF PD LPA AVDD AVSS refbuf_core
+
+.ends refbuf_macro
