@@ -14,7 +14,8 @@ LAYERS = {
     "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "TopMetal1": (126, 0),
 }
-LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "TopMetal1": (126, 25)}
+LABEL = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+         "Metal5": (67, 25), "TopMetal1": (126, 25)}
 VIA_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 # routing widths and pitches, um

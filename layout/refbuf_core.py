@@ -10,7 +10,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import TRACK_PITCH, Drawing, Router, Row, link, rail_riser, wire  # noqa: E402
+from draw import TRACK_PITCH, TRACK_W, Drawing, Router, Row, link, rail_riser, wire  # noqa: E402
 
 OUT = os.environ.get("REFBUF_GDS", "build/gds/refbuf_core.gds")
 
@@ -201,15 +201,29 @@ def draw(d):
     ch2.drop("S", (pair_x1 - 2.0, y_pt + 0.5), "Metal1")
     d.rect("ThickGateOx", -0.5, -0.5, x_end + 0.5, Y_NTAP + 2.5)
 
+    # ---- port stubs to the edges: IREF, PD and LP from the reference on the left, VIN and FB
+    # on the right, VOUT on Metal5 from Cc's plate to the right edge
+    stubs = {}
+    for router, net in ((ch1, "IREF"), (ch1, "PD"), (ch2, "LP")):
+        y, xs = router.tracks[net]
+        d.rect("Metal2", 0.0, y - TRACK_W / 2, min(xs), y + TRACK_W / 2, net)
+        stubs[net] = (0.0, y)
+    for net in ("VIN", "FB"):
+        y, xs = ch1.tracks[net]
+        d.rect("Metal2", max(xs), y - TRACK_W / 2, x_end, y + TRACK_W / 2, net)
+        stubs[net] = (x_end, y)
+    y_vout = y_cc + 15.8
+    d.rect("Metal5", x_cc + 31.0, y_vout - 5.0, x_end, y_vout + 5.0, "VOUT")
+    stubs["VOUT"] = (x_end, y_vout)
+
     # ---- ports
     d.label("Metal2", 0.5, rail_avss, "AVSS")
     d.label("Metal2", X_START, rail_avdd, "AVDD")
-    for net in ("VIN", "FB", "VOUT", "IREF", "PD"):
-        y, xs = ch1.tracks[net]
-        d.label("Metal2", min(xs), y, net)
-    y, xs = ch2.tracks["LP"]
-    d.label("Metal2", min(xs), y, "LP")
-
+    for net in ("IREF", "PD", "LP", "VIN", "FB"):
+        x, y = stubs[net]
+        d.label("Metal2", x + (0.1 if x == 0.0 else -0.1), y, net)
+    x, y = stubs["VOUT"]
+    d.label("Metal5", x - 0.5, y, "VOUT")
 
 def main():
     d = Drawing("refbuf_core")
