@@ -28,8 +28,15 @@ export KLAYOUT_PATH PYTHON_EXE FLOW_HOME
 # Each run gets a temporary folder of its own.
 KLAYOUT_RUN = d=$$(mktemp -d) && TMPDIR=$$d klayout -zz -r
 
-gds:
-	$(KLAYOUT_RUN) layout/refbuf_core.py; s=$$?; rm -rf "$$d"; exit $$s
+# the macro reads the other three, so it comes last; make gds-CELL draws one cell
+LAYOUTS = refbuf_ibias refbuf_ls refbuf_core refbuf_macro
+
+gds: $(addprefix gds-,$(LAYOUTS))
+
+gds-refbuf_macro: $(addprefix gds-,$(filter-out refbuf_macro,$(LAYOUTS)))
+
+gds-%:
+	$(KLAYOUT_RUN) layout/$*.py; s=$$?; rm -rf "$$d"; exit $$s
 
 rules: gds
 	$(PYTHON_EXE) layout/rule_check.py --gate build/gds/refbuf_core.gds refbuf_core
@@ -89,6 +96,7 @@ measures:
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_ctrl.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_symbol.tcl
 
 pending:
 	@echo "---- signoff/pending: not met or not built yet ----"
