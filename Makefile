@@ -18,7 +18,7 @@ export KLAYOUT_PATH PYTHON_EXE FLOW_HOME
 # make with no target runs kick and loop at tt
 .DEFAULT_GOAL := all
 
-.PHONY: all gds rules flow sim corners crossings plots long_record tables test measures signoff pending clean
+.PHONY: all gds lef rules flow sim corners crossings plots long_record tables test measures signoff pending clean
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -37,6 +37,17 @@ gds-refbuf_macro: $(addprefix gds-,$(filter-out refbuf_macro,$(LAYOUTS)))
 
 gds-%:
 	$(KLAYOUT_RUN) layout/$*.py; s=$$?; rm -rf "$$d"; exit $$s
+
+# the macro's LEF abstract, written by Magic from its GDS; make lef-CELL writes another cell's
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: lef-refbuf_macro
+
+# Magic exits 0 after a script error with stdin at /dev/null, so the LEF's presence is checked
+lef-%: gds-%
+	rm -f build/lef/$*.lef
+	REFBUF_LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null
+	test -s build/lef/$*.lef
 
 rules: gds
 	$(PYTHON_EXE) layout/rule_check.py --gate build/gds/refbuf_core.gds refbuf_core
@@ -103,7 +114,7 @@ pending:
 	@cat signoff/pending
 
 # the flow bench runs the flow itself; the whole-circuit benches read the committed gate netlists
-signoff: gds
+signoff: gds lef
 	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c; done
 
 clean:

@@ -1600,6 +1600,126 @@ namespace eval Ls {
     }
 }
 
+# ---- ls_cell: level shifter alone, delay into its PD load ----
+
+namespace eval LsCell {
+    bench ls_cell
+    variable tolerance_ns 0.01    ;# PWL edges, crossings exact; supplies off nominal (3.0, 1.08 V)
+    variable delays {delay_run_ns delay_pd_ns ls_delay_ns}
+
+    proc edges {args} {
+        variable bench
+        set given {drun 1.2e-9 dpd 2.5e-9 lrun 0 lpd 1 tstall 1}
+        lassign [options $given $args] parameters edits
+        return [measures::run_measure $bench ls_cell_edges.cir -deck 1 -edits $edits \
+                    -parameters [dict merge {vdd 3.0 dvdd 1.08} $parameters]]
+    }
+
+    # A time of the deck's Parameters section
+    proc deck_time {name} {
+        variable bench
+        set parameters [measures::deck_parameters $bench]
+        assert {[dict exists $parameters $name]} ".param $name missing from benches/$bench.sp"
+        return [dict get $parameters $name]
+    }
+
+    # A run whose transient stalls: its error, whose tail holds the output
+    proc stopped {args} {
+        if {![catch {edges {*}$args} message]} {
+            error "the run finished: [dict get $message figures]"
+        }
+        if {![string match "ngspice did not finish*" $message]
+            || ![string match -nocase "*timestep too small*" $message]} {
+            error "not stopped by the stall: $message"
+        }
+        return $message
+    }
+
+    measure_test test_power_down_edge_is_slower \
+        "PD falls 1.2 ns after IN's run edge, rises 2.5 ns after its power-down edge:\
+         ls_delay_ns = 2.5" {
+        expect [edges] {
+            delay_run_ns   1.2   $tolerance_ns
+            delay_pd_ns    2.5   $tolerance_ns
+            ls_delay_ns    2.5   $tolerance_ns
+        }
+    }
+
+    measure_test test_run_edge_is_slower \
+        "PD falls 3 ns after the run edge and rises 1 ns after the power-down edge:\
+         ls_delay_ns = 3" {
+        expect [edges drun 3e-9 dpd 1e-9] {
+            delay_run_ns   3.0   $tolerance_ns
+            delay_pd_ns    1.0   $tolerance_ns
+            ls_delay_ns    3.0   $tolerance_ns
+        }
+    }
+
+    measure_test test_pd_read_at_half_avdd \
+        "PD swings between 40 % and 100 % of AVDD: it crosses AVDD/2 5/6 into its 1 ns fall\
+         and 1/6 into its rise, delays 1.2 + 1/3 and 2.5 - 1/3 ns" {
+        expect [edges lrun 0.4] {
+            delay_run_ns   [expr {1.2 + 1.0 / 3}]   $tolerance_ns
+            delay_pd_ns    [expr {2.5 - 1.0 / 3}]   $tolerance_ns
+            ls_delay_ns    [expr {2.5 - 1.0 / 3}]   $tolerance_ns
+        }
+    }
+
+    measure_test test_pd_not_falling_gives_no_delay \
+        "PD only falls to 60 % on the run edge: no delays" {
+        expect [edges lrun 0.6] [absent $delays]
+    }
+
+    measure_test test_pd_not_rising_gives_no_delay \
+        "PD only rises to 40 % on the power-down edge: no delays" {
+        expect [edges lpd 0.4] [absent $delays]
+    }
+
+    measure_test test_pd_falling_after_the_next_in_edge_gives_no_delay \
+        "PD falls only 0.2 us after IN's power-down edge and rises 1 us after it: no delays" {
+        set late [expr {[deck_time toff] - [deck_time ton] + 0.2e-6}]
+        expect [edges drun $late dpd 1e-6] [absent $delays]
+    }
+
+    measure_test test_pd_falling_before_in_gives_no_delay \
+        "PD falls 0.2 us before IN's run edge (inside the 0.5 us window): no delays" {
+        expect [edges drun -0.2e-6] [absent $delays]
+    }
+
+    measure_test test_pd_rising_before_in_gives_no_delay \
+        "PD rises 0.2 us before IN's power-down edge (inside the 0.5 us window): no delays" {
+        expect [edges dpd -0.2e-6] [absent $delays]
+    }
+
+    measure_test test_stopped_transient_is_refused \
+        "the transient stops ('timestep too small') 3 us after the power-down edge, before\
+         tend and after both PD edges: ngspice exits non-zero and the run is no result" {
+        stopped tstall [expr {[deck_time toff] + 3e-6}]
+    }
+
+    measure_test test_stop_before_pd_rises_gives_no_delay \
+        "PD rises 1 us after the power-down edge and the transient stops 0.5 us after that\
+         edge: the run is refused and the deck printed no delay" {
+        set message [stopped dpd 1e-6 tstall [expr {[deck_time toff] + 0.5e-6}]]
+        assert {[string match "*no delays*" $message]} \
+            "the deck's .control section did not report after the stop:\n$message"
+        foreach name $delays {
+            assert {![regexp -line "^\\s*$name\\s*=" $message]} \
+                "$name printed by a stopped run:\n$message"
+        }
+    }
+
+    measure_test test_missing_pd_gives_no_delay \
+        "the stimulus drives and loads node pdx, not pd: no delays" {
+        expect [edges -edits {{^VPD  pd } {VPD  pdx } {^RL   pd } {RL   pdx }}] [absent $delays]
+    }
+
+    measure_test test_missing_in_gives_no_delay \
+        "the stimulus drives node inx, not in: no delays" {
+        expect [edges -edits {{^VIN  in } {VIN  inx }}] [absent $delays]
+    }
+}
+
 # ---- nodvdd: AVDD current with DVDD absent ----
 
 namespace eval Nodvdd {

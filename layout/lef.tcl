@@ -1,0 +1,270 @@
+# ---------------------------------------------------------------------------
+# lef.tcl: LEF abstract of a drawn cell, by Magic
+# ---------------------------------------------------------------------------
+# Run by make lef in Magic's batch mode, with the kit's ihp-sg13g2.magicrc. REFBUF_LEF_CELL,
+# REFBUF_LEF_GDS and REFBUF_LEF_OUT override the cell (refbuf_macro) and its paths.
+
+# ---------------------------------------------------------------------------
+# Pins
+# ---------------------------------------------------------------------------
+# name    class    use
+set pin_table {
+    VIN     input    signal
+    RUN     input    signal
+    LP      input    signal
+    FB      input    signal
+    IREF    input    signal
+    PD      input    signal
+    VOUT    output   signal
+    DVDD    inout    power
+    AVDD    inout    power
+    AVSS    inout    ground
+}
+set pin_kinds {}
+foreach {name class use} $pin_table {
+    dict set pin_kinds $name [list $class $use]
+}
+
+# cell            pins in port order
+set cell_pins {
+    refbuf_macro    {VIN VOUT RUN LP DVDD AVDD AVSS}
+    refbuf_core     {VIN FB VOUT IREF PD LP AVDD AVSS}
+}
+
+# Magic types that a pin may be drawn on, and their LEF layers
+set pin_layers {
+    metal1    Metal1
+    metal2    Metal2
+    metal3    Metal3
+    metal4    Metal4
+    metal5    Metal5
+    metal6    TopMetal1
+    metal7    TopMetal2
+}
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+# Magic reports a failed command and goes on, and after a Tcl error in a script it
+# waits at its prompt, so every step is checked here and every failure exits 1.
+proc fail {message} {
+    puts stderr "lef.tcl: ERROR: $message"
+    exit 1
+}
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# labels drawn in the top cell, as a list of {name type}
+proc top_labels {} {
+    select top cell
+    select area labels
+    set found {}
+    foreach entry [lindex [what -list] 1] {
+        lassign $entry name type instance
+        if {$instance eq ""} {
+            lappend found [list $name $type]
+        }
+    }
+    select clear
+    return $found
+}
+
+# PIN blocks of a written LEF, as a dict of name to {direction use shapes}
+proc lef_pins {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set pins {}
+    set name ""
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        if {$name eq ""} {
+            if {$key eq "PIN"} {
+                set name [lindex $words 1]
+                dict set pins $name {direction "" use "" shapes 0}
+            }
+            continue
+        }
+        switch -- $key {
+            DIRECTION { dict set pins $name direction [lindex $words 1] }
+            USE       { dict set pins $name use [lindex $words 1] }
+            RECT      -
+            POLYGON   { dict set pins $name shapes [expr {[dict get $pins $name shapes] + 1}] }
+            END       {
+                if {[lindex $words 1] eq $name} {
+                    set name ""
+                }
+            }
+        }
+    }
+    return [list $pins $text]
+}
+
+# ---------------------------------------------------------------------------
+# Abstract
+# ---------------------------------------------------------------------------
+proc write_abstract {} {
+    global pin_kinds cell_pins pin_layers
+
+    # ---- settings
+    set cell     [setting REFBUF_LEF_CELL refbuf_macro]
+    set gds_path [setting REFBUF_LEF_GDS  build/gds/$cell.gds]
+    set lef_path [setting REFBUF_LEF_OUT  build/lef/$cell.lef]
+
+    if {[tech name] ne "ihp-sg13g2"} {
+        fail "technology is '[tech name]', not ihp-sg13g2: run with the kit's ihp-sg13g2.magicrc"
+    }
+    if {![dict exists $cell_pins $cell]} {
+        fail "no pin list for cell '$cell' (known: [dict keys $cell_pins])"
+    }
+    if {![file isfile $gds_path]} {
+        fail "no GDS at $gds_path"
+    }
+    if {[file extension $lef_path] ne ".lef"} {
+        fail "output $lef_path does not end in .lef, which Magic would append"
+    }
+
+    # ---- read the layout
+    # Read-only keeps the PCells' layers as KLayout drew them, should this cell be written again.
+    gds readonly true
+    gds read $gds_path
+
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        fail "cell '$cell' is not in $gds_path"
+    }
+
+    # A cell that the GDS uses but does not define is only reported, and read as empty.
+    foreach name [cellname list allcells] {
+        if {$name eq "(UNNAMED)"} {
+            continue
+        }
+        load $name
+        if {[property GDS_FILE] eq ""} {
+            fail "cell $name is used in $gds_path but not defined there"
+        }
+    }
+    load $cell
+    select top cell
+    if {[lindex [box values] 2] <= [lindex [box values] 0]} {
+        fail "cell '$cell' in $gds_path holds no layer that Magic reads"
+    }
+
+    # ---- check the labels
+    set wanted [dict get $cell_pins $cell]
+    set labels [top_labels]
+
+    set pin_types {}
+    foreach entry $labels {
+        lassign $entry name type
+        if {[lsearch -exact $wanted $name] >= 0} {
+            dict lappend pin_types $name $type
+        } elseif {[dict exists $pin_layers $type]} {
+            fail "label $name on $type in the top cell of $cell is no pin of $cell"
+        }
+    }
+
+    set missing {}
+    foreach pin $wanted {
+        if {![dict exists $pin_types $pin]} {
+            lappend missing $pin
+            continue
+        }
+        set types [dict get $pin_types $pin]
+        if {[llength $types] > 1} {
+            fail "pin $pin has [llength $types] labels in the top cell of $cell; give it one"
+        }
+        if {![dict exists $pin_layers $types]} {
+            fail "pin $pin is labelled on '$types', not on metal"
+        }
+    }
+    if {[llength $missing] > 0} {
+        fail "no label in the top cell of $cell for: $missing"
+    }
+
+    # ---- make the ports
+    # Magic attaches a GDS text label to its layer's type even where no metal lies
+    # under it, and the abstract would then carry a pin of zero width. Subcells are
+    # expanded so that this check also sees wires drawn inside them.
+    expand
+    set index 0
+    foreach pin $wanted {
+        incr index
+        set type [dict get $pin_types $pin]
+        lassign [dict get $pin_kinds $pin] class use
+
+        select clear
+        findlabel $pin
+        select area $type
+        if {[lsearch -exact [lindex [what -list] 0] $type] < 0} {
+            set layer [dict get $pin_layers $type]
+            fail "label $pin lies on no $layer at ([lrange [box values] 0 1]) um"
+        }
+
+        select clear
+        port make $index
+        port class $class
+        port use $use
+        if {[port name] ne $pin || [port index] != $index} {
+            fail "Magic did not make label $pin a port (found '[port name]', index '[port index]')"
+        }
+    }
+    select clear
+
+    # ---- write the abstract
+    # Hide keeps the pins' own shapes and covers all other metal of a layer with
+    # obstructions cut back around them, so no inner wire is offered to routing.
+    if {[file isdirectory $lef_path]} {
+        fail "$lef_path is a folder"
+    }
+    file mkdir [file dirname $lef_path]
+    file delete $lef_path
+    lef write $lef_path -hide
+
+    if {![file isfile $lef_path] || [file size $lef_path] == 0} {
+        fail "Magic wrote no LEF at $lef_path"
+    }
+
+    # ---- check the abstract
+    lassign [lef_pins $lef_path] written text
+
+    if {![regexp "MACRO $cell\\s" $text] || ![regexp {CLASS BLOCK ;} $text]} {
+        fail "$lef_path holds no MACRO $cell of CLASS BLOCK"
+    }
+    foreach pin $wanted {
+        lassign [dict get $pin_kinds $pin] class use
+        if {![dict exists $written $pin]} {
+            fail "$lef_path has no PIN $pin"
+        }
+        set found [dict get $written $pin]
+        if {[dict get $found shapes] == 0} {
+            fail "PIN $pin in $lef_path has no shape"
+        }
+        if {[dict get $found direction] ne [string toupper $class]
+            || [dict get $found use] ne [string toupper $use]} {
+            fail "PIN $pin in $lef_path is [dict get $found direction] [dict get $found use],\
+                  not [string toupper $class] [string toupper $use]"
+        }
+    }
+    foreach pin [dict keys $written] {
+        if {[lsearch -exact $wanted $pin] < 0} {
+            fail "$lef_path has PIN $pin, which is not a pin of $cell"
+        }
+    }
+
+    puts "lef.tcl: wrote $lef_path ([llength $wanted] pins) from $gds_path"
+}
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+if {[catch {write_abstract} message]} {
+    fail "script error: $message"
+}
+exit 0
