@@ -32,10 +32,9 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 *---- Control ----
 * The source's own noise is the user's, so VIN is driven without source resistance. vn_uvrms
 * integrates the output noise density from 0.1 Hz to 100 MHz, vn_lf_uvrms from 0.1 Hz to 10 Hz;
-* spot densities at 1 kHz and 100 kHz; ref_rppd_pct is the share of the reference's rppd
-* resistors in the output noise power, from ngspice's per-device densities. A zero share
-* means the kit's poly resistors made no noise, so no figure is printed then; nor is one when
-* the density is nan anywhere (negative noise power of a device).
+* spot densities at 1 kHz and 100 kHz. No figure is printed when the density is nan anywhere
+* (negative noise power of a device). The reference is drawn and extracted, so the names of
+* its resistors, and so their share of the noise, are not read here.
 .control
 set num_threads=1
 * IREF window of the mode: 5 to 20 uA, in LP 3 to 12 uA, as the other benches
@@ -47,17 +46,12 @@ let dv = (v(vout) - v(vin)) * 1e3
 echo "noise: VOUT - VIN $&dv mV, IREF $&iref uA"
 
 if (abs(dv) lt 10) and (iref ge irlo) and (iref le irhi)
-  * 20 points a decade put 0.1, 10, 1k and 100k Hz on the grid. The last argument makes
-  * ngspice keep each device's density (onoise_DEVICE) beside the total.
-  noise v(vout) vref dec 20 0.1 100meg 1
+  * 20 points a decade put 0.1, 10, 1k and 100k Hz on the grid
+  noise v(vout) vref dec 20 0.1 100meg
   setplot noise1
 
   * power integrals, trapezoids over frequency
   let power = integ(onoise_spectrum^2)
-  let rppd = onoise_n.xdut.xi.xr0.nr1^2 + onoise_n.xdut.xi.xr0l.nr1^2
-  + + onoise_n.xdut.xi.xrn.nr1^2 + onoise_n.xdut.xi.xrnl.nr1^2
-  + + onoise_n.xdut.xi.xrc.nr1^2 + onoise_n.xdut.xi.xrcl.nr1^2
-  let rppd_power = integ(rppd)
   let top = length(power) - 1
   let total = power[top]
 
@@ -69,17 +63,15 @@ if (abs(dv) lt 10) and (iref ge irlo) and (iref le irhi)
   let spot100k = vecmax(onoise_spectrum * at100k) * 1e9
   let vn = sqrt(total) * 1e6
   let vnlf = sqrt(at10) * 1e6
-  let share = 100 * rppd_power[top] / total
   * a device with negative noise power makes the density nan where it outweighs the rest; the
   * integral is then nan, and nan compares false, so no figure is printed
-  if (vn gt 0) and (share gt 0) and (spot1k gt 0) and (spot100k gt 0)
+  if (vn gt 0) and (spot1k gt 0) and (spot100k gt 0)
     echo "vn_uvrms = $&vn"
     echo "vn_lf_uvrms = $&vnlf"
     echo "spot_1k_nv = $&spot1k"
     echo "spot_100k_nv = $&spot100k"
-    echo "ref_rppd_pct = $&share"
   else
-    echo "noise: total $&vn uVrms, rppd share $&share %, or a spot frequency off the grid: no figures"
+    echo "noise: total $&vn uVrms, or a spot frequency off the grid: no figures"
   end
 else
   echo "noise: not running (VOUT - VIN $&dv mV, IREF $&iref uA): no figures"

@@ -2066,50 +2066,127 @@ namespace eval Noise {
     variable power [expr {4 * $kt * $rb * [lorentz 0.1 100e6] + $kt / $ca}]
 
     measure_test test_kt_over_c \
-        "kT/C: 1 nF and 1 uF give 2.035 uVrms, 10 MOhm white to 15.9 Hz, the rppd 0.1% of the power" {
+        "kT/C: 1 nF and 1 uF give 2.035 uVrms, 10 MOhm white to 15.9 Hz" {
         expect [rc] {
             vn_uvrms       [expr {sqrt($power) * 1e6}]                           0.01
             vn_lf_uvrms    [expr {sqrt(4 * $kt * $rb * [lorentz 0.1 10]) * 1e6}] 0.005
             spot_1k_nv     [spot_nv 1e3]                                          0.03
             spot_100k_nv   [spot_nv 1e5]                                          0.0005
-            ref_rppd_pct   [expr {100 * $kt / $ca / $power}]                      0.01
         }
     }
 
     measure_test test_lp_window \
         "IREF 15 uA runs in normal mode (5 to 20 uA) but not in LP (3 to 12 uA); 10 uA runs in LP" {
         expect [rc iref 15e-6] {vn_uvrms [expr {sqrt($power) * 1e6}] 0.01}
-        expect [rc iref 15e-6 lp 1] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+        expect [rc iref 15e-6 lp 1] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv}]
         expect [rc iref 10e-6 lp 1] {vn_uvrms [expr {sqrt($power) * 1e6}] 0.01}
     }
 
     measure_test test_reference_stopped_gives_no_figure \
         "IREF 1 uA: the reference has not started, no figure" {
-        expect [rc iref 1e-6] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+        expect [rc iref 1e-6] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv}]
     }
 
     measure_test test_follower_off_gives_no_figure \
         "VOUT 20 mV from VIN: no figure" {
         expect [rc -edits {{^EB   c 0 b 0 1} {EB   c d b 0 1
-VOFF d 0 20m}}] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+VOFF d 0 20m}}] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv}]
     }
 
-    measure_test test_silent_reference_gives_no_figure \
-        "the rppd's noise does not reach VOUT (a zero share): no figure, though the total is there" {
-        expect [rc gain_a 0] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+    measure_test test_silent_reference_still_gives_figures \
+        "the rppd's noise does not reach VOUT: the figures are the 10 MOhm's alone, since no\
+         device of the drawn reference is read by name" {
+        expect [rc gain_a 0] {
+            vn_uvrms       [expr {sqrt(4 * $kt * $rb * [lorentz 0.1 100e6]) * 1e6}] 0.01
+        }
     }
 
-    measure_test test_missing_resistor_gives_no_figure \
-        "R0 renamed (a drawn reference's flat names): its density is missing, no figure" {
-        expect [rc -edits {{^XR0  IN} {XRX  IN}}] \
-            [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+    measure_test test_renamed_resistor_still_gives_figures \
+        "R0 renamed (a drawn reference's flat names): the figures do not depend on it" {
+        expect [rc -edits {{^XR0  IN} {XRX  IN}}] {
+            vn_uvrms       [expr {sqrt($power) * 1e6}]                           0.01
+        }
     }
 
     measure_test test_negative_noise_gives_no_figure \
         "-0.1 Ohm in VOUT's path: negative noise power outweighs the rest above 160 kHz, no figure" {
         expect [rc -edits {{^EB   c 0 b 0 1} {EB   c d b 0 1
 EN   d 0 e 0 1
-RN   e 0 -0.1}}] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv ref_rppd_pct}]
+RN   e 0 -0.1}}] [absent {vn_uvrms vn_lf_uvrms spot_1k_nv spot_100k_nv}]
+    }
+}
+
+# ---- iref: the drawn reference alone ----
+
+namespace eval Iref {
+    bench iref
+
+    proc load {args} {
+        variable bench
+        lassign [options {i0 8e-6 ip 30e-6 ifin 10.2e-6 dfin 0 tstall 1} $args] parameters edits
+        return [measures::run_measure $bench iref_load.cir -deck 1 -edits $edits \
+                    -parameters $parameters]
+    }
+
+    measure_test test_average_over_last_two_us \
+        "IREF 8 uA, a 30 uA pulse 3 us before the end, 10.2 uA over the last 2 us: iref_ua = 10.2" {
+        expect [load] {iref_ua 10.2 0.001}
+    }
+
+    measure_test test_ramp_in_window \
+        "IREF ramping from 10.2 uA by 2 % over the last 2 us: iref_ua is its mean, 10.302" {
+        expect [load dfin 0.02] {iref_ua 10.302 0.001}
+    }
+
+    measure_test test_reversed_current_gives_no_figure \
+        "IREF -10 uA (out of the load): no iref_ua" {
+        expect [load i0 -8e-6 ifin -10e-6] [absent {iref_ua}]
+    }
+
+    measure_test test_stopped_transient_is_refused \
+        "the transient stops ('timestep too small') 1 us before the end: the run is no result\
+         and prints no iref_ua" {
+        if {![catch {load tstall 20e-6} message]} {
+            error "the run finished: [dict get $message figures]"
+        }
+        assert {[string match "ngspice did not finish*" $message]
+                && [string match -nocase "*timestep too small*" $message]} \
+            "not stopped by the stall: $message"
+        assert {![regexp -line {^\s*iref_ua\s*=} $message]} "iref_ua printed by a stopped run"
+    }
+
+    measure_test test_missing_meter_gives_no_figure \
+        "no VIREF: no iref_ua" {
+        set failed [catch {load -edits {{^VIREF a  ld 0} {RIREF a  ld 1}}} run]
+        if {!$failed} {
+            expect $run [absent {iref_ua}]
+        }
+    }
+}
+
+# ---- kick_macro: the kick on the macro, the kick's measures ----
+
+namespace eval KickMacro {
+    bench kick_macro
+
+    measure_test test_same_measures_as_kick \
+        "benches/kick_macro.sp measures with the same .control section as kick.sp,\
+         so every kick case covers it" {
+        assert {[measures::control_section kick_macro] eq [measures::control_section kick]} \
+            "the .control sections of kick_macro.sp and kick.sp differ"
+    }
+
+    measure_test test_up_kick_is_worse \
+        "kick 1 out until 100 ns, kick 2 until 150 ns through kick_macro's own section:\
+         settle_ns = 150" {
+        variable bench
+        set parameters {v0 1.2 v1 1.2 v2 1.2 a1 -0.2 a2 0.2 b1 0 b2 0 y1 60e-9 y2 60e-9
+                        e1 0 e2 0 x1 100e-9 x2 150e-9}
+        expect [measures::run_measure $bench kick_clean.cir -parameters $parameters] {
+            settle_dn_ns   100   0.5
+            settle_up_ns   150   0.5
+            settle_ns      150   0.5
+        }
     }
 }
 
