@@ -49,8 +49,9 @@ lef-%: gds-%
 	REFBUF_LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null
 	test -s build/lef/$*.lef
 
+# the macro flat, and each drawn cell on its own
 rules: gds
-	$(PYTHON_EXE) layout/rule_check.py --gate build/gds/refbuf_core.gds refbuf_core
+	@set -e; for c in $(LAYOUTS); do $(PYTHON_EXE) layout/rule_check.py --gate build/gds/$$c.gds $$c; done
 
 # ---------------------------------------------------------------------------
 # Controller: stock ORFS flow, kit DRC; refreshes the committed gate netlists in flow/
@@ -83,10 +84,11 @@ long_record: gds
 	signoff sim $(CONFIG) model --corner ss_hot --out build/long_record/bench
 	tclsh model/long_record.tcl build/long_record/bench/spec/model/ss_hot build/long_record/ramp
 
-# matplotlib for the curves (kick, loop, psrr, offset, noise); the layout plot needs the GDS
+# matplotlib for the curves (kick, loop, psrr, offset, noise); the layout plots need the GDS
 plots: gds
 	python3 doc/plots/make_plots.py --config $(CONFIG) --jobs $(JOBS)
 	$(KLAYOUT_RUN) layout/plot_core.py; s=$$?; rm -rf "$$d"; exit $$s
+	$(KLAYOUT_RUN) layout/plot_macro.py; s=$$?; rm -rf "$$d"; exit $$s
 
 # the datasheet's generated tables from the last `make signoff`; RUN names that run in them
 RUN ?=
