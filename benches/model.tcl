@@ -738,7 +738,10 @@ proc model::wake_deck {header netlist mode} {
 .save v(vout) v(vin) i(vdd) i(v.xdut.viref)
 
 *---- Options ----
-.option method=gear reltol=1e-4
+* With PD high the operating point was singular at tt at the joints between the extracted
+* reference's rppd segments, which only two resistors touch. 1 TOhm from every node to ground
+* (1 pA per volt) lets it converge instead of falling back to a transient operating point.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 *---- Control ----
 .control

@@ -49,11 +49,13 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 * ---- Control ----
 * AVDD ramps from 0 with every node at 0 (uic). idd_nodvdd_ua is the AVDD current averaged
 * over the last 5 us of a run 30 us past the ramp; VOUT and PD (in % of AVDD) are averaged
-* over the same window and printed beside it.
+* over the same window and printed beside it. Steps are at most 10 ns: with 50 ns the run stopped
+* at ss_cold, 35 us into the 100 us ramp, at the controller's output lp_run (its logic has no
+* supply) once the level shifters were extracted.
 .control
 set num_threads=1
 let tend = tramp + 30u
-tran 10n $&tend 0 50n uic
+tran 10n $&tend 0 10n uic
 let tf = tend - 5u
 let idd = -i(vdd)
 * sentinels: a measure that fails keeps these, and its figure does not print

@@ -110,6 +110,17 @@ Each failure met while building donau-refbuf, with its cause and fix.
 - doc/results.tcl, first table: the offset rows showed no figure in normal mode. Cause: signoff
   writes the condition of a mismatch row as "tt, 3sigma of 40 samples", and the first word, "tt,",
   matched no corner. Fix: the comma is stripped from the corner name.
+- benches/noise.sp after the reference was drawn: the share of the reference's resistors was read
+  from ngspice's densities of XR0 to XRCL, which the extracted reference renames, so the bench
+  would have printed no figure at all. Fix: the figures no longer read any device by name; the share
+  (0.10 to 0.27%) stands in the datasheet from the run with the reference as a schematic.
+- benches/startup.sp and ibias.sp read the start-up device's current by its probe, which the
+  extracted reference no longer has. Fix: a copy of XMSU outside the block sees its gate, drain and
+  source voltages through unity-gain VCVS, and a 0 V source reads the copy's current.
+- benches/model.tcl, first run with every block extracted: the wake deck's operating point with PD
+  high was singular at tt (both modes) at the joints between the reference's rppd segments, and the
+  bench refuses a run that warns of a singular matrix. Fix: 1 TOhm from every node to ground
+  (rshunt) in that deck only.
 
 3. Layout
 ---------
@@ -128,6 +139,26 @@ Each failure met while building donau-refbuf, with its cause and fix.
   the rail next to the rail's own vias, and Metal2 minimum area on bare via landings. Fix: a
   TopMetal1 rail over the AVDD rail takes the straps without vias, and every via stack gets square
   landings of 0.4 um on its inner metals.
+- layout/refbuf_ibias.py, first DRC: NW.e1, the NWell enclosed the well tie by 0.5 um inside
+  ThickGateOx where 0.62 um is needed. Fix: the tie strip is inset by 0.7 um.
+- layout/refbuf_ibias.py, DRC V2.b twice: a Metal2 to TopMetal1 via stack on the AVDD rail sat
+  0.2 um from a PMOS source's rail via, and the Metal4 riser from R0L's AVSS end landed beside an
+  NMOS rail riser. Both pairs are one net, so the script's short check, which compares different
+  nets only, did not see them. Fix: the rail's TopMetal1 vias stand beyond the rows' ends, and the
+  riser's place along the resistor head is the one farthest from the NMOS risers.
+- Extracted reference, first run: IREF 1.7% under the schematic with R0 drawn as four segments of
+  18.375 um. Each joint adds two contact heads that the schematic's one device lacks; the schematic
+  with R0 split the same way gave 9.892 uA against 9.890 uA extracted at tt. Fix: R0 is drawn as two
+  segments and R0L as one. About 0.6% remains (10.00 against 10.06 uA at tt).
+- layout/refbuf_ls.py, first DRC: M1.d, the pull chain's A contact on a 0.16 um Metal1 strip was
+  under the minimum Metal1 area with its via landing. Fix: a 0.30 x 0.35 um Metal1 pad there.
+- Extracted level shifter, first run: the delay was 27 to 32% above the schematic's. The wiring of A
+  and B, with 3.4 fF between them, slowed the run edge. Fix: the channel's tracks are ordered so
+  that neighbouring tracks swing the same way, which took about 10% off (tt 1.37 to 1.24 ns).
+- The macro's LEF from Magic 8.3.629: an error in the Tcl script left Magic at its prompt, and with
+  its input at /dev/null it exited 0; a label off metal still became a pin. Fix: layout/lef.tcl runs
+  inside catch and ends with an explicit exit code, checks metal under each label and reads the LEF
+  back; ``make lef`` also tests that the file was written.
 
 4. Layout checks
 ----------------
