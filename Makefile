@@ -116,8 +116,19 @@ pending:
 	@cat signoff/pending
 
 # the flow bench runs the flow itself; the whole-circuit benches read the committed gate netlists
+# The configurations run side by side, refbuf.toml first, since its planted faults run one job
+# each after its rows; each log is printed whole once all have ended, and any failure fails.
+# Each run has a temporary folder of its own, for the kit's PCell library (see gds).
 signoff: gds lef
-	@set -e; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/ci
+	@for c in signoff/refbuf.toml $(filter-out signoff/refbuf.toml,$(CONFIGS)); do \
+	  n=$$(basename $$c .toml); rm -f build/ci/$$n.rc; t=$$(mktemp -d); \
+	  ( TMPDIR=$$t signoff run $$c > build/ci/$$n.log 2>&1; echo $$? > build/ci/$$n.rc; rm -rf $$t ) & \
+	done; wait
+	@status=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "---- signoff run $$c"; cat build/ci/$$n.log; \
+	  test "$$(cat build/ci/$$n.rc 2>/dev/null)" = 0 || { echo "---- $$c failed" >&2; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -9,10 +9,10 @@ module ctrl_tb;
     // ---- setting
     // Times are the worst on the extracted core over the corners, from the analog benches
     localparam real PERIOD_NS      = 20.0;     // 50 MHz, the stated maximum clock
-    localparam real WAKE_US        = 2.22;     // wake in normal mode (wake, ss_hot)
-    localparam real WAKE_LP_US     = 2.49;     // wake in low-power mode (wake at lp = 1, ss_cold)
-    localparam real CHANGE_UP_US   = 0.41;     // low power to normal while running (lp_change, ss_hot)
-    localparam real CHANGE_DOWN_US = 0.49;     // normal to low power while running (lp_change, tt)
+    localparam real WAKE_US        = 2.30;     // wake in normal mode (wake, ss_hot)
+    localparam real WAKE_LP_US     = 2.56;     // wake in low-power mode (wake at lp = 1, ss_cold)
+    localparam real CHANGE_UP_US   = 0.48;     // low power to normal while running (lp_change, ss_hot)
+    localparam real CHANGE_DOWN_US = 0.60;     // normal to low power while running (lp_change, ss_hot)
     localparam real BAND_V         = 0.6e-3;   // half an LSB
     localparam real VIN_V          = 1.2;
     localparam real CLEAR_NS       = 1.0;      // the clear must act within this time

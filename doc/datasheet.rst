@@ -10,19 +10,22 @@ a 3.0 to 3.6 V analog supply, -40 to 85 C. A two-stage Miller amplifier in unity
 CDAC. Its nulling resistor is a triode sg13_hv NMOS whose gate a replica bias sets, so that Rz
 tracks 1/gm6 across corners.
 
-The buffer has two modes. In normal mode it draws 221.8 uA at tt; in low-power mode (LP high) the
+The buffer has two modes. In normal mode it draws 220.5 uA at tt; in low-power mode (LP high) the
 reference's current falls to 0.61 of its normal value and half of the second stage's and the
-replica's sources are opened, so that it draws 89.7 uA at tt and settles the kick in at most
+replica's sources are opened, so that it draws 89.3 uA at tt and settles the kick in at most
 198 ns. Every limit of the specification holds in both modes at every locked corner (section 4).
 The controller picks the mode from its lp input; a change while running drops ready until the
 buffer has recovered (section 7).
 
-The IP has four parts. The analog buffer (spice/refbuf.sp) holds the bias reference refbuf_ibias, a
-schematic, and the core refbuf_core, drawn from the kit's PCells by layout/refbuf_core.py and
-simulated after extraction. The power-down and mode controller refbuf_ctrl (rtl/refbuf_ctrl.sv)
-runs on the 1.2 V logic supply DVDD and is placed and routed with the kit's standard cells. Two
+The IP has four parts. The analog buffer (spice/refbuf.sp) holds the bias reference refbuf_ibias
+and the core refbuf_core. The power-down and mode controller refbuf_ctrl (rtl/refbuf_ctrl.sv) runs
+on the 1.2 V logic supply DVDD and is placed and routed with the kit's standard cells. Two
 instances of the level shifter refbuf_ls (spice/refbuf_ls.sp) carry the controller's run and
-lp_run to the buffer's PD and LP pins at AVDD. The real-number model refbuf_rnm
+lp_run to the buffer's PD and LP pins at AVDD. The reference, the core and the level shifter are
+each drawn from the kit's PCells (layout/refbuf_ibias.py, refbuf_core.py, refbuf_ls.py), and every
+row is simulated with all three extracted. The analog blocks are placed and wired as one macro,
+refbuf_macro (section 19), with a LEF abstract, an xschem symbol and a real-number model on its
+pins; the controller goes into the microcontroller's digital top. The real-number model refbuf_rnm
 (model/refbuf_rnm.sv) stands in for the buffer in the chip's simulations.
 
 2. Pins
@@ -160,31 +163,26 @@ gives each order and what the buffer does in it.
 --------------------
 
 Every figure of this section comes from one run, called "the refbuf run" in this datasheet:
-``signoff run signoff/refbuf.toml`` on 2026-12-25 at commit 6a87dfc, after ``make gds``, which
-ended with 55 of 55 rows passed. refbuf_core was simulated extracted (C only) from
-build/gds/refbuf_core.gds, refbuf_ibias and the level shifters as their schematics, and the
-controller, where it acts, as its routed gate-level Verilog in d_cosim (Icarus) or, in the case
-without DVDD, as its gate netlist on the kit's standard-cell SPICE, without the wiring's
-parasitics. Each row is named as in signoff/refbuf.toml, where its bench and figure stand. A row
-ending in _lp is the same bench with LP high; its limit is the row's own. The model's own figures
-are in section 9, the controller's timing in section 7, noise in section 16 and load range in
-section 17. Since that run, benches/ls.sp has taken a 5 ns maximum step instead of 20 ns
-(commit 0fc185d, for a crossing; the document "Design failures", section 2); the rows ls_delay,
-ls_idd and ls_default below are from the 20 ns step, and CI judges the 5 ns one. After the run, PD in
-the benches kick, loop, loop_core, offset, power, psrr, sat, startup and conversion (and in the
-decks of the model and n1_cap benches) was moved behind the same 1 kOhm of rppd as LP; those
-benches rerun at tt (``signoff sim ... --corner tt --samples 0 --out build/review_tt``,
-2026-12-25) gave the figures below to four digits, except startup at tt, 1.36 us against 1.38 us.
+``signoff run signoff/refbuf.toml`` on 2026-12-26 at commit 9324651, after ``make gds``, which
+ended with 55 of 55 rows passed. The reference, the core and the level shifters were simulated
+extracted (C only) from their GDS in build/gds/, and the controller, where it acts, as its routed
+gate-level Verilog in d_cosim (Icarus) or, in the case without DVDD, as its gate netlist on the
+kit's standard-cell SPICE, without the wiring's parasitics. Each row is named as in
+signoff/refbuf.toml, where its bench and figure stand. A row ending in _lp is the same bench with
+LP high; its limit is the row's own. The model's own figures are in section 9, the controller's
+timing in section 7, noise in section 16 and load range in section 17. After the run, the model's
+default parameters and the controller bench's wake and recovery times were set to this run's
+(section 9); CI judged them again on the final commit.
 
 .. include:: results.rst
 
 The startup rows count ready_us from the end of the AVDD ramp; each cell gives the 1 us ramp, then
 the 100 us ramp. A 0 after the 100 us ramp means that VOUT and the supply current were already
-within their bands before the ramp ended. The buffer is then ready 65 to 81 us (LP 58 to 73 us)
+within their bands before the ramp ended. The buffer is then ready 65 to 81 us (LP 57 to 73 us)
 after the ramp's start, while AVDD is still rising; the bench prints this time from the ramp's
-start as ready_from_start_us (2.05 to 3.04 us after the 1 us ramp, LP 2.28 to 3.25 us). The iref
+start as ready_from_start_us (2.05 to 3.02 us after the 1 us ramp, LP 2.26 to 3.26 us). The iref
 and startup_device rows give the same two ramps in each cell; pd_current, pd_nodvdd and ls_idd
-are in uA, so that 0.00268 is 2.68 nA.
+are in uA, so that 0.00218 is 2.18 nA.
 
 The conversion error prints as 0 at the end of every 400 ns trial in both modes, since the kick has
 settled by about 200 ns at the latest. ngspice's ``meas`` keeps about 7 significant digits, so the
@@ -197,7 +195,7 @@ ways. The rows psrr_1m and psrr_1m_lp are stretch rows. pm_mismatch gives the ra
 samples (section 5).
 
 AVSS rejection at 1 MHz is printed but has no row: 19.8, 18.8, 17.8 and 21.2 dB at tt, ss_cold,
-ss_hot and ff_hot (LP 17.2, 16.2, 15.1 and 18.6 dB). The flow's hold slack of 0.134 ns is the fast
+ss_hot and ff_hot (LP 17.2, 16.2, 15.2 and 18.6 dB). The flow's hold slack of 0.134 ns is the fast
 Liberty corner's; at the slow corner it is 0.416 ns.
 
 At tt the extracted core's operating point with PD high does not converge directly, and ngspice
@@ -220,21 +218,20 @@ The offset and phase-margin rows draw fixed-seed mismatch samples in the refbuf 
    * - offset (vos_mv)
      - 40
      - tt
-     - mean -0.29 mV, sigma 1.60 mV, mean +- 3 sigma -5.09 to +4.52 mV
+     - mean +0.08 mV, sigma 1.65 mV, mean +- 3 sigma -4.87 to +5.02 mV
      - within +-9 mV
    * - offset_lp (vos_mv), LP
      - 40
      - tt
-     - mean -0.53 mV, sigma 1.59 mV, mean +- 3 sigma -5.28 to +4.23 mV
+     - mean -0.16 mV, sigma 1.65 mV, mean +- 3 sigma -5.10 to +4.79 mV
      - within +-9 mV
    * - pm_mismatch (pm_deg), own row
      - 20
      - ff_hot
-     - 73.6 to 74.3 deg
+     - 73.3 to 73.9 deg
      - >= 55 in every sample
 
-The mean and sigma were worked out from the 40 printed samples of each row; signoff prints the
-two 3 sigma bounds. The nominal offset without mismatch is 0.003 mV in normal mode and -0.23 mV
+signoff prints the two 3 sigma bounds of each row; the mean and sigma were worked out from them. The nominal offset without mismatch is 0.003 mV in normal mode and -0.23 mV
 in LP at tt (section 9, vos_mv).
 
 6. Schematic against extracted
@@ -242,10 +239,10 @@ in LP at tt (section 9, vos_mv).
 
 The same benches were run on the schematic netlists (no wire loads) in both modes with
 ``signoff sim signoff/refbuf.toml kick loop psrr --corner tt,ss_cold,ss_hot,ff_hot --at lp=0,1
---schematic --samples 0 -j 4`` into a folder of its own, 2026-12-25, at the refbuf run's
-commit; the extracted figures are the refbuf run's. The layout costs at most 0.48 deg of phase
-margin and 0.6% of UGF (LP at ff_hot), against targets of 3 deg and 10%. Each cell gives normal
-mode, then LP.
+--schematic --samples 0 -j 2`` into a folder of its own, 2026-12-26, at the refbuf run's commit;
+the extracted figures are the refbuf run's, with the reference, the core and the level shifters
+extracted. The layout costs at most 0.68 deg of phase margin and 0.85% of UGF (LP at ff_hot),
+against targets of 3 deg and 10%. Each cell gives normal mode, then LP.
 
 .. list-table::
    :header-rows: 1
@@ -268,14 +265,14 @@ mode, then LP.
        | LP 110.3
    * - settle_ns
      - extracted
-     - | 77.3
-       | LP 147.5
-     - | 92.9
+     - | 76.9
+       | LP 147.3
+     - | 92.5
        | LP 197.7
-     - | 101.0
-       | LP 179.4
-     - | 61.5
-       | LP 109.7
+     - | 100.4
+       | LP 179.0
+     - | 61.1
+       | LP 109.5
    * - pm_deg
      - schematic
      - | 75.78
@@ -288,14 +285,14 @@ mode, then LP.
        | LP 73.03
    * - pm_deg
      - extracted
-     - | 75.48
-       | LP 74.39
-     - | 76.18
-       | LP 75.66
-     - | 77.69
-       | LP 76.16
-     - | 73.93
-       | LP 72.57
+     - | 75.21
+       | LP 74.19
+     - | 75.91
+       | LP 75.47
+     - | 77.45
+       | LP 75.99
+     - | 73.64
+       | LP 72.35
    * - ugf_mhz
      - schematic
      - | 9.486
@@ -308,14 +305,14 @@ mode, then LP.
        | LP 8.048
    * - ugf_mhz
      - extracted
-     - | 9.449
-       | LP 6.847
-     - | 8.432
-       | LP 6.131
-     - | 7.498
-       | LP 5.413
-     - | 11.072
-       | LP 8.003
+     - | 9.425
+       | LP 6.829
+     - | 8.411
+       | LP 6.116
+     - | 7.482
+       | LP 5.401
+     - | 11.041
+       | LP 7.980
    * - psrr100k_db
      - schematic
      - | 87.3
@@ -328,19 +325,21 @@ mode, then LP.
        | LP 93.5
    * - psrr100k_db
      - extracted
-     - | 87.0
-       | LP 91.2
-     - | 85.6
-       | LP 89.4
-     - | 84.0
-       | LP 88.0
-     - | 88.8
-       | LP 92.9
+     - | 86.5
+       | LP 88.8
+     - | 85.0
+       | LP 87.0
+     - | 83.4
+       | LP 85.6
+     - | 88.3
+       | LP 90.6
 
-N1, the first stage's output, carries 23.1 fF of extracted wiring (budget 30 fF) and 182 to 192 fF
-in all (budget 250 fF), most of it M6's gate (128 fF at tt); rows n1_wiring and n1_cap of the
-refbuf run, normal mode. The whole core's extracted wiring
-capacitance (refbuf_core.wiring_fF, core run of section 11) is 685.6 fF.
+The reference's own figures, schematic against extracted, are in section 12.
+
+N1, the first stage's output, carries 24.2 fF of extracted wiring (budget 30 fF) and 183 to 193 fF
+in all (budget 250 fF), most of it M6's gate; rows n1_wiring and n1_cap of the refbuf run, normal
+mode. The whole core's extracted wiring capacitance (refbuf_core.wiring_fF, core run of section 11)
+is 718.8 fF, 33 fF more than before the port stubs were drawn to the core's edges.
 
 7. Power-down and mode controller
 ---------------------------------
@@ -373,20 +372,20 @@ core (section 4):
      - Row held to N / (1.5 x 50 MHz)
    * - N
      - wake in normal mode (wake)
-     - 2.22 us, ss_hot
-     - 166
+     - 2.29 us, ss_hot
+     - 172
      - 200
      - wake <= 2.667 us
    * - N_LP
      - wake in LP (wake_lp)
-     - 2.48 us, ss_cold
-     - 186
+     - 2.56 us, ss_cold
+     - 192
      - 240
      - wake_lp <= 3.2 us
    * - N_CHANGE
      - mode change while running, either direction (lp_change_up, lp_change_down)
-     - 0.48 us, normal to LP at tt
-     - 36
+     - 0.59 us, normal to LP at ss_hot
+     - 45
      - 75
      - lp_change_up, lp_change_down <= 1.0 us
 
@@ -401,8 +400,8 @@ changes it back at 15.5 us, with the controller's routed gate-level Verilog in d
 level shifters, the reference and the extracted core, a 50 MHz clock at every corner. Each margin
 is ready's rise less VOUT's last exit from its 0.6 mV band; a negative margin, or a ready that is
 not low within 0.2 us of a span's start, fails the row. In the refbuf run ready rose 4.02 us after
-en in normal mode and 4.82 us in LP, and 1.52 us after each change of lp; the margins were 1.85 us
-or more for the wake and 1.18 us or more for a change (section 4).
+en in normal mode and 4.82 us in LP, and 1.52 us after each change of lp; the margins were 1.78 us
+or more for the wake and 1.09 us or more for a change (section 4).
 
 The controller's timing is given below, for the clock at 50 MHz.
 
@@ -445,9 +444,9 @@ in LP, en dropped mid-count in LP, a change during the wake, a change during a c
 pulse on lp, all at 50 MHz. It fails on a ready that rises before the model's VOUT is within 0.6 mV
 of its settled value, on a ready that is high inside a mode change's recovery, on a run, lp_run or
 ready at a wrong clock edge, and on any unknown output once reset is applied. The model carries
-the worst wake of the transistors in each mode (2.22 us, 2.49 us in LP) and the worst recovery
-after a change (0.41 us from LP to normal, 0.49 us into LP), so its VOUT settles later than the
-extracted buffer's at any corner. In the refbuf run it printed no failure; ready rose 4.03 us
+the worst wake of the transistors in each mode (2.30 us, 2.56 us in LP) and the worst recovery
+after a change (0.48 us from LP to normal, 0.60 us into LP), each the refbuf run's worst rounded
+up, so its VOUT settles later than the extracted buffer's at any corner. In the refbuf run it printed no failure; ready rose 4.03 us
 after the wake began (4.84 us in LP) and 1.53 to 1.55 us after each change.
 
 The controller is synthesised and routed by the kit's stock OpenROAD flow (flow/flow.tcl, platform
@@ -510,8 +509,8 @@ cannot see AVDD. The cases below were simulated on the extracted buffer with the
      - PD back at 100% of AVDD within 10 us
      - ls bench, four corners
    * - both up, then en
-     - normal wake; VOUT settles 1.28 to 2.17 us after en (LP 1.45 to 2.52 us) and ready rises
-       4.02 us after en (LP 4.82 us), 1.85 us or more after VOUT
+     - normal wake; VOUT settles 1.31 to 2.24 us after en (LP 1.45 to 2.55 us) and ready rises
+       4.02 us after en (LP 4.82 us), 1.78 us or more after VOUT
      - wake_logic bench, four corners
 
 Two further orders are not simulated by any bench in the repository, so this datasheet gives no
@@ -564,16 +563,24 @@ the model bench of the refbuf run; each cell gives normal mode, then LP.
 
 .. include:: model_table.rst
 
-The model's settling lies within 3.0 to 10.6% of the transistors' at every corner in both modes:
-earlier everywhere but at ff_hot in LP, where it is 10.6% later. The errors at the 0.3 and 1.2 mV
-bands stay within 5.1 points of the row's, so no overshoot lobe grazes the 0.6 mV band. The model's
+The model's settling lies within 2.8 to 12.9% of the transistors' at every corner in both modes:
+earlier everywhere but at ff_hot in LP, where it is 12.9% later. The errors at the 0.3 and 1.2 mV
+bands stay within 4.7 points of the row's, so no overshoot lobe grazes the 0.6 mV band. The model's
 crossing and phase margin equal the transistors' by construction. Cc is not fitted: it is the
 cap_cmim of Cc's drawn size as the loop deck measures it at the corner (1.50 pF at tt, 1.65 pF with
 wcs passives). I6 from the recharge rate is 0.61 to 0.79 of M7's units times IREF in normal mode and
 0.83 to 0.89 in LP (the document "Design failures", section 5, gives why the model takes the
 recharge's current). The model's nominal offset is the systematic one; an offset of the mismatch
 spread in section 5 is set through the parameter vos_mv. The defaults in model/refbuf_rnm.sv are the
-tt fit of each mode, with the worst corner's wake and recovery times.
+tt fit of each mode of the refbuf run, with the worst corner's bias wake-up (2.17 us, LP 2.17 us,
+both at ss_hot) and the worst recovery after a change rounded up (0.48 us, 0.60 us into LP).
+
+model/refbuf_macro.sv puts the model on the macro's pins (section 19): real ``vin``, ``vout``,
+``dvdd``, ``avdd``, ``avss`` and logic ``run``, ``lp``, in the order of spice/refbuf_macro.sp. It
+holds power-down while DVDD is under 0.6 V, AVDD is under 2.7 V above AVSS or run is low or
+unknown, and holds LP low while DVDD is under 0.6 V, as the level shifters do; the load current is
+set by the testbench on the instance (``iload``), since the macro has no pin for it.
+tests/cases/macro_model_tb.sv checks each of these cases.
 
 10. Long record on the model
 ----------------------------
@@ -592,28 +599,67 @@ model", sections 2 to 5.
 11. Layout
 ----------
 
-The core measures 180 x 93 um (16,670 um2 by signoff's area figure) and is drawn by
-layout/refbuf_core.py from the kit's SG13_dev PCells. From the bottom, the rows hold the NMOS
-devices on a substrate tie strip, a routing channel, the input pair in its own well on S, a second
-channel and the PMOS devices between two well tie strips; Cc sits to the right, the decoupling caps
-on the left. The pair is drawn on a common centroid in one row (dummy, M1, M2, M2, M1, dummy), the
-mirror load interdigitated with dummies (dummy, M3, M4, M4, M3, dummy), with M6, MZ, MR2 and MR1
-beside them. M7 and the replica source are drawn in two halves each in the PMOS row, with the LP
-switches SL and SR beside them; LP runs on Metal2 in the second channel and is labelled there.
+Three cells are drawn from the kit's SG13_dev PCells by scripts in layout/, which share their
+drawing helpers (layout/draw.py); ``make gds`` draws them and then the macro (section 19).
 
-``signoff run signoff/refbuf_core.toml``, 2026-12-25, at the refbuf run's commit: DRC clean in the
-kit's deck, LVS match (39 devices, 8 ports; parallel devices count as one), extraction (685.6 fF
-of wiring capacitance), and loop_core (the core alone, IREF from a 10 uA source through 10 kOhm of
-rppd) with pm 74.6 deg at ff_hot, the least of the four corners. The run ends SIGNOFF OPEN on its
-two 'tool:' rows only (section 19). The project's own measure (``make rules``, layout/rule_check.py,
-same day) finds no LU.b violation, the farthest N+ point 11.6 um from a substrate tie, and no space
-beside a wide line under its limit.
+The core measures 180 x 93 um (16,670 um2 by signoff's area figure). From the bottom, the rows
+hold the NMOS devices on a substrate tie strip, a routing channel, the input pair in its own well
+on S, a second channel and the PMOS devices between two well tie strips; Cc sits to the right, the
+decoupling caps on the left. The pair is drawn on a common centroid in one row (dummy, M1, M2, M2,
+M1, dummy), the mirror load interdigitated with dummies (dummy, M3, M4, M4, M3, dummy), with M6,
+MZ, MR2 and MR1 beside them. M7 and the replica source are drawn in two halves each in the PMOS
+row, with the LP switches SL and SR beside them. IREF, PD and LP leave as Metal2 stubs at the left
+edge, VIN and FB at the right edge, and VOUT on Metal5 from Cc's bottom plate to the right edge.
+
+The reference measures 110 x 93 um (10,184 um2), as tall as the core. Its NMOS row holds MN1 and
+the four MN2 on a common centroid (dummy, MN2, MN2, MN1, MN2, MN2, dummy) beside the LP switches
+XSR0 and XSRN; its PMOS row holds MP1, MP2 and MP5 in one row between dummies, then the cascodes.
+Between the rows, R0, RN and RC run as straight rppd segments in series, each LP segment a device
+of its own beside its switch: R0 is two segments of 36.75 um and R0L one of 28.5 um (2 um wide),
+RN four of 37.5 um and RNL two of 20 um, RC four of 32.5 um and RCL two of 17.5 um (1 um wide). The
+decoupling caps XCPB and XCPC sit beside the resistors. Each joint between segments adds two
+contact heads that the schematic's single device does not have, so R0 is drawn in as few pieces as
+the band holds; IREF comes out about 0.6% under the schematic's (section 12).
+
+The level shifter measures 102 x 18 um (1,834 um2). Its two thin-oxide devices on DVDD sit in an
+NWell of their own, about 9 um from the AVDD latch's well (the kit asks for 1.8 um), and the
+ThickGateOx marker covers the thick-oxide devices only. The three 0.15 x 100 um pull devices run
+under the AVDD rail across the cell's width, which they set.
+
+Each cell was run through signoff on its own, each ending SIGNOFF PASS but the core's, which ends
+SIGNOFF OPEN on its two 'tool:' rows only (section 20):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and run
+     - LVS
+     - Row on the cell alone
+     - Planted faults
+   * - refbuf_core, ``signoff run signoff/refbuf_core.toml`` (2026-12-26, commit 9324651)
+     - 39 devices, 8 ports
+     - loop_core: pm at least 74.4 deg (ff_hot)
+     - centroid of the pair broken (lvs)
+   * - refbuf_ibias, ``signoff run signoff/refbuf_ibias.toml`` (2026-12-25, commit 72e65ae)
+     - 37 devices, 5 ports
+     - IREF into an NMOS diode: 7.71 to 13.10 uA, LP 4.70 to 8.01 uA
+     - a segment of R0 left out (lvs); XMSU's gate on AVSS (iref_drawn)
+   * - refbuf_ls, ``signoff run signoff/refbuf_ls.toml`` (2026-12-25, commit 72e65ae)
+     - 16 devices, 6 ports
+     - ls_delay into 123 fF: 1.00 to 2.24 ns (ff_hot, ss_hot)
+     - XMPI's well merged into the AVDD well (lvs)
+
+The level shifter's own bench (benches/ls_cell.sp) loads OUT with 123 fF of cmim: the charge on PD
+over a full edge was 0.336 pC at tt (102 fF at 3.3 V) on the extracted core and the reference's
+schematic, and the rest allows for the macro's PD wire. The project's own measure (``make rules``,
+layout/rule_check.py) finds no LU.b violation and no space beside a wide line under its limit in
+any of the three cells or in the macro; the farthest N+ point lies 11.6 um from a substrate tie.
 
 .. image:: plots/layout.png
    :alt: drawn core
 
-Made by ``make plots`` (layout/plot_core.py) on 2026-12-25 from the GDS that the layout script
-draws at the refbuf run's commit (the script has not changed since the plot was made).
+Made by ``make plots`` (layout/plot_core.py) on 2026-12-26 from the GDS that layout/refbuf_core.py
+draws at commit 9324651.
 
 12. The bias reference alone (refbuf_ibias)
 -------------------------------------------
@@ -627,47 +673,101 @@ longer gives 0.61 of the current and not the 0.52 of square law; the segments we
 simulation. The start-up device XMSU fires while NB is low and is reverse-biased once the
 reference runs. Bench ibias drives IREF into an NMOS diode after a 1 us AVDD ramp, holds PD high
 for 10 us and releases it; ibias_out sweeps the IREF pin from 0.6 to 1.9 V and steps AVDD. The
-table is from the refbuf run, on the schematic; each cell gives normal mode, then LP.
+table gives the schematic (``signoff sim signoff/refbuf.toml ibias ibias_out --corner
+tt,ss_cold,ss_hot,ff_hot --at lp=0,1 --schematic --samples 0``, 2026-12-26, at the refbuf run's
+commit) against the extracted reference of the refbuf run; each cell gives normal mode, then LP.
+The drawn reference gives 0.4 to 0.6% less IREF than its schematic, the contact heads of its
+segment joints (section 11). Its ready time after the ramp moves by at most 0.02 us, its restart
+after PD grows by 0.05 to 0.11 us, and IREF's change per volt of AVDD at 100 kHz grows by up to
+0.8 %/V in normal mode and 1.0 %/V in LP, through the wiring's capacitance to AVDD.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Source
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - IREF (uA)
+     - schematic
      - 10.06 / 6.15
      - 7.75 / 4.71
      - 10.12 / 6.21
      - 13.18 / 8.04
+   * - IREF (uA)
+     - extracted
+     - 10.00 / 6.13
+     - 7.71 / 4.70
+     - 10.07 / 6.19
+     - 13.10 / 8.01
    * - ready after the ramp (us)
+     - schematic
      - 1.36 / 1.51
      - 1.74 / 1.90
      - 1.99 / 2.19
      - 1.04 / 1.22
+   * - ready after the ramp (us)
+     - extracted
+     - 1.37 / 1.51
+     - 1.76 / 1.92
+     - 2.01 / 2.19
+     - 1.06 / 1.21
    * - restart after PD (us)
+     - schematic
      - 1.56 / 1.66
      - 1.94 / 2.05
      - 2.19 / 2.30
      - 1.29 / 1.37
+   * - restart after PD (us)
+     - extracted
+     - 1.63 / 1.74
+     - 2.02 / 2.15
+     - 2.28 / 2.41
+     - 1.34 / 1.43
    * - AVDD current in PD (nA)
+     - schematic
      - 0.68 / 0.68
      - 0.43 / 0.43
      - 0.83 / 0.83
      - 1.49 / 1.52
-   * - IREF change per volt of AVDD, DC / 100 kHz (%/V)
-     - 0.29 / 2.92, LP 0.20 / 1.87
-     - 0.28 / 3.72, LP 0.15 / 2.47
-     - 0.41 / 2.86, LP 0.10 / 1.85
-     - 0.36 / 2.32, LP 0.48 / 1.50
+   * - AVDD current in PD (nA)
+     - extracted
+     - 0.59 / 0.58
+     - 0.39 / 0.39
+     - 0.75 / 0.74
+     - 1.04 / 1.06
+   * - IREF change per volt of AVDD, DC (%/V)
+     - schematic
+     - 0.29 / 0.20
+     - 0.28 / 0.15
+     - 0.41 / 0.10
+     - 0.36 / 0.48
+   * - IREF change per volt of AVDD, DC (%/V)
+     - extracted
+     - 0.29 / 0.21
+     - 0.28 / 0.15
+     - 0.41 / 0.10
+     - 0.36 / 0.48
+   * - IREF change per volt of AVDD, 100 kHz (%/V)
+     - schematic
+     - 2.92 / 1.87
+     - 3.72 / 2.47
+     - 2.86 / 1.85
+     - 2.32 / 1.50
+   * - IREF change per volt of AVDD, 100 kHz (%/V)
+     - extracted
+     - 3.12 / 2.66
+     - 3.99 / 3.51
+     - 3.06 / 2.63
+     - 2.46 / 2.08
 
 Each mode switch is a MOS device in series with or beside an rppd segment; its on-resistance
 share of the resistance it sits in, printed by the sat bench of the schematic run (section 14),
-is at most 3.6% (XSRC at ss_hot). The supply rejection of IREF at 100 kHz is three times what it was
-before the mode switches were added (0.91 %/V at tt), and remains small beside the buffer's own
-rejection rows (section 4).
+is at most 3.6% (XSRC at ss_hot). IREF's change per volt of AVDD at 100 kHz is three times what it
+was before the mode switches were added (0.91 %/V at tt, schematic) and remains small beside the
+buffer's own rejection rows (section 4).
 
 13. Plots
 ---------
@@ -688,7 +788,7 @@ cuts off and M7's current alone recharges VOUT (the recharge rate of section 9).
 up through Cc before M6 takes M7's current again, and until it has, VOUT rises past its level. In LP
 the first stage's slew limit is about 5 V/us against 12 V/us in normal mode, so N1 comes back later
 and the overshoot is larger. The overshoot is part of the settling that the settle rows judge, and
-the 0.6 mV band is reached in 101 ns at the slowest corner in normal mode and 198 ns in LP. The
+the 0.6 mV band is reached in 100 ns at the slowest corner in normal mode and 198 ns in LP. The
 second and third panels show both kicks near the band.
 
 .. image:: plots/loop.png
@@ -710,21 +810,21 @@ The layout plot is in section 11, the noise plot is explained in section 16.
 
 The hand analysis below was checked against the tt runs.
 
-- UGF = gm1 / (2 pi Cc): gm1 93 uS at 10 uA a side (simulated), Cc 1.5 pF: 9.9 MHz by hand, 9.45 MHz
+- UGF = gm1 / (2 pi Cc): gm1 93 uS at 10 uA a side (simulated), Cc 1.5 pF: 9.9 MHz by hand, 9.42 MHz
   simulated. Cc +10% lowers UGF by 9%; with Cc = 2 pF the ideal-current runs gave 5.5 MHz at ss_hot.
-  In LP the tail falls to about 12 uA and UGF to 6.85 MHz at tt and 5.41 MHz at ss_hot, the least
+  In LP the tail falls to about 12 uA and UGF to 6.83 MHz at tt and 5.40 MHz at ss_hot, the least
   of any row; a quarter of the tail would have given about 3.8 MHz there, below the 5 MHz limit.
 - Second pole p2 = gm6 / CL: gm6 0.92 mS (simulated), CL 5 pF: 29 MHz. Rz = 1/(uCox (W/L)Z Vov,Z)
   puts the zero on p2 at Rz gm6 = 1 + CL/Cc = 4.3. (W/L)Z 3.3 is a simulated choice. In design-time
   runs of the core with an ideal 10 uA in place of refbuf_ibias (not part of CI), (W/L)Z 4.0 lowered
   the margin at tt by 3.8 deg and 2.7 raised it by 4.6 deg, with UGF moving by under 5%.
 - The third pole p3 = 1 / (2 pi Rz C1), with Rz near 4.7 kOhm and C1 = N1's 187 fF, lies near
-  180 MHz at tt by hand, which is why the extracted margin stays within 0.5 deg of the schematic's.
+  180 MHz at tt by hand, which is why the extracted margin stays within 0.7 deg of the schematic's.
 - The replica's source is halved with M7 in LP, so MR1 stays at M6's current density and Rz follows
   1/gm6 into the new mode: Rz doubles (4.7 to 9.4 kOhm at tt) while Rz gm6 moves only from 4.39 to
   4.16.
 
-The schematic configuration (``signoff run signoff/refbuf_schematic.toml``, 2026-12-25, at the
+The schematic configuration (``signoff run signoff/refbuf_schematic.toml``, 2026-12-26, at the
 refbuf run's commit, rows saturation, saturation_lp and rz_gm6) reads the operating points of the
 schematic netlist, reference included; each cell gives normal mode, then LP.
 
@@ -773,11 +873,11 @@ is the part of the branch current that leaks past its open segment. MZ's overdri
 guide at ss_cold and tt. The LP rows settle_lp and pm_lp are met all the same, with the larger
 overshoot of section 13; no row holds the guide itself.
 
-Supply current 221.8 uA at tt in normal mode: by the design split, the reference about 31 uA (with
+Supply current 220.5 uA at tt in normal mode: by the design split, the reference about 31 uA (with
 the 10 uA IREF it sources), the core's two PMOS bias branches 20 uA, tail 20 uA, replica 30 uA and
 second stage 120 uA. In LP the same split scales with IREF's 0.61, and the replica and second stage
 lose half of their units besides: by that split about 19, 12, 12, 9 and 37 uA, 89 uA in all,
-against the 89.7 uA simulated.
+against the 89.3 uA simulated.
 
 15. Low-power mode
 ------------------
@@ -785,16 +885,16 @@ against the 89.7 uA simulated.
 LP is an AVDD-level pin, high for low-power mode, driven by the second level shifter from the
 controller's lp_run. It changes three things:
 
-- The reference's current falls to 0.61 of its normal value (section 12): IREF 6.15 uA at tt
-  against 10.06 uA. Every current mirrored from IREF falls with it, the tail included: the tail
-  stays two units, about 12 uA at tt, so that UGF stays above the locked 5 MHz at ss_hot (5.41 MHz,
-  row ugf_lp) and the AVSS rejection at 100 kHz above 30 dB (35.0 dB at ss_hot).
+- The reference's current falls to 0.61 of its normal value (section 12): IREF 6.13 uA at tt
+  against 10.00 uA. Every current mirrored from IREF falls with it, the tail included: the tail
+  stays two units, about 12 uA at tt, so that UGF stays above the locked 5 MHz at ss_hot (5.40 MHz,
+  row ugf_lp) and the AVSS rejection at 100 kHz above 30 dB (34.9 dB at ss_hot).
 - M7, the second stage's current source, is drawn as two halves of six units; a PMOS switch (XSL)
   in series with half B's cascode opens in LP, leaving six units.
 - The replica source that biases MZ is split the same way (XSR), so that MR1 stays at M6's current
   density and Rz keeps tracking 1/gm6 in both modes.
 
-Supply current at tt (rows power and power_lp) is 221.8 uA in normal mode and 89.7 uA in LP,
+Supply current at tt (rows power and power_lp) is 220.5 uA in normal mode and 89.3 uA in LP,
 within the 100 uA of power_lp; the aim of 80 uA is not met. Every row of the specification has an
 LP twin in signoff/refbuf.toml at the same corners and on the extracted core, and all of them are
 met (section 4). The table below sets the main figures of both modes side by side at the worst
@@ -808,40 +908,40 @@ corner of each row, from the refbuf run.
      - LP
      - Limit
    * - supply current at tt, uA (power)
-     - 221.8
-     - 89.7
+     - 220.5
+     - 89.3
      - <= 400; LP <= 100
    * - kick settling, worst corner, ns (settle)
-     - 101.0 (ss_hot)
+     - 100.4 (ss_hot)
      - 197.7 (ss_cold)
      - <= 400
    * - UGF, least, MHz (ugf)
-     - 7.50 (ss_hot)
-     - 5.41 (ss_hot)
+     - 7.48 (ss_hot)
+     - 5.40 (ss_hot)
      - >= 5
    * - phase margin, least, deg (pm)
-     - 73.9 (ff_hot)
-     - 72.6 (ff_hot)
+     - 73.6 (ff_hot)
+     - 72.4 (ff_hot)
      - >= 55
    * - supply rejection at 100 kHz, least, dB (psrr_100k)
-     - 84.0 (ss_hot)
-     - 88.0 (ss_hot)
+     - 83.4 (ss_hot)
+     - 85.6 (ss_hot)
      - >= 30
    * - AVSS rejection at 100 kHz, least, dB (avss_rej_100k)
      - 37.6 (ss_hot)
-     - 35.0 (ss_hot)
+     - 34.9 (ss_hot)
      - >= 30
    * - offset, mean +- 3 sigma at tt, mV (offset)
-     - -5.09 to +4.52
-     - -5.28 to +4.23
+     - -4.87 to +5.02
+     - -5.10 to +4.79
      - within +-9
    * - wake after PD falls, worst, us (wake)
-     - 2.22 (ss_hot)
-     - 2.48 (ss_cold)
+     - 2.29 (ss_hot)
+     - 2.56 (ss_cold)
      - <= 2.667; LP <= 3.2
    * - power-down current, worst, nA (pd_current)
-     - 2.68 (ff_hot)
-     - 2.55 (ff_hot)
+     - 2.18 (ff_hot)
+     - 2.04 (ff_hot)
      - <= 1000
 
 A change of LP while the buffer runs moves its operating point: VOUT leaves the 0.6 mV band and
@@ -851,8 +951,8 @@ the edge to VOUT's last exit from +-0.6 mV of its final value or the supply curr
 +-1% of its final value, whichever is later. In the refbuf run the recovery was, at tt, ss_cold,
 ss_hot and ff_hot:
 
-- into LP (lp_change_down): 0.480, 0.292, 0.459 and 0.472 us,
-- out of LP (lp_change_up): 0.134, 0.236, 0.401 and 0.239 us,
+- into LP (lp_change_down): 0.209, 0.440, 0.592 and 0.156 us,
+- out of LP (lp_change_up): 0.310, 0.380, 0.474 and 0.198 us,
 
 against the 1.0 us that the controller's N_CHANGE = 75 covers (section 7). The same changes with
 the controller acting are rows change_up_margin and change_down_margin.
@@ -863,9 +963,8 @@ the controller acting are rows change_up_margin and change_down_margin.
 Bench noise (benches/noise.sp) runs ngspice's .noise from VOUT with VIN driven by an ideal 1.2 V
 source, so that only the buffer's own noise and that of its resistors count, with the 5 pF load.
 It integrates the output density from 0.1 Hz to 100 MHz (row noise, <= 150 uVrms, own row) and
-prints the 0.1 to 10 Hz band, the spot density at 1 kHz and 100 kHz, and the share of the total
-noise power that the reference's rppd resistors give. The figures below are the refbuf run's;
-each cell gives normal mode, then LP.
+prints the 0.1 to 10 Hz band and the spot density at 1 kHz and 100 kHz. The figures below are the
+refbuf run's; each cell gives normal mode, then LP.
 
 .. list-table::
    :header-rows: 1
@@ -876,10 +975,10 @@ each cell gives normal mode, then LP.
      - ss_hot
      - ff_hot
    * - 0.1 Hz to 100 MHz, uVrms (vn_uvrms)
-     - 119.3 / 114.8
-     - 100.0 / 95.9
-     - 127.4 / 121.4
-     - 137.7 / 133.0
+     - 119.2 / 114.7
+     - 99.9 / 95.8
+     - 127.2 / 121.3
+     - 137.5 / 132.8
    * - 0.1 to 10 Hz, uVrms (vn_lf_uvrms)
      - 13.7 / 13.2
      - 11.7 / 11.3
@@ -894,12 +993,7 @@ each cell gives normal mode, then LP.
      - 28.1 / 31.1
      - 24.4 / 27.1
      - 33.3 / 37.0
-     - 30.4 / 33.5
-   * - share of the reference's rppd, % (ref_rppd_pct)
-     - 0.21 / 0.12
-     - 0.27 / 0.15
-     - 0.26 / 0.16
-     - 0.17 / 0.10
+     - 30.4 / 33.6
 
 .. image:: plots/noise.png
    :alt: output noise density
@@ -911,8 +1005,10 @@ wide-band plateau, so the total follows the crossing frequency: LP, with its low
 little quieter in total although its plateau is higher. The limit of 150 uVrms is met at every
 corner with 12 uVrms or more to spare. The design's aim of 100 uVrms is met only at ss_cold; it
 is an aim, not a limit of the specification. The 10-bit converter's LSB at a 1.2 V reference is
-1.17 mV, so the integrated noise is about a tenth of an LSB. The share of the reference's
-resistors is small but not zero, which shows that the bench reads them.
+1.17 mV, so the integrated noise is about a tenth of an LSB. The reference's rppd resistors gave
+0.10 to 0.27% of the noise power while the reference was a schematic (the run at commit 6a87dfc,
+which read their densities by name); the extracted reference renames them, so the bench no longer
+reads that share.
 
 17. Load range
 --------------
@@ -930,23 +1026,23 @@ in section 4). From the refbuf run:
      - ss_hot
      - ff_hot
    * - phase margin, 2 pF / 10 pF, deg (pm_load, >= 55)
-     - 87.2 / 61.8
-     - 88.3 / 62.3
-     - 89.3 / 64.0
-     - 85.6 / 60.5
+     - 87.0 / 61.6
+     - 88.1 / 62.0
+     - 89.1 / 63.7
+     - 85.3 / 60.2
    * - UGF, 2 pF / 10 pF, MHz
-     - 9.95 / 8.39
-     - 8.92 / 7.44
-     - 7.89 / 6.67
-     - 11.65 / 9.84
+     - 9.93 / 8.36
+     - 8.90 / 7.42
+     - 7.88 / 6.65
+     - 11.62 / 9.80
    * - kick settling, 2 pF / 10 pF, ns (settle_load, <= 400)
-     - 96.6 / 124.8
-     - 116.6 / 144.4
-     - 122.8 / 154.9
-     - 77.2 / 105.2
+     - 96.4 / 125.4
+     - 116.4 / 145.2
+     - 122.6 / 155.7
+     - 76.8 / 105.8
 
 The buffer is specified for loads from 2 pF to 10 pF in normal mode: the least phase margin is
-60.5 deg at 10 pF and ff_hot, where the second pole gm6 / CL has moved down and Rz gm6, set for
+60.2 deg at 10 pF and ff_hot, where the second pole gm6 / CL has moved down and Rz gm6, set for
 5 pF, no longer cancels it. A smaller load leaves the zero above the second pole and adds margin.
 Loads outside 2 to 10 pF, and the load range in LP, were not simulated, and this datasheet gives
 no figure for them.
@@ -969,35 +1065,156 @@ corner of the refbuf run:
      - ss_hot
      - ff_hot
    * - VIN's peak deviation, mV, normal / LP
-     - 96.4 / 95.3
-     - 95.5 / 94.4
-     - 88.6 / 87.7
-     - 100.7 / 100.2
+     - 99.4 / 98.6
+     - 98.6 / 97.9
+     - 91.7 / 91.3
+     - 103.5 / 103.4
    * - VIN back within 0.6 mV, ns, normal / LP
-     - 63.9 / 118.3
-     - 74.9 / 152.5
-     - 75.4 / 136.0
-     - 54.3 / 94.1
+     - 65.5 / 120.7
+     - 76.7 / 155.9
+     - 77.4 / 139.2
+     - 55.5 / 95.9
 
 The reference source must therefore absorb a charge of about Cgs x 175 mV each trial at the pair's
 input, which shows as a step of about 100 mV behind 10 kOhm, and recover from it well inside the
-trial: VIN is back within 0.6 mV in at most 75 ns in normal mode and 153 ns in LP, while VOUT needs
-up to 101 and 198 ns. A source of lower impedance makes the step smaller in proportion (a capacitor
+trial: VIN is back within 0.6 mV in at most 78 ns in normal mode and 156 ns in LP, while VOUT needs
+up to 100 and 198 ns. A source of lower impedance makes the step smaller in proportion (a capacitor
 on VIN would too; no bench simulates one); a source shared with other circuits sees the step, and a
-user who shares it must allow for it. The load rows show the same with 2 pF (VIN step up to 188 mV)
-and 10 pF (up to 57 mV).
+user who shares it must allow for it. The load rows show the same with 2 pF (VIN step up to 193 mV)
+and 10 pF (up to 59 mV).
 
-19. Open items
+19. The macro (refbuf_macro)
+----------------------------
+
+The analog part of the IP is delivered as one macro, refbuf_macro, which a microcontroller's top
+level places. layout/refbuf_macro.py reads the three drawn cells and places the reference left of
+the core, with their IREF, PD and LP stubs facing each other across a 6 um gap. The level shifters
+sit above them, turned so that their AVDD rails face the core's: the one for RUN above the
+reference, the one for LP above the core and mirrored, so that both outputs reach the gap, where
+two Metal3 risers take PD and LP down to the blocks. FB is joined to VOUT at the core's right edge,
+so that the loop senses VOUT at the pin. spice/refbuf_macro.sp is its netlist. The controller is
+not part of the macro: its RTL and flow go into the microcontroller's digital top, which drives
+RUN and LP.
+
+.. image:: plots/macro.png
+   :alt: floorplan of the macro
+
+Made by ``make plots`` (layout/plot_macro.py) on 2026-12-25 from the GDS that ``make gds`` draws
+at commit 9324651.
+
+The macro's pins are on metal at its edges, as the table gives. Coordinates are those of the
+labels in the macro's own frame (um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer, edge
+     - Label at (x, y)
+     - Use
+   * - VIN
+     - in
+     - Metal2, right
+     - 294.9, 23.8
+     - reference input, 1.2 V
+   * - VOUT
+     - out
+     - Metal5, right
+     - 294.5, 18.4
+     - buffered reference into the CDAC
+   * - RUN
+     - in
+     - Metal2, left
+     - 0.3, 103.82
+     - DVDD logic, high = run (the controller's run)
+   * - LP
+     - in
+     - Metal2, right
+     - 295.2, 103.82
+     - DVDD logic, high = low-power mode (the controller's lp_run)
+   * - DVDD
+     - supply
+     - Metal2, left
+     - 0.3, 115.0
+     - 1.08 to 1.32 V, or 0 (absent)
+   * - AVDD
+     - supply
+     - Metal2, left
+     - 0.5, 90.1
+     - 3.0 to 3.6 V
+   * - AVSS
+     - ground
+     - Metal2, left
+     - 0.5, 0.5
+     - 0 V
+
+The macro measures 295.5 x 115.6 um by its LEF, 0.0343 mm2 (34,278 um2 by signoff's area figure).
+For comparison, the sky130 CF_REFBUF macro takes 0.018 mm2; this macro is 1.9 times larger. Much
+of its area is MIM: Cc (1,000 um2) and four decoupling caps (1,600 um2) in the core and the
+reference. The reference's rppd segments add up to 0.46 mm of length, and the level shifters, whose
+100 um pull devices set their width, take 102 x 18 um each.
+
+``make lef`` writes the LEF abstract with Magic (layout/lef.tcl): CLASS BLOCK, the seven pins with
+their directions and uses, and every other piece of metal under an obstruction. The supply pins are
+the labelled pieces of the Metal2 rails at the left edge (about 1 x 0.8 um each), where a top level
+connects AVDD and AVSS; wider supply pins are not drawn yet (section 20). xschem/refbuf_macro.sym is the
+macro's symbol, and tests/test_symbol.tcl checks, by netlisting a one-instance schematic with
+xschem, that its pins come in the order of spice/refbuf_macro.sp. model/refbuf_macro.sv is the
+real-number model on the same pins, in the same order (tests/test_model.tcl checks the order): it
+holds power-down without DVDD or with AVDD below 2.7 V, takes LP low without DVDD, as the level
+shifters do, and refers VIN and VOUT to AVSS.
+
+``signoff run signoff/refbuf_macro.toml`` (2026-12-26, commit 9324651, "the macro run") extracts
+the whole macro flat, so the kick sees the wiring between the blocks and RUN and LP come through the
+level shifters from DVDD. It runs DRC, LVS (the macro's netlist against the layout), extraction, the
+LEF check and the kick at every corner in both modes; a planted fault that leaves out the via from
+FB to VOUT fails LVS. Each cell gives normal mode, then LP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (kick_macro)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - settle_ns, ns (limit 400)
+     - 76.9 / 147.3
+     - 92.5 / 197.7
+     - 100.4 / 179.0
+     - 61.1 / 109.5
+   * - overshoot_mv, mV
+     - 49.7 / 81.6
+     - 54.0 / 97.9
+     - 46.3 / 74.0
+     - 47.5 / 70.8
+   * - vin_kick_mv, mV
+     - 99.4 / 98.5
+     - 98.6 / 98.0
+     - 91.7 / 91.3
+     - 103.5 / 103.4
+
+The macro's recovery equals the row settle on the blocks extracted one by one (section 4) to
+within 0.01 ns, and VIN's kick to within 0.01 mV: the wiring between the blocks adds nothing that
+the kick can see.
+
+20. Open items
 --------------
 
 signoff/pending lists two rows, both of signoff/refbuf_core.toml. The own checks of the kit rules
 LU.b and the wide-metal spacing are a command bench that reads the GDS, and signoff refuses a
 command bench that does not read its netlist, so both rows stand open with a reason that starts
-with 'tool:'. ``make rules`` (layout/rule_check.py) runs them in CI instead and fails unless both
-counts are 0; they are 0 on the drawn core (section 11). Every row of the specification is met in
-both modes, and nothing of it is left unbuilt.
+with 'tool:'. ``make rules`` (layout/rule_check.py) runs them in CI instead, on each drawn cell and
+on the macro, and fails unless both counts are 0; they are 0 everywhere (section 11). Every row of
+the specification is met in both modes with every analog block extracted, and nothing of it is
+left unbuilt.
 
 Two aims of the design are not met; neither is a limit of the specification. Supply current in LP
-is 89.7 uA at tt against an aim of 80 uA (limit 100 uA), and output noise is 100.0 to 137.7 uVrms
-in normal mode against an aim of 100 uVrms (limit 150 uVrms). The reference and the level shifters
-are not drawn yet, so they are simulated as schematics.
+is 89.3 uA at tt against an aim of 80 uA (limit 100 uA), and output noise is 99.9 to 137.5 uVrms
+in normal mode against an aim of 100 uVrms (limit 150 uVrms).
+
+Open in the macro's views: the supply pins of the LEF are the labelled pieces of the Metal2 rails,
+about 1 x 0.8 um each (section 19); wider supply pins are not drawn yet. The crossings (the
+document "Crossings") were run before the reference and the level shifters were drawn, and have
+not been run again with them extracted.

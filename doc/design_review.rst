@@ -312,6 +312,77 @@ locked corners unless the row names one; "LP" gives the low-power twin's.
        and in both starting modes; the whole run took 622 s on 8 cores. CI times on 8 and 2 cores:
        README.
 
+The review of the sixth step (every analog block drawn, one macro) added the rows below. Their runs
+were made at commit RUN_COMMIT with every block drawn: "drawn refbuf run" is ``signoff run
+signoff/refbuf.toml`` there (RUN_DATE), with refbuf_ibias, refbuf_core and refbuf_ls extracted;
+"macro run" is ``signoff run signoff/refbuf_macro.toml`` at commit 9324651.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 27 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DB-1
+     - high
+     - With the reference extracted, startup and ibias read the start-up device by a probe that no
+       longer exists, and noise read the densities of XR0 to XRCL by name: each would have printed
+       no figure, so rows startup_device and noise would have failed for the bench, not the design.
+     - A copy of XMSU outside the block sees its gate, drain and source nodes through unity-gain
+       VCVS, and a 0 V source reads its current; noise reads no device by name. No bench of
+       refbuf.toml reads a probe inside a drawn block; sat, which reads the reference's and the
+       core's devices, stays in refbuf_schematic.toml.
+     - Drawn refbuf run: startup_device STARTUP_DEVICE; noise NOISE_RANGE. Measurement tests
+       Startup and Ibias test_missing_start_meter_gives_no_istart, Noise
+       test_renamed_resistor_still_gives_figures.
+   * - DB-2
+     - medium
+     - R0 drawn as four segments gave IREF 1.7% under the schematic, since each joint adds two
+       contact heads that the schematic's single device lacks.
+     - R0 is drawn in as few segments as its band holds (two, and R0L one); the schematic keeps one
+       device per resistor, and the 0.6% that remains is shown beside the schematic.
+     - refbuf_ibias run (2026-12-25, commit 72e65ae): IREF 10.00 against 10.06 uA at tt;
+       datasheet section 12.
+   * - DB-3
+     - medium
+     - ls_pull_on_run_side patched only the schematic; with the level shifter extracted the
+       simulated circuit no longer changed, and ls_default stayed met, so the fault was no longer
+       caught.
+     - The fault moves the pull to B in the layout script and the schematic alike and rebuilds the
+       cells.
+     - Drawn refbuf run: fault ls_pull_on_run_side LS_FAULT.
+   * - DB-4
+     - medium
+     - The core's faults rebuilt every cell with ``make gds``; the macro's script refused tail
+       switched in LP, whose patch moves the core's LP stub, and a refused build counts as no catch.
+     - The faults of refbuf.toml rebuild the three leaf cells only (``make gds-refbuf_ibias
+       gds-refbuf_ls gds-refbuf_core``); the macro's own check of its stubs stays.
+     - Drawn refbuf run: fault tail_switched_in_lp TAIL_FAULT.
+   * - DB-5
+     - medium
+     - The level shifter alone needs the load of what it drives; the delay row of refbuf.toml sees
+       the buffer's gates, a bench of the cell alone does not.
+     - benches/ls_cell.sp loads OUT with 123 fF of cmim, from the charge on PD over a full edge
+       (0.336 pC at tt, 102 fF at 3.3 V) plus the macro's PD wire.
+     - refbuf_ls run: ls_delay 1.00 to 2.24 ns; drawn refbuf run: ls_delay LS_DELAY.
+   * - DB-6
+     - low
+     - The rows cannot tell LP from LPB swapped in the reference: IREF would be about 6.1 uA in
+       normal mode and 10 uA in LP, both inside their windows.
+     - No fix in the rows: LVS compares the drawn switches' gates with the schematic, and the rows
+       ugf_lp and power_lp bound the LP state from the buffer's side.
+     - refbuf_ibias run: LVS match; drawn refbuf run: power_lp POWER_LP.
+   * - DB-7
+     - low
+     - The LEF's supply pins are the labelled pieces of the Metal2 rails at the left edge, about
+       1 x 0.8 um each, too small for a supply strap of the top level.
+     - Open: wider supply pins (for example on TopMetal1 over the rails) are not drawn yet; the
+       datasheet gives the pins' size (section 19) and lists them as open (section 20).
+     - Macro run: lef check, 7 pins, no metal outside a PIN or OBS.
+
 2. Noted, not faults
 --------------------
 

@@ -142,8 +142,9 @@ def draw(d):
         link(ch1, ch2, net, x)
 
     # ---- Cc: top plate X, bottom plate (Metal5) VOUT
+    cc_side = 31.6
     y_cc = Y_NMOS
-    d.pcell("cmim", {"w": "31.6u", "l": "31.6u"}, x_cc, y_cc,
+    d.pcell("cmim", {"w": f"{cc_side}u", "l": f"{cc_side}u"}, x_cc, y_cc,
             net_layers={"Metal5": "VOUT", "TopMetal1": "X"})
     y_x = ch1.tracks["X"][0]
     x_xvia = x_cc - 3.2
@@ -212,8 +213,9 @@ def draw(d):
         y, xs = ch1.tracks[net]
         d.rect("Metal2", max(xs), y - TRACK_W / 2, x_end, y + TRACK_W / 2, net)
         stubs[net] = (x_end, y)
-    y_vout = y_cc + 15.8
-    d.rect("Metal5", x_cc + 31.0, y_vout - 5.0, x_end, y_vout + 5.0, "VOUT")
+    # the strap starts inside Cc's plate, which reaches 0.6 um past the MIM
+    y_vout = Y_NMOS + 15.8
+    d.rect("Metal5", x_cc + cc_side - 0.6, y_vout - 5.0, x_end, y_vout + 5.0, "VOUT")
     stubs["VOUT"] = (x_end, y_vout)
 
     # ---- ports

@@ -6,45 +6,45 @@
 
 module refbuf_rnm #(
     // ---- loop, normal mode, fitted at tt (no zero: Rz = 1/gm6)
-    parameter real a0_db            = 88.84,
+    parameter real a0_db            = 88.85,
     parameter real a2_db            = 40.76,
-    parameter real gbw_mhz          = 9.865,
-    parameter real p2_mhz           = 36.17,
+    parameter real gbw_mhz          = 9.851,
+    parameter real p2_mhz           = 35.39,
     parameter real zero_mhz         = 1.0e9,
     parameter real cc_pf            = 1.503,
     parameter real cl_pf            = 5.003,
 
     // ---- large signal, normal mode, fitted at tt; i6_ua is M7's current as the kick's
     // recharge shows it, about 0.7 of twelve times IREF
-    parameter real slew_up_vus      = 12.74,
-    parameter real slew_down_vus    = 12.41,
-    parameter real i6_ua            = 83.64,
+    parameter real slew_up_vus      = 12.59,
+    parameter real slew_down_vus    = 12.19,
+    parameter real i6_ua            = 82.80,
     parameter real vq_v             = 1.2,
-    parameter real vos_mv           = 0.0028,
+    parameter real vos_mv           = 0.0032,
 
     // ---- low-power mode (lp high), fitted at tt
-    parameter real a0_db_lp         = 89.52,
+    parameter real a0_db_lp         = 89.53,
     parameter real a2_db_lp         = 41.61,
-    parameter real gbw_mhz_lp       = 7.180,
-    parameter real p2_mhz_lp        = 24.33,
+    parameter real gbw_mhz_lp       = 7.169,
+    parameter real p2_mhz_lp        = 23.94,
     parameter real zero_mhz_lp      = 1.0e9,
     parameter real cc_pf_lp         = 1.503,
     parameter real cl_pf_lp         = 5.003,
-    parameter real slew_up_vus_lp   = 4.951,
-    parameter real slew_down_vus_lp = 5.248,
-    parameter real i6_ua_lp         = 32.63,
+    parameter real slew_up_vus_lp   = 4.909,
+    parameter real slew_down_vus_lp = 5.293,
+    parameter real i6_ua_lp         = 32.37,
     parameter real vq_v_lp          = 1.1998,
-    parameter real vos_mv_lp        = -0.228,
+    parameter real vos_mv_lp        = -0.2277,
 
-    // ---- power-down, bias wake-up at the worst corner of each mode (ss_hot, ss_cold in LP)
-    parameter real bias_wake_us     = 2.081,
-    parameter real wake_lp_us       = 2.082,
+    // ---- power-down, bias wake-up at the worst corner of each mode (ss_hot in both)
+    parameter real bias_wake_us     = 2.170,
+    parameter real wake_lp_us       = 2.166,
     parameter real rpd_kohm         = 100.0,
 
     // ---- mode change while running: VOUT back within band_mv of its final value this long
     // after the edge of lp (up: LP to normal, lp falling; down: lp rising), the worst corner
-    parameter real change_up_us     = 0.41,
-    parameter real change_down_us   = 0.49,
+    parameter real change_up_us     = 0.48,
+    parameter real change_down_us   = 0.60,
     parameter real change_mv        = 10.0,
     parameter real band_mv          = 0.6,
 
