@@ -100,7 +100,15 @@ tables:
 # ---------------------------------------------------------------------------
 # Tests and sign-off (CI)
 # ---------------------------------------------------------------------------
-test: measures rules pending signoff
+# The tests of the measures run beside the sign-off, on one core; their log is printed after it
+test:
+	@mkdir -p build/ci; rm -f build/ci/measures.rc
+	@( $(MAKE) --no-print-directory measures > build/ci/measures.log 2>&1; echo $$? > build/ci/measures.rc ) & \
+	$(MAKE) --no-print-directory rules pending signoff; status=$$?; wait; \
+	echo "---- tests of the measures, the rule check, the flow bench, the controller, the model, the symbol"; \
+	cat build/ci/measures.log; \
+	test "$$(cat build/ci/measures.rc 2>/dev/null)" = 0 || { echo "---- the tests failed" >&2; status=1; }; \
+	exit $$status
 
 measures:
 	tclsh tests/test_measures.tcl

@@ -313,8 +313,8 @@ locked corners unless the row names one; "LP" gives the low-power twin's.
        README.
 
 The review of the sixth step (every analog block drawn, one macro) added the rows below. Their runs
-were made at commit RUN_COMMIT with every block drawn: "drawn refbuf run" is ``signoff run
-signoff/refbuf.toml`` there (RUN_DATE), with refbuf_ibias, refbuf_core and refbuf_ls extracted;
+were made at commit 9324651 with every block drawn: "drawn refbuf run" is ``signoff run
+signoff/refbuf.toml`` there (2026-12-26), with refbuf_ibias, refbuf_core and refbuf_ls extracted;
 "macro run" is ``signoff run signoff/refbuf_macro.toml`` at commit 9324651.
 
 .. list-table::
@@ -333,9 +333,10 @@ signoff/refbuf.toml`` there (RUN_DATE), with refbuf_ibias, refbuf_core and refbu
        no figure, so rows startup_device and noise would have failed for the bench, not the design.
      - A copy of XMSU outside the block sees its gate, drain and source nodes through unity-gain
        VCVS, and a 0 V source reads its current; noise reads no device by name. No bench of
-       refbuf.toml reads a probe inside a drawn block; sat, which reads the reference's and the
-       core's devices, stays in refbuf_schematic.toml.
-     - Drawn refbuf run: startup_device STARTUP_DEVICE; noise NOISE_RANGE. Measurement tests
+       refbuf.toml reads a device of a drawn block by its schematic name: sat, which does, stays in
+       refbuf_schematic.toml, and n1_cap reads the devices on N1 by the names of the extracted
+       netlist that it simulates, which it looks up there.
+     - Drawn refbuf run: startup_device at most 1.5e-7 % of IREF; noise 95.8 to 137.5 uVrms. Measurement tests
        Startup and Ibias test_missing_start_meter_gives_no_istart, Noise
        test_renamed_resistor_still_gives_figures.
    * - DB-2
@@ -353,28 +354,28 @@ signoff/refbuf.toml`` there (RUN_DATE), with refbuf_ibias, refbuf_core and refbu
        caught.
      - The fault moves the pull to B in the layout script and the schematic alike and rebuilds the
        cells.
-     - Drawn refbuf run: fault ls_pull_on_run_side LS_FAULT.
+     - Drawn refbuf run: fault ls_pull_on_run_side caught by ls_default (1.2e-6 %, limit >= 90 %).
    * - DB-4
      - medium
      - The core's faults rebuilt every cell with ``make gds``; the macro's script refused tail
        switched in LP, whose patch moves the core's LP stub, and a refused build counts as no catch.
      - The faults of refbuf.toml rebuild the three leaf cells only (``make gds-refbuf_ibias
        gds-refbuf_ls gds-refbuf_core``); the macro's own check of its stubs stays.
-     - Drawn refbuf run: fault tail_switched_in_lp TAIL_FAULT.
+     - Drawn refbuf run: fault tail_switched_in_lp caught by ugf_lp (3.45 MHz at ss_hot).
    * - DB-5
      - medium
      - The level shifter alone needs the load of what it drives; the delay row of refbuf.toml sees
        the buffer's gates, a bench of the cell alone does not.
      - benches/ls_cell.sp loads OUT with 123 fF of cmim, from the charge on PD over a full edge
        (0.336 pC at tt, 102 fF at 3.3 V) plus the macro's PD wire.
-     - refbuf_ls run: ls_delay 1.00 to 2.24 ns; drawn refbuf run: ls_delay LS_DELAY.
+     - refbuf_ls run: ls_delay 1.00 to 2.24 ns; drawn refbuf run: ls_delay 1.05 to 2.24 ns.
    * - DB-6
      - low
      - The rows cannot tell LP from LPB swapped in the reference: IREF would be about 6.1 uA in
        normal mode and 10 uA in LP, both inside their windows.
      - No fix in the rows: LVS compares the drawn switches' gates with the schematic, and the rows
        ugf_lp and power_lp bound the LP state from the buffer's side.
-     - refbuf_ibias run: LVS match; drawn refbuf run: power_lp POWER_LP.
+     - refbuf_ibias run: LVS match; drawn refbuf run: power_lp 89.3 uA at tt.
    * - DB-7
      - low
      - The LEF's supply pins are the labelled pieces of the Metal2 rails at the left edge, about

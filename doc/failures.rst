@@ -121,6 +121,11 @@ Each failure met while building donau-refbuf, with its cause and fix.
   high was singular at tt (both modes) at the joints between the reference's rppd segments, and the
   bench refuses a run that warns of a singular matrix. Fix: 1 TOhm from every node to ground
   (rshunt) in that deck only.
+- benches/nodvdd.sp, first run with the level shifters extracted: at ss_cold the transient stopped
+  35 us into the 100 us AVDD ramp ("timestep too small" at lp_run, the output of the controller's
+  unpowered gates). Neither trap integration, a looser reltol, a larger gmin nor maxord 2 got past
+  it; a 1 GOhm shunt on every node did, but added 1.6 uA to the measured current. Fix: steps of at
+  most 10 ns; every corner and ramp finishes, at about four times the run time.
 
 3. Layout
 ---------
@@ -228,3 +233,15 @@ Each failure met while building donau-refbuf, with its cause and fix.
   main checkout had passed. Fix: ``make gds`` (and ``make plots``) give each KLayout run its own
   temporary folder through TMPDIR. Four copies built at once afterwards gave no error; the race
   was not reproduced on purpose, since it depends on the two starts meeting.
+- signoff/refbuf.toml with every block extracted, first run: three planted faults went wrong.
+  tail_switched_in_lp's build (``make gds``) stopped in the macro's script, which refuses a core
+  whose LP stub has moved, and a build that fails is no catch; ls_pull_on_run_side patched only
+  the level shifter's schematic, which the extracted shifter no longer simulates; tail_halved's row
+  failed without the fault too (the model bench's singular operating point, section 2). Fix: the
+  faults rebuild the three leaf cells only, the pull fault moves the pull in the layout script too,
+  and the model bench converges.
+- cc_half_area, on reading the caught fault's log: the noise row was caught because VOUT sat at 0 V,
+  not by noise. The fault moves and shrinks Cc, and the VOUT strap to the core's edge, drawn at a
+  fixed place, no longer touched the smaller plate, so the VOUT pin floated. Fix: the strap starts
+  from Cc's size inside its plate (same geometry for the real Cc); with the fault, noise is now
+  160 uVrms at ss_hot against the 150 uVrms limit.

@@ -3,7 +3,7 @@
 # make_plots.py: datasheet plots from the buffer's benches
 # ---------------------------------------------------------------------------
 # make plots: kick, loop, psrr and noise through signoff sim at the four locked corners
-# (noise in both modes) and offset's 40 samples at tt (the drawn core extracted); decks
+# (noise in both modes) and offset's 40 samples at tt (every drawn block extracted); decks
 # re-run with a wrdata line. Waveforms stay in build/plots/BENCH; the PNGs go to doc/plots.
 # Each plot's footer names its run folder and the date of its runs.
 #   make_plots.py [--config FILE] [--jobs N] [--out FOLDER] [PLOT ...]
@@ -120,7 +120,7 @@ def kick():
     for ax in axes:
         ax.set_xlabel("time after the connecting edge (ns)")
         ax.grid(alpha=0.3)
-    fig.suptitle("benches/kick.sp, core extracted, 5 pF, four corners, normal mode "
+    fig.suptitle("benches/kick.sp, every block extracted, 5 pF, four corners, normal mode "
                  "(LP dashed in the first panel)", fontsize=9)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     stamp(fig, runs("kick"), "kick", "tt")
@@ -142,7 +142,7 @@ def loop():
     a1.legend(fontsize=8)
     for a in (a1, a2):
         a.grid(alpha=0.3)
-    a1.set_title("benches/loop.sp, core extracted: loop gain T = -V(vout)/V(fb), 5 pF", fontsize=9)
+    a1.set_title("benches/loop.sp, every block extracted: loop gain T = -V(vout)/V(fb), 5 pF", fontsize=9)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     stamp(fig, runs("loop"), "loop", "tt")
     fig.savefig(os.path.join(OUT, "loop.png"), dpi=90)
@@ -162,7 +162,7 @@ def psrr():
     ax.set_ylabel("rejection at VOUT (dB)")
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
-    ax.set_title("benches/psrr.sp, core extracted: AVDD (solid) and AVSS (dashed) ripple", fontsize=9)
+    ax.set_title("benches/psrr.sp, every block extracted: AVDD (solid) and AVSS (dashed) ripple", fontsize=9)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     stamp(fig, runs("psrr"), "psrr", "tt")
     fig.savefig(os.path.join(OUT, "psrr.png"), dpi=90)
@@ -205,7 +205,7 @@ def offset():
     ax.set_xlabel("VOUT - VIN (mV)")
     ax.set_ylabel("samples")
     ax.legend(fontsize=7)
-    ax.set_title("offset.sp, core extracted, tt, 40 seeds (dashed: mean +- 3 sigma)\n"
+    ax.set_title("offset.sp, every block extracted, tt, 40 seeds (dashed: mean +- 3 sigma)\n"
                  + "; ".join(lines), fontsize=8)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     stamp(fig, runs("offset"), "offset", "tt_sample_1")
@@ -239,7 +239,7 @@ def noise():
     ax.set_ylabel("output noise density (nV/rtHz)")
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7, title="0.1 Hz to 100 MHz", title_fontsize=7)
-    ax.set_title("benches/noise.sp, core extracted: noise at VOUT, VIN ideal, 5 pF;\n"
+    ax.set_title("benches/noise.sp, every block extracted: noise at VOUT, VIN ideal, 5 pF;\n"
                  "tt and the worst corner (%s), normal (solid) and LP (dashed)" % worst, fontsize=9)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     stamp(fig, out, "noise", noise_run(out, "tt", 0))
