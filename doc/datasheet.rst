@@ -33,7 +33,8 @@ pins; the controller goes into the microcontroller's digital top. The real-numbe
 
 The IP's pins are listed below. run, lp_run, PD and LP are internal: the controller's run and
 lp_run drive the IN of one level shifter each; the first one's OUT is the buffer's PD and the
-second one's OUTB its LP.
+second one's OUTB its LP. The macro, which holds the buffer and the level shifters, takes
+the controller's run and lp_run at its pins RUN and LP; its pins and their places are in section 19.
 
 .. list-table::
    :header-rows: 1
@@ -659,7 +660,7 @@ any of the three cells or in the macro; the farthest N+ point lies 11.6 um from 
    :alt: drawn core
 
 Made by ``make plots`` (layout/plot_core.py) on 2026-12-26 from the GDS that layout/refbuf_core.py
-draws at commit 9324651.
+draws at commit f3a1789.
 
 12. The bias reference alone (refbuf_ibias)
 -------------------------------------------
@@ -772,10 +773,10 @@ buffer's own rejection rows (section 4).
 13. Plots
 ---------
 
-These plots were made by ``make plots`` (doc/plots/make_plots.py and layout/plot_core.py) on
-2026-12-25, from benches kick, loop and psrr at the four locked corners in both modes, offset's 40
-samples at tt and noise in both modes, with the core extracted. The circuit has not changed since;
-each plot's footer names the run folder that made it.
+These plots were made by ``make plots`` (doc/plots/make_plots.py, layout/plot_core.py and
+plot_macro.py) on 2026-12-26 at commit f3a1789, from benches kick, loop and psrr at the four
+locked corners in both modes, offset's 40 samples at tt and noise in both modes, with every block
+extracted; the circuit is the refbuf run's. Each plot's footer names the run folder that made it.
 
 .. image:: plots/kick.png
    :alt: kick recovery
@@ -803,7 +804,8 @@ second and third panels show both kicks near the band.
 .. image:: plots/noise.png
    :alt: output noise density
 
-The layout plot is in section 11, the noise plot is explained in section 16.
+The layout plot is in section 11, the macro's floorplan in section 19, and the noise plot is
+explained in section 16.
 
 14. Sizes and sensitivities
 ---------------------------
@@ -1099,8 +1101,8 @@ RUN and LP.
 .. image:: plots/macro.png
    :alt: floorplan of the macro
 
-Made by ``make plots`` (layout/plot_macro.py) on 2026-12-25 from the GDS that ``make gds`` draws
-at commit 9324651.
+Made by ``make plots`` (layout/plot_macro.py) on 2026-12-26 from the GDS that ``make gds`` draws
+at commit f3a1789.
 
 The macro's pins are on metal at its edges, as the table gives. Coordinates are those of the
 labels in the macro's own frame (um).
