@@ -126,6 +126,10 @@ Each failure met while building donau-refbuf, with its cause and fix.
   unpowered gates). Neither trap integration, a looser reltol, a larger gmin nor maxord 2 got past
   it; a 1 GOhm shunt on every node did, but added 1.6 uA to the measured current. Fix: steps of at
   most 10 ns; every corner and ramp finishes, at about four times the run time.
+- tests/test_measures.tcl, Nodvdd.test_current_is_the_window_average, first run after the 10 ns
+  steps: 0.29968 uA against an expected 0.3 +- 0.0001 uA. The case's own header gives 0.2996 (its
+  10 ns step between 0.1 and 0.5 uA takes 0.1% of the difference off), and the test had passed
+  only while 50 ns steps blurred the integral. Fix: the test expects 0.2996 uA, same tolerance.
 
 3. Layout
 ---------

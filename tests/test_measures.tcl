@@ -1751,9 +1751,9 @@ namespace eval Nodvdd {
     }
 
     measure_test test_current_is_the_window_average \
-        "0.1 uA for the first half of the last 5 us, 0.5 uA for the second: idd_nodvdd_ua = 0.3\
-         (the final value would say 0.5)" {
-        expect [supply ia 0.1e-6 ib 0.5e-6] {idd_nodvdd_ua   0.3   $tolerance_ua}
+        "0.1 uA for the first half of the last 5 us, 0.5 uA for the second, a 10 ns step between:\
+         idd_nodvdd_ua = 0.3 less 0.1 % of 0.4, 0.2996 (the final value would say 0.5)" {
+        expect [supply ia 0.1e-6 ib 0.5e-6] {idd_nodvdd_ua   0.2996   $tolerance_ua}
     }
 
     measure_test test_slow_ramp_window_follows_the_ramp \
