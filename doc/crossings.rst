@@ -6,7 +6,7 @@ Crossings
 
 Before the corners count as closed, each block's shortest benches run once at the crossings that
 the specification's ranges allow. benches/crossings.toml adds seven corners to signoff/refbuf.toml
-(the core extracted), and benches/crossings_schematic.toml adds the same seven to
+(every block extracted), and benches/crossings_schematic.toml adds the same seven to
 signoff/refbuf_schematic.toml for the saturation bench. Both run by ``make crossings``, outside CI,
 without mismatch samples, in both modes where a row has an LP twin. Four corners are listed below;
 the three that were added for the level shifter are in section 3.
@@ -44,23 +44,24 @@ the three that were added for the level shifter are in section 3.
 2. Results
 ----------
 
-Run: ``make crossings``, 2026-12-25, at commit 0fc185d, with refbuf_core extracted from the GDS
-that ``make gds`` drew there and refbuf_ibias and refbuf_ls as their schematics (the saturation
-rows on the schematic of both). The benches ibias, loop, kick, pdown, wake, startup and ls ran at
+Run: ``make crossings``, 2026-12-26, at commit e81f401, with refbuf_ibias, refbuf_core and
+refbuf_ls extracted from the GDS that ``make gds`` drew there (the saturation rows on the
+schematic of the reference and the core). The benches ibias, loop, kick, pdown, wake, startup and ls ran at
 all seven crossings; the tables below are written by doc/results.tcl from the run's figures. Every
-row was met in both modes, and no block stopped working, so no case was added as a row. The first
-run of the same day stopped in the level shifter's bench at ff_cold_lowav (the document "Design
-failures", section 2); the bench's maximum step was changed and the whole target run again.
+row was met in both modes, and no block stopped working, so no case was added as a row. An earlier
+run (2026-12-25, commit 0fc185d, the reference and level shifters as schematics) met every row
+too; its first attempt had stopped in the level shifter's bench at ff_cold_lowav (the document
+"Design failures", section 2).
 
 .. include:: crossings_results.rst
 
 .. include:: crossings_schematic.rst
 
-The slowest settling at a crossing, 100.3 ns at ss_hot_hiav (LP 195.7 ns at ss_cold_hiav), stays
-under the locked corners' worst, 101.0 ns at ss_hot (LP 197.7 ns at ss_cold). The least UGF in LP,
-5.41 MHz at ss_hot_hiav, equals the locked ss_hot's, and the least phase margin, 71.6 deg in LP at
+The slowest settling at a crossing, 99.7 ns at ss_hot_hiav (LP 195.4 ns at ss_cold_hiav), stays
+under the locked corners' worst, 100.4 ns at ss_hot (LP 197.7 ns at ss_cold). The least UGF in LP,
+5.40 MHz at ss_hot_hiav, equals the locked ss_hot's, and the least phase margin, 71.3 deg in LP at
 ff_cold_lowav, lies 1.0 deg under the locked corners' least. The load rows at the crossings keep
-58.5 deg with 10 pF (ff_cold_lowav).
+58.2 deg with 10 pF (ff_cold_lowav).
 
 3. The level shifter at the crossings
 -------------------------------------
@@ -98,10 +99,10 @@ are listed below, in benches/crossings.toml with the four above.
 
 The level shifter's rows at all seven crossings are in the table of section 2 (ls_delay, ls_idd,
 ls_default). The whole circuit with DVDD at 0 (bench nodvdd, row pd_nodvdd) was run at the seven
-crossings only before the low-power mode, by ``signoff sim benches/crossings.toml ls nodvdd``,
-2026-12-25, when it drew at most 0.0028 uA (ff_hot_wcs, 1 us ramp); that run was not repeated with
-the LP circuit.
+crossings by ``signoff sim benches/crossings.toml nodvdd --samples 0``, 2026-12-26, at commit
+e81f401 with every block extracted, and drew at most 0.0019 uA (ff_hot_wcs, 1 us ramp); PD stood at
+100% of AVDD in every case.
 
-The slowest edge and the largest static current are both at ss_cold_hiav, the highest AVDD with the
-lowest DVDD in the cold, where the input devices have the least drive against the PMOS latch. Both
-stay within their rows with more than twice the margin.
+The slowest edge, 2.39 ns, is at ss_hot_hiav and the largest static current, 0.093 uA, at
+ss_cold_hiav: the highest AVDD with the lowest DVDD, where the input devices have the least drive
+against the PMOS latch. Both stay within their rows with more than twice the margin.

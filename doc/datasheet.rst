@@ -486,11 +486,12 @@ at the four corners are in section 4, rows ls_delay, ls_idd and ls_default; the 
 shifter that carries run.
 
 The same bench was run at seven crossings of the ranges outside the locked corners by ``make
-crossings``, 2026-12-25, at commit 0fc185d (the document "Crossings", section 2). The
-slowest edge took 2.12 ns and the largest static current was 0.093 uA, both at ss, -40 C, AVDD
-3.6 V and DVDD 1.08 V, where the ratio of the two supplies is largest, and PD stood at 100% of AVDD
-without DVDD. The whole circuit with DVDD at 0 was run at the crossings only before the low-power
-mode, when it drew at most 2.8 nA; that run was not repeated.
+crossings``, 2026-12-26, at commit e81f401, every block extracted (the document "Crossings",
+section 2). The slowest edge took 2.39 ns (ss, 85 C, AVDD 3.6 V, DVDD 1.08 V) and the largest
+static current was 0.093 uA (the same at -40 C), where the ratio of the two supplies is largest,
+and PD stood at 99.98% of AVDD or more without DVDD. The whole circuit with DVDD at 0 (bench
+nodvdd, ``signoff sim benches/crossings.toml nodvdd`` at the seven crossings, same day and commit)
+drew at most 1.9 nA (ff_hot_wcs, 1 us ramp).
 
 The supplies may come up in any order, and the buffer stays in power-down until the logic asks for
 it. en must rise only once AVDD is within its range, because the controller counts from en and
@@ -504,7 +505,7 @@ cannot see AVDD. The cases below were simulated on the extracted buffer with the
      - Run
    * - AVDD first, DVDD absent
      - PD at 99.98% of AVDD or more from the end of the AVDD ramp (1 us and 100 us ramps); the
-       whole circuit draws at most 2.8 nA and VOUT stays at 0 V
+       whole circuit draws at most 1.9 nA and VOUT stays at 0 V
      - nodvdd and ls benches, four corners and seven crossings
    * - DVDD lost while running
      - PD back at 100% of AVDD within 10 us
@@ -1217,6 +1218,4 @@ is 89.3 uA at tt against an aim of 80 uA (limit 100 uA), and output noise is 99.
 in normal mode against an aim of 100 uVrms (limit 150 uVrms).
 
 Open in the macro's views: the supply pins of the LEF are the labelled pieces of the Metal2 rails,
-about 1 x 0.8 um each (section 19); wider supply pins are not drawn yet. The crossings (the
-document "Crossings") were run before the reference and the level shifters were drawn, and have
-not been run again with them extracted.
+about 1 x 0.8 um each (section 19); wider supply pins are not drawn yet.
