@@ -232,8 +232,9 @@ The offset and phase-margin rows draw fixed-seed mismatch samples in the refbuf 
      - 73.3 to 73.9 deg
      - >= 55 in every sample
 
-signoff prints the two 3 sigma bounds of each row; the mean and sigma were worked out from them. The nominal offset without mismatch is 0.003 mV in normal mode and -0.23 mV
-in LP at tt (section 9, vos_mv).
+signoff prints the two 3 sigma bounds of each row; the mean and sigma were worked out from them. The
+nominal offset without mismatch is 0.003 mV in normal mode and -0.23 mV in LP at tt (section 9,
+vos_mv).
 
 6. Schematic against extracted
 ------------------------------
@@ -444,11 +445,12 @@ glitch on en once ready and mid-count, reset mid-count, a change from normal to 
 in LP, en dropped mid-count in LP, a change during the wake, a change during a change and a short
 pulse on lp, all at 50 MHz. It fails on a ready that rises before the model's VOUT is within 0.6 mV
 of its settled value, on a ready that is high inside a mode change's recovery, on a run, lp_run or
-ready at a wrong clock edge, and on any unknown output once reset is applied. The model carries
-the worst wake of the transistors in each mode (2.30 us, 2.56 us in LP) and the worst recovery
-after a change (0.48 us from LP to normal, 0.60 us into LP), each the refbuf run's worst rounded
-up, so its VOUT settles later than the extracted buffer's at any corner. In the refbuf run it printed no failure; ready rose 4.03 us
-after the wake began (4.84 us in LP) and 1.53 to 1.55 us after each change.
+ready at a wrong clock edge, and on any unknown output once reset is applied. The model carries the
+worst wake of the transistors in each mode (2.30 us, 2.56 us in LP) and the worst recovery after a
+change (0.48 us from LP to normal, 0.60 us into LP), each the refbuf run's worst rounded up, so its
+VOUT settles later than the extracted buffer's at any corner. In the refbuf run it printed no
+failure; ready rose 4.03 us after the wake began (4.84 us in LP) and 1.53 to 1.55 us after each
+change.
 
 The controller is synthesised and routed by the kit's stock OpenROAD flow (flow/flow.tcl, platform
 ihp-sg13g2, slow and fast Liberty corners, 5% derate). The flow bench of the refbuf run ran the
@@ -1161,8 +1163,8 @@ reference. The reference's rppd segments add up to 0.46 mm of length, and the le
 ``make lef`` writes the LEF abstract with Magic (layout/lef.tcl): CLASS BLOCK, the seven pins with
 their directions and uses, and every other piece of metal under an obstruction. The supply pins are
 the labelled pieces of the Metal2 rails at the left edge (about 1 x 0.8 um each), where a top level
-connects AVDD and AVSS; wider supply pins are not drawn yet (section 20). xschem/refbuf_macro.sym is the
-macro's symbol, and tests/test_symbol.tcl checks, by netlisting a one-instance schematic with
+connects AVDD and AVSS; wider supply pins are not drawn yet (section 20). xschem/refbuf_macro.sym is
+the macro's symbol, and tests/test_symbol.tcl checks, by netlisting a one-instance schematic with
 xschem, that its pins come in the order of spice/refbuf_macro.sp. model/refbuf_macro.sv is the
 real-number model on the same pins, in the same order (tests/test_model.tcl checks the order): it
 holds power-down without DVDD or with AVDD below 2.7 V, takes LP low without DVDD, as the level

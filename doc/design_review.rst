@@ -336,8 +336,8 @@ signoff/refbuf.toml`` there (2026-12-26), with refbuf_ibias, refbuf_core and ref
        refbuf.toml reads a device of a drawn block by its schematic name: sat, which does, stays in
        refbuf_schematic.toml, and n1_cap reads the devices on N1 by the names of the extracted
        netlist that it simulates, which it looks up there.
-     - Drawn refbuf run: startup_device at most 1.5e-7 % of IREF; noise 95.8 to 137.5 uVrms. Measurement tests
-       Startup and Ibias test_missing_start_meter_gives_no_istart, Noise
+     - Drawn refbuf run: startup_device at most 1.5e-7 % of IREF; noise 95.8 to 137.5 uVrms.
+       Measurement tests Startup and Ibias test_missing_start_meter_gives_no_istart, Noise
        test_renamed_resistor_still_gives_figures.
    * - DB-2
      - medium

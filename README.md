@@ -159,7 +159,9 @@ macro's LEF, and xschem netlists the symbol's test.
   model and symbol tests, draws the three cells and the macro (`make gds`), runs the own rule check
   on them, prints the pending list, writes the macro's LEF (`make lef`), then runs `signoff run` on
   each configuration in signoff/; the flow bench of signoff/refbuf.toml runs the controller's flow
-  itself. CI_TIMES
+  itself. The configurations run side by side, and the tests beside them. On a clean clone with an
+  empty HOME, `.ci/run` took 16 min 38 s on 8 cores and 43 min 38 s pinned to 2 cores (`taskset
+  -c 0,1 bash .ci/run`), both on 2026-12-26 at commit e81f401.
 - Main figures at tt: `make` (kick and loop); one bench at one corner:
   `make sim BENCH=psrr CORNER=ss_hot`.
 - Other targets: `make gds` (or `make gds-CELL` for one cell), `make lef`, `make rules`, `make flow`, `make corners`, `make crossings` (outside
