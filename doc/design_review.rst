@@ -167,8 +167,10 @@ locked corners unless the row names one; "LP" gives the low-power twin's.
      - With the layout key set, replica_switch_always_on patched only the netlist, so the extracted
        core never carried it.
      - The fault's patch changes the layout script too, and its entry rebuilds the GDS
-       (``build = "make gds"``).
-     - refbuf run, faults: caught by pd_current, 166 uA at ff_hot.
+       (``build = "make gds"``). With every block drawn, each fault of refbuf.toml patches the
+       layout of the block it changes and rebuilds the three leaf cells (row DB-3, DB-4).
+     - refbuf run, faults: caught by pd_current, 166 uA at ff_hot; drawn refbuf run: 166 uA
+       again, 7 of 7 faults caught.
    * - LR-2
      - medium
      - sat reads 21 device probes, which the extracted netlist renumbers; the MZ probe's error voids
@@ -271,8 +273,9 @@ locked corners unless the row names one; "LP" gives the low-power twin's.
        window is 5 to 20 uA in normal mode and 3 to 12 uA in LP. The
        operating-point rows stay in the schematic configuration. startup and ibias still read the
        start-up device XMSU by its probe (rows startup_device and the ibias rows); that holds only
-       while the reference is a schematic.
-     - refbuf run: every LP row passed with IREF 4.71 to 8.04 uA. Measurement tests, the
+       while the reference is a schematic; since it is drawn, they read a copy of XMSU (row DB-1).
+     - refbuf run: every LP row passed with IREF 4.71 to 8.04 uA; drawn refbuf run, reference
+       extracted: 4.70 to 8.01 uA. Measurement tests, the
        iref_window_follows_the_mode, lp_window and iref_low/high cases of each bench.
    * - PR-2
      - high
@@ -309,8 +312,9 @@ locked corners unless the row names one; "LP" gives the low-power twin's.
        in d_cosim (benches/cosim.tcl); transistor-level gates stay only in nodvdd, where DVDD is 0.
        The wake into LP and both changes run at every corner with rows that fail an early ready.
      - refbuf run: ready_margin, change_up_margin, change_down_margin >= 1.18 us at every corner
-       and in both starting modes; the whole run took 622 s on 8 cores. CI times on 8 and 2 cores:
-       README.
+       and in both starting modes; the whole run took 622 s on 8 cores; drawn refbuf run: 1.09 us
+       or more. With every block drawn the configurations run side by side in CI: 16 min 38 s on 8
+       cores and 43 min 38 s on 2 (README).
 
 The review of the sixth step (every analog block drawn, one macro) added the rows below. Their runs
 were made at commit 9324651 with every block drawn: "drawn refbuf run" is ``signoff run

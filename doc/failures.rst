@@ -177,6 +177,18 @@ Each failure met while building donau-refbuf, with its cause and fix.
   one separation check with shielding, and the wide neighbour's own edges, lying on its metal
   edges, shielded it. A wide line with a narrow arm 0.3 um away was missed in the same way. Fix: the
   wide part is checked against itself and, apart, against the rest of the layer.
+- xschem/refbuf_macro.sym, first netlist of its test: xschem wrote an empty ``.subckt
+  refbuf_macro`` into the netlist and looked for a schematic that does not exist, and that stub
+  would clash with spice/refbuf_macro.sp in a simulation. Fix: spice_primitive=true in the symbol.
+  spice_sym_def was refused, since xschem then reorders the pins to the .subckt line and the test
+  could never fail. Comment lines in the symbol's body were each logged as "SKIP RECORD"; the
+  banner moved into the header block.
+- tests/test_symbol.tcl, first run: four cases failed with "pin VIN has direction 'in'", since the
+  report's guard links every namespace variable into each test body and one test's local variable
+  overwrote the table of port symbols. Fix: the table has a name of its own.
+- tests/cases/ls_cell_edges.cir: the first two stalls meant to stop the transient did not (a
+  division by zero in a B-source carried inf along; a reverse diode found a solution through gmin).
+  Fix: a B-source whose output flips against its own sensed value, which has no solution.
 
 5. Logic and flow
 -----------------

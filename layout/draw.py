@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 # Imported by refbuf_core.py, refbuf_ibias.py, refbuf_ls.py and refbuf_macro.py; runs in KLayout.
 
+import os
+import sys
+
 import pya
 
 # ---------------------------------------------------------------------------
@@ -106,6 +109,15 @@ class Drawing:
                     if not hit.is_empty():
                         found.append(f"{layer}: {a[1]} and {b[1]} near {hit.bbox()}")
         return found
+
+    def write(self, path, script):
+        """Stop on nets too close, else write the GDS."""
+        errors = self.check_shorts()
+        if errors:
+            sys.stderr.write(f"{script}: nets too close:\n  " + "\n  ".join(errors) + "\n")
+            sys.exit(1)
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.ly.write(path)
 
 
 # ---------------------------------------------------------------------------
@@ -284,3 +296,19 @@ def link(lower, upper, net, x):
     d.via("Metal2", "Metal3", x, y1, net)
     lower.tracks[net][1].append(x)
     upper.tracks[net][1].append(x)
+
+
+def track_y(channel, first, net):
+    return first + channel.index(net) * TRACK_PITCH
+
+
+def rail_or_track(d, rail_net, y_rail, router, taken=None):
+    """A route for wire(): the rail's net to its rail, every other net to the router's track."""
+    def route(net, point, layer):
+        if net == rail_net:
+            rail_riser(d, net, point, y_rail, layer)
+            if taken is not None:
+                taken.append(point[0])
+        else:
+            router.drop(net, point, layer)
+    return route

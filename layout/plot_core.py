@@ -4,8 +4,12 @@
 # Run: klayout -zz -r layout/plot_core.py (make plots), after make gds.
 
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot import save, show_only  # noqa: E402
 
 GDS = os.environ.get("REFBUF_GDS", "build/gds/refbuf_core.gds")
 PNG = os.environ.get("REFBUF_PNG", "doc/plots/layout.png")
@@ -17,13 +21,7 @@ SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (36, 0), (126, 0), (
 view = pya.LayoutView()
 view.load_layout(GDS, True)
 view.load_layer_props(LYP)
-it = view.begin_layers()
-while not it.at_end():
-    props = it.current()
-    key = (props.source_layer, props.source_datatype)
-    props.visible = key in SHOWN
-    view.set_layer_properties(it, props)
-    it.next()
+show_only(view, SHOWN)
 # device names: the top cell's own texts on 63/0, copied to a layer of the plot's own
 layout = view.cellview(0).layout()
 top = layout.top_cell()
@@ -36,13 +34,4 @@ entry.source = "1000/0"
 entry.frame_color = 0x000000
 view.insert_layer(view.end_layers(), entry)
 
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.set_config("default-text-size", "2")
-view.set_config("text-color", "#000000")
-view.set_config("apply-text-trans", "false")
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 1400, 900)
-print(f"plot_core.py: wrote {PNG}")
+save(view, PNG, 1400, 900, 2, "plot_core.py")

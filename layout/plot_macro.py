@@ -4,8 +4,12 @@
 # Run: klayout -zz -r layout/plot_macro.py (make plots), after make gds.
 
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot import save, show_only  # noqa: E402
 
 GDS = os.environ.get("REFBUF_GDS", "build/gds/refbuf_macro.gds")
 PNG = os.environ.get("REFBUF_PNG", "doc/plots/macro.png")
@@ -47,21 +51,6 @@ for source, colour in (("1000/0", 0x000000), ("1001/0", 0x000000)):
     entry.dither_pattern = 1
     view.insert_layer(view.end_layers(), entry)
 
-it = view.begin_layers()
-while not it.at_end():
-    props = it.current()
-    key = (props.source_layer, props.source_datatype)
-    props.visible = key in SHOWN
-    view.set_layer_properties(it, props)
-    it.next()
+show_only(view, SHOWN)
 
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.set_config("default-text-size", "4")
-view.set_config("text-color", "#000000")
-view.set_config("apply-text-trans", "false")
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 1400, 600)
-print(f"plot_macro.py: wrote {PNG}")
+save(view, PNG, 1400, 600, 4, "plot_macro.py")

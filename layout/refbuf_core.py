@@ -10,7 +10,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import TRACK_PITCH, TRACK_W, Drawing, Router, Row, link, rail_riser, wire  # noqa: E402
+from draw import TRACK_W, Drawing, Router, Row, link, rail_or_track, track_y, wire  # noqa: E402
 
 OUT = os.environ.get("REFBUF_GDS", "build/gds/refbuf_core.gds")
 
@@ -33,10 +33,6 @@ CH2 = ["S", "VBP", "VBPC", "PD", "PDB", "NP1", "NT", "N7A", "N7B", "LDB", "RPB",
        "VOUT", "D2", "VZ"]
 # VOUT, D2 and VZ cross on the left too, clear of the PMOS row's drops wherever its devices fall
 LEFT_RISERS = {"VBP": 1.0, "VBPC": 2.0, "PD": 3.0, "PDB": 4.0, "VOUT": 5.0, "D2": 6.0, "VZ": 7.0}
-
-
-def track_y(channel, first, net):
-    return first + channel.index(net) * TRACK_PITCH
 
 
 def draw(d):
@@ -112,30 +108,17 @@ def draw(d):
     m["MSW"] = mrow.add("MSW", "pmosHV", 10, 0.5, 1, "VZ", "D2", "PD")
     x_end = max(mrow.x, x_cc + 33.0) + 1.0
 
-    # ---- wiring: NMOS sources down to the AVSS rail, the rest up to channel 1
     rail_avss = Y_PTAP + 0.5
     rail_avdd = Y_NTAP + 0.5
 
-    def nmos_route(net, point, layer):
-        if net == "AVSS":
-            rail_riser(d, net, point, rail_avss, layer)
-        else:
-            ch1.drop(net, point, layer)
+    # ---- wiring: NMOS sources down to the AVSS rail, the rest up to channel 1
+    wire(n, rail_or_track(d, "AVSS", rail_avss, ch1))
 
     # ---- wiring: pair sources up to channel 2, drains and gates down to channel 1
-    def pair_route(net, point, layer):
-        (ch2 if net == "S" else ch1).drop(net, point, layer)
+    wire(p, lambda net, point, layer: (ch2 if net == "S" else ch1).drop(net, point, layer))
 
     # ---- wiring: PMOS sources up to the AVDD rail, the rest down to channel 2
-    def pmos_route(net, point, layer):
-        if net == "AVDD":
-            rail_riser(d, net, point, rail_avdd, layer)
-        else:
-            ch2.drop(net, point, layer)
-
-    wire(n, nmos_route)
-    wire(p, pair_route)
-    wire(m, pmos_route)
+    wire(m, rail_or_track(d, "AVDD", rail_avdd, ch2))
 
     # ---- risers between the channels
     for net, x in LEFT_RISERS.items():
@@ -230,12 +213,7 @@ def draw(d):
 def main():
     d = Drawing("refbuf_core")
     draw(d)
-    errors = d.check_shorts()
-    if errors:
-        sys.stderr.write("refbuf_core.py: nets too close:\n  " + "\n  ".join(errors) + "\n")
-        sys.exit(1)
-    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    d.ly.write(OUT)
+    d.write(OUT, "refbuf_core.py")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (RISER_W, TRACK_PITCH, Drawing, Mos, Router, Row,  # noqa: E402
-                  dbu, link, rail_riser, wire)
+                  dbu, link, rail_or_track, track_y, wire)
 
 OUT = os.environ.get("REFBUF_IBIAS_GDS", "build/gds/refbuf_ibias.gds")
 
@@ -68,10 +68,6 @@ LINK_CLEAR = 0.8        # a link's distance from the pull-up's drain riser
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-def track_y(channel, first, net):
-    return first + channel.index(net) * TRACK_PITCH
-
-
 def riser4(d, net, x, y_from, y_to, start, end="Metal2"):
     """A Metal4 riser: crosses the Metal3 risers and the rows unhindered."""
     d.rect("Metal4", x - RISER_W / 2, min(y_from, y_to) - 0.15, x + RISER_W / 2,
@@ -181,23 +177,10 @@ def draw(d):
 
     # ---- wiring: NMOS sources down to the AVSS rail, the rest up to channel 1
     avss_risers = []
-
-    def nmos_route(net, point, layer):
-        if net == "AVSS":
-            rail_riser(d, net, point, rail_avss, layer)
-            avss_risers.append(point[0])
-        else:
-            ch1.drop(net, point, layer)
+    wire(n, rail_or_track(d, "AVSS", rail_avss, ch1, avss_risers))
 
     # ---- wiring: PMOS sources up to the AVDD rail, the rest down to channel 2
-    def pmos_route(net, point, layer):
-        if net == "AVDD":
-            rail_riser(d, net, point, rail_avdd, layer)
-        else:
-            ch2.drop(net, point, layer)
-
-    wire(n, nmos_route)
-    wire(m, pmos_route)
+    wire(m, rail_or_track(d, "AVDD", rail_avdd, ch2))
 
     # the pull-up crosses the PMOS row on Metal4; its gate goes down to the AVSS rail
     for term in ("a", "b"):
@@ -307,12 +290,7 @@ def draw(d):
 def main():
     d = Drawing("refbuf_ibias")
     draw(d)
-    errors = d.check_shorts()
-    if errors:
-        sys.stderr.write("refbuf_ibias.py: nets too close:\n  " + "\n  ".join(errors) + "\n")
-        sys.exit(1)
-    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    d.ly.write(OUT)
+    d.write(OUT, "refbuf_ibias.py")
 
 
 if __name__ == "__main__":

@@ -227,15 +227,10 @@ def draw(d):
 def main():
     d = Drawing("refbuf_ls")
     draw(d)
-    errors = d.check_shorts()
-    if errors:
-        sys.stderr.write("refbuf_ls.py: nets too close:\n  " + "\n  ".join(errors) + "\n")
-        sys.exit(1)
     box = d.top.bbox()
     print(f"refbuf_ls: {box.width() / 1000:.2f} um x {box.height() / 1000:.2f} um, "
           f"origin ({box.left / 1000:.2f}, {box.bottom / 1000:.2f})")
-    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    d.ly.write(OUT)
+    d.write(OUT, "refbuf_ls.py")
 
 
 if __name__ == "__main__":

@@ -178,12 +178,7 @@ def draw(d):
 def main():
     d = Drawing("refbuf_macro")
     draw(d)
-    errors = d.check_shorts()
-    if errors:
-        sys.stderr.write("refbuf_macro.py: nets too close:\n  " + "\n  ".join(errors) + "\n")
-        sys.exit(1)
-    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    d.ly.write(OUT)
+    d.write(OUT, "refbuf_macro.py")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,7 @@
 * ---------------------------------------------------------------------------
 * refbuf_macro.sp: donau-refbuf as one macro, the drawn blocks and their wiring
 * ---------------------------------------------------------------------------
-* The netlist of layout/refbuf_macro.py. RUN and LP come from the controller at DVDD; two
-* level shifters take them to AVDD. FB is tied to VOUT here, as in spice/refbuf.sp.
+* FB is tied to VOUT here, as in spice/refbuf.sp: the loop senses VOUT at the macro's pin.
 
 .subckt refbuf_macro VIN VOUT RUN LP DVDD AVDD AVSS
 
