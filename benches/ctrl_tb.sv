@@ -375,6 +375,28 @@ module ctrl_tb;
         await_ready("low power, en dropped mid-count");
         #(HOLD_NS);
 
+        // lp raised early in a wake: 15 ns after en, which rises 5 ns before an edge, so lp_run
+        // moves one edge after run; then 65 ns after run, between its third and fourth edges
+        en = 1'b0;
+        lp = 1'b0;
+        cycles(10);
+        #(PERIOD_NS * 3.0 / 4.0);
+        en = 1'b1;
+        started = $realtime;
+        #(15.0);
+        lp = 1'b1;
+        await_ready("lp raised 15 ns after en");
+        #(HOLD_NS);
+        en = 1'b0;
+        lp = 1'b0;
+        cycles(10);
+        raise_en();
+        @(posedge run);
+        #(65.0);
+        lp = 1'b1;
+        await_ready("lp raised 65 ns after run");
+        #(HOLD_NS);
+
         // mode changes mid-count: during a wake, and during a change
         wake_to_mid_count(1'b0);
         lp = 1'b1;

@@ -16,25 +16,35 @@
 .param trst=1.5u            $ rst_n released
 .param ten=2.0037u          $ en rises, not aligned with the clock
 .param twake=8.5u           $ lp moves: 240 counts (4.8 us) and 3.7 us more
-.param tchange=5u           $ and moves back: 75 counts (1.5 us) and 3.5 us more; the run ends as long after
+.param tchange=5u           $ and moves back: 75 counts (1.5 us) and 3.5 us more
+.param toff=3u              $ en low: power-down before the second wake
+.param tearly=0.1u          $ lp moves this long after en's second rise, early in that wake
+.param twake2=7u            $ 240 counts (4.8 us) and 2.2 us more; the run ends there
 .param tch1={ten+twake}
 .param tch2={tch1+tchange}
 .param tend={tch2+tchange}
+.param ten2={tend+toff}
+.param tch3={ten2+tearly}
+.param tend2={ten2+twake2}
 .param rs_l=77u             $ 10 kOhm rppd source resistance of the reference (2 um wide, 38.5 squares)
 .csparam dvdd={dvdd}
 .csparam ten={ten}
 .csparam tch1={tch1}
 .csparam tch2={tch2}
 .csparam tend={tend}
+.csparam ten2={ten2}
+.csparam tend2={tend2}
 
 * ---- Force ----
 VDD  avdd 0 pwl(0 0 {tup} {vdd})
 VDV  dvdd 0 pwl(0 0 {tup} {dvdd})
 VCK  cksrc 0 pulse(0 {dvdd} {tck/4} 0.3n 0.3n {tck/2-0.3n} {tck})
 VRST rstsrc 0 pwl(0 0 {trst} 0 {trst+0.3n} {dvdd})
-VEN  ensrc 0 pwl(0 0 {ten} 0 {ten+0.3n} {dvdd})
+VEN  ensrc 0 pwl(0 0 {ten} 0 {ten+0.3n} {dvdd} {tend} {dvdd} {tend+0.3n} 0
++                {ten2} 0 {ten2+0.3n} {dvdd})
 VLP  lpsrc 0 pwl(0 {lp*dvdd} {tch1} {lp*dvdd} {tch1+0.3n} {(1-lp)*dvdd}
-+                {tch2} {(1-lp)*dvdd} {tch2+0.3n} {lp*dvdd})
++                {tch2} {(1-lp)*dvdd} {tch2+0.3n} {lp*dvdd}
++                {tch3} {lp*dvdd} {tch3+0.3n} {(1-lp)*dvdd})
 XRCK cksrc clk 0 rppd w=1u l=3.6u b=0                      $ about 1 kOhm each
 XRRS rstsrc rst_n 0 rppd w=1u l=3.6u b=0
 XREN ensrc en 0 rppd w=1u l=3.6u b=0
@@ -69,8 +79,9 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 
 * ---- Control ----
 * The supplies ramp from 0 with every node at 0 (uic); rst_n holds the controller cleared
-* until 1.5 us. Three spans follow: the wake from en to tch1 in the mode lp, and a span after
-* each move of lp. In each span ready must be low within 0.2 us of its start, rise once and
+* until 1.5 us. Four spans follow: the wake from en to tch1 in the mode lp, a span after each
+* move of lp, and a second wake after en was low for toff, in which lp moves tearly after en
+* and the span's mode is the other one. In each span ready must be low within 0.2 us of its start, rise once and
 * stay high; VOUT must leave +-0.6 mV of the span's final value after the start and stay
 * inside for the last 2 us; the final state must be valid (|VOUT - VIN| < 10 mV, IREF in the
 * window of the span's mode). Final values are averages over the span's last 1 us. The
@@ -79,22 +90,33 @@ XCL  vout 0 cap_cmim w=57.7u l=57.7u                        $ 5 pF CDAC load (33
 set num_threads=1
 * parameters read before the run: after it, lp and dvdd name nodes
 let hin = dvdd / 2
-let starts = vector(3)
-let ends = vector(3)
-let modes = vector(3)
+let starts = vector(4)
+let ends = vector(4)
+let modes = vector(4)
 let starts[0] = ten
 let starts[1] = tch1
 let starts[2] = tch2
+let starts[3] = ten2
 let ends[0] = tch1
 let ends[1] = tch2
 let ends[2] = tend
+let ends[3] = tend2
 let modes[0] = lp
 let modes[1] = 1 - lp
 let modes[2] = lp
-tran 1n $&tend 0 10n uic
+let modes[3] = 1 - lp
+tran 1n $&tend2 0 10n uic
 let low = v(ready) lt hin
+* sentinels for the log line alone: -1 V and -1 A where a measure fails
+let voff = -1
+let iroff = -1
+meas tran voff find v(vout) at=$&ten2 > /dev/null
+meas tran iroff find i(v.xdut.viref) at=$&ten2 > /dev/null
+let voff_mv = voff * 1e3
+let iroff_ua = iroff * 1e6
+echo "wake_logic: at en's second rise VOUT $&voff_mv mV, IREF $&iroff_ua uA"
 let k = 0
-while k lt 3
+while k lt 4
   let ts = starts[k]
   let te = ends[k]
   let mode = modes[k]
@@ -103,7 +125,11 @@ while k lt 3
   let tdrop = ts + 0.2u
   if k eq 0
     set span = ready_margin_us
-  else
+  end
+  if k eq 3
+    set span = wake_change_margin_us
+  end
+  if (k eq 1) or (k eq 2)
     if mode eq 1
       set span = change_down_margin_us
     else

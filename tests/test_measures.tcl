@@ -1790,11 +1790,12 @@ namespace eval WakeLogic {
     bench wake_logic
     variable tolerance_us 0.012   ;# samples at most 10 ns apart; a wrong band or edge moves it 0.5 us
     variable defaults {
-        dvh 0.9e-3 vos0 1e-3 vos1 -0.2e-3 vos2 1e-3 tv0 2.5e-6 tv1 1.0e-6 tv2 1.5e-6
-        tr0 4.1e-6 tr1 4.0e-6 tr2 4.05e-6 td1 60e-9 td2 60e-9 tg 1e-6 ag 0
-        iref0 10e-6 iref1 6e-6 iref2 10e-6
+        dvh 0.9e-3 vos0 1e-3 vos1 -0.2e-3 vos2 1e-3 vos3 -0.2e-3
+        tv0 2.5e-6 tv1 1.0e-6 tv2 1.5e-6 tv3 2.2e-6
+        tr0 4.1e-6 tr1 4.0e-6 tr2 4.05e-6 tr3 4.05e-6 td1 60e-9 td2 60e-9 tg 1e-6 ag 0
+        iref0 10e-6 iref1 6e-6 iref2 10e-6 iref3 6e-6
     }
-    variable names {ready_margin_us change_down_margin_us change_up_margin_us}
+    variable names {ready_margin_us change_down_margin_us change_up_margin_us wake_change_margin_us}
 
     proc spans {args} {
         variable bench
@@ -1809,7 +1810,8 @@ namespace eval WakeLogic {
                     -parameters [dict merge {vdd 3.0 dvdd 1.08} $mode $given]]
     }
 
-    # the wake starts at ten, the changes twake and tchange after
+    # the wake starts at ten, the changes twake and tchange after; the second wake toff after
+    # the third span's end
     proc start {span} {
         variable bench
         set parameters [measures::deck_parameters $bench]
@@ -1820,25 +1822,49 @@ namespace eval WakeLogic {
         if {$span > 1} {
             set time [expr {$time + [dict get $parameters tchange]}]
         }
+        if {$span > 2} {
+            set time [expr {$time + [dict get $parameters tchange] + [dict get $parameters toff]}]
+        }
         return $time
     }
 
     measure_test test_known_margins \
-        "VOUT settles 2.5, 1.0 and 1.5 us into the spans, ready rises 4.1, 4.0 and 4.05 us in:\
-         ready_margin_us = 1.6, change_down_margin_us = 3.0, change_up_margin_us = 2.55" {
+        "VOUT settles 2.5, 1.0, 1.5 and 2.2 us into the spans, ready rises 4.1, 4.0, 4.05 and\
+         4.05 us in: ready_margin_us = 1.6, change_down_margin_us = 3.0, change_up_margin_us =\
+         2.55, wake_change_margin_us = 1.85" {
         expect [spans] {
             ready_margin_us         1.6    $tolerance_us
             change_down_margin_us   3.0    $tolerance_us
             change_up_margin_us     2.55   $tolerance_us
+            wake_change_margin_us   1.85   $tolerance_us
         }
     }
 
     measure_test test_low_power_start_swaps_the_changes \
-        "lp = 1 (IREF 6, 10, 6 uA): the first change is up, the second down" {
-        expect [spans lp 1 iref0 6e-6 iref1 10e-6 iref2 6e-6 vos1 1e-3 vos0 -0.2e-3 vos2 -0.2e-3] {
+        "lp = 1 (IREF 6, 10, 6, 10 uA): the first change is up, the second down, the second wake\
+         ends in normal mode" {
+        expect [spans lp 1 iref0 6e-6 iref1 10e-6 iref2 6e-6 iref3 10e-6 vos1 1e-3 vos0 -0.2e-3 \
+                    vos2 -0.2e-3 vos3 1e-3] {
             ready_margin_us         1.6    $tolerance_us
             change_up_margin_us     3.0    $tolerance_us
             change_down_margin_us   2.55   $tolerance_us
+            wake_change_margin_us   1.85   $tolerance_us
+        }
+    }
+
+    measure_test test_early_ready_in_the_second_wake_is_negative \
+        "ready 1.6 us into the second wake, VOUT settles at 2.2 us: wake_change_margin_us = -0.6" {
+        expect [spans tr3 1.6e-6] {
+            ready_margin_us         1.6    $tolerance_us
+            wake_change_margin_us  -0.6    $tolerance_us
+        }
+    }
+
+    measure_test test_second_wake_ends_in_the_other_mode \
+        "lp = 0, IREF 15 uA at the second wake's end, above LP's 12 uA: no wake_change_margin_us" {
+        expect [spans iref3 15e-6] {
+            ready_margin_us         1.6    $tolerance_us
+            wake_change_margin_us   absent
         }
     }
 
