@@ -35,8 +35,7 @@ module ctrl_tb;
     bit   checking = 1'b0;
     bit   awake    = 1'b0;     // en and rst_n both high
     int   since_awake;         // rising edges since then
-    int   since_event;         // rising edges after the one that raised run or moved lp_run
-    int   target;              // the count that applies since then
+    int   left;                // rising edges still to come before ready
     bit   [1:0] lp_stage;      // the synchroniser as expected
     bit   expect_run;
     bit   expect_lp;
@@ -116,13 +115,14 @@ module ctrl_tb;
 
     // ---- expected sequence
     // run and lp_run at the second rising edge after en and rst_n are both high; ready N or
-    // N_LP edges after run, by the mode that came with it, and N_CHANGE edges after each
-    // later move of lp_run; either input low clears all three at once
+    // N_LP edges after run, by the mode that came with it; a later move of lp_run drops it
+    // for the larger of N_CHANGE and the edges still to go; either input low clears all
+    // three at once
     always @(en or rst_n) begin
         awake = (en === 1'b1) && (rst_n === 1'b1);
         if (!awake) begin
             since_awake = 0;
-            since_event = 0;
+            left        = 0;
             lp_stage    = 2'b00;
             expect_run  = 1'b0;
             expect_lp   = 1'b0;
@@ -148,13 +148,11 @@ module ctrl_tb;
             expect_run = since_awake >= 2;
             expect_lp  = lp_stage[1];
             if (expect_run && !was_run) begin
-                since_event = 0;
-                target      = expect_lp ? count_lp : count;
+                left = expect_lp ? count_lp : count;
             end else if (expect_run && expect_lp != was_lp) begin
-                since_event = 0;
-                target      = count_change;
-            end else if (expect_run) begin
-                since_event++;
+                left = left - 1 > count_change ? left - 1 : count_change;
+            end else if (expect_run && left > 0) begin
+                left--;
             end
         end
         #(PERIOD_NS / 4.0);
@@ -166,9 +164,9 @@ module ctrl_tb;
                 fail($sformatf("lp_run %b at rising edge %0d after en, %b expected", lp_run,
                                since_awake, expect_lp));
             end
-            if (ready !== (expect_run && since_event >= target)) begin
-                fail($sformatf("ready %b at rising edge %0d of %0d since run or the mode moved",
-                               ready, since_event, target));
+            if (ready !== (expect_run && left == 0)) begin
+                fail($sformatf("ready %b at rising edge %0d after en, %0d edges before its rise",
+                               ready, since_awake, left));
             end
         end
     end

@@ -14,43 +14,70 @@ module refbuf_ctrl (clk,
  input rst_n;
  output run;
 
- wire _00_;
- wire _01_;
- wire _02_;
- wire _03_;
- wire _04_;
- wire _05_;
- wire _06_;
- wire _07_;
- wire _08_;
- wire _09_;
- wire _10_;
- wire _11_;
- wire _12_;
- wire _13_;
- wire _14_;
- wire _15_;
- wire _16_;
- wire _17_;
- wire _18_;
- wire _19_;
- wire _20_;
- wire _21_;
- wire _22_;
- wire _23_;
- wire _24_;
- wire _25_;
- wire _26_;
- wire _27_;
- wire _28_;
- wire _29_;
- wire _30_;
- wire _31_;
- wire _32_;
- wire _33_;
- wire _34_;
- wire _35_;
- wire _36_;
+ wire _000_;
+ wire _001_;
+ wire _002_;
+ wire _003_;
+ wire _004_;
+ wire _005_;
+ wire _006_;
+ wire _007_;
+ wire _008_;
+ wire _009_;
+ wire _010_;
+ wire _011_;
+ wire _012_;
+ wire _014_;
+ wire _015_;
+ wire _016_;
+ wire _017_;
+ wire _018_;
+ wire _019_;
+ wire _020_;
+ wire _021_;
+ wire _022_;
+ wire _023_;
+ wire _024_;
+ wire _025_;
+ wire _026_;
+ wire _027_;
+ wire _028_;
+ wire _029_;
+ wire _030_;
+ wire _031_;
+ wire _032_;
+ wire _033_;
+ wire _034_;
+ wire _035_;
+ wire _036_;
+ wire _037_;
+ wire _038_;
+ wire _039_;
+ wire _040_;
+ wire _041_;
+ wire _042_;
+ wire _043_;
+ wire _044_;
+ wire _045_;
+ wire _046_;
+ wire _047_;
+ wire _048_;
+ wire _049_;
+ wire _050_;
+ wire _051_;
+ wire _052_;
+ wire _053_;
+ wire _054_;
+ wire _055_;
+ wire _056_;
+ wire _057_;
+ wire _058_;
+ wire _059_;
+ wire _060_;
+ wire _061_;
+ wire _062_;
+ wire _063_;
+ wire _064_;
  wire clear_n;
  wire done;
  wire net1;
@@ -70,161 +97,264 @@ module refbuf_ctrl (clk,
  wire net3;
  wire net6;
  wire net;
- wire net10;
- wire clknet_1_0__leaf_clk;
  wire clknet_0_clk;
  wire clknet_1_1__leaf_clk;
- wire net11;
+ wire clknet_1_0__leaf_clk;
+ wire net13;
+ wire net14;
+ wire net15;
 
- sg13g2_o21ai_1 _38_ (.B1(net6),
-    .Y(_07_),
-    .A1(_10_),
-    .A2(_35_));
- sg13g2_a21oi_1 _39_ (.A1(_12_),
-    .A2(_24_),
-    .Y(_36_),
-    .B1(_23_));
- sg13g2_nand3b_1 _40_ (.B(_33_),
-    .C(_25_),
-    .Y(_08_),
-    .A_N(_36_));
- sg13g2_and2_1 _41_ (.A(net6),
-    .B(done),
-    .X(net5));
- sg13g2_and2_1 _42_ (.A(net3),
+ sg13g2_inv_1 _066_ (.Y(_009_),
+    .A(done));
+ sg13g2_inv_1 _067_ (.Y(_010_),
+    .A(net6));
+ sg13g2_nor2_1 _068_ (.A(_009_),
+    .B(_010_),
+    .Y(net5));
+ sg13g2_and2_1 _069_ (.A(net3),
     .B(net1),
     .X(clear_n));
- sg13g2_inv_1 _43_ (.Y(_09_),
-    .A(net6));
- sg13g2_xor2_1 _44_ (.B(net4),
+ sg13g2_xnor2_1 _070_ (.Y(_011_),
     .A(\lp_sync[0] ),
-    .X(_10_));
- sg13g2_or2_1 _45_ (.X(_11_),
-    .B(_10_),
-    .A(_09_));
- sg13g2_nor4_2 _46_ (.A(\remaining[3] ),
-    .B(\remaining[4] ),
-    .C(\remaining[5] ),
-    .Y(_12_),
-    .D(\remaining[2] ));
- sg13g2_nor4_1 _47_ (.A(\remaining[1] ),
-    .B(\remaining[0] ),
-    .C(\remaining[6] ),
-    .D(\remaining[7] ),
-    .Y(_13_));
- sg13g2_a21oi_1 _48_ (.A1(_12_),
-    .A2(_13_),
-    .Y(_14_),
-    .B1(done));
- sg13g2_nor2_1 _49_ (.A(_11_),
-    .B(_14_),
-    .Y(_00_));
- sg13g2_or3_1 _50_ (.A(\remaining[1] ),
-    .B(\remaining[0] ),
-    .C(done),
-    .X(_15_));
- sg13g2_nor4_2 _51_ (.A(\remaining[3] ),
-    .B(\remaining[4] ),
-    .C(\remaining[2] ),
-    .Y(_16_),
-    .D(_15_));
- sg13g2_xnor2_1 _52_ (.Y(_17_),
-    .A(\remaining[5] ),
-    .B(_16_));
- sg13g2_nor3_1 _53_ (.A(\lp_sync[0] ),
-    .B(net4),
-    .C(_09_),
-    .Y(_18_));
- sg13g2_a21oi_1 _54_ (.A1(\lp_sync[0] ),
-    .A2(net4),
-    .Y(_19_),
-    .B1(_18_));
- sg13g2_nand2_1 _55_ (.Y(_20_),
-    .A(\lp_sync[0] ),
-    .B(_09_));
- sg13g2_o21ai_1 _56_ (.B1(_20_),
-    .Y(_01_),
-    .A1(_17_),
-    .A2(_19_));
- sg13g2_nor3_1 _57_ (.A(\remaining[3] ),
-    .B(\remaining[2] ),
-    .C(_15_),
-    .Y(_21_));
- sg13g2_xnor2_1 _58_ (.Y(_22_),
-    .A(\remaining[4] ),
-    .B(_21_));
- sg13g2_nor2_1 _59_ (.A(_11_),
-    .B(_22_),
-    .Y(_02_));
- sg13g2_inv_1 _60_ (.Y(_23_),
+    .B(net4));
+ sg13g2_inv_1 _071_ (.Y(_012_),
     .A(\remaining[6] ));
- sg13g2_nor3_2 _61_ (.A(\remaining[1] ),
-    .B(\remaining[0] ),
-    .C(done),
-    .Y(_24_));
- sg13g2_nand3_1 _62_ (.B(_12_),
-    .C(_24_),
-    .A(_23_),
-    .Y(_25_));
- sg13g2_xor2_1 _63_ (.B(_25_),
-    .A(\remaining[7] ),
-    .X(_26_));
- sg13g2_o21ai_1 _64_ (.B1(net6),
-    .Y(_03_),
-    .A1(_10_),
-    .A2(_26_));
- sg13g2_inv_1 _65_ (.Y(_27_),
-    .A(\lp_sync[0] ));
- sg13g2_o21ai_1 _66_ (.B1(\remaining[3] ),
-    .Y(_28_),
-    .A1(\remaining[2] ),
-    .A2(_15_));
- sg13g2_nor2b_1 _67_ (.A(_21_),
-    .B_N(_28_),
-    .Y(_29_));
- sg13g2_nand3_1 _68_ (.B(net4),
-    .C(net6),
-    .A(\lp_sync[0] ),
-    .Y(_30_));
- sg13g2_o21ai_1 _69_ (.B1(_30_),
-    .Y(_31_),
-    .A1(\lp_sync[0] ),
-    .A2(net4));
- sg13g2_a22oi_1 _70_ (.Y(_04_),
-    .B1(_29_),
-    .B2(_31_),
-    .A2(_09_),
-    .A1(_27_));
- sg13g2_xnor2_1 _71_ (.Y(_32_),
-    .A(\remaining[2] ),
-    .B(_24_));
- sg13g2_o21ai_1 _72_ (.B1(net6),
-    .Y(_05_),
-    .A1(_10_),
-    .A2(_32_));
- sg13g2_nor2_1 _73_ (.A(_09_),
-    .B(_10_),
-    .Y(_33_));
- sg13g2_o21ai_1 _74_ (.B1(\remaining[1] ),
-    .Y(_34_),
+ sg13g2_nor2_1 _073_ (.A(_012_),
+    .B(done),
+    .Y(_014_));
+ sg13g2_a21o_1 _074_ (.A2(\remaining[1] ),
     .A1(\remaining[0] ),
-    .A2(done));
- sg13g2_nand3_1 _75_ (.B(_15_),
-    .C(_34_),
-    .A(_33_),
-    .Y(_06_));
- sg13g2_xor2_1 _76_ (.B(done),
-    .A(\remaining[0] ),
-    .X(_35_));
- sg13g2_buf_2 clkbuf_0_clk (.A(clk),
-    .X(clknet_0_clk));
- sg13g2_buf_2 clkbuf_1_0__f_clk (.A(clknet_0_clk),
-    .X(clknet_1_0__leaf_clk));
- sg13g2_buf_2 clkbuf_1_1__f_clk (.A(clknet_0_clk),
-    .X(clknet_1_1__leaf_clk));
+    .B1(\remaining[2] ),
+    .X(_015_));
+ sg13g2_and2_1 _075_ (.A(\remaining[3] ),
+    .B(_015_),
+    .X(_016_));
+ sg13g2_inv_1 _076_ (.Y(_017_),
+    .A(\remaining[7] ));
+ sg13g2_o21ai_1 _077_ (.B1(\remaining[6] ),
+    .Y(_018_),
+    .A1(\remaining[5] ),
+    .A2(\remaining[4] ));
+ sg13g2_a21oi_1 _078_ (.A1(_017_),
+    .A2(_018_),
+    .Y(_019_),
+    .B1(done));
+ sg13g2_a21o_1 _079_ (.A2(_016_),
+    .A1(_014_),
+    .B1(_019_),
+    .X(_020_));
+ sg13g2_o21ai_1 _080_ (.B1(net6),
+    .Y(_021_),
+    .A1(_011_),
+    .A2(_020_));
+ sg13g2_or2_1 _081_ (.X(_022_),
+    .B(\remaining[4] ),
+    .A(\remaining[5] ));
+ sg13g2_or4_2 _082_ (.A(\remaining[2] ),
+    .B(\remaining[3] ),
+    .C(\remaining[0] ),
+    .D(\remaining[1] ),
+    .X(_023_));
+ sg13g2_nor3_2 _083_ (.A(\remaining[6] ),
+    .B(_022_),
+    .C(_023_),
+    .Y(_024_));
+ sg13g2_and2_1 _084_ (.A(_017_),
+    .B(_024_),
+    .X(_025_));
+ sg13g2_nor2_1 _085_ (.A(net13),
+    .B(_025_),
+    .Y(_026_));
+ sg13g2_nor2_1 _086_ (.A(_021_),
+    .B(_026_),
+    .Y(_000_));
+ sg13g2_o21ai_1 _087_ (.B1(\remaining[4] ),
+    .Y(_027_),
+    .A1(net13),
+    .A2(_023_));
+ sg13g2_a21oi_1 _088_ (.A1(\remaining[3] ),
+    .A2(_015_),
+    .Y(_028_),
+    .B1(_022_));
+ sg13g2_nor2_1 _089_ (.A(\remaining[7] ),
+    .B(_011_),
+    .Y(_029_));
+ sg13g2_o21ai_1 _090_ (.B1(_029_),
+    .Y(_030_),
+    .A1(_012_),
+    .A2(_028_));
+ sg13g2_nor3_1 _091_ (.A(\remaining[4] ),
+    .B(net13),
+    .C(_023_),
+    .Y(_031_));
+ sg13g2_nand3_1 _092_ (.B(_030_),
+    .C(_031_),
+    .A(net6),
+    .Y(_032_));
+ sg13g2_o21ai_1 _093_ (.B1(_032_),
+    .Y(_001_),
+    .A1(_021_),
+    .A2(_027_));
+ sg13g2_nor2b_1 _094_ (.A(\lp_sync[0] ),
+    .B_N(net4),
+    .Y(_033_));
+ sg13g2_a21oi_1 _095_ (.A1(_014_),
+    .A2(_016_),
+    .Y(_034_),
+    .B1(_019_));
+ sg13g2_or2_1 _096_ (.X(_035_),
+    .B(\remaining[1] ),
+    .A(\remaining[0] ));
+ sg13g2_and3_1 _097_ (.X(_036_),
+    .A(net13),
+    .B(\lp_sync[0] ),
+    .C(net4));
+ sg13g2_nor4_1 _098_ (.A(_009_),
+    .B(\lp_sync[0] ),
+    .C(net4),
+    .D(_010_),
+    .Y(_037_));
+ sg13g2_or4_2 _099_ (.A(\remaining[2] ),
+    .B(_035_),
+    .C(_036_),
+    .D(_037_),
+    .X(_038_));
+ sg13g2_nand2b_1 _100_ (.Y(_039_),
+    .B(_009_),
+    .A_N(_035_));
+ sg13g2_nor4_1 _101_ (.A(\remaining[2] ),
+    .B(\remaining[3] ),
+    .C(_010_),
+    .D(_039_),
+    .Y(_040_));
+ sg13g2_a221oi_1 _102_ (.B2(\remaining[3] ),
+    .C1(_040_),
+    .B1(_038_),
+    .A1(_033_),
+    .Y(_041_),
+    .A2(_034_));
+ sg13g2_nand2_1 _103_ (.Y(_042_),
+    .A(_017_),
+    .B(_018_));
+ sg13g2_a221oi_1 _104_ (.B2(_016_),
+    .C1(net4),
+    .B1(_014_),
+    .A1(_009_),
+    .Y(_043_),
+    .A2(_042_));
+ sg13g2_o21ai_1 _105_ (.B1(\lp_sync[0] ),
+    .Y(_044_),
+    .A1(_010_),
+    .A2(_043_));
+ sg13g2_o21ai_1 _106_ (.B1(_044_),
+    .Y(_002_),
+    .A1(_010_),
+    .A2(_041_));
+ sg13g2_nand3_1 _107_ (.B(_011_),
+    .C(_025_),
+    .A(_009_),
+    .Y(_045_));
+ sg13g2_nand2_1 _108_ (.Y(_046_),
+    .A(done),
+    .B(_011_));
+ sg13g2_o21ai_1 _109_ (.B1(_046_),
+    .Y(_047_),
+    .A1(done),
+    .A2(_024_));
+ sg13g2_nand2_1 _110_ (.Y(_048_),
+    .A(\remaining[7] ),
+    .B(_047_));
+ sg13g2_nand3_1 _111_ (.B(_045_),
+    .C(_048_),
+    .A(net6),
+    .Y(_003_));
+ sg13g2_inv_1 _112_ (.Y(_049_),
+    .A(\remaining[2] ));
+ sg13g2_a22oi_1 _113_ (.Y(_050_),
+    .B1(_039_),
+    .B2(_011_),
+    .A2(_035_),
+    .A1(_020_));
+ sg13g2_a21oi_1 _114_ (.A1(\remaining[2] ),
+    .A2(net6),
+    .Y(_051_),
+    .B1(_039_));
+ sg13g2_a21oi_1 _115_ (.A1(_030_),
+    .A2(_051_),
+    .Y(_052_),
+    .B1(_010_));
+ sg13g2_o21ai_1 _116_ (.B1(_052_),
+    .Y(_004_),
+    .A1(_049_),
+    .A2(_050_));
+ sg13g2_o21ai_1 _117_ (.B1(\remaining[1] ),
+    .Y(_053_),
+    .A1(net13),
+    .A2(\remaining[0] ));
+ sg13g2_nand3b_1 _118_ (.B(_039_),
+    .C(_053_),
+    .Y(_005_),
+    .A_N(_021_));
+ sg13g2_inv_1 _119_ (.Y(_054_),
+    .A(\remaining[0] ));
+ sg13g2_nand3_1 _120_ (.B(_054_),
+    .C(_030_),
+    .A(_009_),
+    .Y(_055_));
+ sg13g2_nand3_1 _121_ (.B(\remaining[0] ),
+    .C(_011_),
+    .A(net13),
+    .Y(_056_));
+ sg13g2_nand3_1 _122_ (.B(_055_),
+    .C(_056_),
+    .A(net6),
+    .Y(_006_));
+ sg13g2_nand2_1 _123_ (.Y(_057_),
+    .A(net6),
+    .B(_030_));
+ sg13g2_nor2_2 _124_ (.A(_022_),
+    .B(_023_),
+    .Y(_058_));
+ sg13g2_o21ai_1 _125_ (.B1(_046_),
+    .Y(_059_),
+    .A1(done),
+    .A2(_058_));
+ sg13g2_a22oi_1 _126_ (.Y(_060_),
+    .B1(_059_),
+    .B2(_012_),
+    .A2(_058_),
+    .A1(_014_));
+ sg13g2_or2_1 _127_ (.X(_007_),
+    .B(_060_),
+    .A(_057_));
+ sg13g2_o21ai_1 _128_ (.B1(_009_),
+    .Y(_061_),
+    .A1(\remaining[4] ),
+    .A2(_023_));
+ sg13g2_nand2_1 _129_ (.Y(_062_),
+    .A(_046_),
+    .B(_061_));
+ sg13g2_a22oi_1 _130_ (.Y(_063_),
+    .B1(_062_),
+    .B2(\remaining[5] ),
+    .A2(_058_),
+    .A1(_009_));
+ sg13g2_nand2_1 _131_ (.Y(_064_),
+    .A(\lp_sync[0] ),
+    .B(_010_));
+ sg13g2_o21ai_1 _132_ (.B1(_064_),
+    .Y(_008_),
+    .A1(_057_),
+    .A2(_063_));
+ sg13g2_buf_4 clkbuf_0_clk (.X(clknet_0_clk),
+    .A(clk));
+ sg13g2_buf_4 clkbuf_1_0__f_clk (.X(clknet_1_0__leaf_clk),
+    .A(clknet_0_clk));
+ sg13g2_buf_4 clkbuf_1_1__f_clk (.X(clknet_1_1__leaf_clk),
+    .A(clknet_0_clk));
  sg13g2_inv_1 clkload0 (.A(clknet_1_1__leaf_clk));
- sg13g2_dfrbpq_1 \done$_DFF_PN0_  (.RESET_B(net10),
-    .D(_00_),
+ sg13g2_dfrbpq_1 \done$_DFF_PN0_  (.RESET_B(net14),
+    .D(_000_),
     .Q(done),
     .CLK(clknet_1_1__leaf_clk));
  sg13g2_dfrbpq_1 \en_sync[0]$_DFF_PN0_  (.RESET_B(clear_n),
@@ -232,12 +362,12 @@ module refbuf_ctrl (clk,
     .Q(\en_sync[0] ),
     .CLK(clknet_1_0__leaf_clk));
  sg13g2_tiehi \en_sync[0]$_DFF_PN0__1  (.L_HI(net));
- sg13g2_dfrbpq_1 \en_sync[1]$_DFF_PN0_  (.RESET_B(clear_n),
-    .D(net11),
+ sg13g2_dfrbpq_1 \en_sync[1]$_DFF_PN0_  (.RESET_B(net14),
+    .D(net15),
     .Q(net6),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_dlygate4sd3_1 hold12 (.A(\en_sync[0] ),
-    .X(net11));
+    .CLK(clknet_1_1__leaf_clk));
+ sg13g2_dlygate4sd3_1 hold16 (.A(\en_sync[0] ),
+    .X(net15));
  sg13g2_buf_1 input2 (.A(en),
     .X(net1));
  sg13g2_buf_1 input3 (.A(lp),
@@ -258,38 +388,40 @@ module refbuf_ctrl (clk,
     .X(ready));
  sg13g2_buf_1 output7 (.A(net6),
     .X(run));
- sg13g2_buf_1 place11 (.A(clear_n),
-    .X(net10));
- sg13g2_dfrbpq_1 \remaining[0]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_07_),
+ sg13g2_buf_1 place14 (.A(done),
+    .X(net13));
+ sg13g2_buf_1 place15 (.A(clear_n),
+    .X(net14));
+ sg13g2_dfrbpq_1 \remaining[0]$_DFFE_PN0P_  (.RESET_B(net14),
+    .D(_006_),
     .Q(\remaining[0] ),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_dfrbpq_1 \remaining[1]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_06_),
+    .CLK(clknet_1_0__leaf_clk));
+ sg13g2_dfrbpq_1 \remaining[1]$_DFFE_PN0P_  (.RESET_B(net14),
+    .D(_005_),
     .Q(\remaining[1] ),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_dfrbpq_1 \remaining[2]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_05_),
+    .CLK(clknet_1_0__leaf_clk));
+ sg13g2_dfrbpq_1 \remaining[2]$_DFFE_PN0P_  (.RESET_B(clear_n),
+    .D(_004_),
     .Q(\remaining[2] ),
-    .CLK(clknet_1_1__leaf_clk));
+    .CLK(clknet_1_0__leaf_clk));
  sg13g2_dfrbpq_1 \remaining[3]$_DFFE_PN0P_  (.RESET_B(clear_n),
-    .D(_04_),
+    .D(_002_),
     .Q(\remaining[3] ),
     .CLK(clknet_1_0__leaf_clk));
- sg13g2_dfrbpq_1 \remaining[4]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_02_),
+ sg13g2_dfrbpq_1 \remaining[4]$_DFFE_PN0P_  (.RESET_B(net14),
+    .D(_001_),
     .Q(\remaining[4] ),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_dfrbpq_1 \remaining[5]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_01_),
+    .CLK(clknet_1_1__leaf_clk));
+ sg13g2_dfrbpq_1 \remaining[5]$_DFFE_PN0P_  (.RESET_B(net14),
+    .D(_008_),
     .Q(\remaining[5] ),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_dfrbpq_1 \remaining[6]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_08_),
+    .CLK(clknet_1_1__leaf_clk));
+ sg13g2_dfrbpq_1 \remaining[6]$_DFFE_PN0P_  (.RESET_B(net14),
+    .D(_007_),
     .Q(\remaining[6] ),
     .CLK(clknet_1_1__leaf_clk));
- sg13g2_dfrbpq_1 \remaining[7]$_DFFE_PN0P_  (.RESET_B(net10),
-    .D(_03_),
+ sg13g2_dfrbpq_1 \remaining[7]$_DFFE_PN0P_  (.RESET_B(net14),
+    .D(_003_),
     .Q(\remaining[7] ),
     .CLK(clknet_1_1__leaf_clk));
 endmodule

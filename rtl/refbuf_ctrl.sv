@@ -54,7 +54,9 @@ module refbuf_ctrl #(
 
     // ---- count
     // Until run rises the count of the mode that arrives with it is loaded. A change while
-    // running drops ready at the edge that moves lp_run, and counts again from there.
+    // running drops ready at the edge that moves lp_run and counts N_CHANGE from there. A
+    // change before ready with more than N_CHANGE still to go counts on, so that a change
+    // early in a wake never cuts the wake short.
     // A clear pulse too short for every register can drop run alone; the count then
     // restarts at the next edge, and ready is gated by run until then.
     always_ff @(posedge clk or negedge clear_n) begin
@@ -64,7 +66,7 @@ module refbuf_ctrl #(
         end else if (!run) begin
             remaining <= lp_sync[0] ? WIDTH'(N_LP - 1) : WIDTH'(N - 1);
             done      <= 1'b0;
-        end else if (change) begin
+        end else if (change && (done || remaining < WIDTH'(N_CHANGE))) begin
             remaining <= WIDTH'(N_CHANGE - 1);
             done      <= 1'b0;
         end else if (!done) begin
