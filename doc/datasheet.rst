@@ -96,7 +96,8 @@ the controller's run and lp_run at its pins RUN and LP; its pins and their place
      - refbuf_ctrl
      - out
      - DVDD logic, high = VOUT settled
-     - N (normal) or N_LP (LP) clock cycles after run rises; N_CHANGE after lp_run changes
+     - N (normal) or N_LP (LP) clock cycles after run rises; N_CHANGE after lp_run changes, or
+       the count left if longer (section 7)
    * - run
      - refbuf_ctrl to the first refbuf_ls IN
      - internal
@@ -191,8 +192,8 @@ The conversion error prints as 0 at the end of every 400 ns trial in both modes,
 settled by about 200 ns at the latest. ngspice's ``meas`` keeps about 7 significant digits, so the
 bench resolves 1 uV at 1.2 V, well under the 0.6 mV limit.
 
-The rows ready_margin, change_up_margin and change_down_margin come from one whole-circuit record
-per mode (section 7); each cell gives the record that starts in normal mode, then the one that
+The rows ready_margin, change_up_margin, change_down_margin and wake_change_margin come from one
+whole-circuit record per mode (section 7); each cell gives the record that starts in normal mode, then the one that
 starts in LP. lp_change_up and lp_change_down come from one record that changes the mode both
 ways. The rows psrr_1m and psrr_1m_lp are stretch rows. pm_mismatch gives the range of its 20
 samples (section 5).
@@ -352,9 +353,10 @@ refbuf_ctrl sequences the buffer's wake-up and its mode. A two-flop synchroniser
 clock domain, and run rises at the second rising clock edge after en. lp passes through a
 two-flop synchroniser of its own, clocked at the same edges, so that lp_run reaches the level
 shifter with run when the buffer wakes in LP. A counter then counts N clock cycles (N_LP in LP)
-and raises ready. A change of lp while running reaches lp_run two edges later; at that edge ready
-falls and the counter counts N_CHANGE cycles before it rises again, the same in both directions.
-While en or rst_n is low, the synchronisers and the counter are cleared at once, run, lp_run and
+and raises ready. A change of lp while running reaches lp_run two edges later. At that edge ready
+falls, and the counter counts N_CHANGE cycles before ready rises again, the same in both
+directions. A change that arrives before ready, while more than N_CHANGE cycles are still to
+count, lets the count run on, so a change early in a wake never shortens it. While en or rst_n is low, the synchronisers and the counter are cleared at once, run, lp_run and
 ready are low, and the level shifters hold the buffer in power-down. A glitch on en therefore
 restarts the whole wake. run is low out of reset.
 
@@ -398,14 +400,49 @@ wake or recovery fails the sign-off before it can outrun the count. At a slower 
 last longer and the margin grows. N_CHANGE = 75 holds more than twice the margin that the formula
 asks for, which leaves the mode-change rows room at 1.0 us.
 
-The whole circuit acting (benches/wake_logic.sp, rows ready_margin, change_up_margin and
-change_down_margin) wakes the buffer in one mode at 2.0037 us, changes the mode at 10.5 us and
-changes it back at 15.5 us, with the controller's routed gate-level Verilog in d_cosim, the two
-level shifters, the reference and the extracted core, a 50 MHz clock at every corner. Each margin
-is ready's rise less VOUT's last exit from its 0.6 mV band; a negative margin, or a ready that is
-not low within 0.2 us of a span's start, fails the row. In the refbuf run ready rose 4.02 us after
-en in normal mode and 4.82 us in LP, and 1.52 us after each change of lp; the margins were 1.78 us
-or more for the wake and 1.09 us or more for a change (section 4).
+The whole circuit acting (benches/wake_logic.sp, rows ready_margin, change_up_margin,
+change_down_margin and wake_change_margin) wakes the buffer in one mode at 2.0037 us, changes the
+mode at 10.5 us and changes it back at 15.5 us. It then holds en low for 3 us, which leaves VOUT
+within 22 mV of AVSS and IREF under 1 nA, and wakes the buffer again at 23.5037 us with lp moved
+0.1 us after en, into the other mode. The controller runs as its routed gate-level Verilog in
+d_cosim, with the two level shifters, the reference and the extracted core, and a 50 MHz clock at
+every corner. Each margin is ready's rise less VOUT's last exit from its 0.6 mV band. A negative
+margin, or a ready that is not low within 0.2 us of a span's start, fails the row. In the refbuf
+run ready rose 4.02 us after en in normal mode and 4.82 us in LP, and 1.52 us after each change
+of lp; the margins were 1.78 us or more for the wake and 1.09 us or more for a change (section 4).
+
+The second wake is shown below at the slow corners, from ``signoff sim signoff/refbuf.toml
+wake_logic --corner ss_hot,ss_cold`` at commit 5203072. The column "lp" gives the mode in which
+the wake began.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lp
+     - ready after en
+     - VOUT's last exit after en
+     - wake_change_margin
+   * - ss_hot
+     - 0
+     - 4.02 us
+     - 2.48 us
+     - 1.54 us
+   * - ss_hot
+     - 1
+     - 4.82 us
+     - 2.24 us
+     - 2.58 us
+   * - ss_cold
+     - 0
+     - 4.02 us
+     - 2.55 us
+     - 1.47 us
+   * - ss_cold
+     - 1
+     - 4.82 us
+     - 2.02 us
+     - 2.81 us
 
 The controller's timing is given below, for the clock at 50 MHz.
 
@@ -430,9 +467,13 @@ The controller's timing is given below, for the clock at 50 MHz.
    * - lp edge to ready low
      - 2 rising clock edges (20 to 40 ns), as lp_run moves
      - ctrl bench; wake_logic bench
-   * - lp edge to ready rise
+   * - lp edge to ready rise, once ready
      - 1.52 us (N_CHANGE = 75 cycles after lp_run moves)
      - wake_logic bench, every corner
+   * - lp edge to ready rise, before ready
+     - N_CHANGE cycles after lp_run moves, or the count left if that is longer; lp moved early in
+       a wake leaves ready 4.02 us after en (4.82 us for a wake begun in LP)
+     - ctrl bench; wake_logic bench, ss_hot and ss_cold
    * - en or rst_n low to run, lp_run and ready low
      - asynchronous clear; the RTL bench checks run and ready low 1 ns after it
      - ctrl bench
@@ -445,18 +486,21 @@ of the model, one woken by run and one awake from the start as the settled value
 rst_n, en and lp unknown, then checks reset with en unknown, a wake, en dropped mid-count, a 3 ns
 glitch on en once ready and mid-count, reset mid-count, a change from normal to LP and back, a wake
 in LP, en dropped mid-count in LP, a change during the wake, a change during a change and a short
-pulse on lp, all at 50 MHz. It fails on a ready that rises before the model's VOUT is within 0.6 mV
+pulse on lp, all at 50 MHz. Two wakes move lp early: 15 ns after en, with en 5 ns before a
+clock edge so that lp_run moves one edge after run, and 65 ns after run (60 ns would fall on a
+clock edge in this zero-delay bench). It fails on a ready that rises before the model's VOUT is within 0.6 mV
 of its settled value, on a ready that is high inside a mode change's recovery, on a run, lp_run or
 ready at a wrong clock edge, and on any unknown output once reset is applied. The model carries the
 worst wake of the transistors in each mode (2.30 us, 2.56 us in LP) and the worst recovery after a
 change (0.48 us from LP to normal, 0.60 us into LP), each the refbuf run's worst rounded up, so its
-VOUT settles later than the extracted buffer's at any corner. In the refbuf run it printed no
-failure; ready rose 4.03 us after the wake began (4.84 us in LP) and 1.53 to 1.55 us after each
-change.
+VOUT settles later than the extracted buffer's at any corner. Run at commit 5203072
+(``tclsh benches/ctrl.tcl``), it printed no failure. ready rose 4.03 to 4.04 us after the wake
+began (4.84 us in LP), 4.03 and 4.04 us after en in the two wakes with lp moved early, 2.03 us
+after a change at half the wake's count and 1.53 to 1.55 us after each other change.
 
 The controller is synthesised and routed by the kit's stock OpenROAD flow (flow/flow.tcl, platform
-ihp-sg13g2, slow and fast Liberty corners, 5% derate). The flow bench of the refbuf run ran the
-flow afresh and gave the figures below; the kit's KLayout DRC was run on the routed GDS without
+ihp-sg13g2, slow and fast Liberty corners, 5% derate). The flow bench, run at commit 5203072
+(``signoff sim signoff/refbuf.toml flow``), ran the flow afresh and gave the figures below; the kit's KLayout DRC was run on the routed GDS without
 the global density rules, which judge a chip after its fill and were not run on this block. The
 bench found 0 lines of difference between its fresh gate netlists (Verilog and SPICE) and the ones
 committed in flow/ (row netlist_diff), which the other benches simulate.
@@ -467,13 +511,13 @@ committed in flow/ (row netlist_diff), which the other benches simulate.
    * - Figure
      - Value
    * - cells (synthesis, before buffering and fill)
-     - 53 cells, 1056 um2, 13 flip-flops
+     - 81 cells, 1279 um2, 13 flip-flops
    * - cell instances in the routed gate netlist (fill left out)
-     - 65
+     - 93
    * - worst setup slack, slow / fast
-     - 14.75 / 15.39 ns
+     - 14.74 / 15.38 ns
    * - worst hold slack, slow / fast
-     - 0.416 / 0.134 ns
+     - 0.404 / 0.130 ns
    * - routing, antenna and DRC violations left
      - 0
 

@@ -446,6 +446,12 @@ signoff/refbuf.toml`` there (2026-12-26), with refbuf_ibias, refbuf_core and ref
        TopVia2, the supply names and voltages set; the kit's full DRC deck with density on the
        merged, filled GDS; LVS by Magic and netgen.
      - Top run: route_violations 0, drc_errors 0, lvs_errors 0; tests/test_top.tcl.
+   * - LW-1
+     - high
+     - lp moved early in a wake reloaded N_CHANGE: ready rose 1.6 us after en, up to 0.93 us
+       before VOUT settled.
+     - A change before ready never shortens the count left.
+     - Rows ctrl and wake_change_margin at 5203072 (>= 1.47 us, ss_hot and ss_cold).
 
 2. Noted, not faults
 --------------------

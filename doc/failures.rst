@@ -270,6 +270,15 @@ Each failure met while building donau-refbuf, with its cause and fix.
   short to reach every register could drop run while the count stood, so ready could stand without
   run. Fix: the count restarts while run is low, and ready is done and run together; the bench's
   glitch cases (en dropped for 3 ns once ready and mid-count) cover it.
+- rtl/refbuf_ctrl.sv: a change of lp while running loaded N_CHANGE whatever the count still had
+  to go. With lp moved early in a wake (15 ns after en, or 60 to 100 ns after run) ready rose
+  75 cycles after lp_run moved, about 1.6 us after en, while VOUT settles 2.0 to 2.55 us after
+  en. The ctrl bench, with two such wakes, failed twice (VOUT 427 and 721 mV from its settled
+  value at ready), and wake_logic's second wake gave wake_change_margin -0.39 to -0.93 us at
+  ss_hot and ss_cold. The benches had passed because the ctrl bench moved lp only at half the
+  wake's count, where N_CHANGE was shorter than the count left, and the whole circuit moved lp
+  only after ready. Fix: a change before ready with more than N_CHANGE cycles left lets the
+  count run on; margins 1.47 to 2.81 us at the same corners.
 - The flow's kit DRC, first run: the global density rules (Activ, GatPoly and metal coverage of the
   whole die) failed on the controller's small, sparsely used die. These rules judge a chip after its
   fill, not a block; flow/flow.tcl runs the kit's deck without them (densityRules=false) and says
