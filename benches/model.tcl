@@ -226,14 +226,26 @@ proc model::kick_settle {times values edge window band} {
     return [expr {$last - $edge}]
 }
 
-# Worse of the two kicks at one band, in s
-proc model::worse_kick {times values band} {
+# Settling of each kick at one band (V), the model's against the transistors': a dict of the
+# times in s and the errors in %, down (the first kick, into the discharged capacitor) and up
+# (the second, from the capacitor precharged to 2.4 V), and error, the larger of the two
+proc model::kick_errors {transistor_times transistor_values model_times model_values band} {
     variable t1
     variable t2
     variable window
-    set first [kick_settle $times $values $t1 $window $band]
-    set second [kick_settle $times $values $t2 $window $band]
-    return [expr {max($first, $second)}]
+    set result [dict create]
+    set worst 0.0
+    foreach kick {down up} edge [list $t1 $t2] {
+        set transistor [kick_settle $transistor_times $transistor_values $edge $window $band]
+        set modelled [kick_settle $model_times $model_values $edge $window $band]
+        set error [expr {abs($modelled - $transistor) / $transistor * 100}]
+        dict set result transistor_$kick $transistor
+        dict set result model_$kick $modelled
+        dict set result error_$kick $error
+        set worst [expr {max($worst, $error)}]
+    }
+    dict set result error $worst
+    return $result
 }
 
 # First time in (from, until) at which the waveform reaches level, moving the way of sense
@@ -1037,19 +1049,25 @@ proc model::main {arguments} {
     # ---- kick on the model, the 1 pF left connected
     lassign [run_model $folder kick $parameters $mode $switch] model_times model_values
     foreach band $bands {
-        set transistor($band) [worse_kick $kick_times $kick_values [expr {$band * 1e-3}]]
-        set modelled($band) [worse_kick $model_times $model_values [expr {$band * 1e-3}]]
-        set error($band) [expr {abs($modelled($band) - $transistor($band)) / $transistor($band) * 100}]
-        lappend report [format "model: settling to %.1f mV, transistors %.2f ns, model %.2f ns" \
-                            $band [expr {$transistor($band) * 1e9}] [expr {$modelled($band) * 1e9}]]
+        set kicks($band) [kick_errors $kick_times $kick_values $model_times $model_values \
+                              [expr {$band * 1e-3}]]
+        foreach kick {down up} {
+            lappend report [format "model: %s kick, settling to %.1f mV, transistors %.2f ns, model %.2f ns, error %.2f %%" \
+                                $kick $band [expr {[dict get $kicks($band) transistor_$kick] * 1e9}] \
+                                [expr {[dict get $kicks($band) model_$kick] * 1e9}] \
+                                [dict get $kicks($band) error_$kick]]
+        }
     }
 
     lappend report "model: parameters of the [expr {$mode ? {low-power} : {normal}}] mode"
-    lappend report [figure settle_err_pct $error(0.6)]
-    lappend report [figure settle_err_03_pct $error(0.3)]
-    lappend report [figure settle_err_12_pct $error(1.2)]
-    lappend report [figure transistor_settle_ns [expr {$transistor(0.6) * 1e9}]]
-    lappend report [figure model_settle_ns [expr {$modelled(0.6) * 1e9}]]
+    lappend report [figure settle_err_pct [dict get $kicks(0.6) error]]
+    lappend report [figure settle_err_03_pct [dict get $kicks(0.3) error]]
+    lappend report [figure settle_err_12_pct [dict get $kicks(1.2) error]]
+    foreach kick {down up} {
+        lappend report [figure settle_err_${kick}_pct [dict get $kicks(0.6) error_$kick]]
+        lappend report [figure transistor_settle_${kick}_ns [expr {[dict get $kicks(0.6) transistor_$kick] * 1e9}]]
+        lappend report [figure model_settle_${kick}_ns [expr {[dict get $kicks(0.6) model_$kick] * 1e9}]]
+    }
     foreach name {a0_db a2_db gbw_mhz p2_mhz zero_mhz cc_pf cl_pf slew_up_vus slew_down_vus
                   i6_ua vq_v vos_mv bias_wake_us} {
         lappend report [figure $name [dict get $parameters $name]]

@@ -101,8 +101,12 @@ proc model_test::waveform {name} {
     return [list [model::column $rows 0] [model::column $rows 1]]
 }
 
-# VOUT of a kick decaying as pre + height exp(-(t - t1) / tau) after the edge, 0.2 ns a sample
-proc model_test::exponential_kick {height tau} {
+# VOUT of a kick decaying as pre + height exp(-(t - t1) / tau) after the edge, 0.2 ns a sample;
+# the second kick, of the other sign, decays with tau2 (tau if not given)
+proc model_test::exponential_kick {height tau {tau2 {}}} {
+    if {$tau2 eq {}} {
+        set tau2 $tau
+    }
     set times {}
     set values {}
     for {set k 0} {$k <= 33000} {incr k} {
@@ -113,7 +117,7 @@ proc model_test::exponential_kick {height tau} {
         } elseif {$t < 5e-6} {
             lappend values [expr {1.2 + $height * exp(-($t - 2e-6) / $tau)}]
         } else {
-            lappend values [expr {1.2 - $height * exp(-($t - 5e-6) / $tau)}]
+            lappend values [expr {1.2 - $height * exp(-($t - 5e-6) / $tau2)}]
         }
     }
     return [list $times $values]
@@ -262,28 +266,42 @@ model_test_case kick_each "kick 1 rings back out of the band and settles at 129 
     near [expr {[model::kick_settle $times $values 5e-6 1.5e-6 0.6e-3] * 1e9}] 96.0 1e-6 "kick 2, ns"
 }
 
-model_test_case kick_worse_second "the slower kick first: worse 132, 129 and 92 ns at 0.3, 0.6 and 1.2 mV" {
-    lassign [waveform model_kicks_late.txt] times values
-    foreach {band want} {0.3 132.0 0.6 129.0 1.2 92.0} {
-        near [expr {[model::worse_kick $times $values [expr {$band * 1e-3}]] * 1e9}] $want 1e-6 "$band mV, ns"
-    }
+model_test_case kick_errors_up "the model's second kick 10 ns against 16 ns, its first equal: errors 0 and 37.5 %, the row's 37.5 %" {
+    lassign [exponential_kick 0.175 16e-9] times values
+    lassign [exponential_kick 0.175 16e-9 10e-9] model_times model_values
+    set errors [model::kick_errors $times $values $model_times $model_values 0.6e-3]
+    near [dict get $errors error_down] 0.0 1e-6 "first kick, %"
+    near [dict get $errors error_up] 37.5 0.01 "second kick, %"
+    near [dict get $errors error] 37.5 0.01 "larger, %"
+    near [expr {[dict get $errors model_up] * 1e9}] [expr {10 * log(0.175 / 0.6e-3)}] 0.01 "model's second kick, ns"
 }
 
-model_test_case kick_worse_first "the slower kick second: the same worse times" {
-    lassign [waveform model_kicks_early.txt] times values
-    foreach {band want} {0.3 132.0 0.6 129.0 1.2 92.0} {
-        near [expr {[model::worse_kick $times $values [expr {$band * 1e-3}]] * 1e9}] $want 1e-6 "$band mV, ns"
-    }
+model_test_case kick_errors_down "the model's first kick 10 ns against 16 ns, its second equal: the row's 37.5 %" {
+    lassign [exponential_kick 0.175 16e-9] times values
+    lassign [exponential_kick 0.175 10e-9 16e-9] model_times model_values
+    set errors [model::kick_errors $times $values $model_times $model_values 0.6e-3]
+    near [dict get $errors error_down] 37.5 0.01 "first kick, %"
+    near [dict get $errors error_up] 0.0 1e-6 "second kick, %"
+    near [dict get $errors error] 37.5 0.01 "larger, %"
+}
+
+model_test_case kick_errors_signs "the model 12.5 % early on the first kick and 25 % late on the second: the row's 25 %" {
+    lassign [exponential_kick 0.175 16e-9] times values
+    lassign [exponential_kick 0.175 14e-9 20e-9] model_times model_values
+    set errors [model::kick_errors $times $values $model_times $model_values 0.6e-3]
+    near [dict get $errors error_down] 12.5 0.01 "first kick, %"
+    near [dict get $errors error_up] 25.0 0.01 "second kick, %"
+    near [dict get $errors error] 25.0 0.01 "larger, %"
 }
 
 model_test_case kick_stuck "a kick that never returns into the band" {
     lassign [waveform model_kicks_stuck.txt] times values
-    refused {model::worse_kick $times $values 0.6e-3} "does not settle"
+    refused {model::kick_errors $times $values $times $values 0.6e-3} "does not settle"
 }
 
 model_test_case kick_flat "a kick that never leaves the band" {
     lassign [waveform model_kicks_flat.txt] times values
-    refused {model::worse_kick $times $values 0.6e-3} "never leaves"
+    refused {model::kick_errors $times $values $times $values 0.6e-3} "never leaves"
 }
 
 # ---- cases: recharge ----
