@@ -607,16 +607,26 @@ root of a quadratic that the crossing and the phase margin give, and gm1 follows
 The slew limits come from the slope of a VIN step from 1.2 to 0.7 V and back, and I6 from the
 recharge rate after the kick's droop, each as the one root of a monotonic equation, found by
 bisection. The bench then replays the kick bench's 1 pF kick on the model, with the kick
-capacitor's charge through ``iload`` and its capacitance left on VOUT, and compares the settling
-time with the transistors' at the same corner (rows model and model_lp). The table below is from
-the model bench of the refbuf run; each cell gives normal mode, then LP.
+capacitor's charge through ``iload`` and its capacitance left on VOUT. It compares the settling
+time after each kick with the transistors' at the same corner, the downward kick into the
+discharged capacitor and the upward kick from the capacitor precharged to 2.4 V, each on its own.
+The larger of the two errors is the figure of rows model and model_lp. The table below is from
+the model bench run at the four corners in both modes (``signoff sim signoff/refbuf.toml model``,
+commit 2c77f76); each cell gives normal mode, then LP.
 
 .. include:: model_table.rst
 
-The model's settling lies within 2.8 to 12.9% of the transistors' at every corner in both modes:
-earlier everywhere but at ff_hot in LP, where it is 12.9% later. The errors at the 0.3 and 1.2 mV
-bands stay within 4.7 points of the row's, so no overshoot lobe grazes the 0.6 mV band. The model's
-crossing and phase margin equal the transistors' by construction. Cc is not fitted: it is the
+In normal mode the model's settling lies within 2.8 to 9.3% of the transistors' after both kicks
+at every corner, and in LP within 8.5 to 12.9% after the downward kick. After the upward kick in
+LP the model settles 31.1 to 41.2% sooner than the transistors (78.4 against 122.8 ns at tt), so
+row model_lp is not met. It stands in signoff/pending with its best figure, 41.2% at ss_cold. The
+transistors' N1 follows the upward kick about 5 ns late and overshoots, so that VOUT undershoots
+by 53 mV (tt, LP) and comes back through a lobe of +4 mV at 80 ns. The model's N1 has no
+capacitance and follows at once, and its VOUT undershoots by 18 mV without a lobe. The document
+"Design failures", section 5, gives the three changes of the model that were tried. In normal
+mode the errors at the 0.3 and 1.2 mV bands stay within 2.6 points of the row's, except at ff_hot,
+where a lobe of the model crosses the 0.3 mV band (27.7%). The model's crossing and phase margin
+equal the transistors' by construction. Cc is not fitted: it is the
 cap_cmim of Cc's drawn size as the loop deck measures it at the corner (1.50 pF at tt, 1.65 pF with
 wcs passives). I6 from the recharge rate is 0.61 to 0.79 of M7's units times IREF in normal mode and
 0.83 to 0.89 in LP (the document "Design failures", section 5, gives why the model takes the

@@ -452,6 +452,12 @@ signoff/refbuf.toml`` there (2026-12-26), with refbuf_ibias, refbuf_core and ref
        before VOUT settled.
      - A change before ready never shortens the count left.
      - Rows ctrl and wake_change_margin at 5203072 (>= 1.47 us, ss_hot and ss_cold).
+   * - MK-1
+     - high
+     - The model bench kept the worse kick, always the downward one; after the upward kick in LP
+       the model settles 31 to 41% early.
+     - Each kick compared; no model change met every corner (three attempts).
+     - Row model_lp, pending at 41.2%.
 
 2. Noted, not faults
 --------------------

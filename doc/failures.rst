@@ -295,6 +295,45 @@ Each failure met while building donau-refbuf, with its cause and fix.
   x IREF in LP), while the kick's recharge shows 0.69 of that at tt, 0.88 in LP. Fix: the bench
   finds I6 by bisection as the current that gives the model the transistors' recharge rate (from 0.7
   to 0.3 of the first kick's droop); model_lp came within 11 % at every corner.
+- benches/model.tcl compared the worse of the two kicks on each side, and that was the downward
+  kick at every corner in both modes, so the upward kick never entered rows model and model_lp.
+  Compared kick by kick (commit 2c77f76), the model settles 31.1 to 41.2 % sooner than the
+  transistors after the upward kick in LP (tt 78.4 against 122.8 ns, ss_cold 86.3 against 146.7,
+  ss_hot 100.2 against 145.4, ff_hot 67.8 against 107.0), while normal mode stays within 9.3 % and
+  LP's downward kick within 12.9 %. Cause, from the kick deck at tt in LP run again with N1, X and
+  VIN saved: VOUT and X rise by 190 and 180 mV within 3 ns, but N1 reaches X only about 5 ns later
+  and goes on rising to 215 mV at 9 ns, charged by the pair's tail while MZ, with X now its source,
+  passes little. M6 then pulls VOUT down to -53 mV at 18 ns, and VOUT comes back through a lobe of
+  +4 mV at 80 ns. The model's N1 has no capacitance and its nulling resistor is the fit's 1/gm6, so
+  N1 follows X at once: VOUT peaks at 165 mV at 2 ns, undershoots to -18 mV and has no lobe. The
+  kick-back into VIN (+99 mV through its 10 kOhm) is the smaller part: with VIN held by an ideal
+  source the transistors settle in 116.5 ns.
+  Three changes of the model were tried. Each ran on the model alone (Icarus, model/fit_tb.sv)
+  against the transistors' kicks recorded in those runs, with the loop refitted; their code is not
+  kept.
+
+  1. N1 given a capacitance C1, with gm1 and gm6 refitted to keep the crossing and the phase
+     margin: the upward kick in LP stayed at 36.5 to 37.6 % at tt for 0.1 to 0.8 pF, and at 31.8
+     to 42.0 % over the four corners with 250 fF. The refit raises gm6 as C1 grows, so N1 still
+     follows X within a fraction of a nanosecond.
+  2. C1 and a limit on the current between X and N1: with 250 fF, LP needs 2 to 3 uA (worst 17.3 %
+     and 23.4 %) and normal mode 6 uA or more (27.5 % at tt and 40.1 % at ff_hot with 3 uA). No one
+     limit, and no fraction of the tail current (0.5 or 1 times, with 0.5 to 2 pF), met both modes,
+     and the limits that matched gave undershoots two to three times the transistors' (-117
+     against -53 mV at tt in LP).
+  3. The design's own compensation, Rz gm6 = 1 + CL/Cc, which puts the nulling zero on the output
+     pole, with C1 and gm1 from the crossing and the phase margin in closed form and I6 refitted.
+     With gm6 at 0.7 and 1.0 of the earlier fit, LP's worst was 30.1 % (ff_hot, downward) and
+     38.8 % (ss_cold, upward), normal mode reached 50.2 % (tt, upward), and at ff_hot in normal
+     mode no I6 gave the transistors' recharge. MZ as a triode device with 0.3 V of overdrive on
+     top brought LP to 2.7 to 11.6 % at tt, ss_cold and ss_hot, but left ff_hot at 26.2 %
+     (downward) and normal mode at 52.8 % (tt).
+
+  None met both kicks at every corner in both modes with normal mode kept, so the model is
+  unchanged and model_lp stands in signoff/pending with its best figure, 41.2 % at ss_cold. A
+  model whose N1, nulling device and first stage follow the transistors' own elements (N1's
+  capacitance from its slew after the upward kick, Rz from the design's ratio, a first-stage pole
+  for the phase that the two-pole fit now puts into p2) was not built.
 
 - The integration run's power grid: pdngen refused a single TopMetal2 strap whose offset and width
   pass the macro's height (PDN-0185), dropped without a message a strap 4.0 um from another net's
