@@ -7,7 +7,8 @@ IHP SG13G2. It buffers a 1.2 V reference into the ADC's capacitor DAC and, after
 Miller amplifier closed in unity gain. Its compensation uses a triode sg13_hv NMOS as the nulling
 resistor, whose gate a replica bias sets so that Rz tracks 1/gm of the second stage across corners.
 It has two modes: normal (221 uA at tt, settles in at most 100 ns) and low power (LP, 89 uA at tt,
-settles in at most 198 ns), and every limit of the specification holds in both. The bias reference,
+settles in at most 198 ns), and every limit of the specification holds in both, except the model's
+agreement with the transistors after the upward kick in LP (pending). The bias reference,
 the core and the level shifter are each drawn from the kit's PCells by a script, every row is
 simulated with all three extracted, and they are placed and wired as one macro, refbuf_macro. The
 macro carries its supplies on TopMetal1 stripes across its width, its own fill from the kit's
@@ -104,11 +105,14 @@ unless the limit column gives LP's own.
 | psrr_1m (stretch) | >= 20 dB | 47.0 dB (ss_hot) | 50.5 dB (ss_hot) | all blocks extracted | met |
 | conversion, ten 400 ns trials | <= 0.6 mV | 0 mV as printed (tt) | 0 mV as printed (tt) | all blocks extracted | met |
 | startup, ramps 1 us and 100 us | <= 20 us | 2.02 us (ss_hot) | 2.26 us (ss_cold) | all blocks extracted | met |
-| model: settling against the transistors | <= 15% | 5.16% (ss_cold) | 12.9% (ff_hot) | model against extracted | met |
+| model: settling against the transistors, the worse of the two kicks' errors | <= 15% | 9.27% (ss_hot) | 41.2% (ss_cold) | model against extracted | normal met; LP not met (signoff/pending) |
 | ctrl: failed checks of the controller's bench | 0 | 0 | (both modes in one bench) | RTL and model | met |
 | setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 14.75 ns |  | routed gates | met |
 | hold_slack | >= 0 ns | 0.134 ns (fast) |  | routed gates | met |
 | route_violations | 0 | 0 |  | routed gates | met |
+
+The model row compares each kick on its own, from the model bench's runs at commit 2c77f76 (signoff
+sim, every block extracted; datasheet, section 9); the refbuf run compared the worse kick only.
 
 The project's own rows, same run:
 
@@ -170,8 +174,9 @@ The project needs **signoff**, its tested sign-off command (`signoff help`), ngs
 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys, OpenROAD with the
 OpenROAD-flow-scripts in $FLOW_HOME (platform ihp-sg13g2), tclsh with tcltest, and a Python
 ($PYTHON_EXE) that imports klayout and numpy. Only a run whose last line is `SIGNOFF PASS` is
-signed off. signoff/refbuf.toml, refbuf_schematic.toml, refbuf_ibias.toml, refbuf_ls.toml,
-refbuf_liberty.toml and refbuf_top.toml end `SIGNOFF PASS`. signoff/refbuf_core.toml ends `SIGNOFF
+signed off. signoff/refbuf_schematic.toml, refbuf_ibias.toml, refbuf_ls.toml, refbuf_liberty.toml
+and refbuf_top.toml end `SIGNOFF PASS`. signoff/refbuf.toml ends `SIGNOFF OPEN` (not signed off) on
+row model_lp, which stands in signoff/pending after three recorded attempts (datasheet, section 9). signoff/refbuf_core.toml ends `SIGNOFF
 OPEN` (not signed off), because signoff refuses the command bench of the own rule check, so its
 rows lu_b and wide_space stand in signoff/pending with a reason that starts with 'tool:'; `make
 rules` runs that check in CI instead, on every drawn cell and the macro, and fails unless both
