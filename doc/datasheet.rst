@@ -167,16 +167,20 @@ gives each order and what the buffer does in it.
 --------------------
 
 Every figure of this section comes from one run, called "the refbuf run" in this datasheet:
-``signoff run signoff/refbuf.toml`` on 2026-12-26 at commit 9324651, after ``make gds``, which
-ended with 55 of 55 rows passed. The reference, the core and the level shifters were simulated
+``signoff run signoff/refbuf.toml`` in the clean-clone CI run of 2026-12-26 at commit dabebaa,
+after ``make gds``, which passed 55 of 56 rows and left model_lp open (it stands in
+signoff/pending, section 9). An earlier run at commit 9324651 printed the same figures to the
+digits shown for every row but model, model_lp, setup_slack, hold_slack and wake_change_margin:
+the model's rows then took the worse kick only, the slack was that of the controller before its
+change of section 7, and wake_change_margin did not exist. The reference, the core and the level shifters were simulated
 extracted (C only) from their GDS in build/gds/, and the controller, where it acts, as its routed
 gate-level Verilog in d_cosim (Icarus) or, in the case without DVDD, as its gate netlist on the
 kit's standard-cell SPICE, without the wiring's parasitics. Each row is named as in
 signoff/refbuf.toml, where its bench and figure stand. A row ending in _lp is the same bench with
 LP high; its limit is the row's own. The model's own figures are in section 9, the controller's
-timing in section 7, noise in section 16 and load range in section 17. After the run, the model's
-default parameters and the controller bench's wake and recovery times were set to this run's
-(section 9); CI judged them again on the final commit.
+timing in section 7, noise in section 16 and load range in section 17. The model's default
+parameters and the controller bench's wake and recovery times were set from the run at 9324651,
+whose figures this run reproduced (section 9).
 
 .. include:: results.rst
 
@@ -199,8 +203,8 @@ ways. The rows psrr_1m and psrr_1m_lp are stretch rows. pm_mismatch gives the ra
 samples (section 5).
 
 AVSS rejection at 1 MHz is printed but has no row: 19.8, 18.8, 17.8 and 21.2 dB at tt, ss_cold,
-ss_hot and ff_hot (LP 17.2, 16.2, 15.2 and 18.6 dB). The flow's hold slack of 0.134 ns is the fast
-Liberty corner's; at the slow corner it is 0.416 ns.
+ss_hot and ff_hot (LP 17.2, 16.2, 15.2 and 18.6 dB). The flow's hold slack of 0.130 ns is the fast
+Liberty corner's; at the slow corner it is 0.404 ns.
 
 At tt the extracted core's operating point with PD high does not converge directly, and ngspice
 falls back to a transient operating point (signoff notes it for the wake bench). The wake figure
@@ -244,7 +248,7 @@ vos_mv).
 
 The same benches were run on the schematic netlists (no wire loads) in both modes with
 ``signoff sim signoff/refbuf.toml kick loop psrr --corner tt,ss_cold,ss_hot,ff_hot --at lp=0,1
---schematic --samples 0 -j 2`` into a folder of its own, 2026-12-26, at the refbuf run's commit;
+--schematic --samples 0 -j 2`` into a folder of its own, 2026-12-26, at commit 9324651;
 the extracted figures are the refbuf run's, with the reference, the core and the level shifters
 extracted. The layout costs at most 0.68 deg of phase margin and 0.85% of UGF (LP at ff_hot),
 against targets of 3 deg and 10%. Each cell gives normal mode, then LP.
@@ -411,9 +415,8 @@ margin, or a ready that is not low within 0.2 us of a span's start, fails the ro
 run ready rose 4.02 us after en in normal mode and 4.82 us in LP, and 1.52 us after each change
 of lp; the margins were 1.78 us or more for the wake and 1.09 us or more for a change (section 4).
 
-The second wake is shown below at the slow corners, from ``signoff sim signoff/refbuf.toml
-wake_logic --corner ss_hot,ss_cold`` at commit 5203072. The column "lp" gives the mode in which
-the wake began.
+The second wake of the refbuf run is shown below. The column "lp" gives the mode in which the
+wake began; lp then moves into the other mode 0.1 us after en.
 
 .. list-table::
    :header-rows: 1
@@ -423,16 +426,16 @@ the wake began.
      - ready after en
      - VOUT's last exit after en
      - wake_change_margin
-   * - ss_hot
+   * - tt
      - 0
      - 4.02 us
-     - 2.48 us
-     - 1.54 us
-   * - ss_hot
+     - 1.90 us
+     - 2.13 us
+   * - tt
      - 1
      - 4.82 us
-     - 2.24 us
-     - 2.58 us
+     - 1.62 us
+     - 3.20 us
    * - ss_cold
      - 0
      - 4.02 us
@@ -443,6 +446,26 @@ the wake began.
      - 4.82 us
      - 2.02 us
      - 2.81 us
+   * - ss_hot
+     - 0
+     - 4.02 us
+     - 2.48 us
+     - 1.54 us
+   * - ss_hot
+     - 1
+     - 4.82 us
+     - 2.24 us
+     - 2.58 us
+   * - ff_hot
+     - 0
+     - 4.02 us
+     - 1.45 us
+     - 2.57 us
+   * - ff_hot
+     - 1
+     - 4.82 us
+     - 1.29 us
+     - 3.54 us
 
 The controller's timing is given below, for the clock at 50 MHz.
 
@@ -473,7 +496,7 @@ The controller's timing is given below, for the clock at 50 MHz.
    * - lp edge to ready rise, before ready
      - N_CHANGE cycles after lp_run moves, or the count left if that is longer; lp moved early in
        a wake leaves ready 4.02 us after en (4.82 us for a wake begun in LP)
-     - ctrl bench; wake_logic bench, ss_hot and ss_cold
+     - ctrl bench; wake_logic bench, every corner
    * - en or rst_n low to run, lp_run and ready low
      - asynchronous clear; the RTL bench checks run and ready low 1 ns after it
      - ctrl bench
@@ -499,8 +522,8 @@ began (4.84 us in LP), 4.03 and 4.04 us after en in the two wakes with lp moved 
 after a change at half the wake's count and 1.53 to 1.55 us after each other change.
 
 The controller is synthesised and routed by the kit's stock OpenROAD flow (flow/flow.tcl, platform
-ihp-sg13g2, slow and fast Liberty corners, 5% derate). The flow bench, run at commit 5203072
-(``signoff sim signoff/refbuf.toml flow``), ran the flow afresh and gave the figures below; the kit's KLayout DRC was run on the routed GDS without
+ihp-sg13g2, slow and fast Liberty corners, 5% derate). The flow bench of the refbuf run ran the
+flow afresh and gave the figures below; the kit's KLayout DRC was run on the routed GDS without
 the global density rules, which judge a chip after its fill and were not run on this block. The
 bench found 0 lines of difference between its fresh gate netlists (Verilog and SPICE) and the ones
 committed in flow/ (row netlist_diff), which the other benches simulate.
@@ -611,8 +634,7 @@ capacitor's charge through ``iload`` and its capacitance left on VOUT. It compar
 time after each kick with the transistors' at the same corner, the downward kick into the
 discharged capacitor and the upward kick from the capacitor precharged to 2.4 V, each on its own.
 The larger of the two errors is the figure of rows model and model_lp. The table below is from
-the model bench run at the four corners in both modes (``signoff sim signoff/refbuf.toml model``,
-commit 2c77f76); each cell gives normal mode, then LP.
+the model bench of the refbuf run; each cell gives normal mode, then LP.
 
 .. include:: model_table.rst
 
@@ -734,8 +756,8 @@ simulation. The start-up device XMSU fires while NB is low and is reverse-biased
 reference runs. Bench ibias drives IREF into an NMOS diode after a 1 us AVDD ramp, holds PD high
 for 10 us and releases it; ibias_out sweeps the IREF pin from 0.6 to 1.9 V and steps AVDD. The
 table gives the schematic (``signoff sim signoff/refbuf.toml ibias ibias_out --corner
-tt,ss_cold,ss_hot,ff_hot --at lp=0,1 --schematic --samples 0``, 2026-12-26, at the refbuf run's
-commit) against the extracted reference of the refbuf run; each cell gives normal mode, then LP.
+tt,ss_cold,ss_hot,ff_hot --at lp=0,1 --schematic --samples 0``, 2026-12-26, at commit 9324651)
+against the extracted reference of the refbuf run; each cell gives normal mode, then LP.
 The drawn reference gives 0.4 to 0.6% less IREF than its schematic, the contact heads of its
 segment joints (section 11). Its ready time after the ramp moves by at most 0.02 us, its restart
 after PD grows by 0.05 to 0.11 us, and IREF's change per volt of AVDD at 100 kHz grows by up to
@@ -835,7 +857,8 @@ buffer's own rejection rows (section 4).
 These plots were made by ``make plots`` (doc/plots/make_plots.py, layout/plot_core.py and
 plot_macro.py) on 2026-12-26 at commit f3a1789, from benches kick, loop and psrr at the four
 locked corners in both modes, offset's 40 samples at tt and noise in both modes, with every block
-extracted; the circuit is the refbuf run's. Each plot's footer names the run folder that made it.
+extracted; the circuit is that of the run at commit 9324651. Each plot's footer names the run
+folder that made it.
 
 .. image:: plots/kick.png
    :alt: kick recovery
@@ -885,8 +908,8 @@ The hand analysis below was checked against the tt runs.
   1/gm6 into the new mode: Rz doubles (4.7 to 9.4 kOhm at tt) while Rz gm6 moves only from 4.39 to
   4.16.
 
-The schematic configuration (``signoff run signoff/refbuf_schematic.toml``, 2026-12-26, at the
-refbuf run's commit, rows saturation, saturation_lp and rz_gm6) reads the operating points of the
+The schematic configuration (``signoff run signoff/refbuf_schematic.toml``, 2026-12-26, at commit
+9324651, rows saturation, saturation_lp and rz_gm6) reads the operating points of the
 schematic netlist, reference included; each cell gives normal mode, then LP.
 
 .. list-table::
@@ -1570,7 +1593,6 @@ signoff compares neither the Liberty's pin capacitance nor its leakage with ngsp
 a bench stands in for the macro's logic (section 19); the characterisation and the rebuilt check
 stand in for it.
 
-CI takes longer than the 20 minutes it aims at: 38 min 19 s on 8 cores for a clean clone at commit
-6bfcc12, of which signoff/refbuf.toml alone takes 35.9 min on the same machine (rows 1241 s, its
-seven planted faults 911 s, one after another). A run pinned to 2 cores was not timed at that
-commit.
+CI takes longer than the 20 minutes it aims at: 34 min 33 s on 8 cores for a clean clone at commit
+dabebaa, set by signoff/refbuf.toml (rows 1360 s, its seven planted faults 699 s, one after
+another). A run pinned to 2 cores was not timed at that commit.

@@ -84,8 +84,9 @@ above them.
 
 ## Results
 
-Every figure below comes from the **refbuf run**: `signoff run signoff/refbuf.toml` on 2026-12-26
-at commit 9324651, after `make gds`, which ended with 55 of 55 rows passed. **Every analog block
+Every figure below comes from the **refbuf run**: `signoff run signoff/refbuf.toml` in the
+clean-clone CI run of 2026-12-26 at commit dabebaa, after `make gds`, which passed 55 of 56 rows
+and left model_lp open (pending). **Every analog block
 was extracted** (C only): refbuf_ibias, refbuf_core and refbuf_ls from their GDS in build/gds/.
 The controller, where it acts, ran as its routed gate-level Verilog in d_cosim, and as its gate
 netlist on the kit's standard-cell SPICE where DVDD is 0. Each figure is the worst of the four
@@ -107,12 +108,9 @@ unless the limit column gives LP's own.
 | startup, ramps 1 us and 100 us | <= 20 us | 2.02 us (ss_hot) | 2.26 us (ss_cold) | all blocks extracted | met |
 | model: settling against the transistors, the worse of the two kicks' errors | <= 15% | 9.27% (ss_hot) | 41.2% (ss_cold) | model against extracted | normal met; LP not met (signoff/pending) |
 | ctrl: failed checks of the controller's bench | 0 | 0 | (both modes in one bench) | RTL and model | met |
-| setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 14.75 ns |  | routed gates | met |
-| hold_slack | >= 0 ns | 0.134 ns (fast) |  | routed gates | met |
+| setup_slack, slow and fast Liberty, 5% derate | >= 0 ns | 14.74 ns |  | routed gates | met |
+| hold_slack | >= 0 ns | 0.130 ns (fast) |  | routed gates | met |
 | route_violations | 0 | 0 |  | routed gates | met |
-
-The model row compares each kick on its own, from the model bench's runs at commit 2c77f76 (signoff
-sim, every block extracted; datasheet, section 9); the refbuf run compared the worse kick only.
 
 The project's own rows, same run:
 
@@ -125,6 +123,7 @@ The project's own rows, same run:
 | lp_change_up / lp_change_down, recovery after a mode change | <= 1.0 us |  | 0.474 us / 0.592 us (ss_hot) | all blocks extracted | met |
 | ready_margin, whole circuit, logic acting | >= 0 us | 1.78 us (ss_hot) | 2.27 us (ss_cold) | gate-level Verilog, all blocks extracted | met |
 | change_up_margin / change_down_margin | >= 0 us | 1.11 / 1.09 us (ss_hot) |  | gate-level Verilog, all blocks extracted | met |
+| wake_change_margin, a wake with lp moved 0.1 us after en | >= 0 us | 1.47 us (ss_cold) | 2.58 us (ss_hot) | gate-level Verilog, all blocks extracted | met |
 | avss_rej_100k | >= 30 dB | 37.6 dB (ss_hot) | 34.9 dB (ss_hot) | all blocks extracted | met |
 | pd_current | <= 1 uA | 2.18 nA (ff_hot) | 2.04 nA (ff_hot) | all blocks extracted | met |
 | iref, 1 us and 100 us ramps | 5 to 20 uA; LP 3 to 12 uA | 7.71 to 13.1 uA | 4.70 to 8.01 uA | all blocks extracted | met |
@@ -137,7 +136,7 @@ compliance, the model's slew rates, the level shifter's delay, static current an
 whole circuit with DVDD at 0) are met in both modes and stand per corner in the datasheet,
 section 4, which doc/results.tcl writes from the run's figures.
 
-The leaf cells and the benches of signoff/refbuf.toml are unchanged since that run. The macro as a
+The leaf cells are unchanged since the macro run below. The macro as a
 chip gets it, with its stripes and fill, extracted flat, gives these rows in the **macro run**
 (`signoff run signoff/refbuf_macro.toml`, 2026-12-26, commit c2a1d9e):
 
@@ -160,6 +159,8 @@ Each block was also signed off on its own, and the macro, its Liberty and its in
 | signoff/refbuf_ls.toml | 2026-12-25, commit 72e65ae | the level shifter: DRC, LVS, extraction, delay (at most 2.24 ns) | SIGNOFF PASS |
 | signoff/refbuf_core.toml | 2026-12-26, commit 9324651 | the core: DRC, LVS, extraction, loop_core (pm at least 74.4 deg) | SIGNOFF OPEN on its two 'tool:' rows |
 | signoff/refbuf_schematic.toml | 2026-12-26, commit 9324651 | schematic rows: saturation margin, Rz gm6 | SIGNOFF PASS |
+
+The clean-clone CI run at commit dabebaa ran every configuration again and gave the same verdicts.
 
 The drawn blocks cost at most 0.68 deg of phase margin and 0.85% of UGF against their
 schematics in either mode (datasheet, section 6). Two aims of the design are not met, neither a
@@ -191,11 +192,10 @@ the integration run's LVS, and xschem netlists the symbol's test.
   the controller's flow and that of signoff/refbuf_top.toml the integration run, and the Liberty's
   configuration first characterises the macro again. The configurations run side by side,
   refbuf.toml from as soon as the leaf cells are drawn and the others at a lower priority. On a
-  clean clone with an empty HOME, `.ci/run` took 38 min 19 s on 8 cores on 2026-12-26 at commit
-  6bfcc12, above the 20 minutes that CI aims at; refbuf.toml's rows took 1423 s and its planted
-  faults 862 s of it, and refbuf.toml alone on the idle machine took 2154 s (rows 1241 s, faults
-  911 s), so it sets the time. A run pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) was not timed at
-  that commit; at commit e81f401, before the macro's fill, Liberty and integration run, the two
+  clean clone with an empty HOME, `.ci/run` took 34 min 33 s on 8 cores (AMD EPYC) on 2026-12-26
+  at commit dabebaa, above the 20 minutes that CI aims at; refbuf.toml's rows took 1360 s and its
+  planted faults 699 s of it, so it sets the time. A run pinned to 2 cores (`taskset -c 0,1 bash
+  .ci/run`) was not timed at that commit; at commit e81f401, before the macro's fill, Liberty and integration run, the two
   times were 16 min 38 s and 43 min 38 s.
 - Main figures at tt: `make` (kick and loop); one bench at one corner:
   `make sim BENCH=psrr CORNER=ss_hot`.
