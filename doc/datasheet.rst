@@ -509,10 +509,10 @@ of the model, one woken by run and one awake from the start as the settled value
 rst_n, en and lp unknown, then checks reset with en unknown, a wake, en dropped mid-count, a 3 ns
 glitch on en once ready and mid-count, reset mid-count, a change from normal to LP and back, a wake
 in LP, en dropped mid-count in LP, a change during the wake, a change during a change and a short
-pulse on lp, all at 50 MHz. Two wakes move lp early: 15 ns after en, with en 5 ns before a
-clock edge so that lp_run moves one edge after run, and 65 ns after run (60 ns would fall on a
-clock edge in this zero-delay bench). It fails on a ready that rises before the model's VOUT is within 0.6 mV
-of its settled value, on a ready that is high inside a mode change's recovery, on a run, lp_run or
+pulse on lp, all at 50 MHz. Two wakes move lp early: 15 ns after en, with en 5 ns before a clock
+edge so that lp_run moves one edge after run, and 65 ns after run (60 ns would fall on a clock
+edge in this zero-delay bench). It fails on a ready that rises before the model's VOUT is within
+0.6 mV of its settled value, on a ready that is high inside a mode change's recovery, on a run, lp_run or
 ready at a wrong clock edge, and on any unknown output once reset is applied. The model carries the
 worst wake of the transistors in each mode (2.30 us, 2.56 us in LP) and the worst recovery after a
 change (0.48 us from LP to normal, 0.60 us into LP), each the refbuf run's worst rounded up, so its
