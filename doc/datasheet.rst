@@ -167,20 +167,20 @@ gives each order and what the buffer does in it.
 --------------------
 
 Every figure of this section comes from one run, called "the refbuf run" in this datasheet:
-``signoff run signoff/refbuf.toml`` in the clean-clone CI run of 2026-12-26 at commit dabebaa,
-after ``make gds``, which passed 55 of 56 rows and left model_lp open (it stands in
-signoff/pending, section 9). An earlier run at commit 9324651 printed the same figures to the
-digits shown for every row but model, model_lp, setup_slack, hold_slack and wake_change_margin:
-the model's rows then took the worse kick only, the slack was that of the controller before its
-change of section 7, and wake_change_margin did not exist. The reference, the core and the level shifters were simulated
+``signoff run signoff/refbuf.toml`` in the clean-clone CI run of 2026-12-26 at commit dabebaa, after
+``make gds``, which passed 55 of 56 rows and left model_lp open (it stands in signoff/pending,
+section 9). An earlier run at commit 9324651 printed the same figures to the digits shown for every
+row but model, model_lp, setup_slack, hold_slack and wake_change_margin: the model's rows then took
+the worse kick only, the slack was that of the controller before its change of section 7, and
+wake_change_margin did not exist. The reference, the core and the level shifters were simulated
 extracted (C only) from their GDS in build/gds/, and the controller, where it acts, as its routed
 gate-level Verilog in d_cosim (Icarus) or, in the case without DVDD, as its gate netlist on the
 kit's standard-cell SPICE, without the wiring's parasitics. Each row is named as in
-signoff/refbuf.toml, where its bench and figure stand. A row ending in _lp is the same bench with
-LP high; its limit is the row's own. The model's own figures are in section 9, the controller's
-timing in section 7, noise in section 16 and load range in section 17. The model's default
-parameters and the controller bench's wake and recovery times were set from the run at 9324651,
-whose figures this run reproduced (section 9).
+signoff/refbuf.toml, where its bench and figure stand. A row ending in _lp is the same bench with LP
+high; its limit is the row's own. The model's own figures are in section 9, the controller's timing
+in section 7, noise in section 16 and load range in section 17. The model's default parameters and
+the controller bench's wake and recovery times were set from the run at 9324651, whose figures this
+run reproduced (section 9).
 
 .. include:: results.rst
 
@@ -197,10 +197,10 @@ settled by about 200 ns at the latest. ngspice's ``meas`` keeps about 7 signific
 bench resolves 1 uV at 1.2 V, well under the 0.6 mV limit.
 
 The rows ready_margin, change_up_margin, change_down_margin and wake_change_margin come from one
-whole-circuit record per mode (section 7); each cell gives the record that starts in normal mode, then the one that
-starts in LP. lp_change_up and lp_change_down come from one record that changes the mode both
-ways. The rows psrr_1m and psrr_1m_lp are stretch rows. pm_mismatch gives the range of its 20
-samples (section 5).
+whole-circuit record per mode (section 7); each cell gives the record that starts in normal mode,
+then the one that starts in LP. lp_change_up and lp_change_down come from one record that changes
+the mode both ways. The rows psrr_1m and psrr_1m_lp are stretch rows. pm_mismatch gives the range of
+its 20 samples (section 5).
 
 AVSS rejection at 1 MHz is printed but has no row: 19.8, 18.8, 17.8 and 21.2 dB at tt, ss_cold,
 ss_hot and ff_hot (LP 17.2, 16.2, 15.2 and 18.6 dB). The flow's hold slack of 0.130 ns is the fast
@@ -354,15 +354,15 @@ is 718.8 fF, 33 fF more than before the port stubs were drawn to the core's edge
 ---------------------------------
 
 refbuf_ctrl sequences the buffer's wake-up and its mode. A two-flop synchroniser takes en into the
-clock domain, and run rises at the second rising clock edge after en. lp passes through a
-two-flop synchroniser of its own, clocked at the same edges, so that lp_run reaches the level
-shifter with run when the buffer wakes in LP. A counter then counts N clock cycles (N_LP in LP)
-and raises ready. A change of lp while running reaches lp_run two edges later. At that edge ready
-falls, and the counter counts N_CHANGE cycles before ready rises again, the same in both
-directions. A change that arrives before ready, while more than N_CHANGE cycles are still to
-count, lets the count run on, so a change early in a wake never shortens it. While en or rst_n is low, the synchronisers and the counter are cleared at once, run, lp_run and
-ready are low, and the level shifters hold the buffer in power-down. A glitch on en therefore
-restarts the whole wake. run is low out of reset.
+clock domain, and run rises at the second rising clock edge after en. lp passes through a two-flop
+synchroniser of its own, clocked at the same edges, so that lp_run reaches the level shifter with
+run when the buffer wakes in LP. A counter then counts N clock cycles (N_LP in LP) and raises ready.
+A change of lp while running reaches lp_run two edges later. At that edge ready falls, and the
+counter counts N_CHANGE cycles before ready rises again, the same in both directions. A change that
+arrives before ready, while more than N_CHANGE cycles are still to count, lets the count run on, so
+a change early in a wake never shortens it. While en or rst_n is low, the synchronisers and the
+counter are cleared at once, run, lp_run and ready are low, and the level shifters hold the buffer
+in power-down. A glitch on en therefore restarts the whole wake. run is low out of reset.
 
 Each count must cover the slowest time that it waits for, with margin, at the fastest clock:
 
@@ -510,16 +510,16 @@ rst_n, en and lp unknown, then checks reset with en unknown, a wake, en dropped 
 glitch on en once ready and mid-count, reset mid-count, a change from normal to LP and back, a wake
 in LP, en dropped mid-count in LP, a change during the wake, a change during a change and a short
 pulse on lp, all at 50 MHz. Two wakes move lp early: 15 ns after en, with en 5 ns before a clock
-edge so that lp_run moves one edge after run, and 65 ns after run (60 ns would fall on a clock
-edge in this zero-delay bench). It fails on a ready that rises before the model's VOUT is within
-0.6 mV of its settled value, on a ready that is high inside a mode change's recovery, on a run, lp_run or
+edge so that lp_run moves one edge after run, and 65 ns after run (60 ns would fall on a clock edge
+in this zero-delay bench). It fails on a ready that rises before the model's VOUT is within 0.6 mV
+of its settled value, on a ready that is high inside a mode change's recovery, on a run, lp_run or
 ready at a wrong clock edge, and on any unknown output once reset is applied. The model carries the
 worst wake of the transistors in each mode (2.30 us, 2.56 us in LP) and the worst recovery after a
 change (0.48 us from LP to normal, 0.60 us into LP), each the refbuf run's worst rounded up, so its
-VOUT settles later than the extracted buffer's at any corner. Run at commit 5203072
-(``tclsh benches/ctrl.tcl``), it printed no failure. ready rose 4.03 to 4.04 us after the wake
-began (4.84 us in LP), 4.03 and 4.04 us after en in the two wakes with lp moved early, 2.03 us
-after a change at half the wake's count and 1.53 to 1.55 us after each other change.
+VOUT settles later than the extracted buffer's at any corner. Run at commit 5203072 (``tclsh
+benches/ctrl.tcl``), it printed no failure. ready rose 4.03 to 4.04 us after the wake began (4.84 us
+in LP), 4.03 and 4.04 us after en in the two wakes with lp moved early, 2.03 us after a change at
+half the wake's count and 1.53 to 1.55 us after each other change.
 
 The controller is synthesised and routed by the kit's stock OpenROAD flow (flow/flow.tcl, platform
 ihp-sg13g2, slow and fast Liberty corners, 5% derate). The flow bench of the refbuf run ran the
@@ -1569,8 +1569,8 @@ least margin. The top run took 310 s with three cores.
 .. image:: plots/top.png
    :alt: the routed top, controller above the macro
 
-Made by flow/top/plot.py (as ``make top`` runs it) on 2026-12-26 from the routed GDS of the top run at
-commit c2a1d9e, before fill.
+Made by flow/top/plot.py (as ``make top`` runs it) on 2026-12-26 from the routed GDS of the top run
+at commit c2a1d9e, before fill.
 
 22. Open items
 --------------
