@@ -644,8 +644,15 @@ LP the model settles 31.1 to 41.2% sooner than the transistors (78.4 against 122
 row model_lp is not met. It stands in signoff/pending with its best figure, 41.2% at ss_cold. The
 transistors' N1 follows the upward kick about 5 ns late and overshoots, so that VOUT undershoots
 by 53 mV (tt, LP) and comes back through a lobe of +4 mV at 80 ns. The model's N1 has no
-capacitance and follows at once, and its VOUT undershoots by 18 mV without a lobe. The document
-"Design failures", section 5, gives the three changes of the model that were tried. In normal
+capacitance and follows at once, and its VOUT undershoots by 18 mV without a lobe. Part of the
+miss lies outside the model: with VIN held by an ideal source instead of 10 kOhm, the transistors'
+upward kick in LP settles 31% sooner at ss_hot (100.9 against 145.4 ns), since the pair's source
+node couples the kick into VIN's source, and the model's vin is an input that draws nothing. The
+document "Design failures", section 5, gives the four changes of the model that were tried. The
+two-pole fit puts the phase of the nulling zero, N1 and the first stage into p2, so the model's
+gm6 is 1.2 times M6's at tt (1.7 times in LP) and its closed-loop output impedance is 0.71 to 0.73
+of the transistors' from 1 to 10 MHz at tt in normal mode and 0.47 to 0.58 at ss_hot in LP (an AC
+run on the extracted buffer outside the benches, against the model's elements). In normal
 mode the errors at the 0.3 and 1.2 mV bands stay within 2.6 points of the row's, except at ff_hot,
 where a lobe of the model crosses the 0.3 mV band (27.7%). The model's crossing and phase margin
 equal the transistors' by construction. Cc is not fitted: it is the

@@ -454,10 +454,10 @@ signoff/refbuf.toml`` there (2026-12-26), with refbuf_ibias, refbuf_core and ref
      - Rows ctrl and wake_change_margin at 5203072 (>= 1.47 us, ss_hot and ss_cold).
    * - MK-1
      - high
-     - The model bench kept the worse kick, always the downward one; after the upward kick in LP
-       the model settles 31 to 41% early.
-     - Each kick compared; no model change met every corner (three attempts).
-     - Row model_lp, pending at 41.2%.
+     - The bench kept the worse kick (downward); the model settles 31 to 41% early after
+       LP's upward kick.
+     - Kicks compared singly; four model changes failed; VIN's 10 kOhm alone moves it 31%.
+     - Row model_lp pending, 41.2%.
 
 2. Noted, not faults
 --------------------

@@ -308,7 +308,7 @@ Each failure met while building donau-refbuf, with its cause and fix.
   N1 follows X at once: VOUT peaks at 165 mV at 2 ns, undershoots to -18 mV and has no lobe. The
   kick-back into VIN (+99 mV through its 10 kOhm) is the smaller part: with VIN held by an ideal
   source the transistors settle in 116.5 ns.
-  Three changes of the model were tried. Each ran on the model alone (Icarus, model/fit_tb.sv)
+  Three changes of the model were tried first. Each ran on the model alone (Icarus, model/fit_tb.sv)
   against the transistors' kicks recorded in those runs, with the loop refitted; their code is not
   kept.
 
@@ -329,11 +329,44 @@ Each failure met while building donau-refbuf, with its cause and fix.
      top brought LP to 2.7 to 11.6 % at tt, ss_cold and ss_hot, but left ff_hot at 26.2 %
      (downward) and normal mode at 52.8 % (tt).
 
-  None met both kicks at every corner in both modes with normal mode kept, so the model is
-  unchanged and model_lp stands in signoff/pending with its best figure, 41.2 % at ss_cold. A
-  model whose N1, nulling device and first stage follow the transistors' own elements (N1's
-  capacitance from its slew after the upward kick, Rz from the design's ratio, a first-stage pole
-  for the phase that the two-pole fit now puts into p2) was not built.
+  None met both kicks at every corner in both modes with normal mode kept.
+
+  4. A model on the transistors' own elements, built into the model bench and run there at all
+     four corners in both modes (signoff sim, not the refbuf run): gm6 and I6 of M6, Rz = 1/gds
+     of MZ and MZ's overdrive (430 to 622 mV, LP 248 to 353 mV) from the operating point, MZ as a
+     triode device, N1's capacitance C1 from its admittance at 100 MHz (169 to 191 fF), the
+     pair's tail current over Cc as the slew limits, and GBW with a first-stage pole (33 to
+     45 MHz) fitted to the crossing and the phase margin. Against the extracted buffer's
+     closed-loop output impedance in AC (run outside the benches at ss_hot in LP and tt in normal
+     mode), these elements' impedance lies within 6 % from 0.1 to 100 MHz, where the shipped
+     fit's is 0.47 to 0.58 of the transistors' from 1 to 10 MHz at ss_hot in LP and 0.71 to 0.73
+     at tt in normal mode. Its kicks: normal mode within 1.1 to 3.3 %, LP's downward kick within
+     0.1 to 1.7 %, but LP's upward kick 33.1 % at tt, 41.8 % at ss_cold, 22.9 % at ss_hot and
+     4.0 % at ff_hot. These
+     figures graze the band: with a 0.025 ns step the model settles at ss_cold in 114.7 instead
+     of 85.4 ns, and, on the model alone against the recorded kicks, a C1 of 188 instead of
+     175 fF gives 12.1 instead of 33.1 % at tt. On the model alone its undershoot after the
+     upward kick in LP was -29 to -35 mV, the transistors' -39 to -72 mV; letting M6's current
+     grow above its operating point with the transistors' own overdrive (VGS - VT, 104 to
+     141 mV in LP) moved LP's upward kick to 17.2 % at tt, 20.6 % at ss_cold and 29.2 % at
+     ss_hot and left the undershoot at -27 to -31 mV.
+
+  The cause beyond the model's reach, found by running the transistors' kick with VIN held by an
+  ideal source instead of 10 kOhm: their upward kick in LP then settles in 100.9 instead of
+  145.4 ns at ss_hot (116.5 instead of 122.8 at tt, 140.6 instead of 146.7 at ss_cold). The
+  pair's source node S follows VOUT and couples through the pair's gate capacitance into VIN's
+  source; VIN stays about 1 mV off for some 50 ns, and the buffer passes that on as the +1.1 mV
+  lobe that sets the transistors' settling at ss_hot. The model's vin is an input that draws
+  nothing; a model that follows the buffer with an ideal VIN cannot come within 15 % of both
+  sources at ss_hot in LP, since the two are 31 % apart. Giving the model the transistors' own
+  VIN waveform, on the model alone, helped LP's upward kick at some settings but broke normal
+  mode (upward kick 21 % at tt, 37 % at ff_hot) and LP's downward kick at ff_hot (23 %): without
+  S the model reads VIN's +79 mV spike at the kick as a signal, where the transistors' pair sees
+  S rise with it.
+
+  The shipped model is unchanged, and model_lp stands in signoff/pending with its best figure,
+  41.2 % at ss_cold. Attempt 4's code is not kept: it left the worst corner where it was and its
+  LP figures turn on the step and on C1.
 
 - The integration run's power grid: pdngen refused a single TopMetal2 strap whose offset and width
   pass the macro's height (PDN-0185), dropped without a message a strap 4.0 um from another net's

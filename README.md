@@ -177,7 +177,7 @@ OpenROAD-flow-scripts in $FLOW_HOME (platform ihp-sg13g2), tclsh with tcltest, a
 ($PYTHON_EXE) that imports klayout and numpy. Only a run whose last line is `SIGNOFF PASS` is
 signed off. signoff/refbuf_schematic.toml, refbuf_ibias.toml, refbuf_ls.toml, refbuf_liberty.toml
 and refbuf_top.toml end `SIGNOFF PASS`. signoff/refbuf.toml ends `SIGNOFF OPEN` (not signed off) on
-row model_lp, which stands in signoff/pending after three recorded attempts (datasheet, section 9). signoff/refbuf_core.toml ends `SIGNOFF
+row model_lp, which stands in signoff/pending after four recorded attempts (datasheet, section 9). signoff/refbuf_core.toml ends `SIGNOFF
 OPEN` (not signed off), because signoff refuses the command bench of the own rule check, so its
 rows lu_b and wide_space stand in signoff/pending with a reason that starts with 'tool:'; `make
 rules` runs that check in CI instead, on every drawn cell and the macro, and fails unless both
