@@ -988,8 +988,8 @@ controller's lp_run. It changes three things:
 Supply current at tt (rows power and power_lp) is 220.5 uA in normal mode and 89.3 uA in LP,
 within the 100 uA of power_lp; the aim of 80 uA is not met. Every row of the specification has an
 LP twin in signoff/refbuf.toml at the same corners and on the extracted core, and all of them are
-met (section 4). The table below sets the main figures of both modes side by side at the worst
-corner of each row, from the refbuf run.
+met but model_lp (section 9). The table below sets the main figures of both modes side by side at
+the worst corner of each row, from the refbuf run.
 
 .. list-table::
    :header-rows: 1
@@ -1582,15 +1582,17 @@ at commit c2a1d9e, before fill.
 22. Open items
 --------------
 
-signoff/pending lists three rows. Two are of signoff/refbuf_core.toml: the own checks of the kit
+signoff/pending lists four rows. Two are of signoff/refbuf_core.toml: the own checks of the kit
 rules LU.b and the wide-metal spacing are a command bench that reads the GDS, and signoff refuses a
 command bench that does not read its netlist, so both rows stand open with a reason that starts
 with 'tool:'. ``make rules`` (layout/rule_check.py) runs them in CI instead, on each drawn cell and
 on the filled macro, and fails unless both counts are 0; they are 0 everywhere (section 11). The
 third is TopMetal2's density over the macro's own box (section 20), which the chip's fill meets
 and three recorded attempts could not meet inside the macro with its stripes kept open to the
-chip. Every row of the specification is met in both modes with every analog block extracted, and
-nothing of it is left unbuilt.
+chip. The fourth is row model_lp: the model's settling after LP's upward kick is not met, with a
+best figure of 41.2% at ss_cold against 15% after four recorded attempts (section 9). Every other
+row of the specification is met in both modes with every analog block extracted, and nothing of it
+is left unbuilt.
 
 Two aims of the design are not met; neither is a limit of the specification. Supply current in LP
 is 89.3 uA at tt against an aim of 80 uA (limit 100 uA), and output noise is 99.9 to 137.5 uVrms
